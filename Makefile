@@ -1,0 +1,57 @@
+# Bypass LNA build
+
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+SIGNOFF ?= signoff
+CONFIG := signoff/bypass_lna.toml
+BENCHES := sp_gain sp_bypass noise p1db_gain p1db_bypass power modes function
+CELLS := lna_core mode_driver
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
+
+# xschem wants a writable ~/.xschem, so it gets a home of its own under build/
+XSCHEM := HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile xschem/xschemrc \
+	--tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlist venv test sim check clean
+
+all: netlist venv
+
+# netlist the leaf cells
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) | build/xschem_home/.xschem
+	@mkdir -p build/xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+build/xschem_home/.xschem:
+	mkdir -p $@
+
+# analysis environment
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# measurement tests
+test: venv
+	$(VENV)/bin/pytest -v tests
+
+# every bench once at the typical corner
+sim: netlist venv
+	@for bench in $(BENCHES); do \
+		echo "== $$bench at tt"; \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+	@cat build/signoff/*.sim.*/spec/table.md
+
+# build, tests and the whole sign-off
+check: netlist venv test
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

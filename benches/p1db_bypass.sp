@@ -1,0 +1,40 @@
+* Bypass input P1dB
+.include spice/bypass_lna.spice
+.include benches/fixture.spice
+
+* rails and mode pin
+vvdd vdd 0 {vdd}
+vv12 v12 0 {v12}
+vref_rail ref_rail 0 {vdd}
+vmode mode_src 0 dc {vdd}
+
+* 50 ohm source and load
+vin src 0 dc 0 sin(0 1m 10e9)
+rsrc src rf_in 50
+rload rf_out 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(src) v(rf_out) xdut.base xdut.xcore.xcascode.q1e
+setplot const
+let q1_vbe_reverse_v = 0
+
+* step the available power, one transient a level
+foreach level -10 -4 0 3 5 7 9 11 13 15
+  let amplitude = sqrt(8 * 50 * 1e-3 * 10^($level / 10))
+  alter @vin[sin] = [ 0 $&amplitude 10e9 ]
+  tran 2p 20n 0 2p
+  wrdata level_$level.dat v(src) v(rf_out)
+
+  * keep the largest reverse bias of the off Q1's base-emitter junction
+  let reverse = vecmax(v(xdut.xcore.xcascode.q1e) - v(xdut.base))
+  if reverse > const.q1_vbe_reverse_v
+    let const.q1_vbe_reverse_v = reverse
+  end
+  destroy tran1
+  setplot const
+end
+print q1_vbe_reverse_v
+.endc
+.end

@@ -1,0 +1,40 @@
+* Supply power in both modes
+.include spice/bypass_lna.spice
+.include benches/fixture.spice
+
+* rails, and a change to bypass at 20 us
+vvdd vdd 0 {vdd}
+vv12 v12 0 {v12}
+vref_rail ref_rail 0 {vdd}
+vmode mode_src 0 pwl(0 0 20u 0 20.001u {vdd})
+
+* quiet 50 ohm ports
+rsrc rf_in 0 50
+rload rf_out 0 50
+
+.control
+tran 10n 40u 0 10n
+
+* average the rail currents over the last 5 us of each mode
+meas tran vdd_v avg v(vdd) from=15u to=20u
+meas tran v12_v avg v(v12) from=15u to=20u
+meas tran vdd_gain avg i(vvdd) from=15u to=20u
+meas tran v12_gain avg i(vv12) from=15u to=20u
+meas tran ref_gain avg i(vmeas_iref) from=15u to=20u
+meas tran vdd_bypass avg i(vvdd) from=35u to=40u
+meas tran v12_bypass avg i(vv12) from=35u to=40u
+meas tran ref_bypass avg i(vmeas_iref) from=35u to=40u
+
+* bias of Q1 and Q2 in gain mode
+meas tran q1_vce_v avg v(xdut.xcore.xcascode.q1c,xdut.xcore.xcascode.q1e) from=15u to=20u
+meas tran q1_vbc_v avg v(xdut.base,xdut.xcore.xcascode.q1c) from=15u to=20u
+meas tran q2_vce_v avg v(xdut.coll,xdut.xcore.xcascode.q1c) from=15u to=20u
+meas tran q2_vbc_v avg v(xdut.xcore.xcascode.q2b,xdut.coll) from=15u to=20u
+
+* power from both rails and the reference current
+let gain_mw = (-vdd_gain * vdd_v - v12_gain * v12_v + ref_gain * vdd_v) * 1e3
+let bypass_uw = (-vdd_bypass * vdd_v - v12_bypass * v12_v + ref_bypass * vdd_v) * 1e6
+let idle_vdd_ma = -vdd_gain * 1e3
+print gain_mw bypass_uw idle_vdd_ma
+.endc
+.end

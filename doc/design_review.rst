@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked each case by hand from the kit's model cards. A second review of the plan added one case (S1). The table gives each failing case, its severity, the fix taken and the row or test that covers it. Rows named here are rows of ``signoff/bypass_lna.limits.toml`` and are run by ``signoff run`` at every corner unless the row names fewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In bypass the off cascode's input match (C_in in series with L_B) resonates near 9 GHz as a 11 to 25 ohm shunt at rf_in, and C_out with L_O does the same at rf_out. Bypass S21 falls to -7.6 to -12 dB and S11 to about -3.5 dB.
+     - serious
+     - hv NMOS clamps from the Q1 base and the Q2 collector to vss, on in bypass, well below 110 ohm. Their off capacitance is absorbed into the gain-mode match.
+     - sp_bypass (bypass_loss, bypass_s11), function (function_bypass)
+   * - R2
+     - In bypass the off Q1 base swings 2.6 to 6 times the rf_in voltage. At +3 dBm the base-emitter junction conducts and its reverse peak passes BVEBO (1.0 V), which the VBIC model does not show.
+     - serious
+     - The base clamp of R1 holds the Q1 base near vss in bypass.
+     - p1db_bypass (bypass_p1db), which also prints the largest reverse VBE of Q1
+   * - R3
+     - The off switch with a floating gate couples the ports through 16 to 20 fF in gain mode. abs(S12 S21) reaches 0.7, so K cannot exceed 1.06 and falls below 1 at 11.5 GHz and ff_cold.
+     - serious
+     - An hv NMOS clamp holds the switch gate at vss in gain mode, so the ports couple through at most 7 fF.
+     - sp_gain (stability_k, stability_delta)
+   * - R4
+     - The gain-mode P1dB is limited by the collector current, and the mirror gave 6.0 to 6.2 mA where 7 mA was planned, because R_EB left out the models' emitter resistance, L_E's resistance and self-heating.
+     - serious
+     - 8 mA in the cascode with iref cut to 0.25 mA, R_EB set with all three included, target -15 dBm.
+     - p1db_gain (gain_p1db), power (gain_power, power_mismatch), sp_gain (gain_mismatch)
+   * - R5
+     - A 300 um header drops 0.14 to 0.24 V, and the headroom table left out the Q2 base-current droop. Q1's base-collector junction is forward-biased by 0.16 to 0.31 V at both slow corners.
+     - serious
+     - A header of about 1.2 mm, and a Q2 base divider ratio of 0.84 with the droop included.
+     - power (prints VCE and VBC of Q1 and Q2), gain and gain_p1db at ss_cold and ss_hot, vce_max
+   * - R6
+     - A fast header raises vcc_lna in about 1 ns while the Q2 base lags, so Q2 carries rising current at 1.7 to 2.0 V collector-emitter.
+     - minor
+     - The header gate is driven through an RC of about 100 ns, and the mirror is released after vcc_lna is up.
+     - modes (vce_max, settle_gain)
+   * - R7
+     - A 10 um iref switch has about 0.2 V of overdrive at ss_cold and starves the mirror.
+     - minor
+     - The iref switch is at least 30 um wide.
+     - power and sp_gain at ss_cold
+   * - R8
+     - The switch's on-resistance is about 25 ohm at tt and up to 40 ohm at ss_hot, not 18 ohm.
+     - minor
+     - The bypass budget counts 2 to 3 dB for the switch.
+     - sp_bypass (bypass_loss) at ss_hot
+   * - R9
+     - The noise budget had no line items. L_B at Q = 10 costs 1.3 to 2.2 dB of NF, leaving under 1 dB of margin at ss_hot.
+     - minor
+     - The budget lists L_B, Q1, L_E, the clamp and the switch, and noise is run at ss_hot first.
+     - noise (noise_figure)
+   * - R10
+     - ngspice's .noise gives the 50 ohm source the corner's temperature, so at 85 C a true 4.0 dB reads as about 3.5 dB.
+     - minor
+     - The noise figure is referred to a 290 K source from the input-referred noise density.
+     - noise (noise_figure), and the known-answer tests of ``analysis/noise_figure.py``
+   * - R11
+     - The 0.6 V switch-bias node settles in about 6 us to 1% behind 100 kohm.
+     - minor
+     - A 2 x 100 kohm divider halves the time constant, and bypass_db is taken 5 us after a change from gain mode.
+     - function (function_bypass)
