@@ -10,8 +10,9 @@ CELLS := lna_core mode_driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-# xschem wants a writable ~/.xschem, so it gets a home of its own under build/
-XSCHEM := HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile xschem/xschemrc \
+# xschem wants a writable ~/.xschem, so it gets a home of its own under build/.
+# The kit rc file reads PDK, which may name another kit in the shell.
+XSCHEM := HOME=$(CURDIR)/build/xschem_home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlist venv test sim check clean
@@ -25,6 +26,7 @@ build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) | build/xschem_home/.xschem
 	@mkdir -p build/xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+	@! grep -q "IS MISSING" $@ || { echo "netlist of $* misses a symbol"; rm -f $@; exit 1; }
 
 build/xschem_home/.xschem:
 	mkdir -p $@

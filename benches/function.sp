@@ -25,6 +25,8 @@ rload rf_out 0 50
 set wr_singlescale
 set wr_vecnames
 save v(src) v(rf_out)
+* tighten the truncation error, so the bursts get about 40 steps a cycle
+option trtol=1
 tran 2p 5.021u 0 20n
 wrdata function.dat v(src) v(rf_out)
 .endc

@@ -2,10 +2,10 @@
 .include spice/bypass_lna.spice
 .include benches/fixture.spice
 
-* rails ramp up in 100 ns
-vvdd vdd 0 pwl(0 0 100n {vdd})
-vv12 v12 0 pwl(0 0 100n {v12})
-vref_rail ref_rail 0 pwl(0 0 100n {vdd})
+* rails ramp up in 100 ns from 10 ns
+vvdd vdd 0 pwl(0 0 10n 0 110n {vdd})
+vv12 v12 0 pwl(0 0 10n 0 110n {v12})
+vref_rail ref_rail 0 pwl(0 0 10n 0 110n {vdd})
 
 * gain mode, bypass at 10 us, gain again at 20 us
 vmode mode_src 0 pwl(0 0 10u 0 10.001u {vdd} 20u {vdd} 20.001u 0)
@@ -17,22 +17,22 @@ rload rf_out 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save @r.xdut.xle.r1[i] xdut.coll xdut.xcore.xcascode.q1c xdut.xcore.xcascode.q1e vdd
+save @r.xdut.xle.r1[i] xdut.coll xdut.xcore.xcascode.mid xdut.xcore.xcascode.e1 vdd
 
 * power up in gain mode, then change modes
 tran 2n 30u 0 5n uic
 let i_lna = @r.xdut.xle.r1[i]
-let vce1 = v(xdut.xcore.xcascode.q1c) - v(xdut.xcore.xcascode.q1e)
-let vce2 = v(xdut.coll) - v(xdut.xcore.xcascode.q1c)
+let vce1 = v(xdut.xcore.xcascode.mid) - v(xdut.xcore.xcascode.e1)
+let vce2 = v(xdut.coll) - v(xdut.xcore.xcascode.mid)
 wrdata modes_gain.dat i_lna vce1 vce2
 
 * power up in bypass mode
 let rail = v(vdd)[length(v(vdd)) - 1]
-alter @vmode[pwl] = [ 0 0 100e-9 $&rail 40e-6 $&rail ]
+alter @vmode[pwl] = [ 0 0 10e-9 0 110e-9 $&rail 40e-6 $&rail ]
 tran 2n 10u 0 5n uic
 let i_lna = @r.xdut.xle.r1[i]
-let vce1 = v(xdut.xcore.xcascode.q1c) - v(xdut.xcore.xcascode.q1e)
-let vce2 = v(xdut.coll) - v(xdut.xcore.xcascode.q1c)
+let vce1 = v(xdut.xcore.xcascode.mid) - v(xdut.xcore.xcascode.e1)
+let vce2 = v(xdut.coll) - v(xdut.xcore.xcascode.mid)
 wrdata modes_bypass.dat i_lna vce1 vce2
 .endc
 .end

@@ -16,7 +16,7 @@ rload rf_out 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(src) v(rf_out) xdut.base xdut.xcore.xcascode.q1e
+save v(src) v(rf_out) xdut.base xdut.xcore.xcascode.e1
 setplot const
 let q1_vbe_reverse_v = 0
 
@@ -25,10 +25,10 @@ foreach level -10 -4 0 3 5 7 9 11 13 15
   let amplitude = sqrt(8 * 50 * 1e-3 * 10^($level / 10))
   alter @vin[sin] = [ 0 $&amplitude 10e9 ]
   tran 2p 20n 0 2p
-  wrdata level_$level.dat v(src) v(rf_out)
+  wrdata level_{$level}.dat v(src) v(rf_out)
 
   * keep the largest reverse bias of the off Q1's base-emitter junction
-  let reverse = vecmax(v(xdut.xcore.xcascode.q1e) - v(xdut.base))
+  let reverse = vecmax(v(xdut.xcore.xcascode.e1) - v(xdut.base))
   if reverse > const.q1_vbe_reverse_v
     let const.q1_vbe_reverse_v = reverse
   end

@@ -23,7 +23,7 @@ foreach level -40 -30 -24 -21 -19 -17 -15 -13 -11 -9
   let amplitude = sqrt(8 * 50 * 1e-3 * 10^($level / 10))
   alter @vin[sin] = [ 0 $&amplitude 10e9 ]
   tran 2p 20n 0 2p
-  wrdata level_$level.dat v(src) v(rf_out)
+  wrdata level_{$level}.dat v(src) v(rf_out)
   destroy tran1
 end
 .endc

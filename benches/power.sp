@@ -26,10 +26,14 @@ meas tran v12_bypass avg i(vv12) from=35u to=40u
 meas tran ref_bypass avg i(vmeas_iref) from=35u to=40u
 
 * bias of Q1 and Q2 in gain mode
-meas tran q1_vce_v avg v(xdut.xcore.xcascode.q1c,xdut.xcore.xcascode.q1e) from=15u to=20u
-meas tran q1_vbc_v avg v(xdut.base,xdut.xcore.xcascode.q1c) from=15u to=20u
-meas tran q2_vce_v avg v(xdut.coll,xdut.xcore.xcascode.q1c) from=15u to=20u
-meas tran q2_vbc_v avg v(xdut.xcore.xcascode.q2b,xdut.coll) from=15u to=20u
+let q1_vce = v(xdut.xcore.xcascode.mid) - v(xdut.xcore.xcascode.e1)
+let q1_vbc = v(xdut.base) - v(xdut.xcore.xcascode.mid)
+let q2_vce = v(xdut.coll) - v(xdut.xcore.xcascode.mid)
+let q2_vbc = v(xdut.xcore.xcascode.cb2) - v(xdut.coll)
+meas tran q1_vce_v avg q1_vce from=15u to=20u
+meas tran q1_vbc_v avg q1_vbc from=15u to=20u
+meas tran q2_vce_v avg q2_vce from=15u to=20u
+meas tran q2_vbc_v avg q2_vbc from=15u to=20u
 
 * power from both rails and the reference current
 let gain_mw = (-vdd_gain * vdd_v - v12_gain * v12_v + ref_gain * vdd_v) * 1e3

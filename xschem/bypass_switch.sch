@@ -1,0 +1,190 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Bootstrapped bypass switch} -400 -560 0 0 0.6 0.6 {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=sw_in}
+N -400 -400 -360 -400 {lab=sw_in}
+C {lab_pin.sym} -360 -400 0 1 {name=l3 sig_type=std_logic lab=sw_in}
+C {iopin.sym} -400 -360 0 0 {name=p4 lab=sw_out}
+N -400 -360 -360 -360 {lab=sw_out}
+C {lab_pin.sym} -360 -360 0 1 {name=l6 sig_type=std_logic lab=sw_out}
+C {ipin.sym} -400 -300 0 0 {name=p7 lab=gain_en}
+N -400 -300 -360 -300 {lab=gain_en}
+C {lab_pin.sym} -360 -300 0 1 {name=l9 sig_type=std_logic lab=gain_en}
+C {ipin.sym} -400 -260 0 0 {name=p10 lab=gain_en_b}
+N -400 -260 -360 -260 {lab=gain_en_b}
+C {lab_pin.sym} -360 -260 0 1 {name=l12 sig_type=std_logic lab=gain_en_b}
+C {iopin.sym} -400 -200 0 0 {name=p13 lab=v12}
+N -400 -200 -360 -200 {lab=v12}
+C {lab_pin.sym} -360 -200 0 1 {name=l15 sig_type=std_logic lab=v12}
+C {iopin.sym} -400 -160 0 0 {name=p16 lab=vss}
+N -400 -160 -360 -160 {lab=vss}
+C {lab_pin.sym} -360 -160 0 1 {name=l18 sig_type=std_logic lab=vss}
+T {Series path} 0 -460 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 40 -300 0 0 {name=C_S1
+model=cap_cmim
+w=45e-6
+l=45e-6
+m=1
+spiceprefix=X}
+N 40 -330 40 -350 {lab=sw_in}
+C {lab_pin.sym} 40 -350 0 1 {name=l22 sig_type=std_logic lab=sw_in}
+N 40 -270 40 -250 {lab=switch_drain}
+C {lab_pin.sym} 40 -250 0 1 {name=l24 sig_type=std_logic lab=switch_drain}
+T {3 pF each. Large DC blocks leave less for L_S to
+cancel, and the smaller coil has less series loss.} 120 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 -300 0 0 {name=M_SW
+l=0.45u
+w=150u
+ng=22
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 460 -330 460 -350 {lab=switch_drain}
+C {lab_pin.sym} 460 -350 0 1 {name=l28 sig_type=std_logic lab=switch_drain}
+N 460 -270 460 -250 {lab=switch_source}
+C {lab_pin.sym} 460 -250 0 1 {name=l30 sig_type=std_logic lab=switch_source}
+N 420 -300 400 -300 {lab=switch_gate}
+C {lab_pin.sym} 400 -300 0 0 {name=l32 sig_type=std_logic lab=switch_gate}
+N 460 -300 480 -300 {lab=vss}
+C {lab_pin.sym} 480 -300 0 1 {name=l34 sig_type=std_logic lab=vss}
+T {150 um for about 16 ohm on at tt. More fingers
+lower the on-resistance in the model but raise
+the off coupling, so 22 keep it under 7 fF.} 520 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 -300 0 0 {name=C_S2
+model=cap_cmim
+w=45e-6
+l=45e-6
+m=1
+spiceprefix=X}
+N 840 -330 840 -350 {lab=switch_source}
+C {lab_pin.sym} 840 -350 0 1 {name=l38 sig_type=std_logic lab=switch_source}
+N 840 -270 840 -250 {lab=sw_out}
+C {lab_pin.sym} 840 -250 0 1 {name=l40 sig_type=std_logic lab=sw_out}
+T {Gate feed and clamp} 0 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 40 20 0 0 {name=R_G
+w=0.5e-6
+l=6.08e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 40 -10 40 -30 {lab=gain_en_b}
+C {lab_pin.sym} 40 -30 0 1 {name=l44 sig_type=std_logic lab=gain_en_b}
+N 40 50 40 70 {lab=switch_gate}
+C {lab_pin.sym} 40 70 0 1 {name=l46 sig_type=std_logic lab=switch_gate}
+T {20 kohm, so the gate follows the signal
+and the on switch is bootstrapped.} 120 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 20 0 0 {name=M_CLAMP
+l=0.45u
+w=120u
+ng=8
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 460 -10 460 -30 {lab=switch_gate}
+C {lab_pin.sym} 460 -30 0 1 {name=l50 sig_type=std_logic lab=switch_gate}
+N 460 50 460 70 {lab=vss}
+C {lab_pin.sym} 460 70 0 1 {name=l52 sig_type=std_logic lab=vss}
+N 420 20 400 20 {lab=gain_en}
+C {lab_pin.sym} 400 20 0 0 {name=l54 sig_type=std_logic lab=gain_en}
+N 460 20 480 20 {lab=vss}
+C {lab_pin.sym} 480 20 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {120 um holds the off gate at AC ground.
+With the gate floating the ports would
+couple through 16 to 20 fF.} 520 -40 0 0 0.2 0.2 {}
+T {Source and drain bias at 0.6 V} 0 200 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 40 320 0 0 {name=R_DIV_TOP
+w=0.5e-6
+l=30.78e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 40 290 40 270 {lab=v12}
+C {lab_pin.sym} 40 270 0 1 {name=l61 sig_type=std_logic lab=v12}
+N 40 350 40 370 {lab=bias_mid}
+C {lab_pin.sym} 40 370 0 1 {name=l63 sig_type=std_logic lab=bias_mid}
+C {sg13g2_pr/rhigh.sym} 40 480 0 0 {name=R_DIV_BOT
+w=0.5e-6
+l=30.78e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 40 450 40 430 {lab=bias_mid}
+C {lab_pin.sym} 40 430 0 1 {name=l66 sig_type=std_logic lab=bias_mid}
+N 40 510 40 530 {lab=vss}
+C {lab_pin.sym} 40 530 0 1 {name=l68 sig_type=std_logic lab=vss}
+T {2 x 100 kohm, 6 uA from v12.} 120 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 440 400 0 0 {name=C_MID
+model=cap_cmim
+w=57.7e-6
+l=57.7e-6
+m=1
+spiceprefix=X}
+N 440 370 440 350 {lab=bias_mid}
+C {lab_pin.sym} 440 350 0 1 {name=l72 sig_type=std_logic lab=bias_mid}
+N 440 430 440 450 {lab=vss}
+C {lab_pin.sym} 440 450 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {5 pF} 520 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 840 320 0 0 {name=R_BIAS_D
+w=0.5e-6
+l=2.99e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 840 290 840 270 {lab=bias_mid}
+C {lab_pin.sym} 840 270 0 1 {name=l78 sig_type=std_logic lab=bias_mid}
+N 840 350 840 370 {lab=switch_drain}
+C {lab_pin.sym} 840 370 0 1 {name=l80 sig_type=std_logic lab=switch_drain}
+C {sg13g2_pr/rhigh.sym} 840 480 0 0 {name=R_BIAS_S
+w=0.5e-6
+l=2.99e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 840 450 840 430 {lab=bias_mid}
+C {lab_pin.sym} 840 430 0 1 {name=l83 sig_type=std_logic lab=bias_mid}
+N 840 510 840 530 {lab=switch_source}
+C {lab_pin.sym} 840 530 0 1 {name=l85 sig_type=std_logic lab=switch_source}
+T {10 kohm each. They hold 0.6 V under the junctions,
+so at +6 dBm they see under 0.1 V forward.} 920 400 0 0 0.2 0.2 {}
+T {Estimated wire loads, removed once drawn} 0 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 40 720 0 0 {name=C_WIRE_IN model=cparasitic C=10f spiceprefix=X}
+N 40 690 40 670 {lab=sw_in}
+C {lab_pin.sym} 40 670 0 1 {name=l90 sig_type=std_logic lab=sw_in}
+N 40 750 40 770 {lab=vss}
+C {lab_pin.sym} 40 770 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 240 720 0 0 {name=C_WIRE_D model=cparasitic C=5f spiceprefix=X}
+N 240 690 240 670 {lab=switch_drain}
+C {lab_pin.sym} 240 670 0 1 {name=l95 sig_type=std_logic lab=switch_drain}
+N 240 750 240 770 {lab=vss}
+C {lab_pin.sym} 240 770 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 440 720 0 0 {name=C_WIRE_G model=cparasitic C=3f spiceprefix=X}
+N 440 690 440 670 {lab=switch_gate}
+C {lab_pin.sym} 440 670 0 1 {name=l100 sig_type=std_logic lab=switch_gate}
+N 440 750 440 770 {lab=vss}
+C {lab_pin.sym} 440 770 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 720 0 0 {name=C_WIRE_S model=cparasitic C=5f spiceprefix=X}
+N 640 690 640 670 {lab=switch_source}
+C {lab_pin.sym} 640 670 0 1 {name=l105 sig_type=std_logic lab=switch_source}
+N 640 750 640 770 {lab=vss}
+C {lab_pin.sym} 640 770 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 840 720 0 0 {name=C_WIRE_OUT model=cparasitic C=10f spiceprefix=X}
+N 840 690 840 670 {lab=sw_out}
+C {lab_pin.sym} 840 670 0 1 {name=l110 sig_type=std_logic lab=sw_out}
+N 840 750 840 770 {lab=vss}
+C {lab_pin.sym} 840 770 0 1 {name=l112 sig_type=std_logic lab=vss}
