@@ -26,19 +26,19 @@ C {lab_pin.sym} -360 -160 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {Series path} 0 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 40 -300 0 0 {name=C_S1
 model=cap_cmim
-w=45e-6
-l=45e-6
+w=58e-6
+l=58e-6
 m=1
 spiceprefix=X}
 N 40 -330 40 -350 {lab=sw_in}
 C {lab_pin.sym} 40 -350 0 1 {name=l22 sig_type=std_logic lab=sw_in}
 N 40 -270 40 -250 {lab=switch_drain}
 C {lab_pin.sym} 40 -250 0 1 {name=l24 sig_type=std_logic lab=switch_drain}
-T {3 pF each. Large DC blocks leave less for L_S to
+T {5 pF each. Large DC blocks leave less for L_S to
 cancel, and the smaller coil has less series loss.} 120 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 -300 0 0 {name=M_SW
 l=0.45u
-w=150u
+w=130u
 ng=22
 m=1
 model=sg13_hv_nmos
@@ -52,13 +52,13 @@ N 420 -300 400 -300 {lab=switch_gate}
 C {lab_pin.sym} 400 -300 0 0 {name=l32 sig_type=std_logic lab=switch_gate}
 N 460 -300 480 -300 {lab=vss}
 C {lab_pin.sym} 480 -300 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {150 um for about 16 ohm on at tt. More fingers
+T {130 um for about 19 ohm on at tt. More fingers
 lower the on-resistance in the model but raise
-the off coupling, so 22 keep it under 7 fF.} 520 -360 0 0 0.2 0.2 {}
+the off coupling, which sets K in gain mode.} 520 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 -300 0 0 {name=C_S2
 model=cap_cmim
-w=45e-6
-l=45e-6
+w=58e-6
+l=58e-6
 m=1
 spiceprefix=X}
 N 840 -330 840 -350 {lab=switch_source}

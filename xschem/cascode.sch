@@ -14,12 +14,12 @@ C {iopin.sym} 100 -900 0 0 {name=p_vcc_lna lab=vcc_lna}
 C {ipin.sym} 220 -900 0 0 {name=p_gain_en_b lab=gain_en_b}
 C {iopin.sym} 340 -900 0 0 {name=p_vss lab=vss}
 T {input coupling} -40 -840 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -740 0 0 {name=C_in model=cap_cmim w=11.05u l=11.05u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -740 0 0 {name=C_in model=cap_cmim w=12.25u l=12.25u m=1 spiceprefix=X}
 N 0 -770 0 -790 {lab=rf_in}
 C {lab_pin.sym} 0 -790 3 0 {name=l1 sig_type=std_logic lab=rf_in}
 N 0 -710 0 -690 {lab=base}
 C {lab_pin.sym} 0 -690 1 0 {name=l2 sig_type=std_logic lab=base}
-T {C_in 185 fF, sized with L_B for the input match.
+T {C_in 225 fF, sized with L_B for the input match.
 In bypass it is the shunt load seen at rf_in} 40 -780 0 0 0.25 0.25 {}
 T {gain device, 8 separate units} -40 -640 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 60 -520 0 0 {name=Q1_1 model=npn13G2 spiceprefix=X Nx=1}
@@ -216,19 +216,20 @@ resistors, so the Q2 base tracks vcc_lna while the header
 ramps. A base cap to vss alone lags by about 0.6 V there
 and puts 1.7 V across Q2.} 2000 -200 0 0 0.25 0.25 {}
 T {output} -40 -140 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -40 0 0 {name=R_O w=2u l=0.93u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -40 0 0 {name=R_O w=2u l=1.48u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 0 -70 0 -90 {lab=coll}
 C {lab_pin.sym} 0 -90 3 0 {name=l77 sig_type=std_logic lab=coll}
 N 0 -10 0 10 {lab=vcc_lna}
 C {lab_pin.sym} 0 10 1 0 {name=l78 sig_type=std_logic lab=vcc_lna}
-T {R_O 155 ohm across L_O, flattens the gain
+T {R_O about 230 ohm across L_O, flattens the gain
 and keeps K above 1 with the off switch in place} 30 -70 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -40 0 0 {name=C_out model=cap_cmim w=14.55u l=14.55u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -40 0 0 {name=C_out model=cap_cmim w=13.6u l=13.6u m=1 spiceprefix=X}
 N 400 -70 400 -90 {lab=coll}
 C {lab_pin.sym} 400 -90 3 0 {name=l79 sig_type=std_logic lab=coll}
 N 400 -10 400 10 {lab=rf_out}
 C {lab_pin.sym} 400 10 1 0 {name=l80 sig_type=std_logic lab=rf_out}
-T {C_out 320 fF, output match with L_O} 440 -70 0 0 0.25 0.25 {}
+T {C_out 280 fF, output match with L_O. Kept small,
+since in bypass it loads rf_out through the clamp} 440 -70 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -40 0 0 {name=C_VCC_1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 N 800 -70 800 -90 {lab=vcc_lna}
 C {lab_pin.sym} 800 -90 3 0 {name=l81_1 sig_type=std_logic lab=vcc_lna}
@@ -251,7 +252,7 @@ N 1040 -10 1040 10 {lab=vss}
 C {lab_pin.sym} 1040 10 1 0 {name=l82_4 sig_type=std_logic lab=vss}
 T {C_VCC 20 pF supply decoupling} 840 -70 0 0 0.25 0.25 {}
 T {bypass clamps, on when gain_en_b is high} -40 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 180 0 0 {name=M_CB l=0.45u w=88u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 180 0 0 {name=M_CB l=0.45u w=104u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 20 150 20 130 {lab=base}
 C {lab_pin.sym} 20 130 3 0 {name=l83 sig_type=std_logic lab=base}
 N -20 180 -40 180 {lab=gain_en_b}
@@ -260,9 +261,9 @@ N 20 210 20 230 {lab=vss}
 C {lab_pin.sym} 20 230 1 0 {name=l85 sig_type=std_logic lab=vss}
 N 20 180 40 180 {lab=vss}
 C {lab_pin.sym} 40 180 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {20 ohm on, well below the 86 ohm of C_in at 10 GHz.
+T {About 17 ohm on, well below the 70 ohm of C_in at 10 GHz.
 Its off capacitance is part of the input match} 40 120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 180 0 0 {name=M_CC l=0.45u w=296u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 180 0 0 {name=M_CC l=0.45u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 620 150 620 130 {lab=coll}
 C {lab_pin.sym} 620 130 3 0 {name=l87 sig_type=std_logic lab=coll}
 N 580 180 560 180 {lab=gain_en_b}
@@ -271,7 +272,7 @@ N 620 210 620 230 {lab=vss}
 C {lab_pin.sym} 620 230 1 0 {name=l89 sig_type=std_logic lab=vss}
 N 620 180 640 180 {lab=vss}
 C {lab_pin.sym} 640 180 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {6 ohm on, well below the 50 ohm of C_out at 10 GHz,
+T {About 5 ohm on, well below the 57 ohm of C_out at 10 GHz,
 so the L_O and C_out resonator is shorted} 640 120 0 0 0.25 0.25 {}
 T {estimated wire loads, replaced by extraction} -40 300 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 20 400 0 0 {name=CP_RF_IN model=cparasitic C=10f spiceprefix=X}
