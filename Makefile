@@ -1,5 +1,7 @@
 # Bypass LNA build
 
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
@@ -43,13 +45,15 @@ $(VENV)/.done: requirements.txt
 test: venv
 	$(VENV)/bin/pytest -v tests
 
-# every bench once at the typical corner
+# every bench once at the typical corner, then a table of what each printed
 sim: netlist venv
+	@mkdir -p build/sim
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt | tee build/sim/$$bench.log; \
 	done
-	@cat build/signoff/*.sim.*/spec/table.md
+	@echo "== figures at tt (schematic)"
+	@for bench in $(BENCHES); do grep -h "^$$bench tt: " build/sim/$$bench.log; done
 
 # build, tests and the whole sign-off
 check: netlist venv test

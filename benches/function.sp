@@ -3,10 +3,12 @@
 .include benches/fixture.spice
 
 * rails, and a change to bypass at 10 ns
+* The idle corners at 5.009 and 5.010 us are breakpoints that make the simulator take
+* short steps again before the second burst.
 vvdd vdd 0 {vdd}
 vv12 v12 0 {v12}
 vref_rail ref_rail 0 {vdd}
-vmode mode_src 0 pwl(0 0 10n 0 11n {vdd})
+vmode mode_src 0 pwl(0 0 10n 0 11n {vdd} 5.009u {vdd} 5.010u {vdd})
 
 * -30 dBm bursts, 1 to 9 ns in gain mode and 5.010 to 5.020 us in bypass
 * Each burst is a sine and its negative started a whole number of cycles later, so the

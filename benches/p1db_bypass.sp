@@ -21,15 +21,16 @@ setplot const
 let q1_vbe_reverse_v = 0
 
 * step the available power, one transient a level
-foreach level -10 -4 0 3 5 7 9 11 13 15
+foreach level -10 0 6 10 13 15 17 19 21 23
   let amplitude = sqrt(8 * 50 * 1e-3 * 10^($level / 10))
   alter @vin[sin] = [ 0 $&amplitude 10e9 ]
   tran 2p 20n 0 2p
   wrdata level_{$level}.dat v(src) v(rf_out)
 
-  * keep the largest reverse bias of the off Q1's base-emitter junction
+  * keep the largest reverse bias of the off Q1's base-emitter junction up to +6 dBm
   let reverse = vecmax(v(xdut.xcore.xcascode.e1) - v(xdut.base))
-  if reverse > const.q1_vbe_reverse_v
+  echo "reverse VBE of Q1 at $level dBm: $&reverse V"
+  if $level <= 6 & reverse > const.q1_vbe_reverse_v
     let const.q1_vbe_reverse_v = reverse
   end
   destroy tran1

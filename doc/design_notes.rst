@@ -6,7 +6,7 @@ Each note records a design failure met while the circuit was built, with its cau
 Bypass switch DC blocks
 -----------------------
 
-With Cs1 and Cs2 of 1.5 to 1.74 pF, no width of M_sw met bypass S21 of -4 dB, S11 of -11 dB and a port coupling of 7 fF in gain mode together at tt. The blocks' series reactance (about -10 ohm each at 10 GHz) had to be cancelled by L_S, and the larger L_S raised the gain-mode coupling through the off switch. The blocks were raised to 3 pF (45 um square), M_sw to 150 um in 22 fingers and the gate clamp to 120 um, with L_S at 0.65 nH. The switch-alone bench then gave -3.90 dB, -11.6 dB and 6.8 fF at tt. The bottom-plate capacitance of the larger blocks is not in the kit's model and is left to extraction.
+With Cs1 and Cs2 of 1.5 to 1.74 pF, no width of M_sw met bypass S21 of -4 dB, S11 of -11 dB and a port coupling of 7 fF in gain mode together at tt. The blocks' series reactance (about -10 ohm each at 10 GHz) had to be cancelled by L_S, and the larger L_S raised the gain-mode coupling through the off switch. The blocks were raised to 3 pF (45 um square), M_sw to 150 um in 22 fingers and the gate clamp to 120 um, with L_S at 0.65 nH. The switch-alone bench then gave -3.90 dB, -11.6 dB and 6.8 fF at tt. The bottom-plate capacitance of the larger blocks is not in the kit's model and is left to extraction. The corner search of the input-match note below later set the blocks to 5 pF, M_sw to 130 um and L_S to 0.56 nH.
 
 Bypass path without a series coil
 ---------------------------------
@@ -22,3 +22,36 @@ Bias enable delay
 -----------------
 
 A 240 kohm delay resistor released the mirror 220 ns after vcc_lna started to rise. It was raised to about 290 kohm (287 ns at tt). The delay capacitor is emptied by an NMOS in bypass, and bias_en is formed by a NOR with gain_en_b, so the mirror is removed one gate after a change to bypass and does not wait for the capacitor.
+
+Mirror emitter resistor
+-----------------------
+
+With R_EB near 500 ohm the mirror gave Q1 only 6.7 mA at tt, because Q1 runs at four times the current density of QB and the models' emitter resistance, L_E's resistance and self-heating shift the balance. R_EB was raised to 700 ohm (rppd 1 um by 2.46 um), which gives 7.8 mA with the bench's reference mirror (0.242 mA into iref) in sp_gain at tt. QB's emitter then sits at about 167 mV and Q1's at about 107 mV.
+
+Input match bandwidth
+---------------------
+
+The input match is C_in in series with L_B to AC ground, a single L section. It must transform the Q1 base (about 520 ohm in parallel form at 10 GHz) to 50 ohm, so its loaded Q is near 3. The first cut had S11 of -29 dB at 10 GHz but -7.0 dB at 8.5 GHz at tt and -4.8 dB at ff_cold, where the match moves up to 10.5 GHz. A search over C_in, C_out, R_O, L_B, L_E, L_O, L_S, the clamp widths, the switch width and its DC blocks at all five corners (scratch decks, sp only) centred the match lower and widened it by loading the output more (R_O from 155 to about 230 ohm). Gain-mode S11 is now at most -8.8 dB at every corner in ``signoff run``. The price is gain at the band edges, which is the open item below.
+
+Gain and bypass loss at ss_hot
+------------------------------
+
+Two attempts are recorded so far. The first tuned the coils, C_in, C_out and the clamps on the block bench and gave a least S21 of 12.6 dB at ss_hot, with S11 of -6.4 dB at tt. The second was the corner search of the note above, which holds every gain-mode S11 and K row but leaves a least S21 of 11.33 dB at ss_hot (the centre is 13.5 dB) and a bypass loss of 6.97 dB at ss_hot, both from ``signoff run`` on the schematic. Both rows are in ``signoff/pending``. The gain is limited by the narrow L-section matches at 7.2 mA (the mirror delivers less current at 85 C), and the bypass loss by the on-resistance of the switch and the clamped C_out at the slow hot corner. A third element in the input match or a higher collector current at hot are the candidates for the next attempt.
+
+Q1 collector on a change to gain mode
+-------------------------------------
+
+The modes bench gave a VCE of 1.71 V on Q1 at tt about 0.4 us after each change to gain mode. The Q2 base follows vcc_lna at once, but the mirror is released only after the header is up, so Q1 carries no current and Q2 leaves its emitter (the Q1 collector) a few hundred mV below its base. A 10 kohm rhigh bleed (R_BLEED, about 0.1 mA in gain mode) from the Q1 collector to vss holds that node a full VBE below the Q2 base.
+
+Q2 during the header ramp
+-------------------------
+
+With the bleed in place, Q2 reached 1.68 V while vcc_lna rose. The 5 pF base capacitor to vss made the Q2 base lag vcc_lna by about 0.6 V through the 20 kohm divider. The capacitor now goes from the Q2 base to vcc_lna (C_B2, 5 pF), with 1 pF (C_B2B) to vss, in the ratio of the resistors. The base then follows vcc_lna without lag, and vcc_lna is itself decoupled by 20 pF, so the base stays at AC ground. The largest VCE in ``signoff run`` is 1.42 V, at ff_hot.
+
+Bench traps
+-----------
+
+- The kit's xschem rc file sources the rules of the kit named by the PDK variable, which names another kit in this shell. The netlists came out with every project symbol missing. The Makefile sets PDK=ihp-sg13g2 for xschem and fails on a netlist with a missing symbol.
+- ``wrs2p`` writes no file without an Rbase vector and ngspice still exits 0. The S-parameter decks set ``.csparam Rbase=50``.
+- In the function bench the simulator stepped over the 10 GHz bursts with steps of 5.7 ps (17 a cycle) and, after the long quiet stretch, of 5 ns. The deck sets ``trtol=1`` and places idle breakpoints just before the second burst. The gain-mode figure then agrees with the small-signal S21 at 10 GHz within 0.1 dB.
+- The bypass P1dB lies above +15 dBm at tt, so the first set of levels (up to +15 dBm) never reached the 1 dB point and the measurement failed. The levels now run to +23 dBm.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked each case by hand from the kit's model cards. A second review of the plan added one case (S1). The table gives each failing case, its severity, the fix taken and the row or test that covers it. Rows named here are rows of ``signoff/bypass_lna.limits.toml`` and are run by ``signoff run`` at every corner unless the row names fewer.
+The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked each case by hand from the kit's model cards. A second review of the plan added one case (S1), which was then run on the switch alone. The table gives each failing case, its severity, the fix taken and the row or test that covers it. Rows named here are rows of ``signoff/bypass_lna.limits.toml`` and are run by ``signoff run`` at every corner unless the row names fewer.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - minor
      - A 2 x 100 kohm divider halves the time constant, and bypass_db is taken 5 us after a change from gain mode.
      - function (function_bypass)
+   * - S1
+     - The bypass path has no inductance to absorb C_in and C_out, which the clamps turn into shunt capacitors at both ports. Worked from the plan's figures, S11 is -5.3 dB at 11.5 GHz, and clamp resistance trades it against loss at ss_hot. A switch-alone deck with 145 fF in series with 20 ohm at each port and no series coil gave S11 of -6.5 dB and S21 of -5.4 dB at 11.5 GHz at ss_hot.
+     - serious
+     - A series coil L_S (0.56 nH, Q = 10, outside the drawn core) from the switch to rf_out forms a low-pass pi section with the two shunt capacitors. The DC blocks were raised to 5 pF so that L_S stays small.
+     - sp_bypass (bypass_loss, bypass_s11) at every corner, and the project's own row bypass_s11_no_series_coil_case at ss_hot
