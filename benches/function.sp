@@ -31,5 +31,7 @@ save v(src) v(rf_out)
 option trtol=1
 tran 2p 5.021u 0 20n
 wrdata function.dat v(src) v(rf_out)
+* CPU time of the analyses (Total analysis time) and wall time, for the run log
+rusage
 .endc
 .end

@@ -34,5 +34,7 @@ let i_lna = @r.xdut.xle.r1[i]
 let vce1 = v(xdut.xcore.xcascode.mid) - v(xdut.xcore.xcascode.e1)
 let vce2 = v(xdut.coll) - v(xdut.xcore.xcascode.mid)
 wrdata modes_bypass.dat i_lna vce1 vce2
+* CPU time of the analyses (Total analysis time) and wall time, for the run log
+rusage
 .endc
 .end

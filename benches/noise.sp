@@ -20,5 +20,7 @@ op
 noise v(rf_out) vin lin 21 9e9 11e9
 setplot noise1
 wrdata noise.dat inoise_spectrum
+* CPU time of the analyses (Total analysis time) and wall time, for the run log
+rusage
 .endc
 .end

@@ -37,5 +37,7 @@ foreach level -10 0 6 10 13 15 17 19 21 23
   setplot const
 end
 print q1_vbe_reverse_v
+* CPU time of the analyses (Total analysis time) and wall time, for the run log
+rusage
 .endc
 .end

@@ -26,5 +26,7 @@ foreach level -40 -30 -24 -21 -19 -17 -15 -13 -11 -9
   wrdata level_{$level}.dat v(src) v(rf_out)
   destroy tran1
 end
+* CPU time of the analyses (Total analysis time) and wall time, for the run log
+rusage
 .endc
 .end

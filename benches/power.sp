@@ -40,5 +40,7 @@ let gain_mw = (-vdd_gain * vdd_v - v12_gain * v12_v + ref_gain * vdd_v) * 1e3
 let bypass_uw = (-vdd_bypass * vdd_v - v12_bypass * v12_v + ref_bypass * vdd_v) * 1e6
 let idle_vdd_ma = -vdd_gain * 1e3
 print gain_mw bypass_uw idle_vdd_ma
+* CPU time of the analyses (Total analysis time) and wall time, for the run log
+rusage
 .endc
 .end

@@ -17,5 +17,7 @@ vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 op
 sp lin 61 7e9 13e9
 wrs2p sp_bypass.s2p
+* CPU time of the analyses (Total analysis time) and wall time, for the run log
+rusage
 .endc
 .end

@@ -19,5 +19,7 @@ let q1_ic_ma = @r.xdut.xle.r1[i] * 1e3
 print q1_ic_ma
 sp lin 291 1e9 30e9
 wrs2p sp_gain.s2p
+* CPU time of the analyses (Total analysis time) and wall time, for the run log
+rusage
 .endc
 .end

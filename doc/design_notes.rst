@@ -36,7 +36,16 @@ The input match is C_in in series with L_B to AC ground, a single L section. It 
 Gain and bypass loss at ss_hot
 ------------------------------
 
-Two attempts are recorded so far. The first tuned the coils, C_in, C_out and the clamps on the block bench and gave a least S21 of 12.6 dB at ss_hot, with S11 of -6.4 dB at tt. The second was the corner search of the note above, which holds every gain-mode S11 and K row but leaves a least S21 of 11.33 dB at ss_hot (the centre is 13.5 dB) and a bypass loss of 6.97 dB at ss_hot, both from ``signoff run`` on the schematic. Both rows are in ``signoff/pending``. The gain is limited by the narrow L-section matches at 7.2 mA (the mirror delivers less current at 85 C), and the bypass loss by the on-resistance of the switch and the clamped C_out at the slow hot corner. A third element in the input match or a higher collector current at hot are the candidates for the next attempt.
+Two attempts on both rows came first. The first tuned the coils, C_in, C_out and the clamps on the block bench and gave a least S21 of 12.6 dB at ss_hot, with S11 of -6.4 dB at tt. The second was the corner search of the note above, which holds every gain-mode S11 and K row but leaves a least S21 of 11.33 dB at ss_hot (the centre is 13.5 dB) and a bypass loss of 6.97 dB at ss_hot, both from ``signoff run`` on the schematic. The gain is limited by the narrow L-section matches and by the collector current, which sp_gain prints as 6.43 mA at ss_hot against 7.71 mA at tt. A third element in the input match, or a bias that holds the current at the hot corner within the power limit (the mismatch run already reaches 21.6 mW of 22), are the candidates for the gain's third attempt.
+
+The third attempt on the bypass loss looked for where the loss arises, with ``signoff sim`` of sp_bypass and sp_gain at tt, ss_hot and ff_cold on scratch copies of the schematic:
+
+- S11 in bypass is nearly flat at -8.3 dB at ss_hot and -8.7 dB at tt, and S21 falls with frequency from -5.4 dB at 7.5 GHz. The loss is dissipation in series and shunt resistance, not mismatch, which costs only about 0.7 dB.
+- M_sw at 200 um (34 fingers) gave -5.80 dB at ss_hot and -4.29 dB at tt, but its off capacitance coupled the ports in gain mode: K fell to 0.79 at tt and 0.73 at ff_cold, and the least gain to 10.68 dB at ss_hot.
+- M_sw at 1000 um gave -4.03 dB at ss_hot and -3.24 dB at tt. About 3 dB of the loss at ss_hot is therefore outside the switch: C_in and C_out in series with the on-resistance of the base and collector clamps, shunted to vss at both ports.
+- The clamps at 400 um (base) and 1200 um (collector) with the 130 um switch gave -6.00 dB at ss_hot and S11 of -7.23 dB, but their off capacitance detuned the gain-mode match: the least gain fell to 5.8 dB at ss_hot.
+
+The loss is set by the on-resistance times the off capacitance of the hv switch and of the hv clamps, each traded against the gain-mode match and K. None of the three attempts meets the row, and the circuit stays as it was. bypass_loss and function_bypass (-6.40 dB at ss_hot in the whole-circuit transient) stay in ``signoff/pending`` until the whole specification is built. A retune of both matches with larger clamps is the next candidate.
 
 Q1 collector on a change to gain mode
 -------------------------------------

@@ -1,6 +1,6 @@
 # X-band bypass LNA in IHP SG13G2
 
-This IP is the first stage of the X-band receive path of a phased-array radio chip. In gain mode it is a single-stage npn13G2 cascode with inductive emitter degeneration that gives at least 12 dB from 8.5 to 11.5 GHz. For strong signals a static pin powers the cascode down and closes a series sg13_hv NMOS switch from rf_in to rf_out. The switch's gate is fed from the 2.4 V rail through a 20 kohm rhigh resistor, so it follows the signal and the switch keeps a constant gate-source voltage at large swing. Its source and drain sit at 0.6 V behind 5 pF DC blocks, so +6 dBm into 50 ohm never forward-biases its junctions.
+This IP is the first stage of the X-band receive path of a phased-array radio chip. In gain mode it is a single-stage npn13G2 cascode with inductive emitter degeneration, specified for at least 12 dB from 8.5 to 11.5 GHz (met at tt and four of five corners on the schematic; 11.3 dB at ss_hot is still open). For strong signals a static pin powers the cascode down and closes a series sg13_hv NMOS switch from rf_in to rf_out. The switch's gate is fed from the 2.4 V rail through a 20 kohm rhigh resistor, so it follows the signal and the switch keeps a constant gate-source voltage at large swing. Its source and drain sit at 0.6 V behind 5 pF DC blocks, so +6 dBm into 50 ohm never forward-biases its junctions.
 
 ```
  rf_in --+----------- Cs1 -- M_sw (hv nmos, bootstrapped gate) -- Cs2 -- sw_out --[L_S]--+-- rf_out
@@ -28,7 +28,34 @@ The cascode, the switch and the bias mirror form one drawn cell, lna_core. The c
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (xschem netlists of lna_core and mode_driver, with the lumped coils), from `make check` on 2026-12-22, whose `signoff run signoff/bypass_lna.toml` ended SIGNOFF OPEN with the circuit of this commit. "Worst" is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), or over the 20 fixed-seed mismatch samples at tt where the row says so. No layout is drawn yet, so there are no extracted figures.
+
+| Row | Limit | tt | Worst (where) | Status |
+|---|---|---|---|---|
+| Gain-mode S21, least over 8.5 to 11.5 GHz | at least 12 dB | 12.67 dB | 11.33 dB (ss_hot) | missed at ss_hot, pending |
+| Gain-mode S11, greatest over the band | at most -8 dB | -9.70 dB | -8.81 dB (ss_cold) | met |
+| Noise figure at 10 GHz, 290 K source | at most 4 dB | 2.31 dB | 2.89 dB (ss_hot) | met |
+| Gain-mode input P1dB at 10 GHz | at least -18 dBm | -11.87 dBm | -12.39 dBm (ss_hot) | met |
+| Bypass S21 (loss), least over the band | at least -6 dB | -5.10 dB | -6.97 dB (ss_hot) | missed at ss_hot, pending |
+| Bypass S11, greatest over the band | at most -7 dB | -8.72 dB | -8.27 dB (ss_hot) | met |
+| Bypass input P1dB at 10 GHz | at least 3 dBm (stretch 6) | 16.03 dBm | 12.98 dBm (ss_cold) | met, stretch met |
+| Gain-mode power, both rails and iref | at most 22 mW | 19.57 mW | | met |
+| Bypass power | at most 20 uW | 7.20 uW | | met |
+| Rollett K, least over 1 to 30 GHz | at least 1 | 1.156 | 1.076 (ff_cold) | met |
+| abs(S11 S22 - S12 S21), greatest over 1 to 30 GHz | at most 1 | 0.975 | 0.980 (ss_cold) | met |
+| Power-up to settled gain-mode bias | at most 5 us | 0.50 us | 0.72 us (ss_cold) | met |
+| Power-up to settled bypass | at most 5 us | 0 us | 0 us | met |
+| Bypass to gain, settled bias | at most 5 us | 0.45 us | 0.67 us (ss_cold) | met |
+| Gain to bypass, settled | at most 5 us | 0.0015 us | 0.0018 us (ss_hot) | met |
+| Largest VCE of Q1 and Q2, power-up and mode changes | at most 1.5 V | 1.26 V | 1.42 V (ff_hot) | met |
+| Whole-circuit transient gain at 10 GHz, gain mode | at least 12 dB | 14.58 dB | 13.35 dB (ss_hot) | met |
+| Whole-circuit transient gain at 10 GHz, bypass, 5 us after a change | at least -6 dB | -4.69 dB | -6.40 dB (ss_hot) | met at tt, missed at ss_hot, pending |
+| Gain-mode S21 over 20 mismatch samples | at least 12 dB | | 12.61 dB (tt sample 6) | met |
+| Gain-mode power over 20 mismatch samples | at most 22 mW | | 21.60 mW (tt sample 20) | met |
+| Bypass S11 at ss_hot with the off cascode's shunt caps (review case S1, own row) | at most -7 dB | | -8.27 dB (ss_hot) | met |
+| Model against transistors, S21 at 10 GHz, both modes | at most 1 dB | | | model not built, pending |
+
+The rows that miss, and why, are in `signoff/pending` and doc/design_notes.rst.
 
 ## Using it
 
