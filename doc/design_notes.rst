@@ -45,7 +45,14 @@ The third attempt on the bypass loss looked for where the loss arises, with ``si
 - M_sw at 1000 um gave -4.03 dB at ss_hot and -3.24 dB at tt. About 3 dB of the loss at ss_hot is therefore outside the switch: C_in and C_out in series with the on-resistance of the base and collector clamps, shunted to vss at both ports.
 - The clamps at 400 um (base) and 1200 um (collector) with the 130 um switch gave -6.00 dB at ss_hot and S11 of -7.23 dB, but their off capacitance detuned the gain-mode match: the least gain fell to 5.8 dB at ss_hot.
 
+A small-signal scratch deck (not kept) of the devices alone at 1 GHz (kit models, gate at the rail) gave the on-resistances behind this: M_sw 19.9 ohm at tt and 29.7 ohm at ss, 85 C and 2.28 V; the base clamp 16.6 and 23.1 ohm; the collector clamp 4.3 and 5.9 ohm. At 11.5 GHz C_in is about 62 ohm, so C_in in series with the base clamp is a shunt of about 5 mS at rf_in at ss_hot, a quarter of the port's 20 mS.
+
 The loss is set by the on-resistance times the off capacitance of the hv switch and of the hv clamps, each traded against the gain-mode match and K. None of the three attempts meets the row, and the circuit stays as it was. bypass_loss and function_bypass (-6.40 dB at ss_hot in the whole-circuit transient) stay in ``signoff/pending`` until the whole specification is built. A retune of both matches with larger clamps is the next candidate.
+
+Reverse VBE of Q1 above the bypass P1dB
+---------------------------------------
+
+The bypass P1dB bench runs to +23 dBm to reach the 1 dB point. Its log gives the largest reverse base-emitter voltage of the off Q1 at each level (``signoff run`` of ``make check``, schematic): 0.13 V at +6 dBm at tt and 0.19 V at ss_hot, but 1.03 V at +17 dBm at ss_hot, 1.87 V at +21 dBm at tt and 1.18 V at +23 dBm at ff_cold, past the 1.0 V BVEBO of the review's case R2. The base clamp's on-resistance (23 ohm at ss_hot) leaves part of the rf_in swing on the base through C_in, and that swing grows once the switch compresses. The printed figure q1_vbe_reverse_v is kept over the levels up to +6 dBm, the largest signal the specification names for bypass, and the higher levels serve only to find the 1 dB point. Not fixed: the datasheet must give an absolute maximum input in bypass of +15 dBm (0.65 V reverse at ss_hot), and that item is on the pending list with the datasheet.
 
 Q1 collector on a change to gain mode
 -------------------------------------

@@ -37,7 +37,7 @@ N 20 30 20 10 {lab=eb}
 C {lab_pin.sym} 20 10 3 0 {name=l9 sig_type=std_logic lab=eb}
 N 20 90 20 110 {lab=vss}
 C {lab_pin.sym} 20 110 1 0 {name=l10 sig_type=std_logic lab=vss}
-T {R_EB 700 ohm gives 8.0 mA in Q1. It is set with the model's own
+T {R_EB 700 ohm gives 7.7 mA in Q1 at tt (sp_gain), for 8 mA planned. It is set with the model's own
 emitter resistance, L_E's DC resistance and self-heating, and sits above
 the 12 ohm of R_E1 scaled by 32 because Q1 runs at four times the current density of QB.} 60 30 0 0 0.25 0.25 {}
 T {decoupling} 500 -180 0 0 0.25 0.25 {}

@@ -161,7 +161,8 @@ C {lab_pin.sym} 840 430 0 1 {name=l83 sig_type=std_logic lab=bias_mid}
 N 840 510 840 530 {lab=switch_source}
 C {lab_pin.sym} 840 530 0 1 {name=l85 sig_type=std_logic lab=switch_source}
 T {10 kohm each. They hold 0.6 V under the junctions,
-so at +6 dBm they see under 0.1 V forward.} 920 400 0 0 0.2 0.2 {}
+so at +6 dBm the drain still sits 23 mV above vss
+at ss_hot (p1db_bypass with these nodes printed, schematic).} 920 400 0 0 0.2 0.2 {}
 T {Estimated wire loads, removed once drawn} 0 600 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 40 720 0 0 {name=C_WIRE_IN model=cparasitic C=10f spiceprefix=X}
 N 40 690 40 670 {lab=sw_in}
