@@ -57,6 +57,8 @@ Figures from the schematic (xschem netlists of lna_core and mode_driver, with th
 
 The rows that miss, and why, are in `signoff/pending` and doc/design_notes.rst.
 
+In bypass, keep the input at or below +15 dBm. Above that the off Q1's reverse base-emitter voltage passes 1.0 V (1.03 V at +17 dBm at ss_hot, from the same run's p1db_bypass log); doc/design_notes.rst gives the figures.
+
 ## Using it
 
 You need `signoff`, the project's sign-off command, on your PATH, as well as xschem, ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. Python packages (numpy, scikit-rf, matplotlib, pytest) are installed into `build/venv` by the Makefile.
