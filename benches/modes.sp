@@ -17,13 +17,13 @@ rload rf_out 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save @r.xdut.xle.r1[i] xdut.coll xdut.xcore.xcascode.mid xdut.xcore.xcascode.e1 vdd
+save @r.xdut.xle.r1[i] xdut.coll xdut.mid xdut.e1 vdd
 
 * power up in gain mode, then change modes
 tran 2n 30u 0 5n uic
 let i_lna = @r.xdut.xle.r1[i]
-let vce1 = v(xdut.xcore.xcascode.mid) - v(xdut.xcore.xcascode.e1)
-let vce2 = v(xdut.coll) - v(xdut.xcore.xcascode.mid)
+let vce1 = v(xdut.mid) - v(xdut.e1)
+let vce2 = v(xdut.coll) - v(xdut.mid)
 wrdata modes_gain.dat i_lna vce1 vce2
 
 * power up in bypass mode
@@ -31,8 +31,8 @@ let rail = v(vdd)[length(v(vdd)) - 1]
 alter @vmode[pwl] = [ 0 0 10e-9 0 110e-9 $&rail 40e-6 $&rail ]
 tran 2n 10u 0 5n uic
 let i_lna = @r.xdut.xle.r1[i]
-let vce1 = v(xdut.xcore.xcascode.mid) - v(xdut.xcore.xcascode.e1)
-let vce2 = v(xdut.coll) - v(xdut.xcore.xcascode.mid)
+let vce1 = v(xdut.mid) - v(xdut.e1)
+let vce2 = v(xdut.coll) - v(xdut.mid)
 wrdata modes_bypass.dat i_lna vce1 vce2
 * CPU time of the analyses (Total analysis time) and wall time, for the run log
 rusage

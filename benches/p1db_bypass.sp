@@ -16,7 +16,7 @@ rload rf_out 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(src) v(rf_out) xdut.base xdut.xcore.xcascode.e1
+save v(src) v(rf_out) xdut.base xdut.e1
 setplot const
 let q1_vbe_reverse_v = 0
 
@@ -28,7 +28,7 @@ foreach level -10 0 6 10 13 15 17 19 21 23
   wrdata level_{$level}.dat v(src) v(rf_out)
 
   * keep the largest reverse bias of the off Q1's base-emitter junction up to +6 dBm
-  let reverse = vecmax(v(xdut.xcore.xcascode.e1) - v(xdut.base))
+  let reverse = vecmax(v(xdut.e1) - v(xdut.base))
   echo "reverse VBE of Q1 at $level dBm: $&reverse V"
   if $level <= 6 & reverse > const.q1_vbe_reverse_v
     let const.q1_vbe_reverse_v = reverse

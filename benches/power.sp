@@ -26,10 +26,10 @@ meas tran v12_bypass avg i(vv12) from=35u to=40u
 meas tran ref_bypass avg i(vmeas_iref) from=35u to=40u
 
 * bias of Q1 and Q2 in gain mode
-let q1_vce = v(xdut.xcore.xcascode.mid) - v(xdut.xcore.xcascode.e1)
-let q1_vbc = v(xdut.base) - v(xdut.xcore.xcascode.mid)
-let q2_vce = v(xdut.coll) - v(xdut.xcore.xcascode.mid)
-let q2_vbc = v(xdut.xcore.xcascode.cb2) - v(xdut.coll)
+let q1_vce = v(xdut.mid) - v(xdut.e1)
+let q1_vbc = v(xdut.base) - v(xdut.mid)
+let q2_vce = v(xdut.coll) - v(xdut.mid)
+let q2_vbc = v(xdut.cb2) - v(xdut.coll)
 meas tran q1_vce_v avg q1_vce from=15u to=20u
 meas tran q1_vbc_v avg q1_vbc from=15u to=20u
 meas tran q2_vce_v avg q2_vce from=15u to=20u

@@ -53,7 +53,7 @@ N 620 -50 620 -30 {lab=vss}
 C {lab_pin.sym} 620 -30 1 0 {name=l12_2 sig_type=std_logic lab=vss}
 T {C_VB 10 pF} 580 -110 0 0 0.25 0.25 {}
 T {bypass pull-down} 500 120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 220 0 0 {name=M_PD l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_rf_nmos.sym} 540 220 0 0 {name=M_PD l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos rfmode=1 spiceprefix=X}
 N 560 190 560 170 {lab=vb}
 C {lab_pin.sym} 560 170 3 0 {name=l13 sig_type=std_logic lab=vb}
 N 520 220 500 220 {lab=gain_en_b}

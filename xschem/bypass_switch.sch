@@ -36,12 +36,13 @@ N 40 -270 40 -250 {lab=switch_drain}
 C {lab_pin.sym} 40 -250 0 1 {name=l24 sig_type=std_logic lab=switch_drain}
 T {5 pF each. Large DC blocks leave less for L_S to
 cancel, and the smaller coil has less series loss.} 120 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 -300 0 0 {name=M_SW
+C {sg13g2_pr/sg13_hv_rf_nmos.sym} 440 -300 0 0 {name=M_SW
 l=0.45u
 w=130u
 ng=22
 m=1
 model=sg13_hv_nmos
+rfmode=1
 spiceprefix=X
 }
 N 460 -330 460 -350 {lab=switch_drain}
@@ -80,12 +81,13 @@ N 40 50 40 70 {lab=switch_gate}
 C {lab_pin.sym} 40 70 0 1 {name=l46 sig_type=std_logic lab=switch_gate}
 T {20 kohm, so the gate follows the signal
 and the on switch is bootstrapped.} 120 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 20 0 0 {name=M_CLAMP
+C {sg13g2_pr/sg13_hv_rf_nmos.sym} 440 20 0 0 {name=M_CLAMP
 l=0.45u
 w=120u
 ng=8
 m=1
 model=sg13_hv_nmos
+rfmode=1
 spiceprefix=X
 }
 N 460 -10 460 -30 {lab=switch_gate}

@@ -13,6 +13,9 @@ C {iopin.sym} -20 -900 0 0 {name=p_coll lab=coll}
 C {iopin.sym} 100 -900 0 0 {name=p_vcc_lna lab=vcc_lna}
 C {ipin.sym} 220 -900 0 0 {name=p_gain_en_b lab=gain_en_b}
 C {iopin.sym} 340 -900 0 0 {name=p_vss lab=vss}
+C {iopin.sym} -20 -860 0 0 {name=p_e1 lab=e1}
+C {iopin.sym} 100 -860 0 0 {name=p_mid lab=mid}
+C {iopin.sym} 220 -860 0 0 {name=p_cb2 lab=cb2}
 T {input coupling} -40 -840 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -740 0 0 {name=C_in model=cap_cmim w=12.25u l=12.25u m=1 spiceprefix=X}
 N 0 -770 0 -790 {lab=rf_in}
@@ -252,7 +255,7 @@ N 1040 -10 1040 10 {lab=vss}
 C {lab_pin.sym} 1040 10 1 0 {name=l82_4 sig_type=std_logic lab=vss}
 T {C_VCC 20 pF supply decoupling} 840 -70 0 0 0.25 0.25 {}
 T {bypass clamps, on when gain_en_b is high} -40 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 180 0 0 {name=M_CB l=0.45u w=104u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_rf_nmos.sym} 0 180 0 0 {name=M_CB l=0.45u w=104u ng=16 m=1 model=sg13_hv_nmos rfmode=1 spiceprefix=X}
 N 20 150 20 130 {lab=base}
 C {lab_pin.sym} 20 130 3 0 {name=l83 sig_type=std_logic lab=base}
 N -20 180 -40 180 {lab=gain_en_b}
@@ -263,7 +266,7 @@ N 20 180 40 180 {lab=vss}
 C {lab_pin.sym} 40 180 0 1 {name=l86 sig_type=std_logic lab=vss}
 T {About 17 ohm on, well below the 70 ohm of C_in at 10 GHz.
 Its off capacitance is part of the input match} 40 120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 180 0 0 {name=M_CC l=0.45u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_rf_nmos.sym} 600 180 0 0 {name=M_CC l=0.45u w=400u ng=20 m=1 model=sg13_hv_nmos rfmode=1 spiceprefix=X}
 N 620 150 620 130 {lab=coll}
 C {lab_pin.sym} 620 130 3 0 {name=l87 sig_type=std_logic lab=coll}
 N 580 180 560 180 {lab=gain_en_b}

@@ -6,7 +6,8 @@ S {}
 E {}
 T {LNA core} -600 -700 0 0 0.6 0.6 {}
 T {Cascode, bypass switch and bias mirror, drawn as one cell.} -600 -640 0 0 0.3 0.3 {}
-T {The coils L_B, L_E, L_O and L_S are outside and join at the pins.} -600 -610 0 0 0.3 0.3 {}
+T {The coils L_B, L_E, L_O and L_S are outside and join at the pins.
+mid, e1 and cb2 are pins so that benches can probe the cascode once it is drawn.} -600 -610 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -560 0 0 {name=p1 lab=rf_in}
 C {iopin.sym} -600 -530 0 0 {name=p2 lab=rf_out}
 C {iopin.sym} -600 -500 0 0 {name=p3 lab=sw_out}
@@ -21,6 +22,9 @@ C {ipin.sym} -600 -260 0 0 {name=p11 lab=gain_en}
 C {ipin.sym} -600 -230 0 0 {name=p12 lab=gain_en_b}
 C {ipin.sym} -600 -200 0 0 {name=p13 lab=bias_en}
 C {iopin.sym} -600 -170 0 0 {name=p14 lab=vss}
+C {iopin.sym} -600 -140 0 0 {name=p15 lab=mid}
+C {iopin.sym} -600 -110 0 0 {name=p16 lab=e1}
+C {iopin.sym} -600 -80 0 0 {name=p17 lab=cb2}
 C {bypass_switch.sym} 0 -350 0 0 {name=xswitch}
 C {lab_pin.sym} -120 -390 0 1 {name=l1 sig_type=std_logic lab=rf_in}
 C {lab_pin.sym} 120 -390 0 0 {name=l2 sig_type=std_logic lab=sw_out}
@@ -37,6 +41,9 @@ C {lab_pin.sym} 120 -20 0 0 {name=l11 sig_type=std_logic lab=coll}
 C {lab_pin.sym} 120 20 0 0 {name=l12 sig_type=std_logic lab=vcc_lna}
 C {lab_pin.sym} -120 60 0 1 {name=l13 sig_type=std_logic lab=gain_en_b}
 C {lab_pin.sym} 120 60 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -120 100 0 1 {name=l20 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 120 100 0 0 {name=l21 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 120 140 0 0 {name=l22 sig_type=std_logic lab=cb2}
 C {bias_mirror.sym} 0 300 0 0 {name=xmirror}
 C {lab_pin.sym} 120 260 0 0 {name=l15 sig_type=std_logic lab=vb}
 C {lab_pin.sym} -120 260 0 1 {name=l16 sig_type=std_logic lab=iref}
