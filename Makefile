@@ -7,6 +7,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/bypass_lna.toml
+CORE_CONFIG := signoff/lna_core.toml
 BENCHES := sp_gain sp_bypass noise p1db_gain p1db_bypass power modes function
 CELLS := lna_core mode_driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -17,7 +18,7 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 XSCHEM := HOME=$(CURDIR)/build/xschem_home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist venv test sim check clean
+.PHONY: all netlist venv test sim check crossings clean
 
 all: netlist venv
 
@@ -55,9 +56,15 @@ sim: netlist venv
 	@echo "== figures at tt (schematic)"
 	@for bench in $(BENCHES); do grep -h "^$$bench tt: " build/sim/$$bench.log; done
 
-# build, tests and the whole sign-off
+# build, tests and the whole sign-off of both configurations
 check: netlist venv test
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+crossings: netlist venv
+	$(SIGNOFF) sim benches/crossings.toml sp_gain sp_bypass power modes --corner $(CROSSINGS) --samples 0
 
 clean:
 	rm -rf build

@@ -3,10 +3,7 @@
 
 * core with its four coils
 xcore rf_in rf_out sw_out base vb emit coll vcc_lna v12 iref gain_en gain_en_b bias_en 0 mid e1 cb2 lna_core
-xlb base vb coil l=1.15n
-xle emit 0 coil l=0.22n
-xlo coll vcc_lna coil l=0.91n
-xls sw_out rf_out coil l=0.56n
+xcoils base vb emit coll vcc_lna sw_out rf_out 0 lna_coils
 
 * rails
 vvdd vdd 0 {vdd}
@@ -35,7 +32,7 @@ vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 op
-let q1_ic_ma = @r.xle.r1[i] * 1e3
+let q1_ic_ma = @r.xcoils.xle.r1[i] * 1e3
 print q1_ic_ma
 sp lin 291 1e9 30e9
 wrs2p sp_gain.s2p

@@ -14,14 +14,19 @@ vmode mode_src 0 pwl(0 0 10u 0 10.001u {vdd} 20u {vdd} 20.001u 0)
 rsrc rf_in 0 50
 rload rf_out 0 50
 
+* The RF model of M_PD and the cold HBTs stalled the time step in the edge
+* into gain mode at the cold corners. Every node gets 1 Gohm to ground, and
+* the tighter charge tolerance takes smaller steps through the edge.
+.option rshunt=1e9 chgtol=1e-16
+
 .control
 set wr_singlescale
 set wr_vecnames
-save @r.xdut.xle.r1[i] xdut.coll xdut.mid xdut.e1 vdd
+save @r.xdut.xcoils.xle.r1[i] xdut.coll xdut.mid xdut.e1 vdd
 
 * power up in gain mode, then change modes
-tran 2n 30u 0 5n uic
-let i_lna = @r.xdut.xle.r1[i]
+tran 2n 30u 0 2n uic
+let i_lna = @r.xdut.xcoils.xle.r1[i]
 let vce1 = v(xdut.mid) - v(xdut.e1)
 let vce2 = v(xdut.coll) - v(xdut.mid)
 wrdata modes_gain.dat i_lna vce1 vce2
@@ -29,8 +34,8 @@ wrdata modes_gain.dat i_lna vce1 vce2
 * power up in bypass mode
 let rail = v(vdd)[length(v(vdd)) - 1]
 alter @vmode[pwl] = [ 0 0 10e-9 0 110e-9 $&rail 40e-6 $&rail ]
-tran 2n 10u 0 5n uic
-let i_lna = @r.xdut.xle.r1[i]
+tran 2n 10u 0 2n uic
+let i_lna = @r.xdut.xcoils.xle.r1[i]
 let vce1 = v(xdut.mid) - v(xdut.e1)
 let vce2 = v(xdut.coll) - v(xdut.mid)
 wrdata modes_bypass.dat i_lna vce1 vce2

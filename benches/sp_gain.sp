@@ -15,7 +15,7 @@ vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 op
-let q1_ic_ma = @r.xdut.xle.r1[i] * 1e3
+let q1_ic_ma = @r.xdut.xcoils.xle.r1[i] * 1e3
 print q1_ic_ma
 sp lin 291 1e9 30e9
 wrs2p sp_gain.s2p

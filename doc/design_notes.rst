@@ -28,17 +28,70 @@ Mirror emitter resistor
 
 With R_EB near 500 ohm the mirror gave Q1 only 6.7 mA at tt, because Q1 runs at four times the current density of QB and the models' emitter resistance, L_E's resistance and self-heating shift the balance. R_EB was raised to 700 ohm (rppd 1 um by 2.46 um), which gives 7.8 mA with the bench's reference mirror (0.242 mA into iref) in sp_gain at tt. QB's emitter then sits at about 167 mV and Q1's at about 107 mV.
 
+Mirror spread
+-------------
+
+The 20 fixed-seed mismatch samples of the first cut spread Q1's current by 3.3% (one sigma of q1_ic_ma in sp_gain at tt), and the worst sample drew 21.6 mW. Scratch reruns of the same 20 sample decks, with the kit's mismatch switched off (mm_ok=0) on all devices but one group, gave the share of each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch left on
+     - Sigma of Q1's current
+   * - QB alone
+     - 1.95%
+   * - the eight Q1 units alone
+     - 1.18%
+   * - resistors alone
+     - 0.83%
+
+QB was the largest share. The reference current fixes QB's emitter drop, so a change in QB's VBE moves vb in full, and only Q1's own degeneration (R_E1 and L_E, about 105 mV) divides it down. QB is now four separate units, each with its own R_EB of 3.56 kohm (rppd 1 um by 13.6 um), so the reference averages four draws. The spread fell to 1.9% and the worst of the 20 samples draws 20.6 mW (``signoff sim`` of sp_gain and power on the schematic).
+
+Q1's current at each corner, from q1_ic_ma of sp_gain on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Q1 current (mA)
+     - 7.85
+     - 8.32
+     - 6.31
+     - 9.07
+     - 7.26
+
+The current falls when hot, because the VBE difference between QB (at a sixteenth of a Q1 unit's current density) and Q1 grows with absolute temperature and is taken from the emitter drops. A current that rises with temperature was not pursued, since the gain hardly depends on it (see the gain note below) and the gain-mode P1dB at ss_hot is -12.15 dBm against -18. The four units lower QB's density by a factor of four, which adds about 36 mV to that difference at 27 C, so R_EB was raised with them.
+
+R_E1 is 11.9 ohm in the kit's model (rppd 20 um by 0.65 um, where the contacts take most of it), read from the operating point at tt (96 mV at 8.06 mA). It is one resistor under all eight Q1 units, so it cannot even out their currents, as its comment used to say. The comment now says that it degenerates the mirror. The units are not ballasted one by one, since they lie side by side in one row of the layout at about 1 mA each.
+
 Input match bandwidth
 ---------------------
 
 The input match is C_in in series with L_B to AC ground, a single L section. It must transform the Q1 base (about 520 ohm in parallel form at 10 GHz) to 50 ohm, so its loaded Q is near 3. The first cut had S11 of -29 dB at 10 GHz but -7.0 dB at 8.5 GHz at tt and -4.8 dB at ff_cold, where the match moves up to 10.5 GHz. A search over C_in, C_out, R_O, L_B, L_E, L_O, L_S, the clamp widths, the switch width and its DC blocks at all five corners (scratch decks, sp only) centred the match lower and widened it by loading the output more (R_O from 155 to about 230 ohm). Gain-mode S11 is now at most -8.8 dB at every corner in ``signoff run``. The price is gain at the band edges, which is the open item below.
 
-Gain and bypass loss at ss_hot
-------------------------------
+Gain at ss_hot
+--------------
 
-Two attempts on both rows came first. The first tuned the coils, C_in, C_out and the clamps on the block bench and gave a least S21 of 12.6 dB at ss_hot, with S11 of -6.4 dB at tt. The second was the corner search of the note above, which holds every gain-mode S11 and K row but leaves a least S21 of 11.33 dB at ss_hot (the centre is 13.5 dB) and a bypass loss of 6.97 dB at ss_hot, both from ``signoff run`` on the schematic. The gain is limited by the narrow L-section matches and by the collector current, which sp_gain prints as 6.43 mA at ss_hot against 7.71 mA at tt. A third element in the input match, or a bias that holds the current at the hot corner within the power limit (the mismatch run already reaches 21.6 mW of 22), are the candidates for the gain's third attempt.
+Two attempts came first. The first tuned the coils, C_in, C_out and the clamps on the block bench and gave a least S21 of 12.6 dB at ss_hot, with S11 of -6.4 dB at tt. The second was the corner search of the note above, which held every gain-mode S11 and K row but left a least S21 of 11.33 dB at ss_hot.
 
-The third attempt on the bypass loss looked for where the loss arises, with ``signoff sim`` of sp_bypass and sp_gain at tt, ss_hot and ff_cold on scratch copies of the schematic:
+The third attempt started from where the gain goes. At ss_hot the response peaked at 8.8 GHz (14.1 dB) and fell to 11.1 dB at 11.5 GHz, and K was least at ff_cold (1.05, near 14 GHz). With the RF model on the switch and clamps the least gain at ss_hot fell to 11.11 dB. Scratch runs of the sp_gain decks that ``signoff sim`` wrote, edited and run again at the five corners, showed:
+
+- Q1's current barely moves the gain. 0.45 mA more at ss_hot raised the least gain by 0.09 dB.
+- The off switch sets K. With M_SW removed K was 2.9 at every corner, and with its gate tied straight to vss it was still 1.12 at ff_cold, so the drain-source capacitance of the 130 um switch couples the ports, not the gate clamp.
+- A search over C_in, C_out, R_O, L_B, L_E and L_O (Nelder-Mead over the five corners with S11 at most -8.7 dB and K at least 1.08) reached 11.0 dB at best. R_O in series with a capacitor, so that it loads only above the band, reached 11.1 dB.
+- Shunt feedback from the Q2 collector to the Q1 base (R_F of 2 kohm in series with C_F of 600 fF) widens both matches and lets R_O rise from 230 to 450 ohm without losing K. The same search with R_F added reached 12.5 dB with K of at least 1.10.
+
+The feedback is kept, with C_in 227 fF, C_out 280 fF, L_B 1.21 nH, L_E 0.188 nH and L_O 0.80 nH. ``signoff sim`` of sp_gain and noise on the schematic gives a least S21 of 12.52 dB (ff_hot) and 12.53 dB at ss_hot, S11 of at most -8.76 dB (ff_cold), K of at least 1.099 (ff_cold) and NF of at most 3.21 dB (ss_hot). The feedback and the new match add about 0.3 dB of NF at every corner.
+
+Bypass loss at ss_hot
+---------------------
+
+The first two attempts on the bypass loss were the block-bench tuning and the corner search of the input-match note, which left -6.97 dB at ss_hot. The third attempt on the bypass loss looked for where the loss arises, with ``signoff sim`` of sp_bypass and sp_gain at tt, ss_hot and ff_cold on scratch copies of the schematic:
 
 - S11 in bypass is nearly flat at -8.3 dB at ss_hot and -8.7 dB at tt, and S21 falls with frequency from -5.4 dB at 7.5 GHz. The loss is dissipation in series and shunt resistance, not mismatch, which costs only about 0.7 dB.
 - M_sw at 200 um (34 fingers) gave -5.80 dB at ss_hot and -4.29 dB at tt, but its off capacitance coupled the ports in gain mode: K fell to 0.79 at tt and 0.73 at ff_cold, and the least gain to 10.68 dB at ss_hot.
@@ -47,7 +100,7 @@ The third attempt on the bypass loss looked for where the loss arises, with ``si
 
 A small-signal scratch deck (not kept) of the devices alone at 1 GHz (kit models, gate at the rail) gave the on-resistances behind this: M_sw 19.9 ohm at tt and 29.7 ohm at ss, 85 C and 2.28 V; the base clamp 16.6 and 23.1 ohm; the collector clamp 4.3 and 5.9 ohm. At 11.5 GHz C_in is about 62 ohm, so C_in in series with the base clamp is a shunt of about 5 mS at rf_in at ss_hot, a quarter of the port's 20 mS.
 
-The loss is set by the on-resistance times the off capacitance of the hv switch and of the hv clamps, each traded against the gain-mode match and K. None of the three attempts meets the row, and the circuit stays as it was. bypass_loss and function_bypass (-6.40 dB at ss_hot in the whole-circuit transient) stay in ``signoff/pending`` until the whole specification is built. A retune of both matches with larger clamps is the next candidate.
+The loss is set by the on-resistance times the off capacitance of the hv switch and of the hv clamps, each traded against the gain-mode match and K. None of the three attempts meets the row, and the switch and clamps stay as they were. After the gain retune of the note above, bypass_loss is -6.97 dB and function_bypass (the whole-circuit transient) -6.41 dB at ss_hot, both from ``signoff sim`` on the schematic. Both stay in ``signoff/pending`` until the whole specification is built. A retune of both matches with larger clamps is the next candidate.
 
 Reverse VBE of Q1 above the bypass P1dB
 ---------------------------------------
@@ -71,3 +124,4 @@ Bench traps
 - ``wrs2p`` writes no file without an Rbase vector and ngspice still exits 0. The S-parameter decks set ``.csparam Rbase=50``.
 - In the function bench the simulator stepped over the 10 GHz bursts with steps of 5.7 ps (17 a cycle) and, after the long quiet stretch, of 5 ns. The deck sets ``trtol=1`` and places idle breakpoints just before the second burst. The gain-mode figure then agrees with the small-signal S21 at 10 GHz within 0.1 dB.
 - The bypass P1dB lies above +15 dBm at tt, so the first set of levels (up to +15 dBm) never reached the 1 dB point and the measurement failed. The levels now run to +23 dBm.
+- With the RF model on the hv NMOS (rfmode=1), the modes bench stopped with "timestep too small" in the edge into gain mode at tt and ff_cold, and at the cold crossings once the reference had four units. Holding the step at 2 ns or turning the RF model off on M_PD each passed one corner and failed another, and 1 Gohm on every node (rshunt) passed the five corners but not the cold crossings. The deck now sets rshunt to 1 Gohm and chgtol to 1e-16, which passed every corner and crossing. The cold runs then take 100 to 220 s of CPU against about 20 s.

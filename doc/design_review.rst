@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked each case by hand from the kit's model cards. A second review of the plan added one case (S1), which was then run on the switch alone. The table gives each failing case, its severity, the fix taken and the row or test that covers it. Rows named here are rows of ``signoff/bypass_lna.limits.toml`` and are run by ``signoff run`` at every corner unless the row names fewer.
+The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked each case by hand from the kit's model cards. A second review of the plan added one case (S1), which was then run on the switch alone. A third review, of the work that closes the corners, draws lna_core and adds the model, read the sign-off command's help and source and the first cut's runs, and added cases T1 to T5 and the minor cases t1 to t7. The table gives each failing case, its severity, the fix taken and the row or test that covers it. Rows named here are rows of ``signoff/bypass_lna.limits.toml`` and are run by ``signoff run`` at every corner unless the row names fewer.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A 300 um header drops 0.14 to 0.24 V, and the headroom table left out the Q2 base-current droop. Q1's base-collector junction is forward-biased by 0.16 to 0.31 V at both slow corners.
      - serious
      - A header of about 1.2 mm, and a Q2 base divider ratio of 0.84 with the droop included.
-     - power (prints VCE and VBC of Q1 and Q2), gain and gain_p1db at ss_cold and ss_hot, vce_max
+     - power at every corner: the project's rows q1_vce_bias and q2_vce_bias (at most 1.5 V) and q1_vbc_bias and q2_vbc_bias (at most +0.3 V of forward bias); gain and gain_p1db at every corner; vce_max (modes) at every corner
    * - R6
      - A fast header raises vcc_lna in about 1 ns while the Q2 base lags, so Q2 carries rising current at 1.7 to 2.0 V collector-emitter.
      - minor
@@ -71,4 +71,51 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The bypass path has no inductance to absorb C_in and C_out, which the clamps turn into shunt capacitors at both ports. Worked from the plan's figures, S11 is -5.3 dB at 11.5 GHz, and clamp resistance trades it against loss at ss_hot. A switch-alone deck with 145 fF in series with 20 ohm at each port and no series coil gave S11 of -6.5 dB and S21 of -5.4 dB at 11.5 GHz at ss_hot.
      - serious
      - A series coil L_S (0.56 nH, Q = 10, outside the drawn core) from the switch to rf_out forms a low-pass pi section with the two shunt capacitors. The DC blocks were raised to 5 pF so that L_S stays small. Bypass S11 is now met at every corner (worst -8.27 dB, ss_hot). The bypass loss at ss_hot (-6.97 dB against -6) is still open and listed in ``signoff/pending``.
-     - sp_bypass (bypass_loss, bypass_s11) at every corner, and the project's own row bypass_s11_no_series_coil_case at ss_hot
+     - sp_bypass (bypass_loss, bypass_s11) at every corner, and the fault series_coil_left_out, which wires the core's switch pin straight to rf_out in spice/bypass_lna.spice and must fail bypass_s11
+   * - T1
+     - Once lna_core is drawn, the models configuration simulates the netlist extracted from its layout, so a fault patched into a schematic inside the core no longer reaches any simulation. The switch clamp fault of the first cut would then catch nothing.
+     - serious
+     - A slip inside the core is planted in both views (schematic and layout script, both built), or in a part that stays a schematic.
+     - The faults check of each configuration. Not run on a drawn core yet: the layout is not in the project.
+   * - T2
+     - The extracted core is one flat subcircuit, so a model fitted to it has no cascode, switch or mirror to characterise, and would agree with the circuit whatever it is.
+     - serious
+     - The model takes the whole circuit's operating point, then characterises the kit's devices alone at that point, with element values from the netlists and wiring capacitance from the extracted netlist.
+     - model (model_gain, model_bypass). Not built yet, listed in ``signoff/pending``.
+   * - T3
+     - power, modes and p1db_bypass probed the cascode's inner nets (mid, e1, cb2). signoff renames such probes into a drawn cell only where the deck places the cell itself, so every run of the three benches would fail on the extracted core.
+     - serious
+     - mid, e1 and cb2 are ports of lna_core, and the benches probe them in bypass_lna (xdut.mid and so on).
+     - power, modes and p1db_bypass at every corner
+   * - T4
+     - A layout fault aimed at core_gain catches nothing while gain is open, since a fault must turn a passing item into a failing one.
+     - serious
+     - The layout fault fails lvs in signoff/lna_core.toml, or a row that passes at every corner in signoff/bypass_lna.toml.
+     - The faults check of signoff/lna_core.toml. Not built yet, listed in ``signoff/pending``.
+   * - T5
+     - A crossing kept as a project corner runs every locked row there, about 7 CPU-minutes a corner.
+     - minor
+     - The crossings run outside CI from benches/crossings.toml (``make crossings``). A supply crossing that must be kept becomes an own row on an existing corner with ``at``, and a case that needs its passives or process is listed in ``signoff/pending``.
+     - The crossing table in doc/design_notes.rst
+   * - t1
+     - Headroom rows whose figures are negative meet a lone maximum only by being negative.
+     - minor
+     - The power bench lists q1_vbc_v and q2_vbc_v in as_printed.
+     - q1_vbc_bias, q2_vbc_bias
+   * - t3
+     - The mirror's spread was about 2.8 times the degeneration arithmetic.
+     - minor
+     - The shares were measured first (QB 1.95%, Q1 1.18%, resistors 0.83%), then QB became four units with their own R_EB.
+     - power_mismatch and gain_mismatch over 20 samples at tt
+   * - t4
+     - core_gain with mode_driver included would only repeat gain.
+     - minor
+     - The core bench drives gain_en, gain_en_b and bias_en through 1 kohm and vcc_lna through 5 ohm from bench sources.
+     - core_gain (signoff/lna_core.toml)
+   * - t7
+     - signoff gives an extracted MOS rfmode=1 by its gate net, so M_PD, which shares gain_en_b with the clamps, gets the RF model too.
+     - minor
+     - The schematic gives M_PD rfmode=1 as well, so both views agree. Its RF model stalled the modes bench, which now sets rshunt and chgtol.
+     - modes at every corner
+
+The minor cases t2 (the model changes mode at once, so mode-change records come from the transistors), t5 (the datasheet states that the typical bypass P1dB lies above the +15 dBm largest bypass input) and t6 (the core holds about 41,000 um2 of MIM) come with the model, the datasheet and the layout.

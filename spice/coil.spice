@@ -1,6 +1,16 @@
-* Lumped coil
+* Lumped coils
 * Series L and R, with the resistance set for the quality factor q at f0.
 .subckt coil p n l=1n q=10 f0=10e9
 l1 p mid {l}
 r1 mid n {6.283185307*f0*l/q}
 .ends coil
+
+* the four coils that join lna_core at its pins
+.subckt lna_coils base vb emit coll vcc_lna sw_out rf_out vss
+xlb base vb coil l=1.21n
+xle emit vss coil l=0.188n
+xlo coll vcc_lna coil l=0.80n
+
+* series coil of the bypass path, which absorbs the off cascode's shunt caps at both ports
+xls sw_out rf_out coil l=0.56n
+.ends lna_coils

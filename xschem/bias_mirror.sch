@@ -22,24 +22,66 @@ N 20 -300 40 -300 {lab=vss}
 C {lab_pin.sym} 40 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {32 um keeps the drop small at 0.25 mA
 with the gate only 1.4 V above vb} 40 -360 0 0 0.25 0.25 {}
-T {reference device} -40 -180 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 -80 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=1}
+T {reference device, four separate units} -40 -180 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 -80 0 0 {name=QB_1 model=npn13G2 spiceprefix=X Nx=1}
 N 20 -110 20 -130 {lab=vb}
-C {lab_pin.sym} 20 -130 3 0 {name=l5 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 20 -130 3 0 {name=l101 sig_type=std_logic lab=vb}
 N -20 -80 -40 -80 {lab=vb}
-C {lab_pin.sym} -40 -80 0 0 {name=l6 sig_type=std_logic lab=vb}
-N 20 -50 20 -30 {lab=eb}
-C {lab_pin.sym} 20 -30 1 0 {name=l7 sig_type=std_logic lab=eb}
+C {lab_pin.sym} -40 -80 0 0 {name=l102 sig_type=std_logic lab=vb}
+N 20 -50 20 -30 {lab=eb1}
+C {lab_pin.sym} 20 -30 1 0 {name=l103 sig_type=std_logic lab=eb1}
 N 20 -80 40 -80 {lab=vss}
-C {lab_pin.sym} 40 -80 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 20 60 0 0 {name=R_EB w=1u l=2.46u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 20 30 20 10 {lab=eb}
-C {lab_pin.sym} 20 10 3 0 {name=l9 sig_type=std_logic lab=eb}
+C {lab_pin.sym} 40 -80 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 20 60 0 0 {name=R_EB_1 w=1u l=13.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 20 30 20 10 {lab=eb1}
+C {lab_pin.sym} 20 10 3 0 {name=l105 sig_type=std_logic lab=eb1}
 N 20 90 20 110 {lab=vss}
-C {lab_pin.sym} 20 110 1 0 {name=l10 sig_type=std_logic lab=vss}
-T {R_EB 700 ohm gives 7.7 mA in Q1 at tt (sp_gain), for 8 mA planned. It is set with the model's own
-emitter resistance, L_E's DC resistance and self-heating, and sits above
-the 12 ohm of R_E1 scaled by 32 because Q1 runs at four times the current density of QB.} 60 30 0 0 0.25 0.25 {}
+C {lab_pin.sym} 20 110 1 0 {name=l106 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 120 -80 0 0 {name=QB_2 model=npn13G2 spiceprefix=X Nx=1}
+N 140 -110 140 -130 {lab=vb}
+C {lab_pin.sym} 140 -130 3 0 {name=l111 sig_type=std_logic lab=vb}
+N 100 -80 80 -80 {lab=vb}
+C {lab_pin.sym} 80 -80 0 0 {name=l112 sig_type=std_logic lab=vb}
+N 140 -50 140 -30 {lab=eb2}
+C {lab_pin.sym} 140 -30 1 0 {name=l113 sig_type=std_logic lab=eb2}
+N 140 -80 160 -80 {lab=vss}
+C {lab_pin.sym} 160 -80 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 140 60 0 0 {name=R_EB_2 w=1u l=13.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 140 30 140 10 {lab=eb2}
+C {lab_pin.sym} 140 10 3 0 {name=l115 sig_type=std_logic lab=eb2}
+N 140 90 140 110 {lab=vss}
+C {lab_pin.sym} 140 110 1 0 {name=l116 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 240 -80 0 0 {name=QB_3 model=npn13G2 spiceprefix=X Nx=1}
+N 260 -110 260 -130 {lab=vb}
+C {lab_pin.sym} 260 -130 3 0 {name=l121 sig_type=std_logic lab=vb}
+N 220 -80 200 -80 {lab=vb}
+C {lab_pin.sym} 200 -80 0 0 {name=l122 sig_type=std_logic lab=vb}
+N 260 -50 260 -30 {lab=eb3}
+C {lab_pin.sym} 260 -30 1 0 {name=l123 sig_type=std_logic lab=eb3}
+N 260 -80 280 -80 {lab=vss}
+C {lab_pin.sym} 280 -80 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 260 60 0 0 {name=R_EB_3 w=1u l=13.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 260 30 260 10 {lab=eb3}
+C {lab_pin.sym} 260 10 3 0 {name=l125 sig_type=std_logic lab=eb3}
+N 260 90 260 110 {lab=vss}
+C {lab_pin.sym} 260 110 1 0 {name=l126 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 360 -80 0 0 {name=QB_4 model=npn13G2 spiceprefix=X Nx=1}
+N 380 -110 380 -130 {lab=vb}
+C {lab_pin.sym} 380 -130 3 0 {name=l131 sig_type=std_logic lab=vb}
+N 340 -80 320 -80 {lab=vb}
+C {lab_pin.sym} 320 -80 0 0 {name=l132 sig_type=std_logic lab=vb}
+N 380 -50 380 -30 {lab=eb4}
+C {lab_pin.sym} 380 -30 1 0 {name=l133 sig_type=std_logic lab=eb4}
+N 380 -80 400 -80 {lab=vss}
+C {lab_pin.sym} 400 -80 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 380 60 0 0 {name=R_EB_4 w=1u l=13.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 380 30 380 10 {lab=eb4}
+C {lab_pin.sym} 380 10 3 0 {name=l135 sig_type=std_logic lab=eb4}
+N 380 90 380 110 {lab=vss}
+C {lab_pin.sym} 380 110 1 0 {name=l136 sig_type=std_logic lab=vss}
+T {QB is four units, each with its own R_EB, so that the reference averages four
+mismatch draws. A single unit set most of Q1's current spread. R_EB is set with the
+models' own emitter resistance, L_E's DC resistance and self-heating included.} -40 150 0 0 0.25 0.25 {}
 T {decoupling} 500 -180 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 540 -80 0 0 {name=C_VB_1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 N 540 -110 540 -130 {lab=vb}

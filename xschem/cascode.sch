@@ -17,12 +17,12 @@ C {iopin.sym} -20 -860 0 0 {name=p_e1 lab=e1}
 C {iopin.sym} 100 -860 0 0 {name=p_mid lab=mid}
 C {iopin.sym} 220 -860 0 0 {name=p_cb2 lab=cb2}
 T {input coupling} -40 -840 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -740 0 0 {name=C_in model=cap_cmim w=12.25u l=12.25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -740 0 0 {name=C_in model=cap_cmim w=12.24u l=12.24u m=1 spiceprefix=X}
 N 0 -770 0 -790 {lab=rf_in}
 C {lab_pin.sym} 0 -790 3 0 {name=l1 sig_type=std_logic lab=rf_in}
 N 0 -710 0 -690 {lab=base}
 C {lab_pin.sym} 0 -690 1 0 {name=l2 sig_type=std_logic lab=base}
-T {C_in 225 fF, sized with L_B for the input match.
+T {C_in 227 fF, sized with L_B for the input match.
 In bypass it is the shunt load seen at rf_in} 40 -780 0 0 0.25 0.25 {}
 T {gain device, 8 separate units} -40 -640 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 60 -520 0 0 {name=Q1_1 model=npn13G2 spiceprefix=X Nx=1}
@@ -105,8 +105,8 @@ N 0 -290 0 -310 {lab=e1}
 C {lab_pin.sym} 0 -310 3 0 {name=l35 sig_type=std_logic lab=e1}
 N 0 -230 0 -210 {lab=emit}
 C {lab_pin.sym} 0 -210 1 0 {name=l36 sig_type=std_logic lab=emit}
-T {R_E1 12 ohm, 100 mV with L_E at 8 mA
-to even out the unit currents} 30 -290 0 0 0.25 0.25 {}
+T {R_E1 12 ohm, common to the eight units. With L_E it drops
+about 105 mV at 7.9 mA, which degenerates the bias mirror} 30 -290 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -260 0 0 {name=C_E_1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 N 400 -290 400 -310 {lab=e1}
 C {lab_pin.sym} 400 -310 3 0 {name=l37_1 sig_type=std_logic lab=e1}
@@ -219,13 +219,13 @@ resistors, so the Q2 base tracks vcc_lna while the header
 ramps. A base cap to vss alone lags by about 0.6 V there
 and puts 1.7 V across Q2.} 2000 -200 0 0 0.25 0.25 {}
 T {output} -40 -140 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -40 0 0 {name=R_O w=2u l=1.48u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -40 0 0 {name=R_O w=2u l=3.24u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 0 -70 0 -90 {lab=coll}
 C {lab_pin.sym} 0 -90 3 0 {name=l77 sig_type=std_logic lab=coll}
 N 0 -10 0 10 {lab=vcc_lna}
 C {lab_pin.sym} 0 10 1 0 {name=l78 sig_type=std_logic lab=vcc_lna}
-T {R_O about 230 ohm across L_O, flattens the gain
-and keeps K above 1 with the off switch in place} 30 -70 0 0 0.25 0.25 {}
+T {R_O about 450 ohm across L_O. With R_F it sets
+the gain flatness and K with the off switch in place} 30 -70 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -40 0 0 {name=C_out model=cap_cmim w=13.6u l=13.6u m=1 spiceprefix=X}
 N 400 -70 400 -90 {lab=coll}
 C {lab_pin.sym} 400 -90 3 0 {name=l79 sig_type=std_logic lab=coll}
@@ -253,6 +253,20 @@ N 1040 -70 1040 -90 {lab=vcc_lna}
 C {lab_pin.sym} 1040 -90 3 0 {name=l81_4 sig_type=std_logic lab=vcc_lna}
 N 1040 -10 1040 10 {lab=vss}
 C {lab_pin.sym} 1040 10 1 0 {name=l82_4 sig_type=std_logic lab=vss}
+T {shunt feedback} 1200 -140 0 0 0.25 0.25 {}
+T {R_F 2 kohm with C_F 600 fF from collector to base. It widens
+both matches, so the gain holds to 11.5 GHz at ss_hot, and lets
+R_O rise for gain without losing K.} 1420 -70 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1200 -40 0 0 {name=R_F w=1u l=7.28u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1200 -70 1200 -90 {lab=coll}
+C {lab_pin.sym} 1200 -90 3 0 {name=l120 sig_type=std_logic lab=coll}
+N 1200 -10 1200 10 {lab=fb_mid}
+C {lab_pin.sym} 1200 10 1 0 {name=l121 sig_type=std_logic lab=fb_mid}
+C {sg13g2_pr/cap_cmim.sym} 1360 -40 0 0 {name=C_F model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+N 1360 -70 1360 -90 {lab=fb_mid}
+C {lab_pin.sym} 1360 -90 3 0 {name=l122 sig_type=std_logic lab=fb_mid}
+N 1360 -10 1360 10 {lab=base}
+C {lab_pin.sym} 1360 10 1 0 {name=l123 sig_type=std_logic lab=base}
 T {C_VCC 20 pF supply decoupling} 840 -70 0 0 0.25 0.25 {}
 T {bypass clamps, on when gain_en_b is high} -40 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_rf_nmos.sym} 0 180 0 0 {name=M_CB l=0.45u w=104u ng=16 m=1 model=sg13_hv_nmos rfmode=1 spiceprefix=X}
