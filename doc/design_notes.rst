@@ -102,10 +102,91 @@ A small-signal scratch deck (not kept) of the devices alone at 1 GHz (kit models
 
 The loss is set by the on-resistance times the off capacitance of the hv switch and of the hv clamps, each traded against the gain-mode match and K. None of the three attempts meets the row, and the switch and clamps stay as they were. After the gain retune of the note above, bypass_loss is -6.97 dB and function_bypass (the whole-circuit transient) -6.41 dB at ss_hot, both from ``signoff sim`` on the schematic. Both stay in ``signoff/pending`` until the whole specification is built. A retune of both matches with larger clamps is the next candidate.
 
+Crossings of the ranges
+-----------------------
+
+The shortest bench of each block ran once, outside CI, at the crossings of the specification's ranges that the five corners leave out: sp_gain for the cascode, sp_bypass for the switch, power for the mirror and modes for the drivers. The corners are in benches/crossings.toml, and ``make crossings`` runs them (``signoff sim`` on the schematic). The figures below are from that command on the circuit of the mirror and gain notes above. At the two cold crossings the modes bench first stopped on its time step, and those two runs are from the deck with the tighter charge tolerance of the bench-trap note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain (dB)
+     - Gain S11 (dB)
+     - K
+     - Bypass S21 (dB)
+     - Bypass S11 (dB)
+     - Q1 (mA)
+     - Q1 VBC (V)
+     - Largest VCE (V)
+     - Power-up (us)
+   * - ss, -40 C, 2.52 V (ss_cold_high)
+     - 13.99
+     - -10.63
+     - 1.144
+     - -4.73
+     - -8.30
+     - 8.87
+     - +0.02
+     - 1.38
+     - 0.73
+   * - ff, 85 C, 2.28 V (ff_hot_low)
+     - 12.41
+     - -10.18
+     - 1.115
+     - -5.31
+     - -9.05
+     - 6.75
+     - -0.16
+     - 1.22
+     - 0.35
+   * - ss transistors, bcs passives, -40 C (ss_bcs_cold)
+     - 12.35
+     - -10.03
+     - 1.141
+     - -4.42
+     - -9.09
+     - 7.33
+     - +0.13
+     - 1.31
+     - 0.42
+   * - ss transistors, bcs passives, 85 C (ss_bcs_hot)
+     - 11.16
+     - -9.55
+     - 1.188
+     - -6.06
+     - -8.88
+     - 5.46
+     - -0.11
+     - 1.22
+     - 0.36
+   * - ff transistors, wcs passives, -40 C (ff_wcs_cold)
+     - 15.48
+     - -12.79
+     - 1.096
+     - -4.26
+     - -8.28
+     - 10.41
+     - -0.06
+     - 1.31
+     - 0.72
+   * - ff transistors, wcs passives, 85 C (ff_wcs_hot)
+     - 14.46
+     - -11.49
+     - 1.116
+     - -5.73
+     - -8.37
+     - 8.52
+     - -0.28
+     - 1.44
+     - 0.61
+
+Every block works at every crossing, and every row the benches judge is met but two at ss_bcs_hot, where the fast passives meet slow, hot transistors. There the gain is 11.16 dB against 12 and the bypass S21 -6.06 dB against -6. Q1 runs at 5.46 mA, because the low R_EB lowers the mirror's emitter drop while the VBE difference of the note on the mirror stays, and the fast capacitors move both matches up. The bypass loss at ss_bcs_hot is the open bypass_loss row seen at another corner. Both are listed in ``signoff/pending`` and not kept as rows, since a project corner runs every locked row there. Power rises to 27.2 mW at ff_wcs_cold, where Q1 runs at 10.4 mA. The specification holds power at the typical corner only, so this is no miss, but you should allow for it in the supply budget.
+
 Reverse VBE of Q1 above the bypass P1dB
 ---------------------------------------
 
-The bypass P1dB bench runs to +23 dBm to reach the 1 dB point. Its log gives the largest reverse base-emitter voltage of the off Q1 at each level (``signoff run`` of ``make check``, schematic): 0.13 V at +6 dBm at tt and 0.19 V at ss_hot, but 1.03 V at +17 dBm at ss_hot, 1.87 V at +21 dBm at tt and 1.18 V at +23 dBm at ff_cold, past the 1.0 V BVEBO of the review's case R2. The base clamp's on-resistance (23 ohm at ss_hot) leaves part of the rf_in swing on the base through C_in, and that swing grows once the switch compresses. The printed figure q1_vbe_reverse_v is kept over the levels up to +6 dBm, the largest signal the specification names for bypass, and the higher levels serve only to find the 1 dB point. Not fixed: the datasheet must give an absolute maximum input in bypass of +15 dBm (0.65 V reverse at ss_hot), and that item is on the pending list with the datasheet.
+The bypass P1dB bench runs to +23 dBm to reach the 1 dB point. Its log gives the largest reverse base-emitter voltage of the off Q1 at each level (``signoff run`` of ``make check`` on the first cut, schematic): 0.13 V at +6 dBm at tt and 0.19 V at ss_hot, but 1.03 V at +17 dBm at ss_hot, 1.87 V at +21 dBm at tt and 1.18 V at +23 dBm at ff_cold, past the 1.0 V BVEBO of the review's case R2. The base clamp's on-resistance (23 ohm at ss_hot) leaves part of the rf_in swing on the base through C_in, and that swing grows once the switch compresses. The printed figure q1_vbe_reverse_v is kept over the levels up to +6 dBm, the largest signal the specification names for bypass, and the higher levels serve only to find the 1 dB point. Not fixed: the datasheet must give an absolute maximum input in bypass of +15 dBm, and that item is on the pending list with the datasheet. With the retuned matches of the gain note, ``make check`` gives 0.64 V at +15 dBm, 0.91 V at +17 dBm and 1.87 V at +19 dBm at ss_hot, so the limit stands.
 
 Q1 collector on a change to gain mode
 -------------------------------------
