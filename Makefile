@@ -17,7 +17,7 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 XSCHEM := HOME=$(CURDIR)/build/xschem_home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist venv test sim check clean
+.PHONY: all netlist venv test sim check clean layout picture
 
 all: netlist venv
 
@@ -32,6 +32,16 @@ build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) | build/xschem_home/.xschem
 
 build/xschem_home/.xschem:
 	mkdir -p $@
+
+# drawn core: KLayout builds the device cells, Magic places and wires them
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl layout/devices.py
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # analysis environment
 venv: $(VENV)/.done

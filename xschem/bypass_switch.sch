@@ -165,29 +165,3 @@ C {lab_pin.sym} 840 530 0 1 {name=l85 sig_type=std_logic lab=switch_source}
 T {10 kohm each. They hold 0.6 V under the junctions,
 so at +6 dBm the drain still sits 23 mV above vss
 at ss_hot (p1db_bypass with these nodes printed, schematic).} 920 400 0 0 0.2 0.2 {}
-T {Estimated wire loads, removed once drawn} 0 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 40 720 0 0 {name=C_WIRE_IN model=cparasitic C=10f spiceprefix=X}
-N 40 690 40 670 {lab=sw_in}
-C {lab_pin.sym} 40 670 0 1 {name=l90 sig_type=std_logic lab=sw_in}
-N 40 750 40 770 {lab=vss}
-C {lab_pin.sym} 40 770 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 720 0 0 {name=C_WIRE_D model=cparasitic C=5f spiceprefix=X}
-N 240 690 240 670 {lab=switch_drain}
-C {lab_pin.sym} 240 670 0 1 {name=l95 sig_type=std_logic lab=switch_drain}
-N 240 750 240 770 {lab=vss}
-C {lab_pin.sym} 240 770 0 1 {name=l97 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 440 720 0 0 {name=C_WIRE_G model=cparasitic C=3f spiceprefix=X}
-N 440 690 440 670 {lab=switch_gate}
-C {lab_pin.sym} 440 670 0 1 {name=l100 sig_type=std_logic lab=switch_gate}
-N 440 750 440 770 {lab=vss}
-C {lab_pin.sym} 440 770 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 720 0 0 {name=C_WIRE_S model=cparasitic C=5f spiceprefix=X}
-N 640 690 640 670 {lab=switch_source}
-C {lab_pin.sym} 640 670 0 1 {name=l105 sig_type=std_logic lab=switch_source}
-N 640 750 640 770 {lab=vss}
-C {lab_pin.sym} 640 770 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 720 0 0 {name=C_WIRE_OUT model=cparasitic C=10f spiceprefix=X}
-N 840 690 840 670 {lab=sw_out}
-C {lab_pin.sym} 840 670 0 1 {name=l110 sig_type=std_logic lab=sw_out}
-N 840 750 840 770 {lab=vss}
-C {lab_pin.sym} 840 770 0 1 {name=l112 sig_type=std_logic lab=vss}

@@ -277,32 +277,6 @@ N 620 180 640 180 {lab=vss}
 C {lab_pin.sym} 640 180 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {About 5 ohm on, well below the 57 ohm of C_out at 10 GHz,
 so the L_O and C_out resonator is shorted} 640 120 0 0 0.25 0.25 {}
-T {estimated wire loads, replaced by extraction} -40 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 20 400 0 0 {name=CP_RF_IN model=cparasitic C=10f spiceprefix=X}
-N 20 370 20 350 {lab=rf_in}
-C {lab_pin.sym} 20 350 3 0 {name=l91 sig_type=std_logic lab=rf_in}
-N 20 430 20 450 {lab=vss}
-C {lab_pin.sym} 20 450 1 0 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 180 400 0 0 {name=CP_BASE model=cparasitic C=5f spiceprefix=X}
-N 180 370 180 350 {lab=base}
-C {lab_pin.sym} 180 350 3 0 {name=l93 sig_type=std_logic lab=base}
-N 180 430 180 450 {lab=vss}
-C {lab_pin.sym} 180 450 1 0 {name=l94 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 340 400 0 0 {name=CP_E1 model=cparasitic C=10f spiceprefix=X}
-N 340 370 340 350 {lab=e1}
-C {lab_pin.sym} 340 350 3 0 {name=l95 sig_type=std_logic lab=e1}
-N 340 430 340 450 {lab=vss}
-C {lab_pin.sym} 340 450 1 0 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 400 0 0 {name=CP_COLL model=cparasitic C=15f spiceprefix=X}
-N 500 370 500 350 {lab=coll}
-C {lab_pin.sym} 500 350 3 0 {name=l97 sig_type=std_logic lab=coll}
-N 500 430 500 450 {lab=vss}
-C {lab_pin.sym} 500 450 1 0 {name=l98 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 660 400 0 0 {name=CP_RF_OUT model=cparasitic C=10f spiceprefix=X}
-N 660 370 660 350 {lab=rf_out}
-C {lab_pin.sym} 660 350 3 0 {name=l99 sig_type=std_logic lab=rf_out}
-N 660 430 660 450 {lab=vss}
-C {lab_pin.sym} 660 450 1 0 {name=l100 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 2100 -260 0 0 {name=R_BLEED w=1u l=7u model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 2100 -290 2100 -310 {lab=mid}
 C {lab_pin.sym} 2100 -310 3 0 {name=l101 sig_type=std_logic lab=mid}

@@ -1,0 +1,538 @@
+# LNA core layout
+#
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core.tcl
+# Coordinates are in um, the core's lower left corner at the origin.
+
+# Device sizes
+set size(cap_unit)  {cmim w=58u l=58u}
+set size(cap_mid)   {cmim w=57.7u l=57.7u}
+set size(cap_in)    {cmim w=12.25u l=12.25u}
+set size(cap_out)   {cmim w=13.6u l=13.6u}
+set size(cap_b2b)   {cmim w=25.8u l=25.8u}
+set size(mos_sw)    {nmosHV w=130u l=0.45u ng=22}
+set size(mos_clamp) {nmosHV w=120u l=0.45u ng=8}
+set size(mos_cb)    {nmosHV w=104u l=0.45u ng=16}
+set size(mos_cc)    {nmosHV w=400u l=0.45u ng=20}
+set size(mos_en)    {nmosHV w=32u l=0.45u ng=4}
+set size(mos_pd)    {nmosHV w=40u l=0.45u ng=8}
+set size(res_g)     {rhigh w=0.5u l=6.08u b=0}
+set size(res_div)   {rhigh w=0.5u l=30.78u b=0}
+set size(res_bias)  {rhigh w=0.5u l=2.99u b=0}
+set size(res_b2t)   {rhigh w=1u l=2.3u b=0}
+set size(res_b2b)   {rhigh w=1u l=12u b=0}
+set size(res_bleed) {rhigh w=1u l=7u b=0}
+set size(res_e1)    {rppd w=20u l=0.65u b=0}
+set size(res_o)     {rppd w=2u l=1.48u b=0}
+set size(res_eb)    {rppd w=1u l=2.46u b=0}
+set size(npn)       {npn13G2}
+
+set build build/layout
+set devices_gds $build/lna_devices.gds
+
+# Build the device cells with KLayout
+file mkdir $build
+set entries {}
+foreach name [lsort [array names size]] {
+    lappend entries "$name $size($name)"
+}
+puts "lna_core: building [llength $entries] device cells"
+exec env KLAYOUT_PATH=$env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+    klayout -zz -rd devices=[join $entries ";"] -rd output=$devices_gds \
+    -r layout/devices.py >@ stdout 2>@ stderr
+
+# Read them, keeping their GDS as drawn
+gds readonly true
+gds rescale false
+gds read $devices_gds
+load lna_core -silent
+cellname filepath lna_core $build
+snap internal
+
+# Drawing helpers
+proc size_of {name key} {
+    foreach word [lrange $::size($name) 1 end] {
+        lassign [split $word =] k v
+        if {$k eq $key} {return [string trimright $v u]}
+    }
+    error "no $key in $name"
+}
+
+proc metal {level} {
+    return [lindex {- metal1 metal2 metal3 metal4 metal5 metal6 metal7} $level]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc grow {layer x1 y1 x2 y2 by} {
+    rect $layer [expr {min($x1, $x2) - $by}] [expr {min($y1, $y2) - $by}] \
+        [expr {max($x1, $x2) + $by}] [expr {max($y1, $y2) + $by}]
+}
+
+# Via stack from metal level bottom to top over a box. The metals are
+# painted first and a little wider, since painting a metal over a via in
+# Magic would erase the via. TopMetal1 needs 0.42 um around TopVia1.
+proc stack {bottom top x1 y1 x2 y2} {
+    for {set level $bottom} {$level <= $top} {incr level} {
+        set by [expr {$level == 6 ? 0.4 : 0.1}]
+        grow [metal $level] $x1 $y1 $x2 $y2 $by
+    }
+    for {set level $bottom} {$level < $top} {incr level} {
+        rect via$level $x1 $y1 $x2 $y2
+    }
+}
+
+proc place {cell name x y} {
+    box values $x $y $x $y
+    getcell $cell child 0 0 parent $x $y
+    identify $name
+}
+
+proc pin {net level x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    label $net c [metal $level]
+    port make
+}
+
+# Substrate tie ring of psd, contacts and metal1 around a box
+proc tie_ring {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.8}] \
+                           $x1 [expr {$y2 - 0.8}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + 0.8}] $y2 \
+                           [expr {$x2 - 0.8}] $y1 $x2 $y2] {
+        rect psd $a $b $c $d
+        rect metal1 [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
+        rect psc [expr {$a + 0.22}] [expr {$b + 0.22}] [expr {$c - 0.22}] [expr {$d - 0.22}]
+    }
+}
+
+# Wiring of a multi-finger nmosHV PCell placed at x0 y0. Even source/drain
+# strips drop to a metal1 bar below, odd strips reach a metal2 sheet through
+# via1, and a poly strap with contacts joins the gates above. Returns the
+# bar, the sheet and the gate bar as boxes.
+proc mos_wiring {name x0 y0} {
+    set ng [size_of $name ng]
+    set finger [expr {double([size_of $name w]) / $ng}]
+    set activ [expr {floor($finger * 200 + 1e-6) / 200.0}]
+    set pitch 0.83
+    set right [expr {$x0 + $ng * $pitch + 0.3}]
+    set top [expr {$y0 + $activ}]
+
+    # even strips to the bar below
+    for {set k 0} {$k <= $ng} {incr k 2} {
+        set cx [expr {$x0 + 0.15 + $k * $pitch}]
+        rect metal1 [expr {$cx - 0.08}] [expr {$y0 - 1.1}] [expr {$cx + 0.08}] [expr {$y0 + 0.3}]
+    }
+    set bar [list $x0 [expr {$y0 - 1.9}] $right [expr {$y0 - 1.1}]]
+    rect metal1 {*}$bar
+
+    # odd strips to the sheet above
+    set sheet [list [expr {$x0 + 0.6}] $y0 [expr {$right - 0.6}] $top]
+    rect metal2 {*}$sheet
+    for {set k 1} {$k <= $ng} {incr k 2} {
+        set cx [expr {$x0 + 0.15 + $k * $pitch}]
+        rect metal1 [expr {$cx - 0.13}] [expr {$y0 + 0.1}] [expr {$cx + 0.13}] [expr {$top - 0.1}]
+        rect via1 [expr {$cx - 0.1}] [expr {$y0 + 0.15}] [expr {$cx + 0.1}] [expr {$top - 0.15}]
+    }
+
+    # gate strap
+    set gate_right [expr {$x0 + 0.79 + ($ng - 1) * $pitch}]
+    rect poly [expr {$x0 + 0.24}] [expr {$top + 0.1}] [expr {$gate_right + 0.1}] [expr {$top + 0.5}]
+    set gate [list [expr {$x0 + 0.34}] [expr {$top + 0.19}] $gate_right [expr {$top + 0.9}]]
+    rect metal1 {*}$gate
+    rect pc [expr {$x0 + 0.34}] [expr {$top + 0.19}] $gate_right [expr {$top + 0.49}]
+    return [list $bar $sheet $gate]
+}
+
+# Resistor pin centres: the PCells put both contacts 0.28 um outside the body
+proc res_pins {name x y} {
+    set w [size_of $name w]
+    set l [size_of $name l]
+    return [list [expr {$x + $w / 2.0}] [expr {$y - 0.28}] [expr {$y + $l + 0.28}]]
+}
+
+# Floor plan
+# Slots of 66 um, five columns and four rows. A cap_cmim sits 4 um into
+# its slot, so neighbouring bottom plates are 6.8 um apart.
+set slot 66
+proc cap_at {cell name column row} {
+    set x [expr {$column * $::slot + 4}]
+    set y [expr {$row * $::slot + 4}]
+    place $cell $name $x $y
+    return [list $x $y]
+}
+
+puts "lna_core: placing capacitors"
+cap_at cap_mid  C_MID   0 3
+cap_at cap_unit C_S1    1 3
+cap_at cap_unit C_S2    3 3
+cap_at cap_unit C_B2    4 3
+cap_at cap_unit C_E_1   0 1
+cap_at cap_unit C_VCC_3 3 1
+cap_at cap_unit C_VCC_4 4 1
+cap_at cap_unit C_E_2   0 0
+cap_at cap_unit C_VB_1  1 0
+cap_at cap_unit C_VB_2  2 0
+cap_at cap_unit C_VCC_1 3 0
+cap_at cap_unit C_VCC_2 4 0
+
+# Transistor rows
+# npn13G2 pins relative to the cell origin: emitter metal2 pad at the
+# centre, base metal1 bar below it, collector bar above. The substrate ring
+# of the cell has no contacts, so contacts are added on its two sides and
+# tied to a metal2 vss line across the row.
+set pitch_npn 7.2
+set row_q1 152
+set row_q2 163
+set centre_x 165
+
+proc npn_unit {name x y kind} {
+    place npn $name $x $y
+    foreach side {-1 1} {
+        set cx [expr {$x + $side * 2.9}]
+        rect psc [expr {$cx - 0.18}] [expr {$y - 2.8}] [expr {$cx + 0.18}] [expr {$y + 3.2}]
+        rect via1 [expr {$cx - 0.1}] [expr {$y + 2.2}] [expr {$cx + 0.1}] [expr {$y + 2.4}]
+    }
+    switch $kind {
+        unit {
+            rect metal1 [expr {$x - 0.5}] [expr {$y - 4.6}] [expr {$x + 0.5}] [expr {$y - 1.1}]
+            rect metal1 [expr {$x - 0.5}] [expr {$y + 1.1}] [expr {$x + 0.5}] [expr {$y + 4.6}]
+            rect via2 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        }
+        reference {
+            rect metal1 [expr {$x + 0.62}] [expr {$y - 1.26}] [expr {$x + 0.92}] [expr {$y + 1.25}]
+        }
+        dummy {
+            rect metal1 [expr {$x - 0.35}] [expr {$y - 1.1}] [expr {$x + 0.35}] [expr {$y + 1.1}]
+            rect metal1 [expr {$x - 2.8}] [expr {$y - 1.26}] [expr {$x + 2.8}] [expr {$y - 1.02}]
+        }
+    }
+}
+
+proc npn_row {y kinds names} {
+    set count [llength $kinds]
+    set first [expr {$::centre_x - ($count - 1) / 2.0 * $::pitch_npn}]
+    set xs {}
+    foreach kind $kinds name $names {
+        set x [expr {$first + [llength $xs] * $::pitch_npn}]
+        npn_unit $name $x $y $kind
+        lappend xs $x
+    }
+    return $xs
+}
+
+puts "lna_core: placing the transistor rows"
+set q1_x [npn_row $row_q1 \
+    {dummy unit unit unit unit reference unit unit unit unit dummy} \
+    {DQ1_L Q1_1 Q1_2 Q1_3 Q1_4 QB Q1_5 Q1_6 Q1_7 Q1_8 DQ1_R}]
+set q2_x [npn_row $row_q2 \
+    {dummy unit unit unit unit unit unit unit unit dummy} \
+    {DQ2_L Q2_1 Q2_2 Q2_3 Q2_4 Q2_5 Q2_6 Q2_7 Q2_8 DQ2_R}]
+set q1_left [expr {[lindex $q1_x 0] - 3.35}]
+set q1_right [expr {[lindex $q1_x end] + 3.35}]
+set qb_x [lindex $q1_x 5]
+
+# Row buses: vss lines, emitters, bases and collectors
+foreach y [list $row_q1 $row_q2] {
+    rect metal2 118 [expr {$y + 1.9}] $q1_right [expr {$y + 2.7}]
+    stack 2 4 117.5 [expr {$y + 1.9}] 119.5 [expr {$y + 2.7}]
+}
+rect metal4 117.5 130.5 119.5 [expr {$row_q2 + 2.8}]
+
+rect metal3 63 [expr {$row_q1 - 0.7}] $q1_right [expr {$row_q1 + 0.7}]
+rect metal3 $q1_left [expr {$row_q2 - 0.7}] 208 [expr {$row_q2 + 0.7}]
+
+rect metal1 0 [expr {$row_q1 - 5.0}] [expr {$qb_x - 2.6}] [expr {$row_q1 - 4.2}]
+rect metal1 [expr {$qb_x + 2.6}] [expr {$row_q1 - 5.0}] $q1_right [expr {$row_q1 - 4.2}]
+foreach side {-1 1} {
+    set x [expr {$qb_x + $side * 3.1}]
+    stack 1 3 [expr {$x - 0.5}] [expr {$row_q1 - 5.0}] [expr {$x + 0.5}] [expr {$row_q1 - 4.2}]
+}
+rect metal3 [expr {$qb_x - 3.6}] [expr {$row_q1 - 5.0}] [expr {$qb_x + 3.6}] [expr {$row_q1 - 4.2}]
+
+rect metal1 $q1_left [expr {$row_q1 + 4.2}] 211.5 [expr {$row_q1 + 5.0}]
+rect metal1 $q1_left [expr {$row_q2 - 5.0}] 221 [expr {$row_q2 - 4.2}]
+rect metal1 $q1_left [expr {$row_q2 + 4.2}] 212 [expr {$row_q2 + 5.0}]
+
+# Q2 emitters down to the Q1 collectors (mid)
+rect metal3 206 [expr {$row_q1 + 4.2}] 208 [expr {$row_q2 + 0.7}]
+stack 1 3 206 [expr {$row_q1 + 4.2}] 208 [expr {$row_q1 + 5.0}]
+
+# Reference transistor escapes: vb on metal1 then metal3, eb on metal2
+rect metal1 [expr {$qb_x - 0.9}] 143 [expr {$qb_x - 0.3}] [expr {$row_q1 - 1.0}]
+stack 1 3 [expr {$qb_x - 1.0}] 143 [expr {$qb_x}] 144.5
+rect metal3 [expr {$qb_x - 1.0}] 64.5 [expr {$qb_x}] 144.5
+rect metal2 [expr {$qb_x + 0.35}] 113.5 [expr {$qb_x + 0.9}] [expr {$row_q1 - 0.5}]
+
+pin e1 3 70 [expr {$row_q1 - 0.7}] 72 [expr {$row_q1 + 0.7}]
+pin mid 1 209 [expr {$row_q1 + 4.2}] 211 [expr {$row_q1 + 5.0}]
+pin cb2 1 212 [expr {$row_q2 - 5.0}] 214 [expr {$row_q2 - 4.2}]
+
+# vss spine on metal4 between the rows of capacitors
+rect metal4 2 130.5 262 133.5
+pin vss 4 20 130.5 24 133.5
+
+# Input: rf_in on TopMetal1 to C_S1 and C_in, C_in to the base bar
+puts "lna_core: input, clamp and emitter"
+place cap_in C_in 40 178
+rect metal6 0 193.5 80 197.5
+rect metal6 70 193.5 80 203
+rect metal6 43 189 49 194
+pin rf_in 6 0 193.5 3 197.5
+rect metal5 44 146 48 178
+stack 1 5 44 146.5 48 148.5
+rect metal1 44 146.5 48 148.5
+pin base 1 0 [expr {$row_q1 - 5.0}] 3 [expr {$row_q1 - 4.2}]
+
+# Base clamp M_CB: sheet to base, bar to vss, gate to gain_en_b
+place mos_cb M_CB 16 155
+lassign [mos_wiring mos_cb 16 155] bar sheet gate
+tie_ring 12 150 36 168
+rect metal2 20 147 24 156
+rect via1 20.5 147.1 23.5 147.7
+rect metal1 16 150.5 17 [lindex $bar 3]
+rect metal1 [lindex $gate 2] [lindex $gate 1] 32.5 [lindex $gate 3]
+stack 1 3 30 162 32.5 164.5
+stack 1 4 9 155 12.8 157
+rect metal4 5 155 12 157
+
+# gain_en_b street on metal3
+rect metal3 30 163 32.5 176
+rect metal3 30 174 58 176
+rect metal3 56 174 58 187
+rect metal3 56 185 292 187
+pin gain_en_b 3 100 185 104 187
+
+# C_MID bottom plate to the spine
+rect metal5 5 199 9 202
+stack 4 5 5 199 9 201.5
+rect metal4 5 130.5 9 201.5
+
+# Emitter: e1 down to C_E_1 and C_E_2, R_E1 between them, emit to the edge
+rect metal3 63 94 65.5 [expr {$row_q1 + 0.7}]
+stack 3 6 63.5 94 66.5 97
+rect metal6 60 93.6 64 97.4
+rect metal6 44 61 56 71
+rect metal5 0 62 16 70
+pin emit 5 0 63 3 69
+place res_e1 R_E1 20 65.7
+lassign [res_pins res_e1 20 65.7] centre bottom top
+rect metal1 16 [expr {$bottom - 0.15}] 21 [expr {$bottom + 0.15}]
+stack 1 5 14 64.2 17 65.7
+rect metal1 39 [expr {$top - 0.15}] 45 [expr {$top + 0.15}]
+stack 1 6 44.5 65 47.5 68
+
+# Bias mirror, ringed by substrate ties
+puts "lna_core: bias mirror"
+tie_ring 140 88 186 127
+place mos_pd M_PD 150 100
+lassign [mos_wiring mos_pd 150 100] bar sheet gate
+rect metal1 150.5 88.5 151.5 [lindex $bar 3]
+rect metal2 156 102 [expr {$qb_x + 0.5}] 104
+stack 2 3 [expr {$qb_x - 1.0}] 102 [expr {$qb_x + 0.1}] 104
+rect metal1 [lindex $gate 0] [lindex $gate 1] 151.5 117
+stack 1 3 150 117 152.5 119
+rect metal3 69 117.5 152.5 119
+
+place mos_en M_EN 168 100
+lassign [mos_wiring mos_en 168 100] bar sheet gate
+stack 1 3 [expr {$qb_x - 1.0}] 97.5 [expr {$qb_x + 0.1}] 99.5
+rect metal1 [expr {$qb_x - 1.0}] [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
+pin iref 2 {*}$sheet
+pin bias_en 1 {*}$gate
+
+place res_eb R_EB 176 110
+lassign [res_pins res_eb 176 110] centre bottom top
+rect metal2 [expr {$qb_x + 0.35}] 113.5 177.5 114.5
+rect metal2 [expr {$centre - 0.35}] [expr {$top - 0.3}] [expr {$centre + 0.35}] 114.5
+rect via1 [expr {$centre - 0.15}] [expr {$top - 0.1}] [expr {$centre + 0.15}] [expr {$top + 0.1}]
+rect metal1 [expr {$centre - 0.4}] 88.5 [expr {$centre + 0.4}] $bottom
+
+# ring to the spine
+rect metal1 150 126.2 153 130
+stack 1 4 150 129.5 153 133
+
+# gain_en_b down to the mirror on metal2
+rect metal2 69 117.5 71 187
+rect via2 69 185 71 187
+rect via2 69 117.5 71 119
+
+# vb to C_VB_1 and C_VB_2
+stack 3 6 [expr {$qb_x - 1.5}] 64.5 [expr {$qb_x + 1.5}] 67.5
+rect metal6 [expr {$qb_x - 1.9}] 60 [expr {$qb_x + 1.9}] 67.9
+pin vb 3 [expr {$qb_x - 1.0}] 75 [expr {$qb_x}] 80
+rect metal6 127 20 137 40
+
+# Bypass switch between its DC blocks C_S1 and C_S2
+puts "lna_core: bypass switch"
+tie_ring 133 200 197 256
+set switch_x [expr {$centre_x - 9.28}]
+place mos_sw M_SW $switch_x 222
+lassign [mos_wiring mos_sw $switch_x 222] bar sheet gate
+
+# drain: C_S1 bottom plate to the bar, source: C_S2 top plate to the sheet
+rect metal5 128 218 150 222
+stack 1 5 147 218 150 222
+rect metal1 147 [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
+rect metal6 179.6 221.6 203 227.4
+stack 1 6 180 222 183 227
+rect metal2 [lindex $sheet 2] 222 180 [lindex $sheet 3]
+
+# tie strip under the switch, which is over 20 um from the ring (LU.b)
+rect psd 152 216.5 178 217.3
+rect psc 152.2 216.72 177.8 217.08
+rect metal1 152.1 216.6 177.9 217.2
+rect metal1 165 200.5 166 217.2
+
+# bias_mid: C_MID top plate, R_DIV, R_BIAS_D, R_BIAS_S
+rect metal6 60 203.1 64 206.9
+stack 3 6 63.5 203.5 66.5 206.5
+rect metal3 63.5 204 182.5 206
+foreach {name cell x} {R_BIAS_D res_bias 150 R_BIAS_S res_bias 181} {
+    place $cell $name $x 208
+    lassign [res_pins $cell $x 208] centre bottom top
+    rect metal1 [expr {$centre - 0.25}] 204 [expr {$centre + 0.25}] $bottom
+    stack 1 3 [expr {$centre - 1.0}] 204 [expr {$centre + 1.0}] 206
+    rect metal1 [expr {$centre - 0.25}] $top [expr {$centre + 0.25}] 222
+}
+place res_div R_DIV_TOP 137 209
+place res_div R_DIV_BOT 140 209
+lassign [res_pins res_div 137 209] centre bottom top
+rect metal1 137 204 140.5 [expr {$bottom + 0.13}]
+stack 1 3 137 204 139.5 206
+rect metal1 137 $top 137.5 250
+pin v12 1 136.5 246 138 250
+rect metal1 140 $top 140.5 255.5
+
+# gate: M_SW gate bar, R_G, M_CLAMP sheet
+lassign $gate gate_x1 gate_y1 gate_x2 gate_y2
+rect metal1 165 $gate_y1 166 232
+rect metal1 160 231 192 232
+place res_g R_G 160 233
+lassign [res_pins res_g 160 233] centre bottom top
+rect metal1 160 231 160.5 $bottom
+stack 1 4 159.5 $top 162 [expr {$top + 2}]
+rect metal4 159.5 185 161.5 [expr {$top + 2}]
+rect via3 159.5 185 161.5 187
+
+place mos_clamp M_CLAMP 187 236
+lassign [mos_wiring mos_clamp 187 236] bar sheet gate
+rect metal2 189 231 191 237
+rect via1 189.2 231.2 190.8 231.8
+rect metal1 193 [lindex $bar 1] 196.5 [lindex $bar 3]
+pin gain_en 1 {*}$gate
+
+# ring to the spine
+stack 1 4 133 200 135 202
+rect metal4 133 130.5 135 202
+
+# Cascode base network: R_B2T, R_B2B, C_B2B, C_B2 on cb2, R_BLEED on mid
+puts "lna_core: cascode bias and output"
+place res_bleed R_BLEED 210 136
+lassign [res_pins res_bleed 210 136] centre bottom top
+rect metal1 210 $top 211 [expr {$row_q1 + 5.0}]
+rect metal1 210 131 211 $bottom
+stack 1 4 209.5 131 211.5 133
+
+place res_b2b R_B2B 216 136
+lassign [res_pins res_b2b 216 136] centre bottom top
+rect metal1 216 $top 217 [expr {$row_q2 - 4.2}]
+rect metal1 216 131 217 $bottom
+stack 1 4 215.5 131 217.5 133
+
+place cap_b2b C_B2B 225 140
+stack 1 6 218 157 221 160
+rect metal6 217.6 156.6 227 160.4
+rect metal5 230 134 234 140
+stack 4 5 230 131 234 134
+rect metal5 230 131 234 140
+
+place res_b2t R_B2T 254 150
+lassign [res_pins res_b2t 254 150] centre bottom top
+rect metal1 254 $top 255 172
+stack 1 6 253 171 256 174
+rect metal6 228 175 276 180
+rect metal6 228 160 234 180
+rect metal6 252.6 170.6 256.4 180
+rect metal6 270 175 276 203
+rect metal1 254 135 255 $bottom
+stack 1 3 253.5 135 255.5 137
+
+# Output: M_CC clamp, C_out, R_O
+place mos_cc M_CC 280 140
+lassign [mos_wiring mos_cc 280 140] bar sheet gate
+rect metal1 260 [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
+rect psd 277.6 136 278.4 159
+rect psc 277.82 136.2 278.18 158.8
+rect metal1 277.7 136.1 278.3 158.9
+rect metal1 260 131 262 [lindex $bar 3]
+stack 1 4 260 131 262 134
+rect metal1 276 [lindex $gate 1] [lindex $gate 0] [lindex $gate 3]
+rect metal1 276 [lindex $gate 1] 278 164
+stack 1 4 275.5 162 278 164
+rect metal4 276 162 278 187
+rect via3 276 185 278 187
+
+stack 1 3 209 [expr {$row_q2 + 4.2}] 212 [expr {$row_q2 + 5.0}]
+rect metal3 209 166.8 302 169.8
+pin coll 3 240 166.8 244 169.8
+rect metal3 285 158 295 169.8
+rect via2 285.2 158.2 294.8 159.6
+
+place cap_out C_out 305 150
+stack 3 6 299 166.8 302 169.8
+rect metal6 298.6 160 312 170.2
+rect metal5 318 152 330 160
+stack 5 7 325 152 329 158
+rect metal7 325 152 330 158
+pin rf_out 7 328 152 330 158
+
+place res_o R_O 300 140
+lassign [res_pins res_o 300 140] centre bottom top
+rect metal1 300 $top 302 145
+rect via1 300.9 144.2 301.1 144.8
+rect metal2 295 143.5 302 145.2
+rect metal1 300 135 302 $bottom
+stack 1 3 300 135 302 137
+rect metal3 253.5 135 302 137
+
+# vcc_lna: TopMetal2 trunk from the decoupling block to C_B2 and R_O
+puts "lna_core: supplies"
+rect metal7 260 95 265 209
+stack 3 7 262.1 134.5 264.6 137.5
+stack 6 7 262.1 100 264.6 104
+rect metal6 255 99.6 270 104.4
+stack 5 7 262.1 205 264.6 208
+rect metal5 262 205 270 208
+pin vcc_lna 7 260 110 265 115
+
+# decoupling block C_VCC_1..4: top plates joined on TopMetal1, bottom on Metal5
+rect metal6 255 20 271 40
+rect metal6 220 61 240 73
+rect metal6 290 61 310 73
+rect metal5 258 10 274 50
+rect metal5 220 58 240 76
+rect metal5 290 58 310 76
+rect metal5 258 90 274 94
+
+# row 0 bottom plates (C_VB_1, C_VB_2, C_VCC_1) on vss
+rect metal5 125 10 141 50
+rect metal5 191 10 207 50
+
+# C_VCC_3 bottom plate up to the spine
+rect metal5 236 126 240 134
+stack 4 5 236 131 240 133.5
+
+# sw_out: C_S2 bottom plate to the top edge
+rect metal5 225 259 235 264
+pin sw_out 5 225 262 235 264
+
+# Write the GDS
+select top cell
+puts "lna_core: writing $build/lna_core.gds"
+gds write $build/lna_core.gds
+quit -noprompt
