@@ -111,9 +111,10 @@ proc tie_ring {x1 y1 x2 y2} {
 }
 
 # Wiring of a multi-finger nmosHV PCell placed at x0 y0. Even source/drain
-# strips drop to a metal1 bar below, odd strips reach a metal2 sheet through
-# via1, and a poly strap with contacts joins the gates above. Returns the
-# bar, the sheet and the gate bar as boxes.
+# strips drop to a metal1 bar below. Odd strips rise through via1 on narrow
+# metal2 straps to a metal2 bar above the gate, since a metal2 sheet over
+# the fingers adds tens of fF to the drain. A poly strap with contacts joins
+# the gates. Returns the lower bar, the upper bar and the gate bar as boxes.
 proc mos_wiring {name x0 y0} {
     set ng [size_of $name ng]
     set finger [expr {double([size_of $name w]) / $ng}]
@@ -130,12 +131,13 @@ proc mos_wiring {name x0 y0} {
     set bar [list $x0 [expr {$y0 - 1.9}] $right [expr {$y0 - 1.1}]]
     rect metal1 {*}$bar
 
-    # odd strips to the sheet above
-    set sheet [list [expr {$x0 + 0.6}] $y0 [expr {$right - 0.6}] $top]
-    rect metal2 {*}$sheet
+    # odd strips to the bar above
+    set upper [list [expr {$x0 + 0.6}] [expr {$top + 1.2}] [expr {$right - 0.6}] [expr {$top + 2.0}]]
+    rect metal2 {*}$upper
     for {set k 1} {$k <= $ng} {incr k 2} {
         set cx [expr {$x0 + 0.15 + $k * $pitch}]
         rect metal1 [expr {$cx - 0.13}] [expr {$y0 + 0.1}] [expr {$cx + 0.13}] [expr {$top - 0.1}]
+        rect metal2 [expr {$cx - 0.15}] [expr {$y0 + 0.1}] [expr {$cx + 0.15}] [expr {$top + 2.0}]
         rect via1 [expr {$cx - 0.1}] [expr {$y0 + 0.15}] [expr {$cx + 0.1}] [expr {$top - 0.15}]
     }
 
@@ -145,7 +147,7 @@ proc mos_wiring {name x0 y0} {
     set gate [list [expr {$x0 + 0.34}] [expr {$top + 0.19}] $gate_right [expr {$top + 0.9}]]
     rect metal1 {*}$gate
     rect pc [expr {$x0 + 0.34}] [expr {$top + 0.19}] $gate_right [expr {$top + 0.49}]
-    return [list $bar $sheet $gate]
+    return [list $bar $upper $gate]
 }
 
 # Resistor pin centres: the PCells put both contacts 0.28 um outside the body
@@ -246,7 +248,7 @@ rect metal4 117.5 130.5 119.5 [expr {$row_q2 + 2.8}]
 rect metal3 63 [expr {$row_q1 - 0.7}] $q1_right [expr {$row_q1 + 0.7}]
 rect metal3 $q1_left [expr {$row_q2 - 0.7}] 208 [expr {$row_q2 + 0.7}]
 
-rect metal1 0 [expr {$row_q1 - 5.0}] [expr {$qb_x - 2.6}] [expr {$row_q1 - 4.2}]
+rect metal1 88 [expr {$row_q1 - 5.0}] [expr {$qb_x - 2.6}] [expr {$row_q1 - 4.2}]
 rect metal1 [expr {$qb_x + 2.6}] [expr {$row_q1 - 5.0}] $q1_right [expr {$row_q1 - 4.2}]
 foreach side {-1 1} {
     set x [expr {$qb_x + $side * 3.1}]
@@ -273,38 +275,35 @@ pin mid 1 209 [expr {$row_q1 + 4.2}] 211 [expr {$row_q1 + 5.0}]
 pin cb2 1 212 [expr {$row_q2 - 5.0}] 214 [expr {$row_q2 - 4.2}]
 
 # vss spine on metal4 between the rows of capacitors
-rect metal4 2 130.5 262 133.5
+rect metal4 2 130.5 300 133.5
 pin vss 4 20 130.5 24 133.5
 
-# Input: rf_in on TopMetal1 to C_S1 and C_in, C_in to the base bar
+# Input: rf_in on TopMetal1 to C_S1 and C_in, C_in bottom plate to the base bar
 puts "lna_core: input, clamp and emitter"
-place cap_in C_in 40 178
-rect metal6 0 193.5 80 197.5
+place cap_in C_in 100 168
+rect metal6 0 193.5 110 197.5
 rect metal6 70 193.5 80 203
-rect metal6 43 189 49 194
+rect metal6 103 179 109 197.5
 pin rf_in 6 0 193.5 3 197.5
-rect metal5 44 146 48 178
-stack 1 5 44 146.5 48 148.5
-rect metal1 44 146.5 48 148.5
-pin base 1 0 [expr {$row_q1 - 5.0}] 3 [expr {$row_q1 - 4.2}]
+rect metal5 104 146.5 108 168
+stack 1 5 104 146.5 108 148.5
+pin base 5 104 155 108 158
 
-# Base clamp M_CB: sheet to base, bar to vss, gate to gain_en_b
-place mos_cb M_CB 16 155
-lassign [mos_wiring mos_cb 16 155] bar sheet gate
-tie_ring 12 150 36 168
-rect metal2 20 147 24 156
-rect via1 20.5 147.1 23.5 147.7
-rect metal1 16 150.5 17 [lindex $bar 3]
-rect metal1 [lindex $gate 2] [lindex $gate 1] 32.5 [lindex $gate 3]
-stack 1 3 30 162 32.5 164.5
-stack 1 4 9 155 12.8 157
-rect metal4 5 155 12 157
+# Base clamp M_CB under the base bar: upper bar to base, lower bar to vss
+place mos_cb M_CB 88 139
+lassign [mos_wiring mos_cb 88 139] bar upper gate
+rect via1 90 147.05 [expr {[lindex $upper 2] - 0.2}] 147.45
+rect metal1 [lindex $bar 0] 131 91 [lindex $bar 3]
+stack 1 4 88 131 91 133.5
+rect psd 103 137 103.8 145
+rect psc 103.22 137.2 103.58 144.8
+rect metal1 [lindex $bar 2] [lindex $bar 1] 103.7 [lindex $bar 3]
+rect metal1 103.1 137.1 103.7 144.9
+rect metal1 69 [lindex $gate 1] [lindex $gate 0] [lindex $gate 3]
+rect via1 69.2 [expr {[lindex $gate 1] + 0.1}] 70.8 [expr {[lindex $gate 3] - 0.1}]
 
 # gain_en_b street on metal3
-rect metal3 30 163 32.5 176
-rect metal3 30 174 58 176
-rect metal3 56 174 58 187
-rect metal3 56 185 292 187
+rect metal3 68 185 213 187
 pin gain_en_b 3 100 185 104 187
 
 # C_MID bottom plate to the spine
@@ -330,7 +329,7 @@ stack 1 6 44.5 65 47.5 68
 puts "lna_core: bias mirror"
 tie_ring 140 88 186 127
 place mos_pd M_PD 150 100
-lassign [mos_wiring mos_pd 150 100] bar sheet gate
+lassign [mos_wiring mos_pd 150 100] bar upper gate
 rect metal1 150.5 88.5 151.5 [lindex $bar 3]
 rect metal2 156 102 [expr {$qb_x + 0.5}] 104
 stack 2 3 [expr {$qb_x - 1.0}] 102 [expr {$qb_x + 0.1}] 104
@@ -339,10 +338,10 @@ stack 1 3 150 117 152.5 119
 rect metal3 69 117.5 152.5 119
 
 place mos_en M_EN 168 100
-lassign [mos_wiring mos_en 168 100] bar sheet gate
+lassign [mos_wiring mos_en 168 100] bar upper gate
 stack 1 3 [expr {$qb_x - 1.0}] 97.5 [expr {$qb_x + 0.1}] 99.5
 rect metal1 [expr {$qb_x - 1.0}] [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
-pin iref 2 {*}$sheet
+pin iref 2 {*}$upper
 pin bias_en 1 {*}$gate
 
 place res_eb R_EB 176 110
@@ -372,15 +371,15 @@ puts "lna_core: bypass switch"
 tie_ring 133 200 197 256
 set switch_x [expr {$centre_x - 9.28}]
 place mos_sw M_SW $switch_x 222
-lassign [mos_wiring mos_sw $switch_x 222] bar sheet gate
+lassign [mos_wiring mos_sw $switch_x 222] bar upper gate
 
-# drain: C_S1 bottom plate to the bar, source: C_S2 top plate to the sheet
+# drain: C_S1 bottom plate to the bar, source: C_S2 top plate to the upper bar
 rect metal5 128 218 150 222
 stack 1 5 147 218 150 222
 rect metal1 147 [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
 rect metal6 179.6 221.6 203 227.4
 stack 1 6 180 222 183 227
-rect metal2 [lindex $sheet 2] 222 180 [lindex $sheet 3]
+rect metal2 [lindex $upper 2] 222 180 [lindex $upper 3]
 
 # tie strip under the switch, which is over 20 um from the ring (LU.b)
 rect psd 152 216.5 178 217.3
@@ -408,7 +407,7 @@ rect metal1 137 $top 137.5 250
 pin v12 1 136.5 246 138 250
 rect metal1 140 $top 140.5 255.5
 
-# gate: M_SW gate bar, R_G, M_CLAMP sheet
+# gate: M_SW gate bar, R_G, M_CLAMP lower bar
 lassign $gate gate_x1 gate_y1 gate_x2 gate_y2
 rect metal1 165 $gate_y1 166 232
 rect metal1 160 231 192 232
@@ -420,10 +419,10 @@ rect metal4 159.5 185 161.5 [expr {$top + 2}]
 rect via3 159.5 185 161.5 187
 
 place mos_clamp M_CLAMP 187 236
-lassign [mos_wiring mos_clamp 187 236] bar sheet gate
-rect metal2 189 231 191 237
-rect via1 189.2 231.2 190.8 231.8
-rect metal1 193 [lindex $bar 1] 196.5 [lindex $bar 3]
+lassign [mos_wiring mos_clamp 187 236] bar upper gate
+rect metal1 188 231 189 [lindex $bar 3]
+rect metal2 [lindex $upper 2] [lindex $upper 1] 196.8 [lindex $upper 3]
+rect via1 196.4 [expr {[lindex $upper 1] + 0.1}] 196.8 [expr {[lindex $upper 3] - 0.1}]
 pin gain_en 1 {*}$gate
 
 # ring to the spine
@@ -438,67 +437,64 @@ rect metal1 210 $top 211 [expr {$row_q1 + 5.0}]
 rect metal1 210 131 211 $bottom
 stack 1 4 209.5 131 211.5 133
 
-place res_b2b R_B2B 216 136
-lassign [res_pins res_b2b 216 136] centre bottom top
-rect metal1 216 $top 217 [expr {$row_q2 - 4.2}]
-rect metal1 216 131 217 $bottom
-stack 1 4 215.5 131 217.5 133
+# Output clamp M_CC right of the rows: lower bar to coll, upper bar to vss
+place mos_cc M_CC 214 172
+lassign [mos_wiring mos_cc 214 172] bar upper gate
+rect metal1 $q1_left [expr {$row_q2 + 4.2}] 216 [expr {$row_q2 + 5.0}]
+rect metal1 214 [expr {$row_q2 + 4.2}] 216 [lindex $bar 3]
+pin coll 1 222 [lindex $bar 1] 226 [lindex $bar 3]
+rect metal1 209.5 [lindex $gate 1] [lindex $gate 0] [lindex $gate 3]
+stack 1 3 209.5 191.2 212 193.4
+rect metal3 209.5 185 212 193.4
+rect metal2 [lindex $upper 2] [lindex $upper 1] 233.5 [lindex $upper 3]
+stack 1 4 231.5 192.4 233.5 194
+rect metal4 231.5 130.5 233.5 194
+rect psd 232.3 172 233.1 191
+rect psc 232.52 172.2 232.88 190.8
+rect metal1 232.4 172.1 233 192.5
 
-place cap_b2b C_B2B 225 140
+# C_out beside M_CC, rf_out on Metal5 then TopMetal2 to the right edge
+place cap_out C_out 237 174
+rect metal1 [lindex $bar 2] [lindex $bar 1] 237 [lindex $bar 3]
+stack 1 6 236 168.5 239.5 171
+rect metal6 235.6 168.1 241 175
+rect metal5 251 178 327 182
+stack 5 7 325 177 329 183
+rect metal7 325 177 330 183
+pin rf_out 7 328 177 330 183
+
+# R_O from coll to vcc_lna
+place res_o R_O 244 164
+lassign [res_pins res_o 244 164] centre bottom top
+rect metal1 244 [expr {$top - 0.15}] 246 169
+rect metal1 239 168 246 169
+rect metal1 244 150 245 $bottom
+stack 1 3 243.5 150 245.5 152
+rect metal3 243.5 150 264.6 152
+stack 3 7 262.1 149.5 264.6 152.5
+
+# cb2 on TopMetal1 from the Q2 bases to C_B2B, R_B2B, R_B2T and C_B2
 stack 1 6 218 157 221 160
-rect metal6 217.6 156.6 227 160.4
-rect metal5 230 134 234 140
-stack 4 5 230 131 234 134
-rect metal5 230 131 234 140
+rect metal6 217.6 155.2 309 160.4
+rect metal6 303 155.2 309 203
+place cap_b2b C_B2B 275 140
+rect metal5 285 131 289 140
+stack 4 5 285 131 289 133.5
 
-place res_b2t R_B2T 254 150
-lassign [res_pins res_b2t 254 150] centre bottom top
-rect metal1 254 $top 255 172
-stack 1 6 253 171 256 174
-rect metal6 228 175 276 180
-rect metal6 228 160 234 180
-rect metal6 252.6 170.6 256.4 180
-rect metal6 270 175 276 203
-rect metal1 254 135 255 $bottom
-stack 1 3 253.5 135 255.5 137
+place res_b2b R_B2B 268 140
+lassign [res_pins res_b2b 268 140] centre bottom top
+rect metal1 268 $top 269 157
+stack 1 6 267 155.6 270 158.6
+rect metal1 268 131 269 $bottom
+stack 1 4 267.5 131 269.5 133.5
 
-# Output: M_CC clamp, C_out, R_O
-place mos_cc M_CC 280 140
-lassign [mos_wiring mos_cc 280 140] bar sheet gate
-rect metal1 260 [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
-rect psd 277.6 136 278.4 159
-rect psc 277.82 136.2 278.18 158.8
-rect metal1 277.7 136.1 278.3 158.9
-rect metal1 260 131 262 [lindex $bar 3]
-stack 1 4 260 131 262 134
-rect metal1 276 [lindex $gate 1] [lindex $gate 0] [lindex $gate 3]
-rect metal1 276 [lindex $gate 1] 278 164
-stack 1 4 275.5 162 278 164
-rect metal4 276 162 278 187
-rect via3 276 185 278 187
-
-stack 1 3 209 [expr {$row_q2 + 4.2}] 212 [expr {$row_q2 + 5.0}]
-rect metal3 209 166.8 302 169.8
-pin coll 3 240 166.8 244 169.8
-rect metal3 285 158 295 169.8
-rect via2 285.2 158.2 294.8 159.6
-
-place cap_out C_out 305 150
-stack 3 6 299 166.8 302 169.8
-rect metal6 298.6 160 312 170.2
-rect metal5 318 152 330 160
-stack 5 7 325 152 329 158
-rect metal7 325 152 330 158
-pin rf_out 7 328 152 330 158
-
-place res_o R_O 300 140
-lassign [res_pins res_o 300 140] centre bottom top
-rect metal1 300 $top 302 145
-rect via1 300.9 144.2 301.1 144.8
-rect metal2 295 143.5 302 145.2
-rect metal1 300 135 302 $bottom
-stack 1 3 300 135 302 137
-rect metal3 253.5 135 302 137
+place res_b2t R_B2T 271 143
+lassign [res_pins res_b2t 271 143] centre bottom top
+rect metal1 271 $top 272 156.6
+rect metal1 269 155.6 272 156.6
+rect metal1 271 136 272 $bottom
+stack 1 3 270.5 136 272.5 138
+rect metal3 262.1 136 272.5 138
 
 # vcc_lna: TopMetal2 trunk from the decoupling block to C_B2 and R_O
 puts "lna_core: supplies"
