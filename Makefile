@@ -43,6 +43,10 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/devices.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
+# picture of the layout for the documentation
+picture: build/layout/lna_core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
+
 # analysis environment
 venv: $(VENV)/.done
 

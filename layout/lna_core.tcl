@@ -234,9 +234,11 @@ set q1_x [npn_row $row_q1 \
 set q2_x [npn_row $row_q2 \
     {dummy unit unit unit unit unit unit unit unit dummy} \
     {DQ2_L Q2_1 Q2_2 Q2_3 Q2_4 Q2_5 Q2_6 Q2_7 Q2_8 DQ2_R}]
-set q1_left [expr {[lindex $q1_x 0] - 3.35}]
 set q1_right [expr {[lindex $q1_x end] + 3.35}]
 set qb_x [lindex $q1_x 5]
+set q1_first [expr {[lindex $q1_x 1] - 0.5}]
+set q1_last [expr {[lindex $q1_x end-1] + 0.5}]
+set q2_first [expr {[lindex $q2_x 1] - 0.5}]
 
 # Row buses: vss lines, emitters, bases and collectors
 foreach y [list $row_q1 $row_q2] {
@@ -245,20 +247,19 @@ foreach y [list $row_q1 $row_q2] {
 }
 rect metal4 117.5 130.5 119.5 [expr {$row_q2 + 2.8}]
 
-rect metal3 63 [expr {$row_q1 - 0.7}] $q1_right [expr {$row_q1 + 0.7}]
-rect metal3 $q1_left [expr {$row_q2 - 0.7}] 208 [expr {$row_q2 + 0.7}]
+rect metal3 63 [expr {$row_q1 - 0.7}] $q1_last [expr {$row_q1 + 0.7}]
+rect metal3 $q2_first [expr {$row_q2 - 0.7}] 208 [expr {$row_q2 + 0.7}]
 
 rect metal1 88 [expr {$row_q1 - 5.0}] [expr {$qb_x - 2.6}] [expr {$row_q1 - 4.2}]
-rect metal1 [expr {$qb_x + 2.6}] [expr {$row_q1 - 5.0}] $q1_right [expr {$row_q1 - 4.2}]
+rect metal1 [expr {$qb_x + 2.6}] [expr {$row_q1 - 5.0}] $q1_last [expr {$row_q1 - 4.2}]
 foreach side {-1 1} {
     set x [expr {$qb_x + $side * 3.1}]
     stack 1 3 [expr {$x - 0.5}] [expr {$row_q1 - 5.0}] [expr {$x + 0.5}] [expr {$row_q1 - 4.2}]
 }
 rect metal3 [expr {$qb_x - 3.6}] [expr {$row_q1 - 5.0}] [expr {$qb_x + 3.6}] [expr {$row_q1 - 4.2}]
 
-rect metal1 $q1_left [expr {$row_q1 + 4.2}] 211.5 [expr {$row_q1 + 5.0}]
-rect metal1 $q1_left [expr {$row_q2 - 5.0}] 221 [expr {$row_q2 - 4.2}]
-rect metal1 $q1_left [expr {$row_q2 + 4.2}] 212 [expr {$row_q2 + 5.0}]
+rect metal1 $q1_first [expr {$row_q1 + 4.2}] 211.5 [expr {$row_q1 + 5.0}]
+rect metal1 $q2_first [expr {$row_q2 - 5.0}] 221 [expr {$row_q2 - 4.2}]
 
 # Q2 emitters down to the Q1 collectors (mid)
 rect metal3 206 [expr {$row_q1 + 4.2}] 208 [expr {$row_q2 + 0.7}]
@@ -440,7 +441,7 @@ stack 1 4 209.5 131 211.5 133
 # Output clamp M_CC right of the rows: lower bar to coll, upper bar to vss
 place mos_cc M_CC 214 172
 lassign [mos_wiring mos_cc 214 172] bar upper gate
-rect metal1 $q1_left [expr {$row_q2 + 4.2}] 216 [expr {$row_q2 + 5.0}]
+rect metal1 $q2_first [expr {$row_q2 + 4.2}] 216 [expr {$row_q2 + 5.0}]
 rect metal1 214 [expr {$row_q2 + 4.2}] 216 [lindex $bar 3]
 pin coll 1 222 [lindex $bar 1] 226 [lindex $bar 3]
 rect metal1 209.5 [lindex $gate 1] [lindex $gate 0] [lindex $gate 3]
