@@ -1,9 +1,5 @@
 # Device cells for lna_core
-#
-# Run by layout/lna_core.tcl as
-#   klayout -zz -rd devices="NAME PCELL KEY=VALUE ...;..." -rd output=GDS -r layout/devices.py
-# Each entry becomes one flat cell named NAME. PCELL "npn13G2" is copied from
-# the kit's sg13g2_pr.gds, the others are PCells of the library SG13_dev.
+
 import os
 import sys
 
@@ -28,6 +24,8 @@ def flat_copy(source_cell, name):
 kit = pya.Layout()
 kit.read(kit_cells)
 
+# Each entry "NAME PCELL KEY=VALUE ..." of the variable devices (klayout -rd)
+# becomes one flat cell named NAME, written to the file named by output
 for entry in devices.split(";"):
     words = entry.split()
     if not words:
@@ -35,7 +33,8 @@ for entry in devices.split(";"):
     name, pcell = words[0], words[1]
     params = dict(word.split("=", 1) for word in words[2:])
 
-    # copy a fixed kit cell
+    # Copy the kit's npn13G2 cell, since the GDS of Magic's own npn
+    # generator fails the kit's DRC deck
     if pcell == "npn13G2":
         source = layout.create_cell(name + "_kit")
         source.copy_tree(kit.cell("npn13G2"))

@@ -1,30 +1,38 @@
 # LNA core layout
-#
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core.tcl
-# Coordinates are in um, the core's lower left corner at the origin.
 
-# Device sizes
-set size(cap_unit)  {cmim w=58u l=58u}
-set size(cap_mid)   {cmim w=57.7u l=57.7u}
-set size(cap_in)    {cmim w=12.25u l=12.25u}
-set size(cap_out)   {cmim w=13.6u l=13.6u}
-set size(cap_b2b)   {cmim w=25.8u l=25.8u}
-set size(mos_sw)    {nmosHV w=130u l=0.45u ng=22}
-set size(mos_clamp) {nmosHV w=120u l=0.45u ng=8}
-set size(mos_cb)    {nmosHV w=104u l=0.45u ng=16}
-set size(mos_cc)    {nmosHV w=400u l=0.45u ng=20}
-set size(mos_en)    {nmosHV w=32u l=0.45u ng=4}
-set size(mos_pd)    {nmosHV w=40u l=0.45u ng=8}
-set size(res_g)     {rhigh w=0.5u l=6.08u b=0}
-set size(res_div)   {rhigh w=0.5u l=30.78u b=0}
-set size(res_bias)  {rhigh w=0.5u l=2.99u b=0}
-set size(res_b2t)   {rhigh w=1u l=2.3u b=0}
-set size(res_b2b)   {rhigh w=1u l=12u b=0}
-set size(res_bleed) {rhigh w=1u l=7u b=0}
-set size(res_e1)    {rppd w=20u l=0.65u b=0}
-set size(res_o)     {rppd w=2u l=1.48u b=0}
-set size(res_eb)    {rppd w=1u l=2.46u b=0}
+# Device sizes, one cell each; units of an array share one size
+set size(c_s1)      {cmim w=58u l=58u}
+set size(c_s2)      {cmim w=58u l=58u}
+set size(c_mid)     {cmim w=57.7u l=57.7u}
+set size(c_e)       {cmim w=58u l=58u}
+set size(c_vcc)     {cmim w=58u l=58u}
+set size(c_vb)      {cmim w=58u l=58u}
+set size(c_b2)      {cmim w=58u l=58u}
+set size(c_b2b)     {cmim w=25.8u l=25.8u}
+set size(c_in)      {cmim w=12.25u l=12.25u}
+set size(c_out)     {cmim w=13.6u l=13.6u}
+set size(m_sw)      {nmosHV w=130u l=0.45u ng=22}
+set size(m_clamp)   {nmosHV w=120u l=0.45u ng=8}
+set size(m_cb)      {nmosHV w=104u l=0.45u ng=16}
+set size(m_cc)      {nmosHV w=400u l=0.45u ng=20}
+set size(m_en)      {nmosHV w=32u l=0.45u ng=4}
+set size(m_pd)      {nmosHV w=40u l=0.45u ng=8}
+set size(r_g)       {rhigh w=0.5u l=6.08u b=0}
+set size(r_div_top) {rhigh w=0.5u l=30.78u b=0}
+set size(r_div_bot) {rhigh w=0.5u l=30.78u b=0}
+set size(r_bias_d)  {rhigh w=0.5u l=2.99u b=0}
+set size(r_bias_s)  {rhigh w=0.5u l=2.99u b=0}
+set size(r_b2t)     {rhigh w=1u l=2.3u b=0}
+set size(r_b2b)     {rhigh w=1u l=12u b=0}
+set size(r_bleed)   {rhigh w=1u l=7u b=0}
+set size(r_e1)      {rppd w=20u l=0.65u b=0}
+set size(r_o)       {rppd w=2u l=1.48u b=0}
+set size(r_eb)      {rppd w=1u l=2.46u b=0}
 set size(npn)       {npn13G2}
+
+# Mirror units in each row of the cascode
+set units_q1 8
+set units_q2 8
 
 set build build/layout
 set devices_gds $build/lna_devices.gds
@@ -72,9 +80,9 @@ proc grow {layer x1 y1 x2 y2 by} {
         [expr {max($x1, $x2) + $by}] [expr {max($y1, $y2) + $by}]
 }
 
-# Via stack from metal level bottom to top over a box. The metals are
-# painted first and a little wider, since painting a metal over a via in
-# Magic would erase the via. TopMetal1 needs 0.42 um around TopVia1.
+# Via stack from metal level bottom to top over a box. Each metal is drawn
+# a little wider than its cuts need, and TopMetal1 must reach 0.42 um past
+# TopVia1, more than the 0.1 um that Magic's via5 gives.
 proc stack {bottom top x1 y1 x2 y2} {
     for {set level $bottom} {$level <= $top} {incr level} {
         set by [expr {$level == 6 ? 0.4 : 0.1}]
@@ -157,8 +165,8 @@ proc res_pins {name x y} {
     return [list [expr {$x + $w / 2.0}] [expr {$y - 0.28}] [expr {$y + $l + 0.28}]]
 }
 
-# Floor plan
-# Slots of 66 um, five columns and four rows. A cap_cmim sits 4 um into
+# Floor plan, in um from the lower left corner
+# Slots of 66 um, five columns and four rows. A capacitor sits 4 um into
 # its slot, so neighbouring bottom plates are 6.8 um apart.
 set slot 66
 proc cap_at {cell name column row} {
@@ -169,18 +177,18 @@ proc cap_at {cell name column row} {
 }
 
 puts "lna_core: placing capacitors"
-cap_at cap_mid  C_MID   0 3
-cap_at cap_unit C_S1    1 3
-cap_at cap_unit C_S2    3 3
-cap_at cap_unit C_B2    4 3
-cap_at cap_unit C_E_1   0 1
-cap_at cap_unit C_VCC_3 3 1
-cap_at cap_unit C_VCC_4 4 1
-cap_at cap_unit C_E_2   0 0
-cap_at cap_unit C_VB_1  1 0
-cap_at cap_unit C_VB_2  2 0
-cap_at cap_unit C_VCC_1 3 0
-cap_at cap_unit C_VCC_2 4 0
+cap_at c_mid   C_MID   0 3
+cap_at c_s1    C_S1    1 3
+cap_at c_s2    C_S2    3 3
+cap_at c_b2    C_B2    4 3
+cap_at c_e     C_E_1   0 1
+cap_at c_vcc   C_VCC_3 3 1
+cap_at c_vcc   C_VCC_4 4 1
+cap_at c_e     C_E_2   0 0
+cap_at c_vb    C_VB_1  1 0
+cap_at c_vb    C_VB_2  2 0
+cap_at c_vcc   C_VCC_1 3 0
+cap_at c_vcc   C_VCC_2 4 0
 
 # Transistor rows
 # npn13G2 pins relative to the cell origin: emitter metal2 pad at the
@@ -201,14 +209,17 @@ proc npn_unit {name x y kind} {
     }
     switch $kind {
         unit {
+            # base down, collector up, emitter to metal3
             rect metal1 [expr {$x - 0.5}] [expr {$y - 4.6}] [expr {$x + 0.5}] [expr {$y - 1.1}]
             rect metal1 [expr {$x - 0.5}] [expr {$y + 1.1}] [expr {$x + 0.5}] [expr {$y + 4.6}]
             rect via2 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
         }
         reference {
+            # diode: base joined to collector beside the emitter
             rect metal1 [expr {$x + 0.62}] [expr {$y - 1.26}] [expr {$x + 0.92}] [expr {$y + 1.25}]
         }
         dummy {
+            # all terminals shorted to the ring, so LVS drops it
             rect metal1 [expr {$x - 0.35}] [expr {$y - 1.1}] [expr {$x + 0.35}] [expr {$y + 1.1}]
             rect metal1 [expr {$x - 2.8}] [expr {$y - 1.26}] [expr {$x + 2.8}] [expr {$y - 1.02}]
         }
@@ -228,28 +239,47 @@ proc npn_row {y kinds names} {
 }
 
 puts "lna_core: placing the transistor rows"
-set q1_x [npn_row $row_q1 \
-    {dummy unit unit unit unit reference unit unit unit unit dummy} \
-    {DQ1_L Q1_1 Q1_2 Q1_3 Q1_4 QB Q1_5 Q1_6 Q1_7 Q1_8 DQ1_R}]
-set q2_x [npn_row $row_q2 \
-    {dummy unit unit unit unit unit unit unit unit dummy} \
-    {DQ2_L Q2_1 Q2_2 Q2_3 Q2_4 Q2_5 Q2_6 Q2_7 Q2_8 DQ2_R}]
+
+# Q1 units with QB in the middle, Q2 units above, a dummy at each end
+set half [expr {$units_q1 / 2}]
+set kinds {dummy}
+set names {DQ1_L}
+for {set i 1} {$i <= $units_q1} {incr i} {
+    if {$i == $half + 1} {
+        lappend kinds reference
+        lappend names QB
+    }
+    lappend kinds unit
+    lappend names Q1_$i
+}
+set q1_x [npn_row $row_q1 [concat $kinds dummy] [concat $names DQ1_R]]
+set qb_x [lindex $q1_x [expr {$half + 1}]]
+
+set kinds {dummy}
+set names {DQ2_L}
+for {set i 1} {$i <= $units_q2} {incr i} {
+    lappend kinds unit
+    lappend names Q2_$i
+}
+set q2_x [npn_row $row_q2 [concat $kinds dummy] [concat $names DQ2_R]]
+
 set q1_right [expr {[lindex $q1_x end] + 3.35}]
-set qb_x [lindex $q1_x 5]
 set q1_first [expr {[lindex $q1_x 1] - 0.5}]
 set q1_last [expr {[lindex $q1_x end-1] + 0.5}]
 set q2_first [expr {[lindex $q2_x 1] - 0.5}]
 
-# Row buses: vss lines, emitters, bases and collectors
+# Tie the rings to vss
 foreach y [list $row_q1 $row_q2] {
     rect metal2 118 [expr {$y + 1.9}] $q1_right [expr {$y + 2.7}]
     stack 2 4 117.5 [expr {$y + 1.9}] 119.5 [expr {$y + 2.7}]
 }
 rect metal4 117.5 130.5 119.5 [expr {$row_q2 + 2.8}]
 
+# emitters: e1 under Q1, mid under Q2
 rect metal3 63 [expr {$row_q1 - 0.7}] $q1_last [expr {$row_q1 + 0.7}]
 rect metal3 $q2_first [expr {$row_q2 - 0.7}] 208 [expr {$row_q2 + 0.7}]
 
+# Q1 bases, bridged over QB on metal3
 rect metal1 88 [expr {$row_q1 - 5.0}] [expr {$qb_x - 2.6}] [expr {$row_q1 - 4.2}]
 rect metal1 [expr {$qb_x + 2.6}] [expr {$row_q1 - 5.0}] $q1_last [expr {$row_q1 - 4.2}]
 foreach side {-1 1} {
@@ -258,6 +288,7 @@ foreach side {-1 1} {
 }
 rect metal3 [expr {$qb_x - 3.6}] [expr {$row_q1 - 5.0}] [expr {$qb_x + 3.6}] [expr {$row_q1 - 4.2}]
 
+# Q1 collectors (mid) and Q2 bases (cb2)
 rect metal1 $q1_first [expr {$row_q1 + 4.2}] 211.5 [expr {$row_q1 + 5.0}]
 rect metal1 $q2_first [expr {$row_q2 - 5.0}] 221 [expr {$row_q2 - 4.2}]
 
@@ -281,7 +312,7 @@ pin vss 4 20 130.5 24 133.5
 
 # Input: rf_in on TopMetal1 to C_S1 and C_in, C_in bottom plate to the base bar
 puts "lna_core: input, clamp and emitter"
-place cap_in C_in 100 168
+place c_in C_in 100 168
 rect metal6 0 193.5 110 197.5
 rect metal6 70 193.5 80 203
 rect metal6 103 179 109 197.5
@@ -291,8 +322,8 @@ stack 1 5 104 146.5 108 148.5
 pin base 5 104 155 108 158
 
 # Base clamp M_CB under the base bar: upper bar to base, lower bar to vss
-place mos_cb M_CB 88 139
-lassign [mos_wiring mos_cb 88 139] bar upper gate
+place m_cb M_CB 88 139
+lassign [mos_wiring m_cb 88 139] bar upper gate
 rect via1 90 147.05 [expr {[lindex $upper 2] - 0.2}] 147.45
 rect metal1 [lindex $bar 0] 131 91 [lindex $bar 3]
 stack 1 4 88 131 91 133.5
@@ -319,8 +350,8 @@ rect metal6 60 93.6 64 97.4
 rect metal6 44 61 56 71
 rect metal5 0 62 16 70
 pin emit 5 0 63 3 69
-place res_e1 R_E1 20 65.7
-lassign [res_pins res_e1 20 65.7] centre bottom top
+place r_e1 R_E1 20 65.7
+lassign [res_pins r_e1 20 65.7] centre bottom top
 rect metal1 16 [expr {$bottom - 0.15}] 21 [expr {$bottom + 0.15}]
 stack 1 5 14 64.2 17 65.7
 rect metal1 39 [expr {$top - 0.15}] 45 [expr {$top + 0.15}]
@@ -329,8 +360,8 @@ stack 1 6 44.5 65 47.5 68
 # Bias mirror, ringed by substrate ties
 puts "lna_core: bias mirror"
 tie_ring 140 88 186 127
-place mos_pd M_PD 150 100
-lassign [mos_wiring mos_pd 150 100] bar upper gate
+place m_pd M_PD 150 100
+lassign [mos_wiring m_pd 150 100] bar upper gate
 rect metal1 150.5 88.5 151.5 [lindex $bar 3]
 rect metal2 156 102 [expr {$qb_x + 0.5}] 104
 stack 2 3 [expr {$qb_x - 1.0}] 102 [expr {$qb_x + 0.1}] 104
@@ -338,15 +369,15 @@ rect metal1 [lindex $gate 0] [lindex $gate 1] 151.5 117
 stack 1 3 150 117 152.5 119
 rect metal3 69 117.5 152.5 119
 
-place mos_en M_EN 168 100
-lassign [mos_wiring mos_en 168 100] bar upper gate
+place m_en M_EN 168 100
+lassign [mos_wiring m_en 168 100] bar upper gate
 stack 1 3 [expr {$qb_x - 1.0}] 97.5 [expr {$qb_x + 0.1}] 99.5
 rect metal1 [expr {$qb_x - 1.0}] [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
 pin iref 2 {*}$upper
 pin bias_en 1 {*}$gate
 
-place res_eb R_EB 176 110
-lassign [res_pins res_eb 176 110] centre bottom top
+place r_eb R_EB 176 110
+lassign [res_pins r_eb 176 110] centre bottom top
 rect metal2 [expr {$qb_x + 0.35}] 113.5 177.5 114.5
 rect metal2 [expr {$centre - 0.35}] [expr {$top - 0.3}] [expr {$centre + 0.35}] 114.5
 rect via1 [expr {$centre - 0.15}] [expr {$top - 0.1}] [expr {$centre + 0.15}] [expr {$top + 0.1}]
@@ -371,8 +402,8 @@ rect metal6 127 20 137 40
 puts "lna_core: bypass switch"
 tie_ring 133 200 197 256
 set switch_x [expr {$centre_x - 9.28}]
-place mos_sw M_SW $switch_x 222
-lassign [mos_wiring mos_sw $switch_x 222] bar upper gate
+place m_sw M_SW $switch_x 222
+lassign [mos_wiring m_sw $switch_x 222] bar upper gate
 
 # drain: C_S1 bottom plate to the bar, source: C_S2 top plate to the upper bar
 rect metal5 128 218 150 222
@@ -392,35 +423,36 @@ rect metal1 165 200.5 166 217.2
 rect metal6 60 203.1 64 206.9
 stack 3 6 63.5 203.5 66.5 206.5
 rect metal3 63.5 204 182.5 206
-foreach {name cell x} {R_BIAS_D res_bias 150 R_BIAS_S res_bias 181} {
+foreach {name cell x} {R_BIAS_D r_bias_d 150 R_BIAS_S r_bias_s 181} {
     place $cell $name $x 208
     lassign [res_pins $cell $x 208] centre bottom top
     rect metal1 [expr {$centre - 0.25}] 204 [expr {$centre + 0.25}] $bottom
     stack 1 3 [expr {$centre - 1.0}] 204 [expr {$centre + 1.0}] 206
     rect metal1 [expr {$centre - 0.25}] $top [expr {$centre + 0.25}] 222
 }
-place res_div R_DIV_TOP 137 209
-place res_div R_DIV_BOT 140 209
-lassign [res_pins res_div 137 209] centre bottom top
+place r_div_top R_DIV_TOP 137 209
+place r_div_bot R_DIV_BOT 140 209
+lassign [res_pins r_div_top 137 209] centre bottom top
 rect metal1 137 204 140.5 [expr {$bottom + 0.13}]
 stack 1 3 137 204 139.5 206
 rect metal1 137 $top 137.5 250
 pin v12 1 136.5 246 138 250
+lassign [res_pins r_div_bot 140 209] centre bottom top
 rect metal1 140 $top 140.5 255.5
 
 # gate: M_SW gate bar, R_G, M_CLAMP lower bar
 lassign $gate gate_x1 gate_y1 gate_x2 gate_y2
 rect metal1 165 $gate_y1 166 232
 rect metal1 160 231 192 232
-place res_g R_G 160 233
-lassign [res_pins res_g 160 233] centre bottom top
+place r_g R_G 160 233
+lassign [res_pins r_g 160 233] centre bottom top
 rect metal1 160 231 160.5 $bottom
 stack 1 4 159.5 $top 162 [expr {$top + 2}]
 rect metal4 159.5 185 161.5 [expr {$top + 2}]
 rect via3 159.5 185 161.5 187
 
-place mos_clamp M_CLAMP 187 236
-lassign [mos_wiring mos_clamp 187 236] bar upper gate
+place m_clamp M_CLAMP 187 236
+lassign [mos_wiring m_clamp 187 236] bar upper gate
 rect metal1 188 231 189 [lindex $bar 3]
 rect metal2 [lindex $upper 2] [lindex $upper 1] 196.8 [lindex $upper 3]
 rect via1 196.4 [expr {[lindex $upper 1] + 0.1}] 196.8 [expr {[lindex $upper 3] - 0.1}]
@@ -432,15 +464,15 @@ rect metal4 133 130.5 135 202
 
 # Cascode base network: R_B2T, R_B2B, C_B2B, C_B2 on cb2, R_BLEED on mid
 puts "lna_core: cascode bias and output"
-place res_bleed R_BLEED 210 136
-lassign [res_pins res_bleed 210 136] centre bottom top
+place r_bleed R_BLEED 210 136
+lassign [res_pins r_bleed 210 136] centre bottom top
 rect metal1 210 $top 211 [expr {$row_q1 + 5.0}]
 rect metal1 210 131 211 $bottom
 stack 1 4 209.5 131 211.5 133
 
 # Output clamp M_CC right of the rows: lower bar to coll, upper bar to vss
-place mos_cc M_CC 214 172
-lassign [mos_wiring mos_cc 214 172] bar upper gate
+place m_cc M_CC 214 172
+lassign [mos_wiring m_cc 214 172] bar upper gate
 rect metal1 $q2_first [expr {$row_q2 + 4.2}] 216 [expr {$row_q2 + 5.0}]
 rect metal1 214 [expr {$row_q2 + 4.2}] 216 [lindex $bar 3]
 pin coll 1 222 [lindex $bar 1] 226 [lindex $bar 3]
@@ -455,7 +487,7 @@ rect psc 232.52 172.2 232.88 190.8
 rect metal1 232.4 172.1 233 192.5
 
 # C_out beside M_CC, rf_out on Metal5 then TopMetal2 to the right edge
-place cap_out C_out 237 174
+place c_out C_out 237 174
 rect metal1 [lindex $bar 2] [lindex $bar 1] 237 [lindex $bar 3]
 stack 1 6 236 168.5 239.5 171
 rect metal6 235.6 168.1 241 175
@@ -465,8 +497,8 @@ rect metal7 325 177 330 183
 pin rf_out 7 328 177 330 183
 
 # R_O from coll to vcc_lna
-place res_o R_O 244 164
-lassign [res_pins res_o 244 164] centre bottom top
+place r_o R_O 244 164
+lassign [res_pins r_o 244 164] centre bottom top
 rect metal1 244 [expr {$top - 0.15}] 246 169
 rect metal1 239 168 246 169
 rect metal1 244 150 245 $bottom
@@ -478,19 +510,19 @@ stack 3 7 262.1 149.5 264.6 152.5
 stack 1 6 218 157 221 160
 rect metal6 217.6 155.2 309 160.4
 rect metal6 303 155.2 309 203
-place cap_b2b C_B2B 275 140
+place c_b2b C_B2B 275 140
 rect metal5 285 131 289 140
 stack 4 5 285 131 289 133.5
 
-place res_b2b R_B2B 268 140
-lassign [res_pins res_b2b 268 140] centre bottom top
+place r_b2b R_B2B 268 140
+lassign [res_pins r_b2b 268 140] centre bottom top
 rect metal1 268 $top 269 157
 stack 1 6 267 155.6 270 158.6
 rect metal1 268 131 269 $bottom
 stack 1 4 267.5 131 269.5 133.5
 
-place res_b2t R_B2T 271 143
-lassign [res_pins res_b2t 271 143] centre bottom top
+place r_b2t R_B2T 271 143
+lassign [res_pins r_b2t 271 143] centre bottom top
 rect metal1 271 $top 272 156.6
 rect metal1 269 155.6 272 156.6
 rect metal1 271 136 272 $bottom

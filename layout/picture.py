@@ -1,6 +1,4 @@
 # Generates the layout picture doc/lna_core_layout.png from the built GDS
-#
-# KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
 import os
 
 import pya
