@@ -1,0 +1,567 @@
+# LNA core layout
+
+# Device sizes, one cell each; units of an array share one size
+set size(c_s1)      {cmim w=58u l=58u}
+set size(c_s2)      {cmim w=58u l=58u}
+set size(c_mid)     {cmim w=57.7u l=57.7u}
+set size(c_e)       {cmim w=58u l=58u}
+set size(c_vcc)     {cmim w=58u l=58u}
+set size(c_vb)      {cmim w=58u l=58u}
+set size(c_b2)      {cmim w=58u l=58u}
+set size(c_b2b)     {cmim w=25.8u l=25.8u}
+set size(c_in)      {cmim w=12.25u l=12.25u}
+set size(c_out)     {cmim w=13.6u l=13.6u}
+set size(m_sw)      {nmosHV w=130u l=0.45u ng=22}
+set size(m_clamp)   {nmosHV w=120u l=0.45u ng=8}
+set size(m_cb)      {nmosHV w=104u l=0.45u ng=16}
+set size(m_cc)      {nmosHV w=400u l=0.45u ng=20}
+set size(m_en)      {nmosHV w=32u l=0.45u ng=4}
+set size(m_pd)      {nmosHV w=40u l=0.45u ng=8}
+set size(r_g)       {rhigh w=0.5u l=6.08u b=0}
+set size(r_div_top) {rhigh w=0.5u l=30.78u b=0}
+set size(r_div_bot) {rhigh w=0.5u l=30.78u b=0}
+set size(r_bias_d)  {rhigh w=0.5u l=2.99u b=0}
+set size(r_bias_s)  {rhigh w=0.5u l=2.99u b=0}
+set size(r_b2t)     {rhigh w=1u l=2.3u b=0}
+set size(r_b2b)     {rhigh w=1u l=12u b=0}
+set size(r_bleed)   {rhigh w=1u l=7u b=0}
+set size(r_e1)      {rppd w=20u l=0.65u b=0}
+set size(r_o)       {rppd w=2u l=1.48u b=0}
+set size(r_eb)      {rppd w=1u l=2.46u b=0}
+set size(npn)       {npn13G2}
+
+# Mirror units in each row of the cascode
+set units_q1 8
+set units_q2 8
+
+set build build/layout
+set devices_gds $build/lna_devices.gds
+
+# Build the device cells with KLayout
+file mkdir $build
+set entries {}
+foreach name [lsort [array names size]] {
+    lappend entries "$name $size($name)"
+}
+puts "lna_core: building [llength $entries] device cells"
+exec env KLAYOUT_PATH=$env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+    klayout -zz -rd devices=[join $entries ";"] -rd output=$devices_gds \
+    -r layout/devices.py >@ stdout 2>@ stderr
+
+# Read them, keeping their GDS as drawn
+gds readonly true
+gds rescale false
+gds read $devices_gds
+load lna_core -silent
+cellname filepath lna_core $build
+snap internal
+
+# Drawing helpers
+proc size_of {name key} {
+    foreach word [lrange $::size($name) 1 end] {
+        lassign [split $word =] k v
+        if {$k eq $key} {return [string trimright $v u]}
+    }
+    error "no $key in $name"
+}
+
+proc metal {level} {
+    return [lindex {- metal1 metal2 metal3 metal4 metal5 metal6 metal7} $level]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc grow {layer x1 y1 x2 y2 by} {
+    rect $layer [expr {min($x1, $x2) - $by}] [expr {min($y1, $y2) - $by}] \
+        [expr {max($x1, $x2) + $by}] [expr {max($y1, $y2) + $by}]
+}
+
+# Via stack from metal level bottom to top over a box. Each metal is drawn
+# a little wider than its cuts need, and TopMetal1 must reach 0.42 um past
+# TopVia1, more than the 0.1 um that Magic's via5 gives.
+proc stack {bottom top x1 y1 x2 y2} {
+    for {set level $bottom} {$level <= $top} {incr level} {
+        set by [expr {$level == 6 ? 0.4 : 0.1}]
+        grow [metal $level] $x1 $y1 $x2 $y2 $by
+    }
+    for {set level $bottom} {$level < $top} {incr level} {
+        rect via$level $x1 $y1 $x2 $y2
+    }
+}
+
+proc place {cell name x y} {
+    box values $x $y $x $y
+    getcell $cell child 0 0 parent $x $y
+    identify $name
+}
+
+proc pin {net level x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    label $net c [metal $level]
+    port make
+}
+
+# Substrate tie ring of psd, contacts and metal1 around a box
+proc tie_ring {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.8}] \
+                           $x1 [expr {$y2 - 0.8}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + 0.8}] $y2 \
+                           [expr {$x2 - 0.8}] $y1 $x2 $y2] {
+        rect psd $a $b $c $d
+        rect metal1 [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
+        rect psc [expr {$a + 0.22}] [expr {$b + 0.22}] [expr {$c - 0.22}] [expr {$d - 0.22}]
+    }
+}
+
+# Wiring of a multi-finger nmosHV PCell placed at x0 y0. Even source/drain
+# strips drop to a metal1 bar below. Odd strips rise through via1 on narrow
+# metal2 straps to a metal2 bar above the gate, since a metal2 sheet over
+# the fingers adds tens of fF to the drain. A poly strap with contacts joins
+# the gates. Returns the lower bar, the upper bar and the gate bar as boxes.
+proc mos_wiring {name x0 y0} {
+    set ng [size_of $name ng]
+    set finger [expr {double([size_of $name w]) / $ng}]
+    set activ [expr {floor($finger * 200 + 1e-6) / 200.0}]
+    set pitch 0.83
+    set right [expr {$x0 + $ng * $pitch + 0.3}]
+    set top [expr {$y0 + $activ}]
+
+    # even strips to the bar below
+    for {set k 0} {$k <= $ng} {incr k 2} {
+        set cx [expr {$x0 + 0.15 + $k * $pitch}]
+        rect metal1 [expr {$cx - 0.08}] [expr {$y0 - 1.1}] [expr {$cx + 0.08}] [expr {$y0 + 0.3}]
+    }
+    set bar [list $x0 [expr {$y0 - 1.9}] $right [expr {$y0 - 1.1}]]
+    rect metal1 {*}$bar
+
+    # odd strips to the bar above
+    set upper [list [expr {$x0 + 0.6}] [expr {$top + 1.2}] [expr {$right - 0.6}] [expr {$top + 2.0}]]
+    rect metal2 {*}$upper
+    for {set k 1} {$k <= $ng} {incr k 2} {
+        set cx [expr {$x0 + 0.15 + $k * $pitch}]
+        rect metal1 [expr {$cx - 0.13}] [expr {$y0 + 0.1}] [expr {$cx + 0.13}] [expr {$top - 0.1}]
+        rect metal2 [expr {$cx - 0.15}] [expr {$y0 + 0.1}] [expr {$cx + 0.15}] [expr {$top + 2.0}]
+        rect via1 [expr {$cx - 0.1}] [expr {$y0 + 0.15}] [expr {$cx + 0.1}] [expr {$top - 0.15}]
+    }
+
+    # gate strap
+    set gate_right [expr {$x0 + 0.79 + ($ng - 1) * $pitch}]
+    rect poly [expr {$x0 + 0.24}] [expr {$top + 0.1}] [expr {$gate_right + 0.1}] [expr {$top + 0.5}]
+    set gate [list [expr {$x0 + 0.34}] [expr {$top + 0.19}] $gate_right [expr {$top + 0.9}]]
+    rect metal1 {*}$gate
+    rect pc [expr {$x0 + 0.34}] [expr {$top + 0.19}] $gate_right [expr {$top + 0.49}]
+    return [list $bar $upper $gate]
+}
+
+# Resistor pin centres: the PCells put both contacts 0.28 um outside the body
+proc res_pins {name x y} {
+    set w [size_of $name w]
+    set l [size_of $name l]
+    return [list [expr {$x + $w / 2.0}] [expr {$y - 0.28}] [expr {$y + $l + 0.28}]]
+}
+
+# Floor plan, in um from the lower left corner
+# Slots of 66 um, five columns and four rows. A capacitor sits 4 um into
+# its slot, so neighbouring bottom plates are 6.8 um apart.
+set slot 66
+proc cap_at {cell name column row} {
+    set x [expr {$column * $::slot + 4}]
+    set y [expr {$row * $::slot + 4}]
+    place $cell $name $x $y
+    return [list $x $y]
+}
+
+puts "lna_core: placing capacitors"
+cap_at c_mid   C_MID   0 3
+cap_at c_s1    C_S1    1 3
+cap_at c_s2    C_S2    3 3
+cap_at c_b2    C_B2    4 3
+cap_at c_e     C_E_1   0 1
+cap_at c_vcc   C_VCC_3 3 1
+cap_at c_vcc   C_VCC_4 4 1
+cap_at c_e     C_E_2   0 0
+cap_at c_vb    C_VB_1  1 0
+cap_at c_vb    C_VB_2  2 0
+cap_at c_vcc   C_VCC_1 3 0
+cap_at c_vcc   C_VCC_2 4 0
+
+# Transistor rows
+# npn13G2 pins relative to the cell origin: emitter metal2 pad at the
+# centre, base metal1 bar below it, collector bar above. The substrate ring
+# of the cell has no contacts, so contacts are added on its two sides and
+# tied to a metal2 vss line across the row.
+set pitch_npn 7.2
+set row_q1 152
+set row_q2 163
+set centre_x 165
+
+proc npn_unit {name x y kind} {
+    place npn $name $x $y
+    foreach side {-1 1} {
+        set cx [expr {$x + $side * 2.9}]
+        rect psc [expr {$cx - 0.18}] [expr {$y - 2.8}] [expr {$cx + 0.18}] [expr {$y + 3.2}]
+        rect via1 [expr {$cx - 0.1}] [expr {$y + 2.2}] [expr {$cx + 0.1}] [expr {$y + 2.4}]
+    }
+    switch $kind {
+        unit {
+            # base down, collector up, emitter to metal3
+            rect metal1 [expr {$x - 0.5}] [expr {$y - 4.6}] [expr {$x + 0.5}] [expr {$y - 1.1}]
+            rect metal1 [expr {$x - 0.5}] [expr {$y + 1.1}] [expr {$x + 0.5}] [expr {$y + 4.6}]
+            rect via2 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        }
+        reference {
+            # diode: base joined to collector beside the emitter
+            rect metal1 [expr {$x + 0.62}] [expr {$y - 1.26}] [expr {$x + 0.92}] [expr {$y + 1.25}]
+        }
+        dummy {
+            # all terminals shorted to the ring, so LVS drops it
+            rect metal1 [expr {$x - 0.35}] [expr {$y - 1.1}] [expr {$x + 0.35}] [expr {$y + 1.1}]
+            rect metal1 [expr {$x - 2.8}] [expr {$y - 1.26}] [expr {$x + 2.8}] [expr {$y - 1.02}]
+        }
+    }
+}
+
+proc npn_row {y kinds names} {
+    set count [llength $kinds]
+    set first [expr {$::centre_x - ($count - 1) / 2.0 * $::pitch_npn}]
+    set xs {}
+    foreach kind $kinds name $names {
+        set x [expr {$first + [llength $xs] * $::pitch_npn}]
+        npn_unit $name $x $y $kind
+        lappend xs $x
+    }
+    return $xs
+}
+
+puts "lna_core: placing the transistor rows"
+
+# Q1 units with QB in the middle, Q2 units above, a dummy at each end
+set half [expr {$units_q1 / 2}]
+set kinds {dummy}
+set names {DQ1_L}
+for {set i 1} {$i <= $units_q1} {incr i} {
+    if {$i == $half + 1} {
+        lappend kinds reference
+        lappend names QB
+    }
+    lappend kinds unit
+    lappend names Q1_$i
+}
+set q1_x [npn_row $row_q1 [concat $kinds dummy] [concat $names DQ1_R]]
+set qb_x [lindex $q1_x [expr {$half + 1}]]
+
+set kinds {dummy}
+set names {DQ2_L}
+for {set i 1} {$i <= $units_q2} {incr i} {
+    lappend kinds unit
+    lappend names Q2_$i
+}
+set q2_x [npn_row $row_q2 [concat $kinds dummy] [concat $names DQ2_R]]
+
+set q1_right [expr {[lindex $q1_x end] + 3.35}]
+set q1_first [expr {[lindex $q1_x 1] - 0.5}]
+set q1_last [expr {[lindex $q1_x end-1] + 0.5}]
+set q2_first [expr {[lindex $q2_x 1] - 0.5}]
+
+# Tie the rings to vss
+foreach y [list $row_q1 $row_q2] {
+    rect metal2 118 [expr {$y + 1.9}] $q1_right [expr {$y + 2.7}]
+    stack 2 4 117.5 [expr {$y + 1.9}] 119.5 [expr {$y + 2.7}]
+}
+rect metal4 117.5 130.5 119.5 [expr {$row_q2 + 2.8}]
+
+# emitters: e1 under Q1, mid under Q2
+rect metal3 63 [expr {$row_q1 - 0.7}] $q1_last [expr {$row_q1 + 0.7}]
+rect metal3 $q2_first [expr {$row_q2 - 0.7}] 208 [expr {$row_q2 + 0.7}]
+
+# Q1 bases, bridged over QB on metal3
+rect metal1 88 [expr {$row_q1 - 5.0}] [expr {$qb_x - 2.6}] [expr {$row_q1 - 4.2}]
+rect metal1 [expr {$qb_x + 2.6}] [expr {$row_q1 - 5.0}] $q1_last [expr {$row_q1 - 4.2}]
+foreach side {-1 1} {
+    set x [expr {$qb_x + $side * 3.1}]
+    stack 1 3 [expr {$x - 0.5}] [expr {$row_q1 - 5.0}] [expr {$x + 0.5}] [expr {$row_q1 - 4.2}]
+}
+rect metal3 [expr {$qb_x - 3.6}] [expr {$row_q1 - 5.0}] [expr {$qb_x + 3.6}] [expr {$row_q1 - 4.2}]
+
+# Q1 collectors (mid) and Q2 bases (cb2)
+rect metal1 $q1_first [expr {$row_q1 + 4.2}] 211.5 [expr {$row_q1 + 5.0}]
+rect metal1 $q2_first [expr {$row_q2 - 5.0}] 221 [expr {$row_q2 - 4.2}]
+
+# Q2 emitters down to the Q1 collectors (mid)
+rect metal3 206 [expr {$row_q1 + 4.2}] 208 [expr {$row_q2 + 0.7}]
+stack 1 3 206 [expr {$row_q1 + 4.2}] 208 [expr {$row_q1 + 5.0}]
+
+# Reference transistor escapes: vb on metal1 then metal3, eb on metal2
+rect metal1 [expr {$qb_x - 0.9}] 143 [expr {$qb_x - 0.3}] [expr {$row_q1 - 1.0}]
+stack 1 3 [expr {$qb_x - 1.0}] 143 [expr {$qb_x}] 144.5
+rect metal3 [expr {$qb_x - 1.0}] 64.5 [expr {$qb_x}] 144.5
+rect metal2 [expr {$qb_x + 0.35}] 113.5 [expr {$qb_x + 0.9}] [expr {$row_q1 - 0.5}]
+
+pin e1 3 70 [expr {$row_q1 - 0.7}] 72 [expr {$row_q1 + 0.7}]
+pin mid 1 209 [expr {$row_q1 + 4.2}] 211 [expr {$row_q1 + 5.0}]
+pin cb2 1 212 [expr {$row_q2 - 5.0}] 214 [expr {$row_q2 - 4.2}]
+
+# vss spine on metal4 between the rows of capacitors
+rect metal4 2 130.5 300 133.5
+pin vss 4 20 130.5 24 133.5
+
+# Input: rf_in on TopMetal1 to C_S1 and C_in, C_in bottom plate to the base bar
+puts "lna_core: input, clamp and emitter"
+place c_in C_in 100 168
+rect metal6 0 193.5 110 197.5
+rect metal6 70 193.5 80 203
+rect metal6 103 179 109 197.5
+pin rf_in 6 0 193.5 3 197.5
+rect metal5 104 146.5 108 168
+stack 1 5 104 146.5 108 148.5
+pin base 5 104 155 108 158
+
+# Base clamp M_CB under the base bar: upper bar to base, lower bar to vss
+place m_cb M_CB 88 139
+lassign [mos_wiring m_cb 88 139] bar upper gate
+rect via1 90 147.05 [expr {[lindex $upper 2] - 0.2}] 147.45
+rect metal1 [lindex $bar 0] 131 91 [lindex $bar 3]
+stack 1 4 88 131 91 133.5
+rect psd 103 137 103.8 145
+rect psc 103.22 137.2 103.58 144.8
+rect metal1 [lindex $bar 2] [lindex $bar 1] 103.7 [lindex $bar 3]
+rect metal1 103.1 137.1 103.7 144.9
+rect metal1 69 [lindex $gate 1] [lindex $gate 0] [lindex $gate 3]
+rect via1 69.2 [expr {[lindex $gate 1] + 0.1}] 70.8 [expr {[lindex $gate 3] - 0.1}]
+
+# gain_en_b street on metal3
+rect metal3 68 185 213 187
+pin gain_en_b 3 100 185 104 187
+
+# C_MID bottom plate to the spine
+rect metal5 5 199 9 202
+stack 4 5 5 199 9 201.5
+rect metal4 5 130.5 9 201.5
+
+# Emitter: e1 down to C_E_1 and C_E_2, R_E1 between them, emit to the edge
+rect metal3 63 94 65.5 [expr {$row_q1 + 0.7}]
+stack 3 6 63.5 94 66.5 97
+rect metal6 60 93.6 64 97.4
+rect metal6 44 61 56 71
+rect metal5 0 62 16 70
+pin emit 5 0 63 3 69
+place r_e1 R_E1 20 65.7
+lassign [res_pins r_e1 20 65.7] centre bottom top
+rect metal1 16 [expr {$bottom - 0.15}] 21 [expr {$bottom + 0.15}]
+stack 1 5 14 64.2 17 65.7
+rect metal1 39 [expr {$top - 0.15}] 45 [expr {$top + 0.15}]
+stack 1 6 44.5 65 47.5 68
+
+# Bias mirror, ringed by substrate ties
+puts "lna_core: bias mirror"
+tie_ring 140 88 186 127
+place m_pd M_PD 150 100
+lassign [mos_wiring m_pd 150 100] bar upper gate
+rect metal1 150.5 88.5 151.5 [lindex $bar 3]
+rect metal2 156 102 [expr {$qb_x + 0.5}] 104
+stack 2 3 [expr {$qb_x - 1.0}] 102 [expr {$qb_x + 0.1}] 104
+rect metal1 [lindex $gate 0] [lindex $gate 1] 151.5 117
+stack 1 3 150 117 152.5 119
+rect metal3 69 117.5 152.5 119
+
+place m_en M_EN 168 100
+lassign [mos_wiring m_en 168 100] bar upper gate
+stack 1 3 [expr {$qb_x - 1.0}] 97.5 [expr {$qb_x + 0.1}] 99.5
+rect metal1 [expr {$qb_x - 1.0}] [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
+pin iref 2 {*}$upper
+pin bias_en 1 {*}$gate
+
+place r_eb R_EB 176 110
+lassign [res_pins r_eb 176 110] centre bottom top
+rect metal2 [expr {$qb_x + 0.35}] 113.5 177.5 114.5
+rect metal2 [expr {$centre - 0.35}] [expr {$top - 0.3}] [expr {$centre + 0.35}] 114.5
+rect via1 [expr {$centre - 0.15}] [expr {$top - 0.1}] [expr {$centre + 0.15}] [expr {$top + 0.1}]
+rect metal1 [expr {$centre - 0.4}] 88.5 [expr {$centre + 0.4}] $bottom
+
+# ring to the spine
+rect metal1 150 126.2 153 130
+stack 1 4 150 129.5 153 133
+
+# gain_en_b down to the mirror on metal2
+rect metal2 69 117.5 71 187
+rect via2 69 185 71 187
+rect via2 69 117.5 71 119
+
+# vb to C_VB_1 and C_VB_2
+stack 3 6 [expr {$qb_x - 1.5}] 64.5 [expr {$qb_x + 1.5}] 67.5
+rect metal6 [expr {$qb_x - 1.9}] 60 [expr {$qb_x + 1.9}] 67.9
+pin vb 3 [expr {$qb_x - 1.0}] 75 [expr {$qb_x}] 80
+rect metal6 127 20 137 40
+
+# Bypass switch between its DC blocks C_S1 and C_S2
+puts "lna_core: bypass switch"
+tie_ring 133 200 197 256
+set switch_x [expr {$centre_x - 9.28}]
+place m_sw M_SW $switch_x 222
+lassign [mos_wiring m_sw $switch_x 222] bar upper gate
+
+# drain: C_S1 bottom plate to the bar, source: C_S2 top plate to the upper bar
+rect metal5 128 218 150 222
+stack 1 5 147 218 150 222
+rect metal1 147 [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
+rect metal6 179.6 221.6 203 227.4
+stack 1 6 180 222 183 227
+rect metal2 [lindex $upper 2] 222 180 [lindex $upper 3]
+
+# tie strip under the switch, which is over 20 um from the ring (LU.b)
+rect psd 152 216.5 178 217.3
+rect psc 152.2 216.72 177.8 217.08
+rect metal1 152.1 216.6 177.9 217.2
+rect metal1 165 200.5 166 217.2
+
+# bias_mid: C_MID top plate, R_DIV, R_BIAS_D, R_BIAS_S
+rect metal6 60 203.1 64 206.9
+stack 3 6 63.5 203.5 66.5 206.5
+rect metal3 63.5 204 182.5 206
+foreach {name cell x} {R_BIAS_D r_bias_d 150 R_BIAS_S r_bias_s 181} {
+    place $cell $name $x 208
+    lassign [res_pins $cell $x 208] centre bottom top
+    rect metal1 [expr {$centre - 0.25}] 204 [expr {$centre + 0.25}] $bottom
+    stack 1 3 [expr {$centre - 1.0}] 204 [expr {$centre + 1.0}] 206
+    rect metal1 [expr {$centre - 0.25}] $top [expr {$centre + 0.25}] 222
+}
+place r_div_top R_DIV_TOP 137 209
+place r_div_bot R_DIV_BOT 140 209
+lassign [res_pins r_div_top 137 209] centre bottom top
+rect metal1 137 204 140.5 [expr {$bottom + 0.13}]
+stack 1 3 137 204 139.5 206
+rect metal1 137 $top 137.5 250
+pin v12 1 136.5 246 138 250
+lassign [res_pins r_div_bot 140 209] centre bottom top
+rect metal1 140 $top 140.5 255.5
+
+# gate: M_SW gate bar, R_G, M_CLAMP lower bar
+lassign $gate gate_x1 gate_y1 gate_x2 gate_y2
+rect metal1 165 $gate_y1 166 232
+rect metal1 160 231 192 232
+place r_g R_G 160 233
+lassign [res_pins r_g 160 233] centre bottom top
+rect metal1 160 231 160.5 $bottom
+stack 1 4 159.5 $top 162 [expr {$top + 2}]
+rect metal4 159.5 185 161.5 [expr {$top + 2}]
+rect via3 159.5 185 161.5 187
+
+place m_clamp M_CLAMP 187 236
+lassign [mos_wiring m_clamp 187 236] bar upper gate
+rect metal1 188 231 189 [lindex $bar 3]
+rect metal2 [lindex $upper 2] [lindex $upper 1] 196.8 [lindex $upper 3]
+rect via1 196.4 [expr {[lindex $upper 1] + 0.1}] 196.8 [expr {[lindex $upper 3] - 0.1}]
+pin gain_en 1 {*}$gate
+
+# ring to the spine
+stack 1 4 133 200 135 202
+rect metal4 133 130.5 135 202
+
+# Cascode base network: R_B2T, R_B2B, C_B2B, C_B2 on cb2, R_BLEED on mid
+puts "lna_core: cascode bias and output"
+place r_bleed R_BLEED 210 136
+lassign [res_pins r_bleed 210 136] centre bottom top
+rect metal1 210 $top 211 [expr {$row_q1 + 5.0}]
+rect metal1 210 131 211 $bottom
+stack 1 4 209.5 131 211.5 133
+
+# Output clamp M_CC right of the rows: lower bar to coll, upper bar to vss
+place m_cc M_CC 214 172
+lassign [mos_wiring m_cc 214 172] bar upper gate
+rect metal1 $q2_first [expr {$row_q2 + 4.2}] 216 [expr {$row_q2 + 5.0}]
+rect metal1 214 [expr {$row_q2 + 4.2}] 216 [lindex $bar 3]
+pin coll 1 222 [lindex $bar 1] 226 [lindex $bar 3]
+rect metal1 209.5 [lindex $gate 1] [lindex $gate 0] [lindex $gate 3]
+stack 1 3 209.5 191.2 212 193.4
+rect metal3 209.5 185 212 193.4
+rect metal2 [lindex $upper 2] [lindex $upper 1] 233.5 [lindex $upper 3]
+stack 1 4 231.5 192.4 233.5 194
+rect metal4 231.5 130.5 233.5 194
+rect psd 232.3 172 233.1 191
+rect psc 232.52 172.2 232.88 190.8
+rect metal1 232.4 172.1 233 192.5
+
+# C_out beside M_CC, rf_out on Metal5 then TopMetal2 to the right edge
+place c_out C_out 237 174
+rect metal1 [lindex $bar 2] [lindex $bar 1] 237 [lindex $bar 3]
+stack 1 6 236 168.5 239.5 171
+rect metal6 235.6 168.1 241 175
+rect metal5 251 178 327 182
+stack 5 7 325 177 329 183
+rect metal7 325 177 330 183
+pin rf_out 7 328 177 330 183
+
+# R_O from coll to vcc_lna
+place r_o R_O 244 164
+lassign [res_pins r_o 244 164] centre bottom top
+rect metal1 244 [expr {$top - 0.15}] 246 169
+rect metal1 239 168 246 169
+rect metal1 244 150 245 $bottom
+stack 1 3 243.5 150 245.5 152
+rect metal3 243.5 150 264.6 152
+stack 3 7 262.1 149.5 264.6 152.5
+
+# cb2 on TopMetal1 from the Q2 bases to C_B2B, R_B2B, R_B2T and C_B2
+stack 1 6 218 157 221 160
+rect metal6 217.6 155.2 309 160.4
+rect metal6 303 155.2 309 203
+place c_b2b C_B2B 275 140
+rect metal5 285 131 289 140
+stack 4 5 285 131 289 133.5
+
+place r_b2b R_B2B 268 140
+lassign [res_pins r_b2b 268 140] centre bottom top
+rect metal1 268 $top 269 157
+stack 1 6 267 155.6 270 158.6
+rect metal1 268 131 269 $bottom
+stack 1 4 267.5 131 269.5 133.5
+
+place r_b2t R_B2T 271 143
+lassign [res_pins r_b2t 271 143] centre bottom top
+rect metal1 271 $top 272 156.6
+rect metal1 269 155.6 272 156.6
+rect metal1 271 136 272 $bottom
+stack 1 3 270.5 136 272.5 138
+rect metal3 262.1 136 272.5 138
+
+# vcc_lna: TopMetal2 trunk from the decoupling block to C_B2 and R_O
+puts "lna_core: supplies"
+rect metal7 260 95 265 209
+stack 3 7 262.1 134.5 264.6 137.5
+stack 6 7 262.1 100 264.6 104
+rect metal6 255 99.6 270 104.4
+stack 5 7 262.1 205 264.6 208
+rect metal5 262 205 270 208
+pin vcc_lna 7 260 110 265 115
+
+# decoupling block C_VCC_1..4: top plates joined on TopMetal1, bottom on Metal5
+rect metal6 255 20 271 40
+rect metal6 220 61 240 73
+rect metal6 290 61 310 73
+rect metal5 258 10 274 50
+rect metal5 220 58 240 76
+rect metal5 290 58 310 76
+rect metal5 258 90 274 94
+
+# row 0 bottom plates (C_VB_1, C_VB_2, C_VCC_1) on vss
+rect metal5 125 10 141 50
+rect metal5 191 10 207 50
+
+# C_VCC_3 bottom plate up to the spine
+rect metal5 236 126 240 134
+stack 4 5 236 131 240 133.5
+
+# sw_out: C_S2 bottom plate to the top edge
+rect metal5 225 259 235 264
+pin sw_out 5 225 262 235 264
+
+# Write the GDS
+select top cell
+puts "lna_core: writing $build/lna_core.gds"
+gds write $build/lna_core.gds
+quit -noprompt
