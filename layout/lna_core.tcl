@@ -9,8 +9,9 @@ set size(c_vcc)     {cmim w=58u l=58u}
 set size(c_vb)      {cmim w=58u l=58u}
 set size(c_b2)      {cmim w=58u l=58u}
 set size(c_b2b)     {cmim w=25.8u l=25.8u}
-set size(c_in)      {cmim w=12.25u l=12.25u}
+set size(c_in)      {cmim w=12.24u l=12.24u}
 set size(c_out)     {cmim w=13.6u l=13.6u}
+set size(c_f)       {cmim w=20u l=20u}
 set size(m_sw)      {nmosHV w=130u l=0.45u ng=22}
 set size(m_clamp)   {nmosHV w=120u l=0.45u ng=8}
 set size(m_cb)      {nmosHV w=104u l=0.45u ng=16}
@@ -26,13 +27,15 @@ set size(r_b2t)     {rhigh w=1u l=2.3u b=0}
 set size(r_b2b)     {rhigh w=1u l=12u b=0}
 set size(r_bleed)   {rhigh w=1u l=7u b=0}
 set size(r_e1)      {rppd w=20u l=0.65u b=0}
-set size(r_o)       {rppd w=2u l=1.48u b=0}
-set size(r_eb)      {rppd w=1u l=2.46u b=0}
+set size(r_o)       {rppd w=2u l=3.24u b=0}
+set size(r_eb)      {rppd w=1u l=13.6u b=0}
+set size(r_f)       {rppd w=1u l=7.28u b=0}
 set size(npn)       {npn13G2}
 
-# Mirror units in each row of the cascode
+# Mirror units in each row of the cascode, and bias reference units
 set units_q1 8
 set units_q2 8
+set units_qb 4
 
 set build build/layout
 set devices_gds $build/lna_devices.gds
@@ -240,20 +243,25 @@ proc npn_row {y kinds names} {
 
 puts "lna_core: placing the transistor rows"
 
-# Q1 units with QB in the middle, Q2 units above, a dummy at each end
+# Q1 units with the QB units in the middle, Q2 units above, a dummy at each end
 set half [expr {$units_q1 / 2}]
 set kinds {dummy}
 set names {DQ1_L}
 for {set i 1} {$i <= $units_q1} {incr i} {
     if {$i == $half + 1} {
-        lappend kinds reference
-        lappend names QB
+        for {set j 1} {$j <= $units_qb} {incr j} {
+            lappend kinds reference
+            lappend names QB_$j
+        }
     }
     lappend kinds unit
     lappend names Q1_$i
 }
 set q1_x [npn_row $row_q1 [concat $kinds dummy] [concat $names DQ1_R]]
-set qb_x [lindex $q1_x [expr {$half + 1}]]
+set qb_xs [lrange $q1_x [expr {$half + 1}] [expr {$half + $units_qb}]]
+set qb_first [lindex $qb_xs 0]
+set qb_last [lindex $qb_xs end]
+set vb_x $centre_x
 
 set kinds {dummy}
 set names {DQ2_L}
@@ -270,37 +278,38 @@ set q2_first [expr {[lindex $q2_x 1] - 0.5}]
 
 # Tie the rings to vss
 foreach y [list $row_q1 $row_q2] {
-    rect metal2 118 [expr {$y + 1.9}] $q1_right [expr {$y + 2.7}]
-    stack 2 4 117.5 [expr {$y + 1.9}] 119.5 [expr {$y + 2.7}]
+    rect metal2 111 [expr {$y + 1.9}] $q1_right [expr {$y + 2.7}]
+    stack 2 4 110.5 [expr {$y + 1.9}] 112.5 [expr {$y + 2.7}]
 }
-rect metal4 117.5 130.5 119.5 [expr {$row_q2 + 2.8}]
+rect metal4 110.5 130.5 112.5 [expr {$row_q2 + 2.8}]
 
 # emitters: e1 under Q1, mid under Q2
 rect metal3 63 [expr {$row_q1 - 0.7}] $q1_last [expr {$row_q1 + 0.7}]
 rect metal3 $q2_first [expr {$row_q2 - 0.7}] 208 [expr {$row_q2 + 0.7}]
 
-# Q1 bases, bridged over QB on metal3
-rect metal1 88 [expr {$row_q1 - 5.0}] [expr {$qb_x - 2.6}] [expr {$row_q1 - 4.2}]
-rect metal1 [expr {$qb_x + 2.6}] [expr {$row_q1 - 5.0}] $q1_last [expr {$row_q1 - 4.2}]
-foreach side {-1 1} {
-    set x [expr {$qb_x + $side * 3.1}]
+# Q1 bases, bridged over the QB units on metal3
+rect metal1 88 [expr {$row_q1 - 5.0}] [expr {$qb_first - 2.6}] [expr {$row_q1 - 4.2}]
+rect metal1 [expr {$qb_last + 2.6}] [expr {$row_q1 - 5.0}] $q1_last [expr {$row_q1 - 4.2}]
+foreach x [list [expr {$qb_first - 3.1}] [expr {$qb_last + 3.1}]] {
     stack 1 3 [expr {$x - 0.5}] [expr {$row_q1 - 5.0}] [expr {$x + 0.5}] [expr {$row_q1 - 4.2}]
 }
-rect metal3 [expr {$qb_x - 3.6}] [expr {$row_q1 - 5.0}] [expr {$qb_x + 3.6}] [expr {$row_q1 - 4.2}]
+rect metal3 [expr {$qb_first - 3.6}] [expr {$row_q1 - 5.0}] [expr {$qb_last + 3.6}] [expr {$row_q1 - 4.2}]
 
 # Q1 collectors (mid) and Q2 bases (cb2)
-rect metal1 $q1_first [expr {$row_q1 + 4.2}] 211.5 [expr {$row_q1 + 5.0}]
+rect metal1 $q1_first [expr {$row_q1 + 4.2}] 217.5 [expr {$row_q1 + 5.0}]
 rect metal1 $q2_first [expr {$row_q2 - 5.0}] 221 [expr {$row_q2 - 4.2}]
 
 # Q2 emitters down to the Q1 collectors (mid)
 rect metal3 206 [expr {$row_q1 + 4.2}] 208 [expr {$row_q2 + 0.7}]
 stack 1 3 206 [expr {$row_q1 + 4.2}] 208 [expr {$row_q1 + 5.0}]
 
-# Reference transistor escapes: vb on metal1 then metal3, eb on metal2
-rect metal1 [expr {$qb_x - 0.9}] 143 [expr {$qb_x - 0.3}] [expr {$row_q1 - 1.0}]
-stack 1 3 [expr {$qb_x - 1.0}] 143 [expr {$qb_x}] 144.5
-rect metal3 [expr {$qb_x - 1.0}] 64.5 [expr {$qb_x}] 144.5
-rect metal2 [expr {$qb_x + 0.35}] 113.5 [expr {$qb_x + 0.9}] [expr {$row_q1 - 0.5}]
+# Reference units: vb down on metal1 to a bar, then metal3; emitters on metal2
+foreach x $qb_xs {
+    rect metal1 [expr {$x - 0.9}] 143 [expr {$x - 0.3}] [expr {$row_q1 - 1.0}]
+}
+rect metal1 [expr {$qb_first - 0.9}] 143 [expr {$qb_last - 0.3}] 144.5
+stack 1 3 [expr {$vb_x - 1.0}] 143 [expr {$vb_x}] 144.5
+rect metal3 [expr {$vb_x - 1.0}] 64.5 [expr {$vb_x}] 144.5
 
 pin e1 3 70 [expr {$row_q1 - 0.7}] 72 [expr {$row_q1 + 0.7}]
 pin mid 1 209 [expr {$row_q1 + 4.2}] 211 [expr {$row_q1 + 5.0}]
@@ -363,25 +372,31 @@ tie_ring 140 88 186 127
 place m_pd M_PD 150 100
 lassign [mos_wiring m_pd 150 100] bar upper gate
 rect metal1 150.5 88.5 151.5 [lindex $bar 3]
-rect metal2 156 102 [expr {$qb_x + 0.5}] 104
-stack 2 3 [expr {$qb_x - 1.0}] 102 [expr {$qb_x + 0.1}] 104
+rect metal2 156 102 [expr {$vb_x + 0.5}] 104
+stack 2 3 [expr {$vb_x - 1.0}] 102 [expr {$vb_x + 0.1}] 104
 rect metal1 [lindex $gate 0] [lindex $gate 1] 151.5 117
 stack 1 3 150 117 152.5 119
 rect metal3 69 117.5 152.5 119
 
 place m_en M_EN 168 100
 lassign [mos_wiring m_en 168 100] bar upper gate
-stack 1 3 [expr {$qb_x - 1.0}] 97.5 [expr {$qb_x + 0.1}] 99.5
-rect metal1 [expr {$qb_x - 1.0}] [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
+stack 1 3 [expr {$vb_x - 1.0}] 97.5 [expr {$vb_x + 0.1}] 99.5
+rect metal1 [expr {$vb_x - 1.0}] [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
 pin iref 2 {*}$upper
 pin bias_en 1 {*}$gate
 
-place r_eb R_EB 176 110
-lassign [res_pins r_eb 176 110] centre bottom top
-rect metal2 [expr {$qb_x + 0.35}] 113.5 177.5 114.5
-rect metal2 [expr {$centre - 0.35}] [expr {$top - 0.3}] [expr {$centre + 0.35}] 114.5
-rect via1 [expr {$centre - 0.15}] [expr {$top - 0.1}] [expr {$centre + 0.15}] [expr {$top + 0.1}]
-rect metal1 [expr {$centre - 0.4}] 88.5 [expr {$centre + 0.4}] $bottom
+# Emitter resistors under their units: emitter on metal2 to the lower
+# contact, upper contact to the ring
+set j 0
+foreach x $qb_xs {
+    incr j
+    set x_res [expr {$x + 0.125}]
+    place r_eb R_EB_$j $x_res 111
+    lassign [res_pins r_eb $x_res 111] centre bottom top
+    rect metal2 [expr {$x + 0.35}] [expr {$bottom - 0.3}] [expr {$x + 0.9}] [expr {$row_q1 - 0.5}]
+    rect via1 [expr {$centre - 0.15}] [expr {$bottom - 0.1}] [expr {$centre + 0.15}] [expr {$bottom + 0.1}]
+    rect metal1 [expr {$centre - 0.4}] $top [expr {$centre + 0.4}] 126.6
+}
 
 # ring to the spine
 rect metal1 150 126.2 153 130
@@ -393,9 +408,9 @@ rect via2 69 185 71 187
 rect via2 69 117.5 71 119
 
 # vb to C_VB_1 and C_VB_2
-stack 3 6 [expr {$qb_x - 1.5}] 64.5 [expr {$qb_x + 1.5}] 67.5
-rect metal6 [expr {$qb_x - 1.9}] 60 [expr {$qb_x + 1.9}] 67.9
-pin vb 3 [expr {$qb_x - 1.0}] 75 [expr {$qb_x}] 80
+stack 3 6 [expr {$vb_x - 1.5}] 64.5 [expr {$vb_x + 1.5}] 67.5
+rect metal6 [expr {$vb_x - 1.9}] 60 [expr {$vb_x + 1.9}] 67.9
+pin vb 3 [expr {$vb_x - 1.0}] 75 [expr {$vb_x}] 80
 rect metal6 127 20 137 40
 
 # Bypass switch between its DC blocks C_S1 and C_S2
@@ -464,11 +479,11 @@ rect metal4 133 130.5 135 202
 
 # Cascode base network: R_B2T, R_B2B, C_B2B, C_B2 on cb2, R_BLEED on mid
 puts "lna_core: cascode bias and output"
-place r_bleed R_BLEED 210 136
-lassign [res_pins r_bleed 210 136] centre bottom top
-rect metal1 210 $top 211 [expr {$row_q1 + 5.0}]
-rect metal1 210 131 211 $bottom
-stack 1 4 209.5 131 211.5 133
+place r_bleed R_BLEED 216.5 136
+lassign [res_pins r_bleed 216.5 136] centre bottom top
+rect metal1 216.5 $top 217.5 [expr {$row_q1 + 5.0}]
+rect metal1 216.5 131 217.5 $bottom
+stack 1 4 216 131 218 133
 
 # Output clamp M_CC right of the rows: lower bar to coll, upper bar to vss
 place m_cc M_CC 214 172
@@ -496,6 +511,18 @@ stack 5 7 325 177 329 183
 rect metal7 325 177 330 183
 pin rf_out 7 328 177 330 183
 
+# Shunt feedback: R_F beside the collector bar, C_F left of the base riser,
+# fb_mid between them on TopMetal2
+place r_f R_F 210.5 169.5
+lassign [res_pins r_f 210.5 169.5] centre bottom top
+rect metal1 [expr {$centre - 0.4}] [expr {$row_q2 + 4.2}] [expr {$centre + 0.4}] $bottom
+stack 1 7 210 [expr {$top - 1.0}] 212 [expr {$top + 1.0}]
+rect metal7 210 161.5 212 [expr {$top + 1.0}]
+rect metal7 91.5 161.5 212 163.5
+place c_f C_F 76 155
+stack 6 7 91.5 161.5 94.5 163.5
+rect metal5 95 160 105 162
+
 # R_O from coll to vcc_lna
 place r_o R_O 244 164
 lassign [res_pins r_o 244 164] centre bottom top
@@ -507,7 +534,7 @@ rect metal3 243.5 150 264.6 152
 stack 3 7 262.1 149.5 264.6 152.5
 
 # cb2 on TopMetal1 from the Q2 bases to C_B2B, R_B2B, R_B2T and C_B2
-stack 1 6 218 157 221 160
+stack 1 6 218.5 157 221.5 160
 rect metal6 217.6 155.2 309 160.4
 rect metal6 303 155.2 309 203
 place c_b2b C_B2B 275 140
