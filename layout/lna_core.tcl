@@ -124,8 +124,11 @@ proc tie_ring {x1 y1 x2 y2} {
 # Wiring of a multi-finger nmosHV PCell placed at x0 y0. Even source/drain
 # strips drop to a metal1 bar below. Odd strips rise through via1 on narrow
 # metal2 straps to a metal2 bar above the gate, since a metal2 sheet over
-# the fingers adds tens of fF to the drain. A poly strap with contacts joins
-# the gates. Returns the lower bar, the upper bar and the gate bar as boxes.
+# the fingers adds tens of fF to the drain. The straps and their vias cover
+# only the top micron of each strip: along the whole finger they coupled
+# the two sides by several fF, which on M_SW feeds rf_in through to rf_out.
+# A poly strap with contacts joins the gates. Returns the lower bar, the
+# upper bar and the gate bar as boxes.
 proc mos_wiring {name x0 y0} {
     set ng [size_of $name ng]
     set finger [expr {double([size_of $name w]) / $ng}]
@@ -147,9 +150,9 @@ proc mos_wiring {name x0 y0} {
     rect metal2 {*}$upper
     for {set k 1} {$k <= $ng} {incr k 2} {
         set cx [expr {$x0 + 0.15 + $k * $pitch}]
-        rect metal1 [expr {$cx - 0.13}] [expr {$y0 + 0.1}] [expr {$cx + 0.13}] [expr {$top - 0.1}]
-        rect metal2 [expr {$cx - 0.15}] [expr {$y0 + 0.1}] [expr {$cx + 0.15}] [expr {$top + 2.0}]
-        rect via1 [expr {$cx - 0.1}] [expr {$y0 + 0.15}] [expr {$cx + 0.1}] [expr {$top - 0.15}]
+        rect metal1 [expr {$cx - 0.13}] [expr {$top - 1.0}] [expr {$cx + 0.13}] [expr {$top - 0.1}]
+        rect metal2 [expr {$cx - 0.15}] [expr {$top - 1.0}] [expr {$cx + 0.15}] [expr {$top + 2.0}]
+        rect via1 [expr {$cx - 0.1}] [expr {$top - 0.95}] [expr {$cx + 0.1}] [expr {$top - 0.15}]
     }
 
     # gate strap
@@ -326,9 +329,9 @@ rect metal6 0 193.5 110 197.5
 rect metal6 70 193.5 80 203
 rect metal6 103 179 109 197.5
 pin rf_in 6 0 193.5 3 197.5
-rect metal5 104 146.5 108 168
-stack 1 5 104 146.5 108 148.5
-pin base 5 104 155 108 158
+rect metal5 105.25 146.5 106.75 168
+stack 1 5 104.5 146.5 107.5 148.5
+pin base 5 105.25 155 106.75 158
 
 # Base clamp M_CB under the base bar: upper bar to base, lower bar to vss
 place m_cb M_CB 88 139
@@ -352,13 +355,15 @@ rect metal5 5 199 9 202
 stack 4 5 5 199 9 201.5
 rect metal4 5 130.5 9 201.5
 
-# Emitter: e1 down to C_E_1 and C_E_2, R_E1 between them, emit to the edge
+# Emitter: e1 down to the bottom plates of C_E_1 and C_E_2, R_E1 between
+# the plates, emit from the top plates to the edge
 rect metal3 63 94 65.5 [expr {$row_q1 + 0.7}]
-stack 3 6 63.5 94 66.5 97
-rect metal6 60 93.6 64 97.4
+stack 3 5 63.5 94 66.5 97
+rect metal5 60 94 64 97
 rect metal6 44 61 56 71
 rect metal5 0 62 16 70
-pin emit 5 0 63 3 69
+rect metal6 0 64 44 68
+pin emit 6 0 64 3 68
 place r_e1 R_E1 20 65.7
 lassign [res_pins r_e1 20 65.7] centre bottom top
 rect metal1 16 [expr {$bottom - 0.15}] 21 [expr {$bottom + 0.15}]
@@ -372,7 +377,7 @@ tie_ring 140 88 186 127
 place m_pd M_PD 150 100
 lassign [mos_wiring m_pd 150 100] bar upper gate
 rect metal1 150.5 88.5 151.5 [lindex $bar 3]
-rect metal2 156 102 [expr {$vb_x + 0.5}] 104
+rect metal2 155.8 102 [expr {$vb_x + 0.5}] 104.6
 stack 2 3 [expr {$vb_x - 1.0}] 102 [expr {$vb_x + 0.1}] 104
 rect metal1 [lindex $gate 0] [lindex $gate 1] 151.5 117
 stack 1 3 150 117 152.5 119
@@ -426,7 +431,8 @@ stack 1 5 147 218 150 222
 rect metal1 147 [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
 rect metal6 179.6 221.6 203 227.4
 stack 1 6 180 222 183 227
-rect metal2 [lindex $upper 2] 222 180 [lindex $upper 3]
+rect metal2 [lindex $upper 2] [lindex $upper 1] 183.1 [lindex $upper 3]
+rect metal2 180 222 183.1 [lindex $upper 3]
 
 # tie strip under the switch, which is over 20 um from the ring (LU.b)
 rect psd 152 216.5 178 217.3
@@ -434,10 +440,14 @@ rect psc 152.2 216.72 177.8 217.08
 rect metal1 152.1 216.6 177.9 217.2
 rect metal1 165 200.5 166 217.2
 
-# bias_mid: C_MID top plate, R_DIV, R_BIAS_D, R_BIAS_S
+# bias_mid: C_MID top plate, R_DIV, R_BIAS_D, R_BIAS_S. Route it below
+# C_S1, since under the switch drain's bottom plate it adds 5 fF there.
 rect metal6 60 203.1 64 206.9
 stack 3 6 63.5 203.5 66.5 206.5
-rect metal3 63.5 204 182.5 206
+rect metal3 63.5 189.5 65.5 206
+rect metal3 63.5 189.5 137.5 190.5
+rect metal3 135.5 189.5 137.5 206
+rect metal3 135.5 204 182.5 206
 foreach {name cell x} {R_BIAS_D r_bias_d 150 R_BIAS_S r_bias_s 181} {
     place $cell $name $x 208
     lassign [res_pins $cell $x 208] centre bottom top
@@ -511,17 +521,18 @@ stack 5 7 325 177 329 183
 rect metal7 325 177 330 183
 pin rf_out 7 328 177 330 183
 
-# Shunt feedback: R_F beside the collector bar, C_F left of the base riser,
-# fb_mid between them on TopMetal2
-place r_f R_F 210.5 169.5
-lassign [res_pins r_f 210.5 169.5] centre bottom top
+# Shunt feedback: R_F at the left end of the collector bar, C_F left of
+# the base riser, fb_mid between them on TopMetal2 below C_in
+place r_f R_F 127.5 169.5
+lassign [res_pins r_f 127.5 169.5] centre bottom top
+rect metal1 127.5 [expr {$row_q2 + 4.2}] $q2_first [expr {$row_q2 + 5.0}]
 rect metal1 [expr {$centre - 0.4}] [expr {$row_q2 + 4.2}] [expr {$centre + 0.4}] $bottom
-stack 1 7 210 [expr {$top - 1.0}] 212 [expr {$top + 1.0}]
-rect metal7 210 161.5 212 [expr {$top + 1.0}]
-rect metal7 91.5 161.5 212 163.5
+stack 1 7 127 [expr {$top - 1.0}] 129 [expr {$top + 1.0}]
+rect metal7 127 161.5 129 [expr {$top + 1.0}]
+rect metal7 91.5 161.5 129 163.5
 place c_f C_F 76 155
 stack 6 7 91.5 161.5 94.5 163.5
-rect metal5 95 160 105 162
+rect metal5 95 160.5 106 162
 
 # R_O from coll to vcc_lna
 place r_o R_O 244 164

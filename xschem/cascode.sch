@@ -108,16 +108,17 @@ C {lab_pin.sym} 0 -210 1 0 {name=l36 sig_type=std_logic lab=emit}
 T {R_E1 12 ohm, common to the eight units. With L_E it drops
 about 105 mV at 7.9 mA, which degenerates the bias mirror} 30 -290 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -260 0 0 {name=C_E_1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-N 400 -290 400 -310 {lab=e1}
-C {lab_pin.sym} 400 -310 3 0 {name=l37_1 sig_type=std_logic lab=e1}
-N 400 -230 400 -210 {lab=emit}
-C {lab_pin.sym} 400 -210 1 0 {name=l38_1 sig_type=std_logic lab=emit}
+N 400 -290 400 -310 {lab=emit}
+C {lab_pin.sym} 400 -310 3 0 {name=l37_1 sig_type=std_logic lab=emit}
+N 400 -230 400 -210 {lab=e1}
+C {lab_pin.sym} 400 -210 1 0 {name=l38_1 sig_type=std_logic lab=e1}
 C {sg13g2_pr/cap_cmim.sym} 480 -260 0 0 {name=C_E_2 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-N 480 -290 480 -310 {lab=e1}
-C {lab_pin.sym} 480 -310 3 0 {name=l37_2 sig_type=std_logic lab=e1}
-N 480 -230 480 -210 {lab=emit}
-C {lab_pin.sym} 480 -210 1 0 {name=l38_2 sig_type=std_logic lab=emit}
-T {C_E 10 pF, shorts R_E1 at RF} 440 -290 0 0 0.25 0.25 {}
+N 480 -290 480 -310 {lab=emit}
+C {lab_pin.sym} 480 -310 3 0 {name=l37_2 sig_type=std_logic lab=emit}
+N 480 -230 480 -210 {lab=e1}
+C {lab_pin.sym} 480 -210 1 0 {name=l38_2 sig_type=std_logic lab=e1}
+T {C_E 10 pF, shorts R_E1 at RF. Bottom plates on e1,
+which is less sensitive to their substrate capacitance than emit} 440 -290 0 0 0.25 0.25 {}
 T {cascode device} 1400 -640 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 1460 -520 0 0 {name=Q2_1 model=npn13G2 spiceprefix=X Nx=1}
 N 1480 -550 1480 -570 {lab=coll}
