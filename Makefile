@@ -61,7 +61,7 @@ test: venv
 	$(VENV)/bin/pytest -v tests
 
 # every bench once at the typical corner, then a table of what each printed
-sim: netlist venv
+sim: netlist venv layout
 	@mkdir -p build/sim
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
@@ -71,13 +71,13 @@ sim: netlist venv
 	@for bench in $(BENCHES); do grep -h "^$$bench tt: " build/sim/$$bench.log; done
 
 # build, tests and the whole sign-off of both configurations
-check: netlist venv test
+check: netlist venv test layout
 	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
-crossings: netlist venv
+crossings: netlist venv layout
 	$(SIGNOFF) sim benches/crossings.toml sp_gain sp_bypass power modes --corner $(CROSSINGS) --samples 0
 
 clean:

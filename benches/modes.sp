@@ -14,10 +14,11 @@ vmode mode_src 0 pwl(0 0 10u 0 10.001u {vdd} 20u {vdd} 20.001u 0)
 rsrc rf_in 0 50
 rload rf_out 0 50
 
-* The RF model of M_PD and the cold HBTs stalled the time step in the edge
-* into gain mode at the cold corners. Every node gets 1 Gohm to ground, and
-* the tighter charge tolerance takes smaller steps through the edge.
-.option rshunt=1e9 chgtol=1e-16
+* The HBTs idle at zero bias in bypass, and the time step stalled on them
+* in the edge into gain mode. Every node gets 1 Gohm to ground, and the
+* charge tolerance is set between the one that stalls there and the one that
+* holds the drawn core's many RF fingers to tiny steps.
+.option rshunt=1e9 chgtol=1e-13
 
 .control
 set wr_singlescale

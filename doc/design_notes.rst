@@ -198,6 +198,24 @@ Q2 during the header ramp
 
 With the bleed in place, Q2 reached 1.68 V while vcc_lna rose. The 5 pF base capacitor to vss made the Q2 base lag vcc_lna by about 0.6 V through the 20 kohm divider. The capacitor now goes from the Q2 base to vcc_lna (C_B2, 5 pF), with 1 pF (C_B2B) to vss, in the ratio of the resistors. The base then follows vcc_lna without lag, and vcc_lna is itself decoupled by 20 pF, so the base stays at AC ground. The largest VCE in ``signoff run`` is 1.42 V, at ff_hot.
 
+Drawn core
+----------
+
+layout/lna_core.tcl draws lna_core in Magic from device cells that layout/devices.py builds with KLayout: the kit's npn13G2 cell from sg13g2_pr.gds and the SG13_dev PCells for the hv NMOS, MIM and resistors, read in after ``gds readonly true``. The Q1 row holds the eight Q1 units with the four QB units in the middle and a dummy at each end, and the Q2 row lies above it. The switch (C_S1, M_SW, C_S2) forms the top row, rf_in enters on the left edge on TopMetal1 and rf_out leaves on the right edge on TopMetal2. The twelve large capacitors sit in 66 um slots around the rows.
+
+The first cut matched LVS and passed DRC, but its extracted gain at tt on the core bench was 10.27 dB against 12.77 dB on the schematic. Deleting groups of capacitors from the extracted deck traced the loss to the switch nodes (the bottom plates of the 5 pF DC blocks and the drain-source coupling of M_SW's fingers, about 1.6 dB), coll (1.2 dB, mostly inside M_CC), base (1.0 dB) and emit, e1 and gain_en_b (0.3 to 0.4 dB each). The second cut narrowed the via and Metal2 straps on every MOS to the top 1 um of each finger, which cut M_SW's drain-source coupling from 8.4 to 7.1 fF and raised K at tt from 1.28 to 1.34, shortened the fb_mid run from 137 to 54 um, moved bias_mid out from under C_S1 and turned C_E so that its bottom plates sit on e1, which costs less gain than on emit. The remaining capacitance of coll and base lies mostly inside M_CC and M_CB.
+
+The first extraction of the second cut, with the schematic's values, lost about 1 dB of least gain, and S11 in bypass rose to -6.4 dB against -7, since the layout adds about 80 fF at each port (the switch nodes through the DC blocks, rf_in, sw_out and rf_out). The matches were retuned on the extracted netlist, with the same search as the gain note run on the decks of ``signoff sim`` with the drawn core: the DC blocks C_S1 and C_S2 fell from 5 pF to 2.4 pF (40.3 um square), which removes half their bottom-plate load, and L_S rose from 0.56 to 0.765 nH, L_B went to 1.134 nH, L_E to 0.22 nH, L_O to 0.637 nH, R_O to 550 ohm and R_F to 2.1 kohm, with C_in 12.18 um and C_out 14.4 um square. Every gain-mode S11 and bypass S11 row is then met on the extracted core, with K of at least 1.11, but the least gain is 11.67 dB (ff_hot) and 11.71 dB (ss_hot). The gain's third attempt therefore meets the row on the schematic (12.52 dB) and misses it on the drawn core, and the row stays in ``signoff/pending`` with that record. The band's two edges and the two bypass rows cannot all be held by the lumped matches once the layout's port capacitance is added. A matching network with a second element at each port, or a smaller M_CC and M_CB (their own drain capacitance loads coll and base), are the candidates.
+
+Traps met while drawing:
+
+- Tcl's ``expr {104 / 16}`` divides integers, so the gate strap of M_CB and M_SW landed on the diffusion and LVS showed base shorted to gain_en_b and vss. Finger widths are computed with ``double()``.
+- The hv NMOS PCell leaves its gate fingers and source and drain strips apart. The script draws a contacted poly strap, which must reach 0.1 um past its contacts (Cnt.d), and the drain and source bars.
+- TopMetal1 must reach 0.42 um past TopVia1, where Magic's via gives 0.1 um, and a narrower wire joining a wider pad leaves notches (TM1.b). Via stacks grow TopMetal1 by 0.4 um, and joining wires take the pad's full width.
+- LU.b asks for a substrate tie within 20 um of every device. The middle of M_SW and M_CC were too far, and tie strips were added beside them.
+- The npn13G2 cell's substrate ring has no contacts. They are painted on the ring in the top cell, and Magic then warns that parent and child disagree on the PSD layer, which is harmless.
+- Magic moves a label drawn on a via to the via layer, so every port label sits on plain metal.
+
 Bench traps
 -----------
 

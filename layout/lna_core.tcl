@@ -1,16 +1,16 @@
 # LNA core layout
 
 # Device sizes, one cell each; units of an array share one size
-set size(c_s1)      {cmim w=58u l=58u}
-set size(c_s2)      {cmim w=58u l=58u}
+set size(c_s1)      {cmim w=40.3u l=40.3u}
+set size(c_s2)      {cmim w=40.3u l=40.3u}
 set size(c_mid)     {cmim w=57.7u l=57.7u}
 set size(c_e)       {cmim w=58u l=58u}
 set size(c_vcc)     {cmim w=58u l=58u}
 set size(c_vb)      {cmim w=58u l=58u}
 set size(c_b2)      {cmim w=58u l=58u}
 set size(c_b2b)     {cmim w=25.8u l=25.8u}
-set size(c_in)      {cmim w=12.24u l=12.24u}
-set size(c_out)     {cmim w=13.6u l=13.6u}
+set size(c_in)      {cmim w=12.18u l=12.18u}
+set size(c_out)     {cmim w=14.4u l=14.4u}
 set size(c_f)       {cmim w=20u l=20u}
 set size(m_sw)      {nmosHV w=130u l=0.45u ng=22}
 set size(m_clamp)   {nmosHV w=120u l=0.45u ng=8}
@@ -27,9 +27,9 @@ set size(r_b2t)     {rhigh w=1u l=2.3u b=0}
 set size(r_b2b)     {rhigh w=1u l=12u b=0}
 set size(r_bleed)   {rhigh w=1u l=7u b=0}
 set size(r_e1)      {rppd w=20u l=0.65u b=0}
-set size(r_o)       {rppd w=2u l=3.24u b=0}
+set size(r_o)       {rppd w=2u l=4.0u b=0}
 set size(r_eb)      {rppd w=1u l=13.6u b=0}
-set size(r_f)       {rppd w=1u l=7.28u b=0}
+set size(r_f)       {rppd w=1u l=8.04u b=0}
 set size(npn)       {npn13G2}
 
 # Mirror units in each row of the cascode, and bias reference units
@@ -426,7 +426,8 @@ place m_sw M_SW $switch_x 222
 lassign [mos_wiring m_sw $switch_x 222] bar upper gate
 
 # drain: C_S1 bottom plate to the bar, source: C_S2 top plate to the upper bar
-rect metal5 128 218 150 222
+set block [size_of c_s1 w]
+rect metal5 [expr {70 + $block - 1}] 218 150 222
 stack 1 5 147 218 150 222
 rect metal1 147 [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
 rect metal6 179.6 221.6 203 227.4
@@ -595,7 +596,7 @@ rect metal5 236 126 240 134
 stack 4 5 236 131 240 133.5
 
 # sw_out: C_S2 bottom plate to the top edge
-rect metal5 225 259 235 264
+rect metal5 225 [expr {202 + $block - 1}] 235 264
 pin sw_out 5 225 262 235 264
 
 # Write the GDS

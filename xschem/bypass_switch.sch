@@ -26,16 +26,16 @@ C {lab_pin.sym} -360 -160 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {Series path} 0 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 40 -300 0 0 {name=C_S1
 model=cap_cmim
-w=58e-6
-l=58e-6
+w=40.3e-6
+l=40.3e-6
 m=1
 spiceprefix=X}
 N 40 -330 40 -350 {lab=sw_in}
 C {lab_pin.sym} 40 -350 0 1 {name=l22 sig_type=std_logic lab=sw_in}
 N 40 -270 40 -250 {lab=switch_drain}
 C {lab_pin.sym} 40 -250 0 1 {name=l24 sig_type=std_logic lab=switch_drain}
-T {5 pF each. Large DC blocks leave less for L_S to
-cancel, and the smaller coil has less series loss.} 120 -340 0 0 0.2 0.2 {}
+T {2.4 pF each. Their bottom plates load both ports in
+gain mode, so they are kept as small as L_S allows.} 120 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_rf_nmos.sym} 440 -300 0 0 {name=M_SW
 l=0.45u
 w=130u
@@ -58,8 +58,8 @@ lower the on-resistance in the model but raise
 the off coupling, which sets K in gain mode.} 520 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 -300 0 0 {name=C_S2
 model=cap_cmim
-w=58e-6
-l=58e-6
+w=40.3e-6
+l=40.3e-6
 m=1
 spiceprefix=X}
 N 840 -330 840 -350 {lab=switch_source}
