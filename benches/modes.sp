@@ -16,9 +16,10 @@ rload rf_out 0 50
 
 * The HBTs idle at zero bias in bypass, and the time step stalled on them
 * in the edge into gain mode. Every node gets 1 Gohm to ground, and the
-* charge tolerance is set between the one that stalls there and the one that
-* holds the drawn core's many RF fingers to tiny steps.
-.option rshunt=1e9 chgtol=1e-13
+* first-order (backward Euler) steps of maxord=1 pass the edge. The loose
+* charge tolerance keeps the drawn core's many RF fingers from forcing tiny
+* steps while the bias settles.
+.option rshunt=1e9 maxord=1 chgtol=1e-12
 
 .control
 set wr_singlescale

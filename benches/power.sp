@@ -12,6 +12,12 @@ vmode mode_src 0 pwl(0 0 20u 0 20.001u {vdd})
 rsrc rf_in 0 50
 rload rf_out 0 50
 
+* The idle HBTs stalled the time step in the change to bypass at a crossing,
+* so every node gets 1 Gohm to ground and the steps are first order. The
+* loose charge tolerance keeps the drawn core's RF fingers from forcing tiny
+* steps over the 40 us.
+.option rshunt=1e9 maxord=1 chgtol=1e-12
+
 .control
 tran 10n 40u 0 10n
 

@@ -105,7 +105,7 @@ The loss is set by the on-resistance times the off capacitance of the hv switch 
 Crossings of the ranges
 -----------------------
 
-The shortest bench of each block ran once, outside CI, at the crossings of the specification's ranges that the five corners leave out: sp_gain for the cascode, sp_bypass for the switch, power for the mirror and modes for the drivers. The corners are in benches/crossings.toml, and ``make crossings`` runs them (``signoff sim`` on the schematic). The figures below are from that command on the circuit of the mirror and gain notes above. At the two cold crossings the modes bench first stopped on its time step, and those two runs are from the deck with the tighter charge tolerance of the bench-trap note.
+The shortest bench of each block ran once, outside CI, at the crossings of the specification's ranges that the five corners leave out: sp_gain for the cascode, sp_bypass for the switch, power for the mirror and modes for the drivers. The corners are in benches/crossings.toml, and ``make crossings`` runs them. The table is from that command (``signoff sim`` with lna_core as drawn and extracted) on the retuned drawn core of the drawn-core note below, before the solver options of the power and P1dB decks in the bench-trap note were set. "no value" marks a run that stopped on its time step.
 
 .. list-table::
    :header-rows: 1
@@ -121,67 +121,73 @@ The shortest bench of each block ran once, outside CI, at the crossings of the s
      - Largest VCE (V)
      - Power-up (us)
    * - ss, -40 C, 2.52 V (ss_cold_high)
-     - 13.99
-     - -10.63
-     - 1.144
-     - -4.73
-     - -8.30
-     - 8.87
-     - +0.02
+     - 12.94
+     - -8.94
+     - 1.245
+     - -5.03
+     - -7.35
+     - 8.80
+     - +0.01
      - 1.38
      - 0.73
    * - ff, 85 C, 2.28 V (ff_hot_low)
-     - 12.41
-     - -10.18
-     - 1.115
-     - -5.31
-     - -9.05
-     - 6.75
+     - 11.61
+     - -9.36
+     - 1.460
+     - -5.55
+     - -7.18
+     - 6.69
      - -0.16
      - 1.22
-     - 0.35
+     - 0.36
    * - ss transistors, bcs passives, -40 C (ss_bcs_cold)
-     - 12.35
-     - -10.03
-     - 1.141
-     - -4.42
-     - -9.09
-     - 7.33
-     - +0.13
+     - 11.59
+     - -9.22
+     - 1.501
+     - -4.68
+     - -7.19
+     - 7.27
+     - no value
      - 1.31
      - 0.42
    * - ss transistors, bcs passives, 85 C (ss_bcs_hot)
-     - 11.16
-     - -9.55
-     - 1.188
-     - -6.06
-     - -8.88
-     - 5.46
+     - 10.47
+     - -8.65
+     - 1.619
+     - -6.26
+     - -6.92
+     - 5.42
      - -0.11
-     - 1.22
-     - 0.36
+     - no value
+     - no value
    * - ff transistors, wcs passives, -40 C (ff_wcs_cold)
-     - 15.48
-     - -12.79
-     - 1.096
-     - -4.26
-     - -8.28
-     - 10.41
+     - 14.19
+     - -10.03
+     - 0.879
+     - -4.55
+     - -7.48
+     - 10.30
      - -0.06
-     - 1.31
+     - 1.32
      - 0.72
    * - ff transistors, wcs passives, 85 C (ff_wcs_hot)
-     - 14.46
-     - -11.49
-     - 1.116
-     - -5.73
-     - -8.37
-     - 8.52
+     - 13.44
+     - -9.40
+     - 1.153
+     - -5.98
+     - -7.35
+     - 8.44
      - -0.28
      - 1.44
      - 0.61
 
-Every block works at every crossing, and every row the benches judge is met but two at ss_bcs_hot, where the fast passives meet slow, hot transistors. There the gain is 11.16 dB against 12 and the bypass S21 -6.06 dB against -6. Q1 runs at 5.46 mA, because the low R_EB lowers the mirror's emitter drop while the VBE difference of the note on the mirror stays, and the fast capacitors move both matches up. The bypass loss at ss_bcs_hot is the open bypass_loss row seen at another corner. Both are listed in ``signoff/pending`` and not kept as rows, since a project corner runs every locked row there. Power rises to 27.2 mW at ff_wcs_cold, where Q1 runs at 10.4 mA. The specification holds power at the typical corner only, so this is no miss, but you should allow for it in the supply budget.
+The crossings find four misses beyond the open gain row, all listed in ``signoff/pending`` and none kept as a row, since a project corner runs every locked row there:
+
+- K falls to 0.879 at ff_wcs_cold, where fast transistors at -40 C meet the slow corner's higher R_O and R_F, so the cascode has its most gain and least loading. The drawn core is not unconditionally stable there. A scratch run with R_O cut to 360 ohm raised K only to 0.99 there and pushed gain-mode S11 past -8 dB at the corners, so no mend was found in this pass.
+- At ss_bcs_hot the bypass S11 is -6.92 dB against -7 and the bypass S21 -6.26 dB against -6. Q1 runs at 5.42 mA there, because the low R_EB lowers the mirror's emitter drop while the VBE difference of the mirror note stays, and the fast capacitors move both matches up.
+- The power run at ss_bcs_cold and the modes run at ss_bcs_hot stopped on their time step in a mode change, so those two blocks have no figure at those crossings.
+
+Power rises to 27.0 mW at ff_wcs_cold, where Q1 runs at 10.3 mA. The specification holds power at the typical corner only, so this is no miss, but you should allow for it in the supply budget.
 
 Reverse VBE of Q1 above the bypass P1dB
 ---------------------------------------
@@ -223,4 +229,4 @@ Bench traps
 - ``wrs2p`` writes no file without an Rbase vector and ngspice still exits 0. The S-parameter decks set ``.csparam Rbase=50``.
 - In the function bench the simulator stepped over the 10 GHz bursts with steps of 5.7 ps (17 a cycle) and, after the long quiet stretch, of 5 ns. The deck sets ``trtol=1`` and places idle breakpoints just before the second burst. The gain-mode figure then agrees with the small-signal S21 at 10 GHz within 0.1 dB.
 - The bypass P1dB lies above +15 dBm at tt, so the first set of levels (up to +15 dBm) never reached the 1 dB point and the measurement failed. The levels now run to +23 dBm.
-- With the RF model on the hv NMOS (rfmode=1), the modes bench stopped with "timestep too small" in the edge into gain mode at tt and ff_cold, and at the cold crossings once the reference had four units. Holding the step at 2 ns or turning the RF model off on M_PD each passed one corner and failed another, and 1 Gohm on every node (rshunt) passed the five corners but not the cold crossings. The deck now sets rshunt to 1 Gohm and chgtol to 1e-16, which passed every corner and crossing. The cold runs then take 100 to 220 s of CPU against about 20 s.
+- With the RF model on the hv NMOS (rfmode=1), the modes bench stopped with "timestep too small" in the edge into gain mode at tt and ff_cold, and at the cold crossings once the reference had four units. The node named in the message changed from run to run, but a probe of the stalled run showed every HBT idling within a few mV of zero bias, which is where the kit notes that self-heating stalls. Holding the step at 2 ns, turning the RF model off on M_PD, taking self-heating off the reference units, a 200 kohm bleed on vb, gmin up to 1e-8 and trapezoidal integration each passed some corners and failed others. On the schematic, 1 Gohm on every node (rshunt) with a charge tolerance (chgtol) of 1e-16 passed every corner and crossing. On the drawn core, whose RF transistors are simulated finger by finger with their non-quasi-static model, that tolerance held ngspice to tiny steps for over 15 minutes a run, and the default one took as long. A chgtol of 1e-13 passed tt and ff_cold on the drawn core but not ff_hot. The deck now sets rshunt to 1 Gohm and limits the integration to first order (maxord=1, backward Euler), which passed all five corners on the drawn core in 150 to 220 s, with the same settling times and largest VCE as the schematic within 0.01 us and 0.01 V at ff_hot. A chgtol of 1e-12 set for every bench cut a P1dB run on the drawn core from about 18 to 10 minutes and moved its gain by under 0.005 dB at three levels, but the function bench then stepped its bypass window at 8 ps, coarser than its measurement accepts. The loose tolerance is therefore set only in the decks whose step is held short or whose figures are averages: the two P1dB decks (2 ps steps), modes and power. The bypass P1dB deck and the power deck also stalled on the idle HBTs (at ss_hot and at the ss_bcs_cold crossing), so they set rshunt to 1 Gohm too, and power takes first-order steps like modes. The 1 Gohm shunts draw well under 1 uW from the rails, which the bypass power figure includes.

@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Once lna_core is drawn, the models configuration simulates the netlist extracted from its layout, so a fault patched into a schematic inside the core no longer reaches any simulation. The switch clamp fault of the first cut would then catch nothing.
      - serious
      - A slip inside the core is planted in both views (schematic and layout script, both built), or in a part that stays a schematic.
-     - The faults check of each configuration. Not run on a drawn core yet: the layout is not in the project.
+     - The fault switch_clamp_enable_swapped patches xschem/bypass_switch.sch and layout/lna_core.tcl alike and rebuilds both (``make netlist layout``), so the extracted core carries the slip. It must fail bypass_s11 in the faults check of signoff/bypass_lna.toml, which reruns that row at every corner. The fault series_coil_left_out is planted in spice/bypass_lna.spice, which stays a netlist.
    * - T2
      - The extracted core is one flat subcircuit, so a model fitted to it has no cascode, switch or mirror to characterise, and would agree with the circuit whatever it is.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A layout fault aimed at core_gain catches nothing while gain is open, since a fault must turn a passing item into a failing one.
      - serious
      - The layout fault fails lvs in signoff/lna_core.toml, or a row that passes at every corner in signoff/bypass_lna.toml.
-     - The faults check of signoff/lna_core.toml. Not built yet, listed in ``signoff/pending``.
+     - The fault emitter_cap_via_missing stops the e1 via stack to the C_E bottom plates one via short in layout/lna_core.tcl. It must fail lvs in the faults check of signoff/lna_core.toml.
    * - T5
      - A crossing kept as a project corner runs every locked row there, about 7 CPU-minutes a corner.
      - minor
@@ -118,4 +118,10 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The schematic gives M_PD rfmode=1 as well, so both views agree. Its RF model stalled the modes bench, which now sets rshunt and chgtol.
      - modes at every corner
 
-The minor cases t2 (the model changes mode at once, so mode-change records come from the transistors), t5 (the datasheet states that the typical bypass P1dB lies above the +15 dBm largest bypass input) and t6 (the core holds about 41,000 um2 of MIM) come with the model, the datasheet and the layout.
+   * - t6
+     - The core holds about 41,000 um2 of MIM, more than the 35,000 planned.
+     - minor
+     - The floor plan gives the twelve large capacitors 66 um slots around the transistor rows. With the DC blocks cut to 2.4 pF the core holds about 38,000 um2 of MIM in 86,000 um2 (330 by 261 um).
+     - drc and lvs of signoff/lna_core.toml
+
+The minor cases t2 (the model changes mode at once, so mode-change records come from the transistors) and t5 (the datasheet states that the typical bypass P1dB lies above the +15 dBm largest bypass input) come with the model and the datasheet.
