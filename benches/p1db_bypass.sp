@@ -26,7 +26,7 @@ setplot const
 let q1_vbe_reverse_v = 0
 
 * step the available power, one transient a level
-foreach level -10 0 6 10 13 15 17 19 21 23
+foreach level -10 0 6 10 13 15 17 19 21
   let amplitude = sqrt(8 * 50 * 1e-3 * 10^($level / 10))
   alter @vin[sin] = [ 0 $&amplitude 10e9 ]
   tran 2p 20n 0 2p

@@ -6,7 +6,7 @@ Each note records a design failure met while the circuit was built, with its cau
 Bypass switch DC blocks
 -----------------------
 
-With Cs1 and Cs2 of 1.5 to 1.74 pF, no width of M_sw met bypass S21 of -4 dB, S11 of -11 dB and a port coupling of 7 fF in gain mode together at tt. The blocks' series reactance (about -10 ohm each at 10 GHz) had to be cancelled by L_S, and the larger L_S raised the gain-mode coupling through the off switch. The blocks were raised to 3 pF (45 um square), M_sw to 150 um in 22 fingers and the gate clamp to 120 um, with L_S at 0.65 nH. The switch-alone bench then gave -3.90 dB, -11.6 dB and 6.8 fF at tt. The bottom-plate capacitance of the larger blocks is not in the kit's model and is left to extraction. The corner search of the input-match note below later set the blocks to 5 pF, M_sw to 130 um and L_S to 0.56 nH.
+With Cs1 and Cs2 of 1.5 to 1.74 pF, no width of M_sw met bypass S21 of -4 dB, S11 of -11 dB and a port coupling of 7 fF in gain mode together at tt. The blocks' series reactance (about -10 ohm each at 10 GHz) had to be cancelled by L_S, and the larger L_S raised the gain-mode coupling through the off switch. The blocks were raised to 3 pF (45 um square), M_sw to 150 um in 22 fingers and the gate clamp to 120 um, with L_S at 0.65 nH. The switch-alone bench then gave -3.90 dB, -11.6 dB and 6.8 fF at tt. The bottom-plate capacitance of the larger blocks is not in the kit's model and is left to extraction. The corner search of the input-match note below later set the blocks to 5 pF, M_sw to 130 um and L_S to 0.56 nH, and the retune on the drawn core set them to 2.4 pF with L_S at 0.765 nH.
 
 Bypass path without a series coil
 ---------------------------------
@@ -147,7 +147,7 @@ The shortest bench of each block ran once, outside CI, at the crossings of the s
      - -4.68
      - -7.19
      - 7.27
-     - no value
+     - +0.13
      - 1.31
      - 0.42
    * - ss transistors, bcs passives, 85 C (ss_bcs_hot)
@@ -185,7 +185,7 @@ The crossings find four misses beyond the open gain row, all listed in ``signoff
 
 - K falls to 0.879 at ff_wcs_cold, where fast transistors at -40 C meet the slow corner's higher R_O and R_F, so the cascode has its most gain and least loading. The drawn core is not unconditionally stable there. A scratch run with R_O cut to 360 ohm raised K only to 0.99 there and pushed gain-mode S11 past -8 dB at the corners, so no mend was found in this pass.
 - At ss_bcs_hot the bypass S11 is -6.92 dB against -7 and the bypass S21 -6.26 dB against -6. Q1 runs at 5.42 mA there, because the low R_EB lowers the mirror's emitter drop while the VBE difference of the mirror note stays, and the fast capacitors move both matches up.
-- The power run at ss_bcs_cold and the modes run at ss_bcs_hot stopped on their time step in a mode change, so those two blocks have no figure at those crossings.
+- The power run at ss_bcs_cold and the modes run at ss_bcs_hot stopped on their time step. The power run passed once its deck had 1 Gohm shunts and first-order steps, and the table gives that run's Q1 VBC. The modes run at ss_bcs_hot still stops 0.24 us after the change to gain mode, near the release of the mirror, with the deck of the bench-trap note, so the drivers have no figure at that crossing.
 
 Power rises to 27.0 mW at ff_wcs_cold, where Q1 runs at 10.3 mA. The specification holds power at the typical corner only, so this is no miss, but you should allow for it in the supply budget.
 
@@ -228,5 +228,5 @@ Bench traps
 - The kit's xschem rc file sources the rules of the kit named by the PDK variable, which names another kit in this shell. The netlists came out with every project symbol missing. The Makefile sets PDK=ihp-sg13g2 for xschem and fails on a netlist with a missing symbol.
 - ``wrs2p`` writes no file without an Rbase vector and ngspice still exits 0. The S-parameter decks set ``.csparam Rbase=50``.
 - In the function bench the simulator stepped over the 10 GHz bursts with steps of 5.7 ps (17 a cycle) and, after the long quiet stretch, of 5 ns. The deck sets ``trtol=1`` and places idle breakpoints just before the second burst. The gain-mode figure then agrees with the small-signal S21 at 10 GHz within 0.1 dB.
-- The bypass P1dB lies above +15 dBm at tt, so the first set of levels (up to +15 dBm) never reached the 1 dB point and the measurement failed. The levels now run to +23 dBm.
+- The bypass P1dB lies above +15 dBm at tt, so the first set of levels (up to +15 dBm) never reached the 1 dB point and the measurement failed. The levels were raised to run to +23 dBm. On the drawn core the run at ss_hot then stalled on its time step at +23 dBm, with 3.7 V of reverse VBE on the off Q1, and the drawn core's bypass P1dB is at most 15.4 dBm (ff_cold). The levels now stop at +21 dBm, which is still 5.6 dB past the highest 1 dB point, and the measurement fails if a level set never reaches it.
 - With the RF model on the hv NMOS (rfmode=1), the modes bench stopped with "timestep too small" in the edge into gain mode at tt and ff_cold, and at the cold crossings once the reference had four units. The node named in the message changed from run to run, but a probe of the stalled run showed every HBT idling within a few mV of zero bias, which is where the kit notes that self-heating stalls. Holding the step at 2 ns, turning the RF model off on M_PD, taking self-heating off the reference units, a 200 kohm bleed on vb, gmin up to 1e-8 and trapezoidal integration each passed some corners and failed others. On the schematic, 1 Gohm on every node (rshunt) with a charge tolerance (chgtol) of 1e-16 passed every corner and crossing. On the drawn core, whose RF transistors are simulated finger by finger with their non-quasi-static model, that tolerance held ngspice to tiny steps for over 15 minutes a run, and the default one took as long. A chgtol of 1e-13 passed tt and ff_cold on the drawn core but not ff_hot. The deck now sets rshunt to 1 Gohm and limits the integration to first order (maxord=1, backward Euler), which passed all five corners on the drawn core in 150 to 220 s, with the same settling times and largest VCE as the schematic within 0.01 us and 0.01 V at ff_hot. A chgtol of 1e-12 set for every bench cut a P1dB run on the drawn core from about 18 to 10 minutes and moved its gain by under 0.005 dB at three levels, but the function bench then stepped its bypass window at 8 ps, coarser than its measurement accepts. The loose tolerance is therefore set only in the decks whose step is held short or whose figures are averages: the two P1dB decks (2 ps steps), modes and power. The bypass P1dB deck and the power deck also stalled on the idle HBTs (at ss_hot and at the ss_bcs_cold crossing), so they set rshunt to 1 Gohm too, and power takes first-order steps like modes. The 1 Gohm shunts draw well under 1 uW from the rails, which the bypass power figure includes.

@@ -70,7 +70,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S1
      - The bypass path has no inductance to absorb C_in and C_out, which the clamps turn into shunt capacitors at both ports. Worked from the plan's figures, S11 is -5.3 dB at 11.5 GHz, and clamp resistance trades it against loss at ss_hot. A switch-alone deck with 145 fF in series with 20 ohm at each port and no series coil gave S11 of -6.5 dB and S21 of -5.4 dB at 11.5 GHz at ss_hot.
      - serious
-     - A series coil L_S (0.56 nH, Q = 10, outside the drawn core) from the switch to rf_out forms a low-pass pi section with the two shunt capacitors. The DC blocks were raised to 5 pF so that L_S stays small. Bypass S11 is now met at every corner (worst -8.27 dB, ss_hot). The bypass loss at ss_hot (-6.97 dB against -6) is still open and listed in ``signoff/pending``.
+     - A series coil L_S (0.56 nH, Q = 10, outside the drawn core) from the switch to rf_out forms a low-pass pi section with the two shunt capacitors. The DC blocks were raised to 5 pF so that L_S stays small, and on the drawn core cut to 2.4 pF with L_S at 0.765 nH, since their bottom plates load both ports. Bypass S11 is met at every corner on the drawn core (worst -7.07 dB, ss_hot). The bypass loss at ss_hot (-7.14 dB against -6 on the drawn core) is still open and listed in ``signoff/pending``.
      - sp_bypass (bypass_loss, bypass_s11) at every corner, and the fault series_coil_left_out, which wires the core's switch pin straight to rf_out in spice/bypass_lna.spice and must fail bypass_s11
    * - T1
      - Once lna_core is drawn, the models configuration simulates the netlist extracted from its layout, so a fault patched into a schematic inside the core no longer reaches any simulation. The switch clamp fault of the first cut would then catch nothing.
