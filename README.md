@@ -54,7 +54,7 @@ The schematic column is from the clean-clone CI run (`make check`) of 2026-12-22
 | Core alone with its coils, S21 (core_gain) | at least 12 dB | 12.33 dB (ss_hot) | 12.63 dB | 11.60 dB (ff_hot) | missed on the drawn core, pending |
 | Model against transistors, S21 at 10 GHz, both modes | at most 1 dB |  |  |  | model not built, pending |
 
-The bias start-up and mode-change rows, the whole-circuit transient rows and the drawn core's mode-change figures come from the transient benches modes and function. On the schematic every settling time was at most 0.73 us (ss_cold) against 5 us and the largest VCE 1.42 V (ff_hot). On the drawn core the whole-circuit gain at 10 GHz is 14.46 dB at tt, and `signoff/pending` and the CI log give the figures of the last run.
+The mode-change and whole-circuit rows of the drawn core and its bypass power are from the clean-clone CI run of the same circuit on 2026-12-23, whose bench decks then had the solver options of the bench-trap note in doc/design_notes.rst. The bypass P1dB of the drawn core is from the earlier run, whose ss_hot run stalled at the +23 dBm level that the deck no longer runs.
 
 The rows that miss, and why, are in `signoff/pending` and doc/design_notes.rst.
 
