@@ -42,7 +42,7 @@ The schematic column is from the clean-clone CI run (`make check`) of 2026-12-22
 | Gain-mode input P1dB at 10 GHz | at least -18 dBm | -12.15 dBm (ss_hot) | -10.53 dBm | -11.70 dBm (ss_hot) | met |
 | Bypass S21 (loss), least over the band | at least -6 dB | -6.97 dB (ss_hot) | -5.36 dB | -7.14 dB (ss_hot) | missed at ss_hot, pending |
 | Bypass S11, greatest over the band | at most -7 dB | -8.27 dB (ss_hot) | -7.27 dB | -7.07 dB (ss_hot) | met |
-| Bypass input P1dB at 10 GHz | at least 3 dBm (stretch 6) | 12.91 dBm (ss_cold) | 13.65 dBm | 11.30 dBm (ss_cold) | met, stretch met |
+| Bypass input P1dB at 10 GHz | at least 3 dBm (stretch 6) | 12.91 dBm (ss_cold) | 13.64 dBm | 11.29 dBm (ss_cold) | met, stretch met |
 | Gain-mode power, both rails and iref | at most 22 mW | 19.90 mW (tt) | 19.73 mW |  | met |
 | Bypass power | at most 20 uW | 7.20 uW (tt) | 7.20 uW |  | met |
 | Rollett K, least over 1 to 30 GHz | at least 1 | 1.099 (ff_cold) | 1.346 | 1.110 (ff_cold) | met |
@@ -54,11 +54,11 @@ The schematic column is from the clean-clone CI run (`make check`) of 2026-12-22
 | Core alone with its coils, S21 (core_gain) | at least 12 dB | 12.33 dB (ss_hot) | 12.63 dB | 11.60 dB (ff_hot) | missed on the drawn core, pending |
 | Model against transistors, S21 at 10 GHz, both modes | at most 1 dB |  |  |  | model not built, pending |
 
-The mode-change and whole-circuit rows of the drawn core and its bypass power are from the clean-clone CI run of the same circuit on 2026-12-23, whose bench decks then had the solver options of the bench-trap note in doc/design_notes.rst. The bypass P1dB of the drawn core is from the earlier run, whose ss_hot run stalled at the +23 dBm level that the deck no longer runs.
+The mode-change and whole-circuit rows of the drawn core and its bypass power are from the clean-clone CI run of the same circuit on 2026-12-23, whose bench decks then had the solver options of the bench-trap note in doc/design_notes.rst. The bypass P1dB of the drawn core is from that run too, with levels up to +21 dBm.
 
 The rows that miss, and why, are in `signoff/pending` and doc/design_notes.rst.
 
-In bypass, keep the input at or below +15 dBm. Above that the off Q1's reverse base-emitter voltage nears and then passes 1.0 V (0.91 V at +17 dBm and 1.87 V at +19 dBm at ss_hot, 0.64 V at +15 dBm, from the schematic run's p1db_bypass log). doc/design_notes.rst gives the figures.
+In bypass, keep the input at or below +15 dBm. Above that the off Q1's reverse base-emitter voltage nears and then passes 1.0 V (0.64 V at +15 dBm, 1.17 V at +17 dBm and 2.18 V at +19 dBm at ss_hot on the drawn core, from the p1db_bypass log of the same CI run). doc/design_notes.rst gives the figures.
 
 ## Using it
 
