@@ -9,7 +9,7 @@ xcoils base vb emit coll vcc_lna sw_out rf_out 0 lna_coils
 vvdd vdd 0 {vdd}
 vv12 v12 0 {v12}
 
-* vcc_lna through about the header's on-resistance
+* vcc_lna through 6.6 ohm, near the header's on-resistance
 xrheader vdd vcc_lna 0 rppd w=40u l=0.75u b=0
 
 * enables from bench sources through 1 kohm, with 1 ns edges

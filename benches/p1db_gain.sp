@@ -13,8 +13,9 @@ vin src 0 dc 0 sin(0 1m 10e9)
 rsrc src rf_in 50
 rload rf_out 0 50
 
-* The step is held at 2 ps, so the loose charge tolerance costs no accuracy
-* and keeps the drawn core's RF fingers from forcing smaller steps.
+* The step is held at 2 ps. The loose charge tolerance keeps the drawn core's
+* RF fingers from forcing smaller steps, and moved the gain by under 0.005 dB
+* at the three levels compared at tt.
 .option chgtol=1e-12
 
 .control

@@ -110,7 +110,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - t4
      - core_gain with mode_driver included would only repeat gain.
      - minor
-     - The core bench drives gain_en, gain_en_b and bias_en through 1 kohm and vcc_lna through 5 ohm from bench sources.
+     - The core bench drives gain_en, gain_en_b and bias_en through 1 kohm and vcc_lna through 6.6 ohm from bench sources.
      - core_gain (signoff/lna_core.toml)
    * - t7
      - signoff gives an extracted MOS rfmode=1 by its gate net, so M_PD, which shares gain_en_b with the clamps, gets the RF model too.
