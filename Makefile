@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/bypass_lna.toml
 CORE_CONFIG := signoff/lna_core.toml
-BENCHES := sp_gain sp_bypass noise p1db_gain p1db_bypass power modes function
+BENCHES := sp_gain sp_bypass noise p1db_gain p1db_bypass power modes function model
 CELLS := lna_core mode_driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
@@ -18,7 +18,7 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 XSCHEM := HOME=$(CURDIR)/build/xschem_home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist venv test sim check crossings clean layout picture
+.PHONY: all netlist venv test sim check crossings clean layout picture model
 
 all: netlist venv
 
@@ -48,6 +48,13 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/devices.py
 picture: build/layout/lna_core.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
 
+# behavioural model
+model: build/model/bypass_lna.osdi
+
+build/model/bypass_lna.osdi: model/bypass_lna.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # analysis environment
 venv: $(VENV)/.done
 
@@ -61,7 +68,7 @@ test: venv
 	$(VENV)/bin/pytest -v tests
 
 # every bench once at the typical corner, then a table of what each printed
-sim: netlist venv layout
+sim: netlist venv layout model
 	@mkdir -p build/sim
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
@@ -71,7 +78,7 @@ sim: netlist venv layout
 	@for bench in $(BENCHES); do grep -h "^$$bench tt: " build/sim/$$bench.log; done
 
 # build, tests and the whole sign-off of both configurations
-check: netlist venv test layout
+check: netlist venv test layout model
 	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 

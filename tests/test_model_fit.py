@@ -1,0 +1,199 @@
+# Model fit from block simulations
+
+import math
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "analysis"))
+
+import fit  # noqa: E402
+from rfmeas import MeasurementError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+# One npn13G2 unit near its operating point, as a known device
+UNIT = {"gm": 0.0375, "gpi": 6.4e-5, "cpi": 15e-15, "cmu": 1.9e-15, "go": 8e-6, "rb": 48.0, "re": 37.0,
+        "ccs": 0.55e-15, "tau": 0.2e-12}
+
+
+def test_hybrid_pi_comes_back():
+    y = fit.hybrid_pi_y(fit.Y_FREQS, UNIT)
+    fitted, worst = fit.fit_hybrid_pi(fit.Y_FREQS, y, UNIT["gm"])
+    print(f"fitted {fitted}, worst {worst:.2e}")
+    assert worst < 1e-4
+    for name in ["gpi", "cpi", "cmu", "rb", "re", "ccs"]:
+        assert fitted[name] == pytest.approx(UNIT[name], rel=0.02), name
+    assert fitted["tau"] == pytest.approx(UNIT["tau"], rel=0.1)
+
+
+def test_hybrid_pi_rejects_garbled_y():
+    y = fit.hybrid_pi_y(fit.Y_FREQS, UNIT)
+    y[3, 1, 0] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.fit_hybrid_pi(fit.Y_FREQS, y, UNIT["gm"])
+    with pytest.raises(fit.FitError):
+        fit.fit_hybrid_pi(fit.Y_FREQS[:3], fit.hybrid_pi_y(fit.Y_FREQS[:3], UNIT), UNIT["gm"])
+    with pytest.raises(fit.FitError):
+        fit.fit_hybrid_pi(fit.Y_FREQS, fit.hybrid_pi_y(fit.Y_FREQS, UNIT), -UNIT["gm"])
+
+
+def test_off_caps_come_back():
+    omega = 2 * math.pi * fit.FREQ
+    cpi, cmu, ccs = 19e-15, 1.9e-15, 1.5e-15
+    y = 1j * omega * np.array([[cpi + cmu, -cmu], [-cmu, cmu + ccs]])
+    values = fit.fit_off_caps(fit.FREQ, y)
+    assert values["cpi"] == pytest.approx(cpi, rel=1e-9)
+    assert values["cmu"] == pytest.approx(cmu, rel=1e-9)
+    assert values["ccs"] == pytest.approx(ccs, rel=1e-9)
+
+    # A sign slip in the reading gives a negative capacitance, which must fail
+    with pytest.raises(fit.FitError):
+        fit.fit_off_caps(fit.FREQ, -y)
+
+
+def tanh_currents(limit, transconductance, amplitudes):
+    return [limit * float(fit.tanh_describing(transconductance * a / limit)[0]) * transconductance * a / limit
+            for a in amplitudes]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_current_limit_comes_back_in_either_order(reverse):
+    amplitudes = list(fit.VBE_LEVELS)
+    currents = tanh_currents(1.6e-3, 0.0156, amplitudes)
+    if reverse:
+        amplitudes, currents = amplitudes[::-1], currents[::-1]
+    limit, miss = fit.fit_current_limit(amplitudes, currents, 0.0156)
+    print(f"limit {limit:.4e} A, miss {miss:.2e}")
+    assert limit == pytest.approx(1.6e-3, rel=0.01)
+
+
+def test_current_limit_needs_compression():
+    amplitudes = fit.VBE_LEVELS
+    with pytest.raises(fit.FitError):
+        fit.fit_current_limit(amplitudes, [0.0156 * a for a in amplitudes], 0.0156)
+    with pytest.raises(fit.FitError):
+        fit.fit_current_limit(amplitudes[:2], [0.0156 * a for a in amplitudes[:2]], 0.0156)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_junction_comes_back_in_either_order(reverse):
+    kelvin = 358.15
+    thermal = 1.380649e-23 * kelvin / 1.602176634e-19
+    saturation, ideality = 8e-18, 1.03
+    volts = [-0.55, -0.65]
+    currents = [-saturation * math.exp(-v / (ideality * thermal)) for v in volts]
+    if reverse:
+        volts, currents = volts[::-1], currents[::-1]
+    found_saturation, found_ideality = fit.fit_junction(volts, currents, kelvin)
+    assert found_saturation == pytest.approx(saturation, rel=1e-6)
+    assert found_ideality == pytest.approx(ideality, rel=1e-6)
+
+
+def test_junction_needs_current():
+    with pytest.raises(fit.FitError):
+        fit.fit_junction([-0.55, -0.65], [0.0, 1e-7], 300.0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_triode_comes_back_in_either_order(reverse):
+    k, threshold, source = 0.0225, 0.68, 0.6
+    gates = [2.4, 2.0]
+    conductances = [2 * k * (gate - threshold - source) for gate in gates]
+    if reverse:
+        gates, conductances = gates[::-1], conductances[::-1]
+    found_k, found_threshold = fit.triode_fit(gates, conductances, source)
+    assert found_k == pytest.approx(k, rel=1e-9)
+    assert found_threshold == pytest.approx(threshold, rel=1e-9)
+
+
+def test_triode_rejects_a_falling_conductance():
+    with pytest.raises(fit.FitError):
+        fit.triode_fit([2.4, 2.0], [0.03, 0.05], 0.6)
+
+
+def test_pairs_of_a_known_network():
+    # Drain-gate 100 fF with 2 mS loss, gate-source 90 fF, drain-source 50 mS, drain to ground 8 fF
+    omega = 2 * math.pi * fit.FREQ
+    dg = 2e-3 + 1j * omega * 100e-15
+    gs = 1j * omega * 90e-15
+    ds = 0.05
+    d0 = 1j * omega * 8e-15
+    y = np.array([[dg + ds + d0, -dg, -ds], [-dg, dg + gs, -gs], [-ds, -gs, gs + ds]])
+    values = fit.admittance_pair(y)
+    assert values["dg_g"] == pytest.approx(2e-3, rel=1e-9)
+    assert values["dg_c"] == pytest.approx(100e-15, rel=1e-9)
+    assert values["gs_c"] == pytest.approx(90e-15, rel=1e-9)
+    assert values["ds_g"] == pytest.approx(0.05, rel=1e-9)
+    assert values["d0_c"] == pytest.approx(8e-15, rel=1e-9)
+    assert abs(values["s0_c"]) < 1e-21
+    assert fit.split_pair(2e-3, 100e-15, False) == {"g": 0.0, "c": 100e-15, "ga": 2e-3}
+    assert fit.split_pair(0.05, -3e-15, True) == {"g": 0.05, "c": -3e-15, "ga": 0.0}
+
+
+def test_wiring_caps_of_a_core():
+    values = fit.wiring_caps(CASES / "wiring_core.spice")
+    assert values["cw_base"] == pytest.approx(30e-15 + 4e-15 + 0.5e-15)
+    assert values["cw_coll_rf_out"] == pytest.approx(1.5e-15)
+    assert values["cw_base_rf_in"] == pytest.approx(1.1e-15)
+    assert values["cw_sw_drain_sw_source"] == pytest.approx(7e-15)
+    assert values["cw_rf_in"] == pytest.approx(2e-15)
+
+    # A pair that the model does not join goes to ground at both ends
+    assert values["cw_emit"] == pytest.approx(0.2e-15 + 20e-15)
+    assert values["cw_vb"] == pytest.approx(0.2e-15 + 0.4e-15)
+
+
+def test_wiring_caps_reject_an_unknown_net(tmp_path):
+    text = (CASES / "wiring_core.spice").read_text().replace("gain_en_b", "mystery_net")
+    path = tmp_path / "core.spice"
+    path.write_text(text)
+    with pytest.raises(fit.FitError, match="mystery_net"):
+        fit.wiring_caps(path)
+    with pytest.raises(fit.FitError):
+        fit.wiring_caps(tmp_path / "missing.spice")
+    path.write_text(text.replace("lna_core", "other_core"))
+    with pytest.raises(fit.FitError, match="no subcircuit"):
+        fit.wiring_caps(path)
+
+
+def test_coils_of_the_project():
+    coils = fit.read_coils(ROOT / "spice" / "coil.spice")
+    inductance, resistance = coils["xlb"]
+    assert inductance == pytest.approx(1.134e-9)
+    assert resistance == pytest.approx(2 * math.pi * 10e9 * 1.134e-9 / 10)
+    assert set(coils) == {"xlb", "xle", "xlo", "xls"}
+
+
+def test_coils_reject_a_garbled_line(tmp_path):
+    text = (ROOT / "spice" / "coil.spice").read_text().replace("xle emit vss coil l=0.22n", "xle emit vss l=0.22n")
+    path = tmp_path / "coil.spice"
+    path.write_text(text)
+    with pytest.raises(fit.FitError, match="unexpected line"):
+        fit.read_coils(path)
+    with pytest.raises(fit.FitError):
+        fit.spice_number("1.2x3")
+
+
+def test_schematic_instances():
+    circuits = fit.read_subckts(CASES / "wiring_core.spice")
+    nodes, model, params = fit.instance(circuits, "lna_core", "XC_in")
+    assert nodes == ["rf_in", "base"] and model == "cap_cmim" and params["w"] == "12.18u"
+    with pytest.raises(fit.FitError):
+        fit.instance(circuits, "lna_core", "XC_missing")
+    with pytest.raises(fit.FitError):
+        fit.read_subckts(CASES / "no_such_file.spice")
+
+
+def test_y_file_must_be_whole(write_wrdata):
+    names = ["frequency", "y11r", "y11i", "y21r", "y21i", "y12r", "y12i", "y22r", "y22i"]
+    columns = [np.array([1e9, 2e9])] + [np.array([1.0, 2.0]) * (k + 1) for k in range(8)]
+    frequency, y = fit.read_y(write_wrdata("y.dat", names, columns))
+    assert y[1, 1, 0] == pytest.approx(6.0 + 8.0j)
+    assert y[0, 0, 1] == pytest.approx(5.0 + 6.0j)
+    with pytest.raises(MeasurementError):
+        fit.read_y(write_wrdata("short.dat", names[:-1], columns[:-1]))
