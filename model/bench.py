@@ -18,8 +18,8 @@ from rfmeas import MeasurementError, Parser, progress, read_two_port, report, ru
 
 FREQ = 10e9
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
-GAIN_LEVELS = [-40, -30, -24, -20, -17, -14, -11, -8, -5, -2]
-BYPASS_LEVELS = [-10, 0, 6, 10, 13, 15, 17, 19, 21, 23]
+GAIN_LEVELS = [-40, -30, -24, -20, -17, -14, -11, -8, -5, -2, 1, 4, 7, 10]
+BYPASS_LEVELS = [-10, 0, 6, 10, 13, 15, 17, 19, 21, 23, 25, 27]
 MODE_LEVEL = {"gain": "0", "bypass": "{vdd}"}
 CIRCUIT_LINE = r"xdut \1 bypass_lna"
 MODEL_LINE = r"ndut \1 lna_model"

@@ -12,12 +12,16 @@
     `element(a, b, g_gain, c_gain, g_bypass, c_bypass) \
     I(a, b) <+ white_noise(4 * `P_K * $temperature * max(gain * g_gain + bypass_mode * g_bypass, 0.0));
 
-// hv NMOS terminal pair: a conducting part, and the loss of its capacitance behind a DC block
-`define mos_element(a, b, mid, g_gain, c_gain, g_bypass, c_bypass, ga_gain, ga_bypass) \
+// hv NMOS terminal pair: a part that conducts at DC, a lossy capacitance as series R and C, and a
+// loss that the pair shows only at RF, held off DC by c_block
+`define mos_element(a, b, mid, series, g_gain, c_gain, g_bypass, c_bypass, ga_gain, ga_bypass, rs_gain, cs_gain, rs_bypass, cs_bypass) \
     `lossy_element(a, b, g_gain, c_gain, g_bypass, c_bypass) \
     I(a, mid) <+ ddt(c_block * V(a, mid)); \
-    I(mid, b) <+ (gain * ga_gain + bypass_mode * ga_bypass) * V(mid, b); \
-    I(mid, b) <+ white_noise(4 * `P_K * $temperature * max(gain * ga_gain + bypass_mode * ga_bypass, 0.0));
+    I(mid, b) <+ (gain * ga_gain + bypass_mode * ga_bypass + g_floor) * V(mid, b); \
+    I(mid, b) <+ white_noise(4 * `P_K * $temperature * max(gain * ga_gain + bypass_mode * ga_bypass, 0.0)); \
+    I(a, series) <+ V(a, series) / (gain * rs_gain + bypass_mode * rs_bypass); \
+    I(a, series) <+ white_noise(4 * `P_K * $temperature / (gain * rs_gain + bypass_mode * rs_bypass)); \
+    I(series, b) <+ ddt((gain * cs_gain + bypass_mode * cs_bypass) * V(series, b));
 
 // Thermal noise of a conductance
 `define thermal(a, b, g, name) \
@@ -48,9 +52,13 @@ module bypass_lna_model(rf_in, rf_out, bypass, iref, vdd, v12, vss);
     electrical lb_mid, le_mid, lo_mid, ls_mid;
     electrical q1_bi, q1_ei, q1_x, q2_bi, q2_ei, q2_x;
     electrical m_sw_ds, m_sw_dg, m_sw_gs, m_sw_d0, m_sw_g0, m_sw_s0, m_cb, m_cc, m_clamp;
+    electrical m_sw_ds_rc, m_sw_dg_rc, m_sw_gs_rc, m_sw_d0_rc, m_sw_g0_rc, m_sw_s0_rc, m_cb_rc, m_cc_rc, m_clamp_rc;
 
     // DC block of the capacitive losses, a short at 10 GHz
     parameter real c_block = 100p;
+
+    // Floor of the conductance behind c_block, so that the node between has a DC path
+    parameter real g_floor = 1p;
 
     // Mode decoder
     parameter real mode_level = 0.5;
@@ -97,13 +105,13 @@ module bypass_lna_model(rf_in, rf_out, bypass, iref, vdd, v12, vss);
     // M_SW channel in triode, i = k ((vg - vth - vs)^2 - (vg - vth - vd)^2)
     parameter real m_sw_k = 0.01, m_sw_vth = 0.7, m_sw_soft = 0.05;
 
-    // Loss of the same pairs' capacitance, which carries no DC
-    parameter real m_sw_ds_ga_gain = 0, m_sw_ds_ga_bypass = 0;
-    parameter real m_sw_dg_ga_gain = 0, m_sw_dg_ga_bypass = 0;
-    parameter real m_sw_gs_ga_gain = 0, m_sw_gs_ga_bypass = 0;
-    parameter real m_sw_d0_ga_gain = 0, m_sw_d0_ga_bypass = 0;
-    parameter real m_sw_g0_ga_gain = 0, m_sw_g0_ga_bypass = 0;
-    parameter real m_sw_s0_ga_gain = 0, m_sw_s0_ga_bypass = 0;
+    // Losses of the same pairs, which carry no DC
+    parameter real m_sw_ds_ga_gain = 0, m_sw_ds_ga_bypass = 0, m_sw_ds_rs_gain = 1, m_sw_ds_cs_gain = 0, m_sw_ds_rs_bypass = 1, m_sw_ds_cs_bypass = 0;
+    parameter real m_sw_dg_ga_gain = 0, m_sw_dg_ga_bypass = 0, m_sw_dg_rs_gain = 1, m_sw_dg_cs_gain = 0, m_sw_dg_rs_bypass = 1, m_sw_dg_cs_bypass = 0;
+    parameter real m_sw_gs_ga_gain = 0, m_sw_gs_ga_bypass = 0, m_sw_gs_rs_gain = 1, m_sw_gs_cs_gain = 0, m_sw_gs_rs_bypass = 1, m_sw_gs_cs_bypass = 0;
+    parameter real m_sw_d0_ga_gain = 0, m_sw_d0_ga_bypass = 0, m_sw_d0_rs_gain = 1, m_sw_d0_cs_gain = 0, m_sw_d0_rs_bypass = 1, m_sw_d0_cs_bypass = 0;
+    parameter real m_sw_g0_ga_gain = 0, m_sw_g0_ga_bypass = 0, m_sw_g0_rs_gain = 1, m_sw_g0_cs_gain = 0, m_sw_g0_rs_bypass = 1, m_sw_g0_cs_bypass = 0;
+    parameter real m_sw_s0_ga_gain = 0, m_sw_s0_ga_bypass = 0, m_sw_s0_rs_gain = 1, m_sw_s0_cs_gain = 0, m_sw_s0_rs_bypass = 1, m_sw_s0_cs_bypass = 0;
 
     // Drain and source junctions of M_SW to the substrate
     parameter real m_sw_js = 1f, m_sw_jn = 1;
@@ -113,10 +121,10 @@ module bypass_lna_model(rf_in, rf_out, bypass, iref, vdd, v12, vss);
     parameter real m_cc_g_gain = 0, m_cc_c_gain = 0, m_cc_g_bypass = 0.01, m_cc_c_bypass = 0;
     parameter real m_clamp_g_gain = 0.01, m_clamp_c_gain = 0, m_clamp_g_bypass = 0, m_clamp_c_bypass = 0;
 
-    // Loss of the clamps' capacitance, which carries no DC
-    parameter real m_cb_ga_gain = 0, m_cb_ga_bypass = 0;
-    parameter real m_cc_ga_gain = 0, m_cc_ga_bypass = 0;
-    parameter real m_clamp_ga_gain = 0, m_clamp_ga_bypass = 0;
+    // Losses of the clamps, which carry no DC
+    parameter real m_cb_ga_gain = 0, m_cb_ga_bypass = 0, m_cb_rs_gain = 1, m_cb_cs_gain = 0, m_cb_rs_bypass = 1, m_cb_cs_bypass = 0;
+    parameter real m_cc_ga_gain = 0, m_cc_ga_bypass = 0, m_cc_rs_gain = 1, m_cc_cs_gain = 0, m_cc_rs_bypass = 1, m_cc_cs_bypass = 0;
+    parameter real m_clamp_ga_gain = 0, m_clamp_ga_bypass = 0, m_clamp_rs_gain = 1, m_clamp_cs_gain = 0, m_clamp_rs_bypass = 1, m_clamp_cs_bypass = 0;
 
     // Wiring capacitance to ground
     parameter real cw_rf_in = 0, cw_rf_out = 0, cw_base = 0, cw_vb = 0, cw_e1 = 0, cw_emit = 0;
@@ -196,18 +204,18 @@ module bypass_lna_model(rf_in, rf_out, bypass, iref, vdd, v12, vss);
         I(vdd, vcc_lna) <+ V(vdd, vcc_lna) * (gain / r_header + bypass_mode / r_header_off);
 
         // Clamps
-        `mos_element(base, vss, m_cb, m_cb_g_gain, m_cb_c_gain, m_cb_g_bypass, m_cb_c_bypass, m_cb_ga_gain, m_cb_ga_bypass)
-        `mos_element(coll, vss, m_cc, m_cc_g_gain, m_cc_c_gain, m_cc_g_bypass, m_cc_c_bypass, m_cc_ga_gain, m_cc_ga_bypass)
+        `mos_element(base, vss, m_cb, m_cb_rc, m_cb_g_gain, m_cb_c_gain, m_cb_g_bypass, m_cb_c_bypass, m_cb_ga_gain, m_cb_ga_bypass, m_cb_rs_gain, m_cb_cs_gain, m_cb_rs_bypass, m_cb_cs_bypass)
+        `mos_element(coll, vss, m_cc, m_cc_rc, m_cc_g_gain, m_cc_c_gain, m_cc_g_bypass, m_cc_c_bypass, m_cc_ga_gain, m_cc_ga_bypass, m_cc_rs_gain, m_cc_cs_gain, m_cc_rs_bypass, m_cc_cs_bypass)
 
         // Bypass switch between its DC blocks
         `capacitor(rf_in, sw_drain, c_s1)
         `capacitor(sw_source, sw_out, c_s2)
-        `mos_element(sw_drain, sw_source, m_sw_ds, m_sw_ds_g_gain, m_sw_ds_c_gain, m_sw_ds_g_bypass, m_sw_ds_c_bypass, m_sw_ds_ga_gain, m_sw_ds_ga_bypass)
-        `mos_element(sw_drain, sw_gate, m_sw_dg, m_sw_dg_g_gain, m_sw_dg_c_gain, m_sw_dg_g_bypass, m_sw_dg_c_bypass, m_sw_dg_ga_gain, m_sw_dg_ga_bypass)
-        `mos_element(sw_gate, sw_source, m_sw_gs, m_sw_gs_g_gain, m_sw_gs_c_gain, m_sw_gs_g_bypass, m_sw_gs_c_bypass, m_sw_gs_ga_gain, m_sw_gs_ga_bypass)
-        `mos_element(sw_drain, vss, m_sw_d0, m_sw_d0_g_gain, m_sw_d0_c_gain, m_sw_d0_g_bypass, m_sw_d0_c_bypass, m_sw_d0_ga_gain, m_sw_d0_ga_bypass)
-        `mos_element(sw_gate, vss, m_sw_g0, m_sw_g0_g_gain, m_sw_g0_c_gain, m_sw_g0_g_bypass, m_sw_g0_c_bypass, m_sw_g0_ga_gain, m_sw_g0_ga_bypass)
-        `mos_element(sw_source, vss, m_sw_s0, m_sw_s0_g_gain, m_sw_s0_c_gain, m_sw_s0_g_bypass, m_sw_s0_c_bypass, m_sw_s0_ga_gain, m_sw_s0_ga_bypass)
+        `mos_element(sw_drain, sw_source, m_sw_ds, m_sw_ds_rc, m_sw_ds_g_gain, m_sw_ds_c_gain, m_sw_ds_g_bypass, m_sw_ds_c_bypass, m_sw_ds_ga_gain, m_sw_ds_ga_bypass, m_sw_ds_rs_gain, m_sw_ds_cs_gain, m_sw_ds_rs_bypass, m_sw_ds_cs_bypass)
+        `mos_element(sw_drain, sw_gate, m_sw_dg, m_sw_dg_rc, m_sw_dg_g_gain, m_sw_dg_c_gain, m_sw_dg_g_bypass, m_sw_dg_c_bypass, m_sw_dg_ga_gain, m_sw_dg_ga_bypass, m_sw_dg_rs_gain, m_sw_dg_cs_gain, m_sw_dg_rs_bypass, m_sw_dg_cs_bypass)
+        `mos_element(sw_gate, sw_source, m_sw_gs, m_sw_gs_rc, m_sw_gs_g_gain, m_sw_gs_c_gain, m_sw_gs_g_bypass, m_sw_gs_c_bypass, m_sw_gs_ga_gain, m_sw_gs_ga_bypass, m_sw_gs_rs_gain, m_sw_gs_cs_gain, m_sw_gs_rs_bypass, m_sw_gs_cs_bypass)
+        `mos_element(sw_drain, vss, m_sw_d0, m_sw_d0_rc, m_sw_d0_g_gain, m_sw_d0_c_gain, m_sw_d0_g_bypass, m_sw_d0_c_bypass, m_sw_d0_ga_gain, m_sw_d0_ga_bypass, m_sw_d0_rs_gain, m_sw_d0_cs_gain, m_sw_d0_rs_bypass, m_sw_d0_cs_bypass)
+        `mos_element(sw_gate, vss, m_sw_g0, m_sw_g0_rc, m_sw_g0_g_gain, m_sw_g0_c_gain, m_sw_g0_g_bypass, m_sw_g0_c_bypass, m_sw_g0_ga_gain, m_sw_g0_ga_bypass, m_sw_g0_rs_gain, m_sw_g0_cs_gain, m_sw_g0_rs_bypass, m_sw_g0_cs_bypass)
+        `mos_element(sw_source, vss, m_sw_s0, m_sw_s0_rc, m_sw_s0_g_gain, m_sw_s0_c_gain, m_sw_s0_g_bypass, m_sw_s0_c_bypass, m_sw_s0_ga_gain, m_sw_s0_ga_bypass, m_sw_s0_rs_gain, m_sw_s0_cs_gain, m_sw_s0_rs_bypass, m_sw_s0_cs_bypass)
 
         // Channel, whose overdrive falls as the drain and source rise towards the gate
         overdrive_d = m_sw_soft * ln(1 + limexp((V(sw_gate, vss) - m_sw_vth - V(sw_drain, vss)) / m_sw_soft));
@@ -222,7 +230,7 @@ module bypass_lna_model(rf_in, rf_out, bypass, iref, vdd, v12, vss);
         // Switch gate fed from gain_en_b, which is vdd in bypass, and its clamp
         I(sw_gate, vss) <+ (V(sw_gate, vss) - bypass_mode * V(vdd, vss)) / r_g;
         `thermal(sw_gate, vss, 1 / r_g, "r_g")
-        `mos_element(sw_gate, vss, m_clamp, m_clamp_g_gain, m_clamp_c_gain, m_clamp_g_bypass, m_clamp_c_bypass, m_clamp_ga_gain, m_clamp_ga_bypass)
+        `mos_element(sw_gate, vss, m_clamp, m_clamp_rc, m_clamp_g_gain, m_clamp_c_gain, m_clamp_g_bypass, m_clamp_c_bypass, m_clamp_ga_gain, m_clamp_ga_bypass, m_clamp_rs_gain, m_clamp_cs_gain, m_clamp_rs_bypass, m_clamp_cs_bypass)
 
         // Switch bias at half of v12
         `resistor(sw_drain, bias_mid, r_bias_d, "r_bias_d")

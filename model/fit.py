@@ -330,10 +330,22 @@ def admittance_pair(y):
 
 
 def split_pair(conductance, capacitance, conducting):
-    """A pair's admittance at FREQ as C with a G that conducts at DC or only behind a DC block."""
+    """A pair's admittance at FREQ in the parts of the model's element.
+
+    A pair that conducts at DC is G and C in parallel. A lossy capacitance becomes series R and C, so
+    it blocks DC as the device does. What is left (a negative C or G, which the pi form of a
+    distributed gate can give) is C in parallel with a G held off DC.
+    """
+    parts = {"g": 0.0, "c": 0.0, "ga": 0.0, "rs": 1.0, "cs": 0.0}
     if conducting:
-        return {"g": conductance, "c": capacitance, "ga": 0.0}
-    return {"g": 0.0, "c": capacitance, "ga": conductance}
+        parts.update(g=conductance, c=capacitance)
+    elif capacitance > 0 and conductance >= 0:
+        omega = 2 * np.pi * FREQ
+        impedance = 1 / (conductance + 1j * omega * capacitance)
+        parts.update(rs=max(impedance.real, 1e-3), cs=-1 / (omega * impedance.imag))
+    else:
+        parts.update(c=capacitance, ga=conductance)
+    return parts
 
 
 # Terminal pairs that conduct at DC in each mode

@@ -131,8 +131,16 @@ def test_pairs_of_a_known_network():
     assert values["ds_g"] == pytest.approx(0.05, rel=1e-9)
     assert values["d0_c"] == pytest.approx(8e-15, rel=1e-9)
     assert abs(values["s0_c"]) < 1e-21
-    assert fit.split_pair(2e-3, 100e-15, False) == {"g": 0.0, "c": 100e-15, "ga": 2e-3}
-    assert fit.split_pair(0.05, -3e-15, True) == {"g": 0.05, "c": -3e-15, "ga": 0.0}
+
+    # Each part of the element keeps the pair's admittance at 10 GHz
+    for conductance, capacitance, conducting in [(2e-3, 100e-15, False), (0.05, -3e-15, True),
+                                                 (-4.5e-4, 3.7e-15, False), (1e-3, -3.7e-15, False)]:
+        parts = fit.split_pair(conductance, capacitance, conducting)
+        admittance = parts["g"] + parts["ga"] + 1j * omega * parts["c"]
+        if parts["cs"]:
+            admittance += 1 / (parts["rs"] + 1 / (1j * omega * parts["cs"]))
+        assert admittance == pytest.approx(conductance + 1j * omega * capacitance, rel=1e-9)
+        assert parts["g"] == (conductance if conducting else 0.0)
 
 
 def test_wiring_caps_of_a_core():
