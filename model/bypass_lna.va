@@ -38,7 +38,7 @@
     I(a, b) <+ V(a, b) / r; \
     `thermal(a, b, 1 / r, name)
 
-// Capacitor
+// Capacitor. Keep the value inside ddt, because c * ddt(V) compiles and then carries no current.
 `define capacitor(a, b, c) \
     I(a, b) <+ ddt(c * V(a, b));
 
