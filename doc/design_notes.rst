@@ -229,11 +229,11 @@ model/bypass_lna.va holds the cascode, the switch and the mirror's output as sma
 
 The first fit of the HBT unit let gm float with the other elements. It matched the unit's Y within 0.3% with gm at 246 mS and re at 60 ohm for a unit at 0.97 mA, because gm and re trade against each other in Y alone. The fit now takes gm as IC/VT from the unit's own collector current and fits the rest. The kit's unit then shows 37 ohm of emitter resistance, which is why the low-frequency transconductance of a unit is only 15.6 mS.
 
-The off switch's three-terminal Y at 10 GHz, split into elements between terminal pairs, gives a negative conductance from drain to source and a negative capacitance from gate to ground, because the device's distributed gate sits in series with its capacitances. Taken as plain conductances they also conducted at DC: the switch's drain sat at 0.06 V in place of 0.6 V, and the gate in bypass at 0.8 V in place of 2.4 V, so the model lost 13 dB in bypass. A pair with a positive capacitance and conductance is now a series R and C, which keeps its admittance at 10 GHz and blocks DC as the device does. What is left (the negative parts) sits behind a 100 pF DC block with a 1 pS floor so that the node between has a DC path.
+The off switch's three-terminal Y at 10 GHz, split into elements between terminal pairs, gives a negative conductance from drain to source and a negative capacitance from gate to ground, because the device's distributed gate sits in series with its capacitances. Taken as plain conductances they also conducted at DC and pulled the switch's nets off their bias, and the model's bypass S21 fell to -17.9 dB against -4.8 dB on the transistors at tt. A pair with a positive capacitance and conductance is now a series R and C, which keeps its admittance at 10 GHz and blocks DC as the device does. What is left (the negative parts) sits behind a 100 pF DC block with a 1 pS floor so that the node between has a DC path.
 
 The model's bypass P1dB is the figure that the model reproduces least well. Against the transistors' +13.6 dBm at tt on the drawn core:
 
-#. With a linear on-resistance and the switch's junctions as the only limit, the model reached its 1 dB point only at +22.1 dBm. A run of the transistors at +16 dBm with the switch's nets probed showed why: the drain's mean rises from 0.60 to 1.00 V as the junctions rectify, its peaks reach 3.0 V while the gate peaks at 3.4 V, and the channel pinches off at the drain end.
+#. With a linear on-resistance and the switch's junctions as the only limit, the model had compressed by only 0.54 dB at +23 dBm. A run of the transistors at +16 dBm with the switch's nets probed showed why: the drain's mean rises from 0.60 to 1.00 V as the junctions rectify, its peaks reach 3.0 V while the gate peaks at 3.4 V, and the channel pinches off at the drain end.
 #. The channel is now a triode law, i = k((vg - vth - vs)^2 - (vg - vth - vd)^2), with k and vth fitted from the device's conductance at two gate voltages (22.5 mA/V2 and 0.68 V at tt), and the gate is fed through R_G from the mode so that it sits at vdd in bypass. The P1dB stayed at +22.1 dBm, because the gate's losses sat behind 100 pF blocks that pumped the gate's mean up with the drain's.
 #. With the gate's losses as series R and C, the model's bypass P1dB is +15.7 dBm at tt. At +16 dBm the model's drain mean (0.96 V) and peak (2.82 V) are close to the transistors', but its gate follows the source with 1.14 V of swing against 0.98 V. The model's gate capacitances are linear, while the device's gate-drain capacitance falls as the drain end pinches off, so the model keeps more overdrive at the peaks. The remaining 2 dB is recorded in doc/records.rst, and the bypass P1dB row is judged on the transistors only.
 
