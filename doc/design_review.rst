@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The extracted core is one flat subcircuit, so a model fitted to it has no cascode, switch or mirror to characterise, and would agree with the circuit whatever it is.
      - serious
      - The model takes the whole circuit's operating point, then characterises the kit's devices alone at that point, with element values from the netlists and wiring capacitance from the extracted netlist.
-     - model (model_gain, model_bypass). Not built yet, listed in ``signoff/pending``.
+     - model (model_gain, model_bypass) at every corner, and the model fault base_coil_decimal_slip, which must fail model_gain_at_10ghz
    * - T3
      - power, modes and p1db_bypass probed the cascode's inner nets (mid, e1, cb2). signoff renames such probes into a drawn cell only where the deck places the cell itself, so every run of the three benches would fail on the extracted core.
      - serious
@@ -102,6 +102,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - minor
      - The power bench lists q1_vbc_v and q2_vbc_v in as_printed.
      - q1_vbc_bias, q2_vbc_bias
+   * - t2
+     - The model changes mode at once, so it cannot give mode-change timing.
+     - minor
+     - doc/records.rst and doc/datasheet.rst take power-up and mode-change timing from the modes bench on the transistors only.
+     - modes at every corner
    * - t3
      - The mirror's spread was about 2.8 times the degeneration arithmetic.
      - minor
@@ -112,16 +117,19 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - minor
      - The core bench drives gain_en, gain_en_b and bias_en through 1 kohm and vcc_lna through 6.6 ohm from bench sources.
      - core_gain (signoff/lna_core.toml)
+   * - t5
+     - The typical bypass P1dB of about +16 dBm lies above the +15 dBm largest bypass input that the off Q1's reverse VBE allows.
+     - minor
+     - doc/datasheet.rst gives +15 dBm as the absolute maximum bypass input and says that the bypass P1dB lies above it at tt.
+     - none in CI as a row; p1db_bypass writes the off Q1's reverse VBE at each level into its log at every corner
+   * - t6
+     - The core holds about 41,000 um2 of MIM, more than the 35,000 planned.
+     - minor
+     - The floor plan gives the twelve large capacitors 66 um slots around the transistor rows. With the DC blocks cut to 2.4 pF the core holds about 38,000 um2 of MIM in 86,000 um2 (330 by 261 um).
+     - drc and lvs of signoff/lna_core.toml
    * - t7
      - signoff gives an extracted MOS rfmode=1 by its gate net, so M_PD, which shares gain_en_b with the clamps, gets the RF model too.
      - minor
      - The schematic gives M_PD rfmode=1 as well, so both views agree. Its RF model stalled the modes bench, which now sets rshunt and chgtol.
      - modes at every corner
 
-   * - t6
-     - The core holds about 41,000 um2 of MIM, more than the 35,000 planned.
-     - minor
-     - The floor plan gives the twelve large capacitors 66 um slots around the transistor rows. With the DC blocks cut to 2.4 pF the core holds about 38,000 um2 of MIM in 86,000 um2 (330 by 261 um).
-     - drc and lvs of signoff/lna_core.toml
-
-The minor cases t2 (the model changes mode at once, so mode-change records come from the transistors) and t5 (the datasheet states that the typical bypass P1dB lies above the +15 dBm largest bypass input) come with the model and the datasheet.
