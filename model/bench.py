@@ -72,22 +72,32 @@ vmode mode_src 0 dc {MODE_LEVEL[mode]}
 """
 
 
-def circuit_sp(corner, mode):
-    body = f"""
-.include {corner.netlist}
-.include {ROOT}/spice/bypass_lna.spice
-{fixture(CIRCUIT_LINE)}
-{rails(mode)}
-vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+PORTS = """vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
-.csparam Rbase=50
+.csparam Rbase=50"""
+
+
+def s_parameters(corner, name, device, mode):
+    body = f"""
+{device}
+{rails(mode)}
+{PORTS}
 .control
 sp lin 291 1e9 30e9
-wrs2p circuit_{mode}.s2p
+wrs2p {name}.s2p
 .endc
 """
-    fit.simulate(f"circuit_{mode}", body, corner.folder, corner.header)
-    return corner.folder / f"circuit_{mode}.s2p"
+    fit.simulate(name, body, corner.folder, corner.header)
+    return corner.folder / f"{name}.s2p"
+
+
+def circuit_sp(corner, mode):
+    device = f".include {corner.netlist}\n.include {ROOT}/spice/bypass_lna.spice\n{fixture(CIRCUIT_LINE)}"
+    return s_parameters(corner, f"circuit_{mode}", device, mode)
+
+
+def model_sp(corner, card, mode):
+    return s_parameters(corner, f"model_{mode}", f".include {card}\n{fixture(MODEL_LINE)}", mode)
 
 
 def model_deck(card, mode, ports):
@@ -97,20 +107,6 @@ def model_deck(card, mode, ports):
 {rails(mode)}
 {ports}
 """
-
-
-def model_sp(corner, card, mode):
-    ports = """vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
-.csparam Rbase=50"""
-    body = model_deck(card, mode, ports) + f"""
-.control
-sp lin 291 1e9 30e9
-wrs2p model_{mode}.s2p
-.endc
-"""
-    fit.simulate(f"model_sp_{mode}", body, corner.folder, corner.header)
-    return corner.folder / f"model_{mode}.s2p"
 
 
 def model_noise(corner, card, mode):
