@@ -18,7 +18,7 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 XSCHEM := HOME=$(CURDIR)/build/xschem_home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist venv test sim check crossings clean layout picture
+.PHONY: all netlist venv test sim check crossings clean layout picture datasheet
 
 all: netlist venv
 
@@ -47,6 +47,14 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/devices.py
 # picture of the layout for the documentation
 picture: build/layout/lna_core.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
+
+# datasheet plots and tables from the last sign-off run
+# The model bench is not in the configuration yet, so its absence is printed in the table.
+DATASHEET_RUN := build/signoff/bypass_lna
+DATASHEET_ALLOW := --allow-missing model
+
+datasheet: venv
+	$(PY) doc/datasheet.py $(DATASHEET_RUN) $(DATASHEET_ALLOW)
 
 # analysis environment
 venv: $(VENV)/.done

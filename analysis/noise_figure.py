@@ -10,6 +10,14 @@ from rfmeas import (BOLTZMANN, ZERO_CELSIUS, MeasurementError, Parser, check_sca
 STANDARD_KELVIN = 290.0
 
 
+def noise_factor(density, rsource, kelvin):
+    """Noise factor referred to a 290 K source, from the input-referred EMF density."""
+    # Remove the excess noise of a source that sits at the corner temperature, not 290 K
+    four_k_r = 4.0 * BOLTZMANN * rsource
+    excess = density**2 - four_k_r * (kelvin - STANDARD_KELVIN)
+    return excess / (four_k_r * STANDARD_KELVIN)
+
+
 def main():
     parser = Parser(description="Noise figure at one frequency, referred to a 290 K source.")
     parser.add_argument("file", help="wrdata file of the noise spectrum")
@@ -32,11 +40,9 @@ def main():
     vn = float(np.interp(args.freq, frequency, density))
     progress(f"input noise {vn:.4g} V/sqrt(Hz) at {args.freq:g} Hz")
 
-    # Remove the excess noise of a source that sits at the corner temperature, not 290 K
+    # Refer to a 290 K source
     kelvin = args.temp_c + ZERO_CELSIUS
-    four_k_r = 4.0 * BOLTZMANN * args.rsource
-    excess = vn**2 - four_k_r * (kelvin - STANDARD_KELVIN)
-    factor = excess / (four_k_r * STANDARD_KELVIN)
+    factor = noise_factor(vn, args.rsource, kelvin)
     progress(f"source at {kelvin:.2f} K, noise factor {factor:.4g}")
     if not factor > 0 or not math.isfinite(factor):
         raise MeasurementError(f"noise factor {factor:g} has no dB value")
