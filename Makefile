@@ -18,7 +18,7 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 XSCHEM := HOME=$(CURDIR)/build/xschem_home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist venv test sim check crossings clean layout picture model
+.PHONY: all netlist venv test sim check crossings clean layout picture model datasheet
 
 all: netlist venv
 
@@ -54,6 +54,12 @@ model: build/model/bypass_lna.osdi
 build/model/bypass_lna.osdi: model/bypass_lna.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# datasheet plots and tables from the last sign-off run
+DATASHEET_RUN := build/signoff/bypass_lna
+
+datasheet: venv
+	$(PY) doc/datasheet.py $(DATASHEET_RUN)
 
 # analysis environment
 venv: $(VENV)/.done
