@@ -18,7 +18,7 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 XSCHEM := HOME=$(CURDIR)/build/xschem_home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist venv test sim check crossings clean layout picture model
+.PHONY: all netlist venv test sim check crossings clean layout picture model records
 
 all: netlist venv
 
@@ -86,6 +86,20 @@ check: netlist venv test layout model
 CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 crossings: netlist venv layout
 	$(SIGNOFF) sim benches/crossings.toml sp_gain sp_bypass power modes --corner $(CROSSINGS) --samples 0
+
+# records too long for CI, on the model at five corners and on the transistors at tt
+RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+MODEL_RUNS := build/signoff/bypass_lna.sim.model
+
+# signoff sim exits non-zero when any corner's model bench fails, which can happen after the
+# card is written, so its status is kept in the log and records.py fails on a missing card.
+records: netlist venv layout model
+	@mkdir -p build/records
+	start=$$(date +%s); \
+	{ $(SIGNOFF) sim -j 2 $(CONFIG) model --corner $(RECORD_CORNERS) || echo "signoff sim exited $$?"; } \
+		| tee build/records/model_cards.log; \
+	$(PY) model/records.py --runs $(MODEL_RUNS) --corners $(RECORD_CORNERS) --transistors tt \
+		--card-log build/records/model_cards.log --since $$start --out doc/records.rst
 
 clean:
 	rm -rf build

@@ -68,6 +68,7 @@ You need `signoff`, the project's sign-off command, on your PATH, as well as xsc
 make sim      # every bench once at the typical corner, with a table of the figures
 make check    # netlists, measurement tests and the whole sign-off
 make crossings  # the shortest bench of each block at the crossings of the ranges, outside CI
+make records  # long sweeps on the model at five corners, into doc/records.rst, outside CI
 ```
 
 `make check` draws lna_core (`make layout`, GDS into build/layout) and runs `signoff run` on signoff/lna_core.toml (DRC, LVS and extraction of the drawn core, and its gain with its coils) and on signoff/bypass_lna.toml, which simulates every bench at the five corners of process, supply and temperature, with a fixed-seed mismatch run where matching matters, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints.
@@ -82,4 +83,4 @@ make crossings  # the shortest bench of each block at the crossings of the range
 | analysis/ | Python measurements run after the benches, with their tests in tests/ |
 | layout/ | Magic Tcl script of lna_core, KLayout device cells and the layout picture script |
 | signoff/ | configurations of the models and of the drawn core, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the records of `make records` |
