@@ -161,7 +161,7 @@ class Run:
         self.corner = corner
         self.transistors = transistors
         self.source = f"{corner}/{'extracted' if transistors else 'model'}"
-        folder = Path(runs) / "spec" / "model" / corner
+        folder = Path(runs).resolve() / "spec" / "model" / corner
         self.header = folder / "header.spice"
         self.card = folder / "model.params"
         self.cells = folder / "cells.spice"
@@ -173,7 +173,7 @@ class Run:
         if not temperature:
             raise MeasurementError(f"{self.header}: no .temp line")
         self.temp_c = float(temperature[1])
-        self.folder = Path(out) / corner / ("extracted" if transistors else "model")
+        self.folder = Path(out).resolve() / corner / ("extracted" if transistors else "model")
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def deck(self, title, mode, ports, control, options=""):
@@ -598,7 +598,7 @@ def main():
     corners = [corner for corner in args.corners.split(",") if corner]
     transistor_corners = [corner for corner in args.transistors.split(",") if corner]
     limits = read_limits(args.limits)
-    init_dir = Path(args.runs) / "spice"
+    init_dir = Path(args.runs).resolve() / "spice"
     if not (init_dir / ".spiceinit").is_file():
         raise MeasurementError(f"{init_dir}/.spiceinit: no such file; run signoff sim on the model bench")
     progress(f"records at {commit}{' (dirty tree)' if dirty else ''}, corners {', '.join(corners)}")
@@ -616,10 +616,13 @@ def main():
             jobs += [(run_, mode, kind, getattr(run_, kind)(mode), 10)
                      for kind in ["compression", "two_tone", "sp", "noise"]]
 
-    # Run them two at a time, since the machine is shared
-    with ThreadPoolExecutor(2) as pool:
+    # Run them two at a time, since the machine is shared, and drop the queue on the first failure
+    pool = ThreadPoolExecutor(2)
+    try:
         futures = [pool.submit(simulate, run_, deck, init_dir, minutes) for run_, _, _, deck, minutes in jobs]
         outcomes = [future.result() for future in futures]
+    finally:
+        pool.shutdown(cancel_futures=True)
 
     # Measure every run
     results = Results()
