@@ -453,6 +453,29 @@ def write_document(path, results, limits, context):
         "The transistors' P1dB is that of the p1db_gain and p1db_bypass benches of ``signoff run``, which "
         "stop at ten levels, and is not repeated here. The transistor intercept is run in gain mode only.",
         ""]
+    soft = [run_.corner for run_, mode, record in results.rows()
+            if mode == "bypass" and not run_.transistors and record.get("compression")
+            and record["compression"]["ip1db_dbm"] is None]
+    if soft:
+        lines += [f"The model's bypass 1 dB point lies above +20 dBm at {', '.join(soft)}, while the drawn "
+                  "core's p1db_bypass bench reaches it well below +20 dBm (the bypass P1dB row of the "
+                  "README's results). The model's bypass P1dB and IIP3 there are optimistic and are not "
+                  "figures of the IP.", ""]
+
+    # Agreement with the transistors
+    lines += ["Model against the transistors", "-----------------------------", ""]
+    lines += ["The model bench checks the model against the extracted core at 10 GHz only. The table "
+              "compares the band figures as well, against the S-parameters of the extracted core that "
+              "the same bench writes at each corner (circuit_gain.s2p and circuit_bypass.s2p in its run "
+              "folder). Each entry is the model's figure less the transistors'.", ""]
+    rows = []
+    for run_, mode, record in results.rows():
+        if run_.transistors or "sp" not in record:
+            continue
+        circuit = two_port_record(run_.card.parent / f"circuit_{mode}.s2p")
+        rows.append([run_.corner, mode] + [f"{record['sp'][key] - circuit[key]:+.2f}"
+                                           for key in ["s21_db", "s21_min_db", "s11_max_db"]])
+    lines += list_table(["Corner", "Mode", "S21 at 10 GHz (dB)", "S21 in band (dB)", "S11 in band (dB)"], rows)
 
     # Mode changes
     lines += ["Mode changes", "------------", ""]
