@@ -48,6 +48,7 @@ SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|s
                          r"no such command|Unable to (open|find)|^Undefined parameter|"
                          r"Too (few|many) parameters|could not find", re.I | re.M)
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+PICTURES = ["records_response.png", "records_compression.png"]
 
 
 # Measurements
@@ -547,7 +548,8 @@ def plot(results, folder, commit):
     figure.suptitle("Model at each corner (solid), extracted core with the mode_driver schematic (dashed)",
                     fontsize=9)
     figure.text(0.01, 0.005, note, fontsize=6)
-    path = folder / "records_response.png"
+    figure.tight_layout(rect=(0, 0.02, 1, 0.97))
+    path = folder / PICTURES[0]
     figure.savefig(path, dpi=80, metadata={"Software": "model/records.py"})
     plt.close(figure)
     pictures.append((path, "S21 in both modes and gain-mode NF from 1 to 30 GHz"))
@@ -569,7 +571,7 @@ def plot(results, folder, commit):
             axis.legend(fontsize=6)
     figure.text(0.01, 0.005, note, fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    path = folder / "records_compression.png"
+    path = folder / PICTURES[1]
     figure.savefig(path, dpi=80, metadata={"Software": "model/records.py"})
     plt.close(figure)
     pictures.append((path, "output against input power at 10 GHz"))
@@ -578,12 +580,15 @@ def plot(results, folder, commit):
 
 # Main
 
-def git_state():
+def git_state(outputs):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
     if commit.returncode != 0 or status.returncode != 0:
         raise MeasurementError("git cannot read the commit of the tree")
-    return commit.stdout.strip(), bool(status.stdout.strip())
+
+    # Leave out the files that this run rewrites, which a previous run may have left changed
+    changed = [line[3:] for line in status.stdout.splitlines()]
+    return commit.stdout.strip(), any(ROOT / path not in outputs for path in changed)
 
 
 def card_log(path, corners):
@@ -617,7 +622,8 @@ def main():
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "bypass_lna.limits.toml"))
     args = parser.parse_args()
     started = time.time()
-    commit, dirty = git_state()
+    out = Path(args.out).resolve()
+    commit, dirty = git_state({out, *(out.parent / name for name in PICTURES)})
     corners = [corner for corner in args.corners.split(",") if corner]
     transistor_corners = [corner for corner in args.transistors.split(",") if corner]
     limits = read_limits(args.limits)
@@ -655,7 +661,6 @@ def main():
             progress(f"{run_.source} two-tone run took {seconds:.0f} s")
 
     # Write the plots and the document
-    out = Path(args.out)
     pictures = plot(results, out.parent, commit)
     for picture, _ in pictures:
         progress(f"wrote {picture} ({picture.stat().st_size / 1024:.0f} kB)")
