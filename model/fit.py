@@ -254,7 +254,8 @@ def fit_hybrid_pi(freq, y, gm):
         return np.concatenate([error.real.ravel(), error.imag.ravel()])
 
     x0 = np.log([start[name] for name in HYBRID_PI])
-    result = least_squares(residual, x0, x_scale=1.0, xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=4000)
+    result = least_squares(residual, x0, bounds=(x0 - 15, x0 + 15), xtol=1e-12, ftol=1e-12, gtol=1e-12,
+                           max_nfev=4000)
     fitted = dict(zip(HYBRID_PI, np.exp(result.x)), gm=gm)
     worst = np.abs(hybrid_pi_y(freq, fitted) - y).max() / np.abs(y).max()
     if not result.success or worst > 0.05:
