@@ -231,6 +231,8 @@ The first fit of the HBT unit let gm float with the other elements. It matched t
 
 The off switch's three-terminal Y at 10 GHz, split into elements between terminal pairs, gives a negative conductance from drain to source and a negative capacitance from gate to ground, because the device's distributed gate sits in series with its capacitances. Taken as plain conductances they also conducted at DC and pulled the switch's nets off their bias, and the model's bypass S21 fell to -17.9 dB against -4.8 dB on the transistors at tt. A pair with a positive capacitance and conductance is now a series R and C, which keeps its admittance at 10 GHz and blocks DC as the device does. What is left (the negative parts) sits behind a 100 pF DC block with a 1 pS floor so that the node between has a DC path.
 
+The pair form is exact at 10 GHz only. Its negative parts stay negative at every frequency, so below about 2 GHz the model's gain-mode S11 rises above 0 dB (+0.26 dB at 1 GHz at tt), and its S12 at 1 GHz is -27 dB against -48 dB on the transistors. A small-signal hv NMOS with a physical topology was tried in its place (gate resistance to an intrinsic gate, gate capacitances to drain, source, a bulk node and a lossy branch to the substrate tie, the junctions behind their own resistances and the channel with a series inductance), fitted to the device's Y from 1 to 20 GHz with the band weighted. It held the device's Y within 0.2% in bypass and within 2% from 8 to 12 GHz in gain mode, but the whole model then missed the transistors at 10 GHz by up to 0.67 dB in gain mode and 1.10 dB in bypass (ff_cold), against 0.26 and 0.21 dB with the pair form, and the cause was not found. The pair form stays, and doc/records.rst states how far the model's response departs from the transistors' outside the band.
+
 The model's bypass P1dB is the figure that the model reproduces least well. Against the transistors' +13.6 dBm at tt on the drawn core:
 
 #. With a linear on-resistance and the switch's junctions as the only limit, the model had compressed by only 0.54 dB at +23 dBm. A run of the transistors at +16 dBm with the switch's nets probed showed why: the drain's mean rises from 0.60 to 1.00 V as the junctions rectify, its peaks reach 3.0 V while the gate peaks at 3.4 V, and the channel pinches off at the drain end.
