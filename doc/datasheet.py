@@ -34,6 +34,16 @@ TABLE_FILE = "datasheet_table.rst"
 VBE_FILE = "datasheet_bypass_vbe.rst"
 GENERATOR = "doc/datasheet.py"
 MODEL_BENCH = "model"
+MODEL_LABELS = {
+    "circuit_gain_s21_db": ("Gain-mode S21 at 10 GHz, whole circuit in the model bench", "transistors"),
+    "circuit_bypass_s21_db": ("Bypass S21 at 10 GHz, whole circuit in the model bench", "transistors"),
+    "model_gain_s21_db": ("Gain-mode S21 at 10 GHz", "model"),
+    "model_bypass_s21_db": ("Bypass S21 at 10 GHz", "model"),
+    "model_gain_nf_db": ("Gain-mode noise figure at 10 GHz", "model"),
+    "model_bypass_nf_db": ("Bypass noise figure at 10 GHz", "model"),
+    "model_gain_ip1db_dbm": ("Gain-mode input P1dB at 10 GHz", "model"),
+    "model_bypass_ip1db_dbm": ("Bypass input P1dB at 10 GHz", "model"),
+}
 TYPICAL = "tt"
 
 # Absolute maximum bypass input, set by the off Q1's reverse VBE
@@ -532,15 +542,21 @@ def table_rows(rows, values, corner_names, sources, model_figures):
                      format_value(summary["max"], unit),
                      unit, limit_text(row), result_text(row, summary), sources[row["bench"]]])
 
-    # Figures of the model bench that no row holds
+    # Figures of the model bench that no row holds. Those named circuit_ are the transistors'
+    # own, which the bench simulates to compare with.
     held = {row["figure"].split(".", 1)[1] for row in rows if row["bench"] == MODEL_BENCH}
+    transistors = next((source for bench, source in sources.items() if bench != MODEL_BENCH), None)
     for name in sorted(set(model_figures) - held):
         found = model_figures[name]
         unit = next((unit for suffix, unit in UNIT_SUFFIX.items() if name.endswith(suffix)), "")
         summary = summarise({"name": name, "origin": "model"}, found, corner_names)
-        body.append([f"Model figure {name}", format_value(summary["min"], unit),
+        label, source = MODEL_LABELS.get(name, (f"Model bench figure {name}", "model"))
+        if source == "transistors" and transistors is None:
+            raise DatasheetError(f"model bench figure {name} is a transistor figure, but no transistor "
+                                 f"bench names the netlists")
+        body.append([label, format_value(summary["min"], unit),
                      format_value(summary["typ"], unit), format_value(summary["max"], unit),
-                     unit, "", "", "model"])
+                     unit, "", "", transistors if source == "transistors" else source])
     return body
 
 

@@ -155,5 +155,12 @@ def test_model_figures_have_model_source(datasheet):
     print(f"model rows: {body}")
     assert len(body) == 2
     assert body[0][2] == "0.30" and body[0][-1] == "model"
-    assert body[1][0] == "Model figure gain_db" and body[1][2] == "12.90"
+    assert body[1][0] == "Model bench figure gain_db" and body[1][2] == "12.90"
     assert body[1][4] == "dB" and body[1][-1] == "model"
+
+    # The whole circuit's own figure in the model bench keeps the transistors' source
+    figures["circuit_gain_s21_db"] = {"tt": 14.5}
+    body = datasheet.table_rows(rows, values, CORNERS, {"model": "model", "sp_gain": "extracted layout"},
+                                figures)
+    circuit = [line for line in body if line[0].startswith("Gain-mode S21 at 10 GHz, whole circuit")]
+    assert len(circuit) == 1 and circuit[0][-1] == "extracted layout"

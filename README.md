@@ -12,7 +12,9 @@ This IP is the first stage of the X-band receive path of a phased-array radio ch
  bypass -- mode_driver -- gain_en, gain_en_b, bias_en, hv PMOS header vdd -> vcc_lna
 ```
 
-The cascode, the switch and the bias mirror form one drawn cell, lna_core, drawn by a Magic Tcl script (layout/lna_core.tcl) and signed off as extracted. The coils L_B, L_E, L_O and L_S are lumped models with a Q of 10 at 10 GHz (spice/coil.spice) and lie outside it. The mode and supply driver (mode_driver) stays a schematic.
+The cascode, the switch and the bias mirror form one drawn cell, lna_core, drawn by a Magic Tcl script (layout/lna_core.tcl) and signed off as extracted. The coils L_B, L_E, L_O and L_S are lumped models with a Q of 10 at 10 GHz (spice/coil.spice) and lie outside it. The mode and supply driver (mode_driver) stays a schematic. The IP has no logic: hv inverters in mode_driver decode the mode pin, so there is no RTL, reset test in Icarus, OpenROAD flow or logic fault.
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst). A Verilog-A model of the IP (model/bypass_lna.va, compiled by `make model`) is fitted at each corner from block simulations and compared with the transistors by the `model` bench. The records that are too long for CI are taken on it by `make records` and kept in [doc/records.rst](doc/records.rst).
 
 ![lna_core layout](doc/lna_core_layout.png)
 
