@@ -330,23 +330,42 @@ def admittance_pair(y):
     return values
 
 
-def split_pair(conductance, capacitance, conducting):
+def split_pair(conductance, capacitance, form):
     """A pair's admittance at FREQ in the parts of the model's element.
 
-    A pair that conducts at DC is G and C in parallel. A lossy capacitance becomes series R and C, so
-    it blocks DC as the device does. What is left (a negative C or G, which the pi form of a
-    distributed gate can give) is C in parallel with a G held off DC.
+    conducting: G and C in parallel, for a pair that conducts at DC.
+    series: a lossy capacitance as series R and C, which blocks DC as the device does.
+    parallel: C in parallel with a G held off DC, which keeps every pair of a device in this form
+    exactly at its measured real part, so the device stays passive at every frequency.
+    A pair with a negative C or G cannot be series R and C and takes the parallel form.
     """
     parts = {"g": 0.0, "c": 0.0, "ga": 0.0, "rs": 1.0, "cs": 0.0}
-    if conducting:
+    if form == "conducting":
         parts.update(g=conductance, c=capacitance)
-    elif capacitance > 0 and conductance >= 0:
+    elif form == "series" and capacitance > 0 and conductance >= 0:
         omega = 2 * np.pi * FREQ
         impedance = 1 / (conductance + 1j * omega * capacitance)
         parts.update(rs=max(impedance.real, 1e-3), cs=-1 / (omega * impedance.imag))
-    else:
+    elif form in ("series", "parallel"):
         parts.update(c=capacitance, ga=conductance)
+    else:
+        raise FitError(f"unknown element form {form}")
     return parts
+
+
+def pair_form(tag, mode):
+    """Form of each terminal pair's element in each mode.
+
+    The off switch keeps the parallel form for all of its pairs: its distributed gate gives the
+    drain-source pair a negative conductance at 10 GHz, which is passive only beside the other
+    pairs' conductances at the same frequency. In bypass its gate follows the signal, and a DC block
+    there would pump the gate's mean with the drain's, so its lossy capacitances are series R and C.
+    """
+    if (tag, mode) in CONDUCTING:
+        return "conducting"
+    if tag.startswith("m_sw_") and mode == "gain":
+        return "parallel"
+    return "series"
 
 
 # Terminal pairs that conduct at DC in each mode
@@ -690,7 +709,7 @@ def fit_corner(corner, schematic):
         pairs = admittance_pair(mos_y(corner, f"m_sw_{mode}", switch, volts, ["d", "g", "s"]))
         for pair in ["ds", "dg", "gs", "d0", "g0", "s0"]:
             tag = f"m_sw_{pair}"
-            parts = split_pair(pairs[f"{pair}_g"], pairs[f"{pair}_c"], (tag, mode) in CONDUCTING)
+            parts = split_pair(pairs[f"{pair}_g"], pairs[f"{pair}_c"], pair_form(tag, mode))
             values.update({f"{tag}_{part}_{mode}": value for part, value in parts.items()})
     on = values["m_sw_ds_g_bypass"]
     k, threshold = mos_channel(corner, switch, bypass_point)
@@ -714,7 +733,7 @@ def fit_corner(corner, schematic):
         for mode, p in [("gain", gain_point), ("bypass", bypass_point)]:
             volts = {"d": p[drain], "g": p[gate], "s": 0.0}
             y = mos_y(corner, f"{tag}_{mode}", device, volts, ["d"])[0, 0]
-            parts = split_pair(y.real, y.imag / (2 * np.pi * FREQ), (tag, mode) in CONDUCTING)
+            parts = split_pair(y.real, y.imag / (2 * np.pi * FREQ), pair_form(tag, mode))
             values.update({f"{tag}_{part}_{mode}": value for part, value in parts.items()})
 
     # Wiring capacitance of the core as simulated

@@ -133,14 +133,22 @@ def test_pairs_of_a_known_network():
     assert abs(values["s0_c"]) < 1e-21
 
     # Each part of the element keeps the pair's admittance at 10 GHz
-    for conductance, capacitance, conducting in [(2e-3, 100e-15, False), (0.05, -3e-15, True),
-                                                 (-4.5e-4, 3.7e-15, False), (1e-3, -3.7e-15, False)]:
-        parts = fit.split_pair(conductance, capacitance, conducting)
+    for conductance, capacitance, form in [(2e-3, 100e-15, "series"), (0.05, -3e-15, "conducting"),
+                                           (-4.5e-4, 3.7e-15, "series"), (1e-3, -3.7e-15, "series"),
+                                           (2e-3, 100e-15, "parallel"), (-4.5e-4, 3.7e-15, "parallel")]:
+        parts = fit.split_pair(conductance, capacitance, form)
         admittance = parts["g"] + parts["ga"] + 1j * omega * parts["c"]
         if parts["cs"]:
             admittance += 1 / (parts["rs"] + 1 / (1j * omega * parts["cs"]))
         assert admittance == pytest.approx(conductance + 1j * omega * capacitance, rel=1e-9)
-        assert parts["g"] == (conductance if conducting else 0.0)
+        assert parts["g"] == (conductance if form == "conducting" else 0.0)
+    assert fit.split_pair(2e-3, 100e-15, "series")["cs"] > 0
+    assert fit.split_pair(2e-3, 100e-15, "parallel")["cs"] == 0
+    with pytest.raises(fit.FitError):
+        fit.split_pair(2e-3, 100e-15, "sideways")
+    assert fit.pair_form("m_sw_ds", "gain") == "parallel"
+    assert fit.pair_form("m_sw_dg", "bypass") == "series"
+    assert fit.pair_form("m_sw_ds", "bypass") == "conducting"
 
 
 def test_wiring_caps_of_a_core():
