@@ -25,7 +25,7 @@ import numpy as np  # noqa: E402
 
 from noise_figure import noise_factor  # noqa: E402
 from rfmeas import (REFERENCE_OHM, ZERO_CELSIUS, MeasurementError, Parser,  # noqa: E402
-                    available_power_dbm, check_scale, fundamental, read_columns, read_two_port,
+                    available_power_dbm, check_scale, fundamental, read_columns, read_two_port, run,
                     transducer_gain_db)
 
 CONFIG = "signoff/bypass_lna.toml"
@@ -64,7 +64,7 @@ COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold":
            "ff_hot": "tab:orange"}
 
 
-class DatasheetError(Exception):
+class DatasheetError(MeasurementError):
     pass
 
 
@@ -693,13 +693,4 @@ def main():
 
 
 if __name__ == "__main__":
-    prog = os.path.basename(sys.argv[0])
-    try:
-        main()
-    except (DatasheetError, MeasurementError) as error:
-        sys.stderr.write(f"{prog}: {error}\n")
-        sys.exit(1)
-    except Exception as error:
-        text = " ".join(str(error).split())
-        sys.stderr.write(f"{prog}: unexpected {type(error).__name__}: {text}\n")
-        sys.exit(1)
+    run(main)

@@ -15,8 +15,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "analysis"))
+sys.path.insert(0, str(ROOT / "model"))
 
-from rfmeas import (BOLTZMANN, ZERO_CELSIUS, MeasurementError, Parser, available_power_dbm,  # noqa: E402
+from bench import fixture  # noqa: E402
+from noise_figure import noise_factor  # noqa: E402
+from rfmeas import (ZERO_CELSIUS, MeasurementError, Parser, available_power_dbm,  # noqa: E402
                     check_scale, fundamental, progress, read_columns, read_two_port, run, to_db)
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -25,7 +28,6 @@ MODE_LEVEL = {"gain": "0", "bypass": "{vdd}"}
 FREQ = 10e9
 BAND = (8.5e9, 11.5e9)
 SWEEP = "lin 291 1e9 30e9"
-STANDARD_KELVIN = 290.0
 RSOURCE = 50.0
 
 # Single tone
@@ -55,9 +57,7 @@ PICTURES = ["records_response.png", "records_compression.png"]
 
 def noise_figure_db(density, rsource, kelvin):
     """NF referred to a 290 K source from the input-referred EMF density of a source at kelvin."""
-    density = np.asarray(density, dtype=float)
-    four_k_r = 4.0 * BOLTZMANN * rsource
-    factor = (density**2 - four_k_r * (kelvin - STANDARD_KELVIN)) / (four_k_r * STANDARD_KELVIN)
+    factor = noise_factor(np.asarray(density, dtype=float), rsource, kelvin)
     if not np.all(factor > 0):
         raise MeasurementError("noise factor at or below zero, no dB value")
     return 10.0 * np.log10(factor)
@@ -146,14 +146,6 @@ def misses(value, limit):
 
 
 # Decks
-
-def fixture(device_line):
-    text = (ROOT / "benches" / "fixture.spice").read_text()
-    text, count = re.subn(r"(?m)^xdut (.*) bypass_lna$", device_line, text)
-    if count != 1:
-        raise MeasurementError("benches/fixture.spice: no single xdut line of bypass_lna")
-    return text
-
 
 class Run:
     """One corner's model card, or its transistors, and the folder for its decks."""
