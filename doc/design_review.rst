@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - t5
      - The typical bypass P1dB of about +16 dBm lies above the +15 dBm largest bypass input that the off Q1's reverse VBE allows.
      - minor
-     - doc/datasheet.rst gives +15 dBm as the absolute maximum bypass input and says that the bypass P1dB lies above it at tt.
+     - doc/datasheet.rst gives +15 dBm as the absolute maximum bypass input and states where the bypass P1dB lies against it. On the drawn core it is +13.6 dBm at tt, below the rating, and +15.4 dBm at ff_cold, above it.
      - none in CI as a row; p1db_bypass writes the off Q1's reverse VBE at each level into its log at every corner
    * - t6
      - The core holds about 41,000 um2 of MIM, more than the 35,000 planned.
