@@ -665,7 +665,7 @@ def fit_corner(corner, schematic):
     # Mirror output at vb and the supply header, from the operating point
     mirror_units = count_units(circuits, "bias_mirror", "XQB_")
     unit_current = gain_point["i_ref"] / mirror_units
-    values["r_vb"] = (0.02585 / unit_current + measured["r_eb"]) / mirror_units
+    values["r_vb"] = (corner.thermal_volts / unit_current + measured["r_eb"]) / mirror_units
     divider = values["r_b2t"] + values["r_b2b"]
     values["r_header"] = max((gain_point["v_vdd"] - gain_point["vcc_lna"]) / gain_point["i_vdd"], 1e-3)
     values["i_vdd_gain"] = gain_point["i_vdd"] - gain_point["vcc_lna"] / divider

@@ -34,7 +34,7 @@ The core is 330 um by 261 um (86,000 um2), with about 38,000 um2 of MIM. DRC has
 
 ## Results
 
-The schematic column is from the clean-clone CI run (`make check`) of 2026-12-22, on the circuit before the matches were retuned for the drawn core: the xschem netlists with estimated wire loads, 5 pF DC blocks and the coils of that time. The drawn-core columns are from `make check` on 2026-12-23 of this circuit, with lna_core extracted from its layout (Magic, capacitance only). "Worst" is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), or over the 20 fixed-seed mismatch samples at tt where the row says so.
+The schematic column is from the clean-clone CI run (`make check`) of 2026-12-22, on the circuit before the matches were retuned for the drawn core: the xschem netlists with estimated wire loads, 5 pF DC blocks and the coils of that time. The drawn-core columns are from the clean-clone CI run (`.ci/run`) of commit ccc91ee on 2026-12-23, with lna_core extracted from its layout (Magic, capacitance only). "Worst" is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), or over the 20 fixed-seed mismatch samples at tt where the row says so.
 
 | Row | Limit | Schematic, worst | Drawn core, tt | Drawn core, worst | Status |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The schematic column is from the clean-clone CI run (`make check`) of 2026-12-22
 | Bypass S11, greatest over the band | at most -7 dB | -8.27 dB (ss_hot) | -7.27 dB | -7.07 dB (ss_hot) | met |
 | Bypass input P1dB at 10 GHz | at least 3 dBm (stretch 6) | 12.91 dBm (ss_cold) | 13.64 dBm | 11.29 dBm (ss_cold) | met, stretch met |
 | Gain-mode power, both rails and iref | at most 22 mW | 19.90 mW (tt) | 19.73 mW |  | met |
-| Bypass power | at most 20 uW | 7.20 uW (tt) | 7.20 uW |  | met |
+| Bypass power | at most 20 uW | 7.20 uW (tt) | 7.82 uW |  | met |
 | Rollett K, least over 1 to 30 GHz | at least 1 | 1.099 (ff_cold) | 1.346 | 1.110 (ff_cold) | met |
 | abs(S11 S22 - S12 S21), greatest over 1 to 30 GHz | at most 1 | 0.980 (ss_cold) | 0.977 | 0.982 (ss_cold) | met |
 | Gain-mode S21 over 20 mismatch samples | at least 12 dB | 13.45 dB (sample 6) |  | 12.66 dB (sample 14) | met |
@@ -54,9 +54,11 @@ The schematic column is from the clean-clone CI run (`make check`) of 2026-12-22
 | Q1 and Q2 VCE in gain mode (own rows) | at most 1.5 V | 1.32 V (Q2, ss_cold) | 0.95 V, 1.27 V | 1.33 V (Q2, ss_cold) | met |
 | Q1 and Q2 base-collector forward bias (own rows) | at most +0.3 V | +0.20 V (Q1, ss_cold) | -0.08 V, -0.40 V | +0.20 V (Q1, ss_cold) | met |
 | Core alone with its coils, S21 (core_gain) | at least 12 dB | 12.33 dB (ss_hot) | 12.63 dB | 11.60 dB (ff_hot) | missed on the drawn core, pending |
-| Model against transistors, S21 at 10 GHz, both modes | at most 1 dB |  |  |  | model not built, pending |
+| Model against transistors, S21 at 10 GHz, gain mode | at most 1 dB |  | 0.11 dB | 0.26 dB (ff_cold) | met |
+| Model against transistors, S21 at 10 GHz, bypass | at most 1 dB |  | 0.18 dB | 0.21 dB (ss_hot) | met |
+| Model's own gain-mode S21 at 10 GHz (own row) | at least 12 dB |  | 14.59 dB | 13.39 dB (ss_hot) | met |
 
-The mode-change and whole-circuit rows of the drawn core and its bypass power are from the clean-clone CI run of the same circuit on 2026-12-23, whose bench decks then had the solver options of the bench-trap note in doc/design_notes.rst. The bypass P1dB of the drawn core is from that run too, with levels up to +21 dBm.
+The mode-change, whole-circuit and bypass P1dB rows use the solver options of the bench-trap note in doc/design_notes.rst, and the bypass P1dB levels stop at +21 dBm. The bypass power includes about 0.6 uW drawn by the 1 Gohm shunts that the power deck sets. The model rows compare the Verilog-A model, fitted at each corner from block simulations, with the whole circuit on transistors (extracted core) at 10 GHz. The model's own figures and how far it departs from the transistors away from 10 GHz are in doc/datasheet.rst and doc/records.rst.
 
 The rows that miss, and why, are in `signoff/pending` and doc/design_notes.rst.
 
