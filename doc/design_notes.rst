@@ -253,3 +253,4 @@ Bench traps
 - In the function bench the simulator stepped over the 10 GHz bursts with steps of 5.7 ps (17 a cycle) and, after the long quiet stretch, of 5 ns. The deck sets ``trtol=1`` and places idle breakpoints just before the second burst. The gain-mode figure then agrees with the small-signal S21 at 10 GHz within 0.1 dB.
 - The bypass P1dB lies above +15 dBm at tt, so the first set of levels (up to +15 dBm) never reached the 1 dB point and the measurement failed. The levels were raised to run to +23 dBm. On the drawn core the run at ss_hot then stalled on its time step at +23 dBm, with 3.7 V of reverse VBE on the off Q1, and the drawn core's bypass P1dB is at most 15.4 dBm (ff_cold). The levels now stop at +21 dBm, which is still 5.6 dB past the highest 1 dB point, and the measurement fails if a level set never reaches it.
 - With the RF model on the hv NMOS (rfmode=1), the modes bench stopped with "timestep too small" in the edge into gain mode at tt and ff_cold, and at the cold crossings once the reference had four units. The node named in the message changed from run to run, but a probe of the stalled run showed every HBT idling within a few mV of zero bias, which is where the kit notes that self-heating stalls. Holding the step at 2 ns, turning the RF model off on M_PD, taking self-heating off the reference units, a 200 kohm bleed on vb, gmin up to 1e-8 and trapezoidal integration each passed some corners and failed others. On the schematic, 1 Gohm on every node (rshunt) with a charge tolerance (chgtol) of 1e-16 passed every corner and crossing. On the drawn core, whose RF transistors are simulated finger by finger with their non-quasi-static model, that tolerance held ngspice to tiny steps for over 15 minutes a run, and the default one took as long. A chgtol of 1e-13 passed tt and ff_cold on the drawn core but not ff_hot. The deck now sets rshunt to 1 Gohm and limits the integration to first order (maxord=1, backward Euler), which passed all five corners on the drawn core in 150 to 220 s, with the same settling times and largest VCE as the schematic within 0.01 us and 0.01 V at ff_hot. A chgtol of 1e-12 set for every bench cut a P1dB run on the drawn core from about 18 to 10 minutes and moved its gain by under 0.005 dB at three levels, but the function bench then stepped its bypass window at 8 ps, coarser than its measurement accepts. The loose tolerance is therefore set only in the decks whose step is held short or whose figures are averages: the two P1dB decks (2 ps steps), modes and power. The bypass P1dB deck and the power deck also stalled on the idle HBTs (at ss_hot and at the ss_bcs_cold crossing), so they set rshunt to 1 Gohm too, and power takes first-order steps like modes. The 1 Gohm shunts draw well under 1 uW from the rails, which the bypass power figure includes.
+- ``make records`` reads the model cards and kit headers from the run folders of ``signoff sim signoff/bypass_lna.toml model``, and every ``signoff sim`` of that bench empties them first. A records run during which the model bench was run again by hand failed on a deck whose card had gone (ss_cold). Let a records run finish before running the model bench again.
