@@ -225,13 +225,13 @@ Traps met while drawing:
 Behavioural model
 -----------------
 
-model/bypass_lna.va holds the cascode, the switch and the mirror's output as small-signal elements between nets named as in the schematics, with the coils, capacitors and resistors at their own values. model/fit.py takes the whole circuit's operating point at the corner and then simulates the kit's devices alone at that point: one npn13G2 unit at Q1's and at Q2's bias (common-emitter Y from 1 to 20 GHz and a six-level drive at 10 GHz), the units off at the bypass bias, M_SW and the three clamps at both biases (Y at 10 GHz), M_SW's channel at two gate voltages and its junctions at two forward biases, and each capacitor and resistor of the schematic alone. It never sees the whole circuit's S-parameters. The model bench compares the two at 10 GHz. In ``signoff sim signoff/bypass_lna.toml model`` of commit cc216e1 (drawn core extracted) the model's |S21| agreed with the transistors within 0.26 dB in gain mode (ff_cold) and 0.21 dB in bypass (ss_hot).
+model/bypass_lna.va holds the cascode, the switch and the mirror's output as small-signal elements between nets named as in the schematics, with the coils, capacitors and resistors at their own values. model/fit.py takes the whole circuit's operating point at the corner and then simulates the kit's devices alone at that point: one npn13G2 unit at Q1's and at Q2's bias (common-emitter Y from 1 to 20 GHz and a six-level drive at 10 GHz), the units off at the bypass bias, M_SW and the three clamps at both biases (Y at 10 GHz), M_SW's channel at two gate voltages and its junctions at two forward biases, and each capacitor and resistor of the schematic alone. It never sees the whole circuit's S-parameters. The model bench compares the two at 10 GHz. In the clean-clone CI run of commit aecf0e1 (drawn core extracted) the model's |S21| agreed with the transistors within 0.26 dB in gain mode (ff_cold) and 0.21 dB in bypass (ss_hot).
 
 The first fit of the HBT unit let gm float with the other elements. It matched the unit's Y within 0.3% with gm at 246 mS and re at 60 ohm for a unit at 0.97 mA, because gm and re trade against each other in Y alone. The fit now takes gm as IC/VT from the unit's own collector current and fits the rest. The kit's unit then shows 37 ohm of emitter resistance, which is why the low-frequency transconductance of a unit is only 15.6 mS.
 
 The off switch's three-terminal Y at 10 GHz, split into elements between terminal pairs, gives a negative conductance from drain to source and a negative capacitance from gate to ground, because the device's distributed gate sits in series with its capacitances. Taken as plain conductances they also conducted at DC and pulled the switch's nets off their bias, and the model's bypass S21 fell to -17.9 dB against -4.8 dB on the transistors at tt. The conductances of capacitive pairs were then held off DC, the positive ones as series R and C. The model's gain-mode two-tone run at tt then gave third-order products with a slope of 3.9 and an IIP3 of -13.7 dBm (+2.0 dBm on the transistors), and with every nonlinear element taken out the products still rose with a slope of 1. The off switch's negative drain-source conductance was then beside series R and C elements whose loss falls as the square of frequency, so the switch was no longer passive off 10 GHz, and the model held a slowly settling response that leaked into every frequency of the run. Dropping the negative conductance cost 0.68 dB of gain at 10 GHz. The off switch now keeps every pair in parallel form, C with its conductance behind a 100 pF DC block, so its real part is the device's at 10 GHz at every frequency above the block's corner and the switch stays passive. Its two-tone run then gave slopes of 3.02 and an IIP3 of +1.57 dBm at tt. In bypass the gate pairs stay series R and C, because the gate then follows the signal.
 
-The pair form is exact at 10 GHz only. The model's reverse isolation in gain mode at 1 GHz is -28 dB against -48 dB on the transistors, and its gain at 11.5 GHz is about 1 dB low (12.15 against 13.17 dB at tt). A small-signal hv NMOS with a physical topology was tried in place of the pair form (gate resistance to an intrinsic gate, gate capacitances to drain, source, a bulk node and a lossy branch to the substrate tie, the junctions behind their own resistances and the channel with a series inductance), fitted to the device's Y from 1 to 20 GHz with the band weighted. It held the device's Y within 0.2% in bypass and within 2% from 8 to 12 GHz in gain mode, and a compiled copy of its network gave the same Y as the fit, but the whole model then missed the transistors at 10 GHz by up to 0.67 dB in gain mode and 1.10 dB in bypass (ff_cold), against 0.26 and 0.21 dB with the pair form, and the cause was not found. The pair form stays, and doc/records.rst gives how far the model's response departs from the transistors' outside 10 GHz.
+The pair form is exact at 10 GHz only. The model's reverse isolation in gain mode at 1 GHz is -28 dB against -48 dB on the transistors, and its gain at 11.5 GHz is about 1 dB low (12.15 against 13.17 dB at tt, from the model bench's S-parameter files of a run by hand at tt). A small-signal hv NMOS with a physical topology was tried in place of the pair form (gate resistance to an intrinsic gate, gate capacitances to drain, source, a bulk node and a lossy branch to the substrate tie, the junctions behind their own resistances and the channel with a series inductance), fitted to the device's Y from 1 to 20 GHz with the band weighted. It held the device's Y within 0.2% in bypass and within 2% from 8 to 12 GHz in gain mode, and a compiled copy of its network gave the same Y as the fit, but the whole model then missed the transistors at 10 GHz by up to 0.67 dB in gain mode and 1.10 dB in bypass (ff_cold), against 0.26 and 0.21 dB with the pair form, and the cause was not found. The pair form stays, and doc/records.rst gives how far the model's response departs from the transistors' outside 10 GHz.
 
 The model's bypass P1dB is the figure that the model reproduces least well. Against the transistors' +13.6 dBm at tt on the drawn core:
 

@@ -60,7 +60,7 @@ module bypass_lna_model(rf_in, rf_out, bypass, iref, vdd, v12, vss);
     // Floor of the conductance behind c_block, so that the node between has a DC path
     parameter real g_floor = 1p;
 
-    // Mode decoder
+    // Mode decoder, chosen and not fitted: the driver's inverters switch near half of vdd
     parameter real mode_level = 0.5;
     parameter real mode_width = 0.05;
 
@@ -75,7 +75,10 @@ module bypass_lna_model(rf_in, rf_out, bypass, iref, vdd, v12, vss);
     parameter real r_e1 = 12, c_e = 10p, r_o = 550, r_bleed = 10k;
     parameter real r_b2t = 2k, r_b2b = 10k, c_b2 = 5p, c_b2b = 1p;
     parameter real c_vcc = 20p, c_vb = 10p, r_vb = 1k;
-    parameter real r_header = 5, r_header_off = 1M;
+    parameter real r_header = 5;
+
+    // Off header, chosen and not fitted, so that vcc_lna falls away in bypass
+    parameter real r_header_off = 1M;
 
     // Switch passives
     parameter real c_s1 = 2.4p, c_s2 = 2.4p, r_g = 20k;
@@ -102,7 +105,8 @@ module bypass_lna_model(rf_in, rf_out, bypass, iref, vdd, v12, vss);
     parameter real m_sw_g0_g_gain = 0, m_sw_g0_c_gain = 0, m_sw_g0_g_bypass = 0, m_sw_g0_c_bypass = 0;
     parameter real m_sw_s0_g_gain = 0, m_sw_s0_c_gain = 0, m_sw_s0_g_bypass = 0, m_sw_s0_c_bypass = 0;
 
-    // M_SW channel in triode, i = k ((vg - vth - vs)^2 - (vg - vth - vd)^2)
+    // M_SW channel in triode, i = k ((vg - vth - vs)^2 - (vg - vth - vd)^2), with its overdrive
+    // rounded over m_sw_soft, which is chosen and not fitted
     parameter real m_sw_k = 0.01, m_sw_vth = 0.7, m_sw_soft = 0.05;
 
     // Losses of the same pairs, which carry no DC
