@@ -8,6 +8,8 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/bypass_lna.toml
 CORE_CONFIG := signoff/lna_core.toml
+CROSSINGS_CONFIG := signoff/crossings.toml
+JOBS ?= $(shell nproc)
 BENCHES := sp_gain sp_bypass noise p1db_gain p1db_bypass power modes function model
 CELLS := lna_core mode_driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -73,25 +75,22 @@ $(VENV)/.done: requirements.txt
 test: venv
 	$(VENV)/bin/pytest -v tests
 
-# every bench once at the typical corner, then a table of what each printed
+# every bench once at the typical corner, side by side, then a table of what each printed
 sim: netlist venv layout model
 	@mkdir -p build/sim
-	@for bench in $(BENCHES); do \
-		echo "== $$bench at tt"; \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt | tee build/sim/$$bench.log; \
-	done
-	@echo "== figures at tt (schematic)"
-	@for bench in $(BENCHES); do grep -h "^$$bench tt: " build/sim/$$bench.log; done
+	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) $(BENCHES) --corner tt --samples 0 | tee build/sim/sim.log
+	@echo "== figures at tt (lna_core extracted from its layout, mode_driver from its schematic)"
+	@for bench in $(BENCHES); do grep -h "^$$bench tt: " build/sim/sim.log; done
 
-# build, tests and the whole sign-off of both configurations
+# build, tests and the whole sign-off of the three configurations
 check: netlist venv test layout model
 	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CROSSINGS_CONFIG)
 
-# shortest bench of each block at the crossings of the ranges, outside CI
-CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+# short benches at the crossings of the ranges, as signed off in CI
 crossings: netlist venv layout
-	$(SIGNOFF) sim benches/crossings.toml sp_gain sp_bypass power modes --corner $(CROSSINGS) --samples 0
+	$(SIGNOFF) run $(CROSSINGS_CONFIG)
 
 # records too long for CI, on the model at five corners and on the transistors at tt
 RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
