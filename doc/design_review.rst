@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked each case by hand from the kit's model cards. A second review of the plan added one case (S1), which was then run on the switch alone. A third review, of the work that closes the corners, draws lna_core and adds the model, read the sign-off command's help and source and the first cut's runs, and added cases T1 to T5 and the minor cases t1 to t7. The table gives each failing case, its severity, the fix taken and the row or test that covers it. Rows named here are rows of ``signoff/bypass_lna.limits.toml`` and are run by ``signoff run`` at every corner unless the row names fewer.
+The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked each case by hand from the kit's model cards. A second review of the plan added one case (S1), which was then run on the switch alone. A third review, of the work that closes the corners, draws lna_core and adds the model, read the sign-off command's help and source and the first cut's runs, and added cases T1 to T5 and the minor cases t1 to t7. A fourth review, of the work that cuts the sign-off's cost and keeps the crossings as rows, read a clean-clone CI run with its run folders and added cases U1 to U3. The table gives each failing case, its severity, the fix taken and the row or test that covers it. Rows named here are rows of ``signoff/bypass_lna.limits.toml`` and are run by ``signoff run`` at every corner unless the row names fewer. Rows named with ``crossings`` are rows of ``signoff/crossings.toml``, run at its six crossings.
 
 .. list-table::
    :header-rows: 1
@@ -95,8 +95,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - T5
      - A crossing kept as a project corner runs every locked row there, about 7 CPU-minutes a corner.
      - minor
-     - The crossings run outside CI from benches/crossings.toml (``make crossings``). A supply crossing that must be kept becomes an own row on an existing corner with ``at``, and a case that needs its passives or process is listed in ``signoff/pending``.
-     - The crossing table in doc/design_notes.rst
+     - The crossings are the corners of their own configuration, signoff/crossings.toml, with the short benches only (sp_gain, sp_bypass, power and modes) and the specification's limits. Each row that misses at a crossing has a row of its own there, listed in ``signoff/pending``.
+     - crossings rows gain, gain_ff_hot_low, gain_ss_bcs_cold, gain_ss_bcs_hot, gain_s11, stability_k, stability_k_ff_wcs_cold, stability_delta, bypass_loss, bypass_loss_ss_bcs_hot, bypass_s11, bypass_s11_ss_bcs_hot, the four headroom rows, and the modes rows with their ss_bcs_hot entries, in CI
    * - t1
      - Headroom rows whose figures are negative meet a lone maximum only by being negative.
      - minor
@@ -133,3 +133,18 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The schematic gives M_PD rfmode=1 as well, so both views agree. Its RF model stalled the modes bench, which now sets rshunt and chgtol.
      - modes at every corner
 
+   * - U1
+     - signoff judges a row as one item over all its corners, and one run that prints no value voids the row at every corner. Kept as whole rows, gain, bypass_loss, bypass_s11 and stability_k would be pending from the start, so K could fall below 1 at another crossing with CI still green, and the modes run that stops at ss_bcs_hot would void vce_max (1.44 V at ff_wcs_hot) at every crossing.
+     - serious
+     - Each crossing row that misses is split by ``corners`` into the crossings where it is met and one row for each crossing where it misses, and only the latter are pending. The modes rows of ss_bcs_hot are entries of their own.
+     - signoff/crossings.toml in CI
+   * - U2
+     - The P1dB figures still drift at the end of their 10 to 20 ns window, by up to 0.23 dB between windows at ff_hot, so a shorter settle moves the corners unevenly, and a check at tt and the slowest corner alone would pass it. One transient that steps through the levels would carry the pumped switch nets from one level into the next.
+     - serious
+     - The window stays, every level starts from the operating point, and the saving comes from the levels above the one that brackets the highest 1 dB point and from the step. The figures are compared at all five corners.
+     - gain_p1db and bypass_p1db at every corner, and the side-by-side table in doc/design_notes.rst
+   * - U3
+     - Magic's IHP extraction has no isolbox device and no well-junction capacitance, so an isolated-body switch drawn without the isolbox would show a body that follows the signal completely, and with the isolbox in the schematic signoff refuses the extraction. The extracted core would show a bypass loss that the silicon lacks.
+     - serious
+     - An isolated-body switch is judged first on a switch-alone deck with the kit's isolbox at its drawn size, and kept only with the isolbox in the schematic and a netlist that the project extracts itself, named as lna_core's ``extracted``. No isolated-body switch is in the design yet.
+     - sp_bypass on that netlist, and a switch-alone record in doc/design_notes.rst, once such a switch is tried
