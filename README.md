@@ -69,14 +69,14 @@ In bypass, keep the input at or below +15 dBm. Above that the off Q1's reverse b
 You need `signoff`, the project's sign-off command, on your PATH, as well as xschem, ngspice, Magic, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Python packages (numpy, scikit-rf, matplotlib, pytest) are installed into `build/venv` by the Makefile.
 
 ```
-make sim      # every bench once at the typical corner, with a table of the figures
-make check    # netlists, measurement tests and the whole sign-off
-make crossings  # the shortest bench of each block at the crossings of the ranges, outside CI
+make sim        # every bench once at the typical corner, side by side, with a table of the figures
+make check      # netlists, measurement tests and the whole sign-off of the three configurations
+make crossings  # the short benches at the six crossings of the ranges (signoff/crossings.toml)
 make datasheet  # plots and tables of doc/datasheet.rst from the last sign-off run in build/signoff
 make records  # long sweeps on the model at five corners, into doc/records.rst, outside CI
 ```
 
-`make check` draws lna_core (`make layout`, GDS into build/layout) and runs `signoff run` on signoff/lna_core.toml (DRC, LVS and extraction of the drawn core, and its gain with its coils) and on signoff/bypass_lna.toml, which simulates every bench at the five corners of process, supply and temperature, with a fixed-seed mismatch run where matching matters, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints.
+`make check` draws lna_core (`make layout`, GDS into build/layout) and runs `signoff run` on signoff/lna_core.toml (DRC, LVS and extraction of the drawn core, and its gain with its coils) and on signoff/bypass_lna.toml, which simulates every bench at the five corners of process, supply and temperature, with a fixed-seed mismatch run where matching matters, and holds each figure to the specification. It then runs signoff/crossings.toml, whose corners are the six crossings of the specification's ranges that the five corners leave out (slow and cold at the high supply, fast and hot at the low supply, and slow or fast transistors against fast or slow passives, each cold and hot). It runs only the short benches (sp_gain, sp_bypass, power and modes) and holds the specification's gain, S11, stability, bypass and headroom limits. No locked file bears its name, so its limits are the project's own, as signoff notes. A row that misses at a crossing has a row of its own for that crossing, so a new miss at any other crossing fails CI. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints.
 
 ## Files
 
@@ -87,5 +87,5 @@ make records  # long sweeps on the model at five corners, into doc/records.rst, 
 | benches/ | ngspice testbenches |
 | analysis/ | Python measurements run after the benches, with their tests in tests/ |
 | layout/ | Magic Tcl script of lna_core, KLayout device cells and the layout picture script |
-| signoff/ | configurations of the models and of the drawn core, the locked limits and the pending list |
+| signoff/ | configurations of the models (bypass_lna.toml), of the drawn core (lna_core.toml) and of the crossings (crossings.toml), the locked limits and the pending list |
 | doc/ | datasheet with its generator (doc/datasheet.py), records of `make records`, design review and design notes |
