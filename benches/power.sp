@@ -2,11 +2,11 @@
 .include spice/bypass_lna.spice
 .include benches/fixture.spice
 
-* rails, and a change to bypass at 20 us
+* rails, and a change to bypass at 2 us
 vvdd vdd 0 {vdd}
 vv12 v12 0 {v12}
 vref_rail ref_rail 0 {vdd}
-vmode mode_src 0 pwl(0 0 20u 0 20.001u {vdd})
+vmode mode_src 0 pwl(0 0 2u 0 2.001u {vdd})
 
 * quiet 50 ohm ports
 rsrc rf_in 0 50
@@ -15,38 +15,42 @@ rload rf_out 0 50
 * The idle HBTs stalled the time step in the change to bypass at a crossing,
 * so every node gets 1 Gohm to ground and the steps are first order. The
 * loose charge tolerance keeps the drawn core's RF fingers from forcing tiny
-* steps over the 40 us.
+* steps over the run.
 .option rshunt=1e9 maxord=1 chgtol=1e-12
 
-.control
-tran 10n 40u 0 10n
+* The figures are averages over settled stretches, so the truncation error may be
+* loose. A trtol of 70 passes the change to bypass in a third of the steps, and the
+* Newton tolerance stays as it is.
+.option trtol=70
 
-* average the rail currents over the last 5 us of each mode
-meas tran vdd_v avg v(vdd) from=15u to=20u
-meas tran v12_v avg v(v12) from=15u to=20u
-meas tran vdd_gain avg i(vvdd) from=15u to=20u
-meas tran v12_gain avg i(vv12) from=15u to=20u
-meas tran ref_gain avg i(vmeas_iref) from=15u to=20u
-meas tran vdd_bypass avg i(vvdd) from=35u to=40u
-meas tran v12_bypass avg i(vv12) from=35u to=40u
-meas tran ref_bypass avg i(vmeas_iref) from=35u to=40u
+.control
+tran 10n 6u 0 10n
+
+* average the rail currents over the last microsecond of each mode
+meas tran vdd_v avg v(vdd) from=1u to=2u
+meas tran v12_v avg v(v12) from=1u to=2u
+meas tran vdd_gain avg i(vvdd) from=1u to=2u
+meas tran v12_gain avg i(vv12) from=1u to=2u
+meas tran ref_gain avg i(vmeas_iref) from=1u to=2u
+meas tran vdd_bypass avg i(vvdd) from=5u to=6u
+meas tran v12_bypass avg i(vv12) from=5u to=6u
+meas tran ref_bypass avg i(vmeas_iref) from=5u to=6u
 
 * bias of Q1 and Q2 in gain mode
 let q1_vce = v(xdut.mid) - v(xdut.e1)
 let q1_vbc = v(xdut.base) - v(xdut.mid)
 let q2_vce = v(xdut.coll) - v(xdut.mid)
 let q2_vbc = v(xdut.cb2) - v(xdut.coll)
-meas tran q1_vce_v avg q1_vce from=15u to=20u
-meas tran q1_vbc_v avg q1_vbc from=15u to=20u
-meas tran q2_vce_v avg q2_vce from=15u to=20u
-meas tran q2_vbc_v avg q2_vbc from=15u to=20u
+meas tran q1_vce_v avg q1_vce from=1u to=2u
+meas tran q1_vbc_v avg q1_vbc from=1u to=2u
+meas tran q2_vce_v avg q2_vce from=1u to=2u
+meas tran q2_vbc_v avg q2_vbc from=1u to=2u
 
 * power from both rails and the reference current
 let gain_mw = (-vdd_gain * vdd_v - v12_gain * v12_v + ref_gain * vdd_v) * 1e3
 let bypass_uw = (-vdd_bypass * vdd_v - v12_bypass * v12_v + ref_bypass * vdd_v) * 1e6
 let idle_vdd_ma = -vdd_gain * 1e3
 print gain_mw bypass_uw idle_vdd_ma
-* CPU time of the analyses (Total analysis time) and wall time, for the run log
-rusage
+rusage time traniter tranpoints
 .endc
 .end
