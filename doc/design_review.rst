@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R11
      - The 0.6 V switch-bias node settles in about 6 us to 1% behind 100 kohm.
      - minor
-     - A 2 x 100 kohm divider halves the time constant, and bypass_db is taken 5 us after a change from gain mode.
+     - A 2 x 100 kohm divider halves the time constant, and bypass_db is taken 3 us after a change from gain mode. Bursts at several delays after the change at ss_cold read 0.025 dB below the 5 us figure after 1 us and 0.002 dB below it after 3 us.
      - function (function_bypass)
    * - S1
      - The bypass path has no inductance to absorb C_in and C_out, which the clamps turn into shunt capacitors at both ports. Worked from the plan's figures, S11 is -5.3 dB at 11.5 GHz, and clamp resistance trades it against loss at ss_hot. A switch-alone deck with 145 fF in series with 20 ohm at each port and no series coil gave S11 of -6.5 dB and S21 of -5.4 dB at 11.5 GHz at ss_hot.
