@@ -105,7 +105,7 @@ The loss is set by the on-resistance times the off capacitance of the hv switch 
 Crossings of the ranges
 -----------------------
 
-The shortest bench of each block ran once, outside CI, at the crossings of the specification's ranges that the five corners leave out: sp_gain for the cascode, sp_bypass for the switch, power for the mirror and modes for the drivers. The corners are in benches/crossings.toml, and ``make crossings`` runs them. The table is from that command (``signoff sim`` with lna_core as drawn and extracted) on the retuned drawn core of the drawn-core note below, before the solver options of the power and P1dB decks in the bench-trap note were set. "no value" marks a run that stopped on its time step.
+The shortest bench of each block runs at the crossings of the specification's ranges that the five corners leave out: sp_gain for the cascode, sp_bypass for the switch, power for the mirror and modes for the drivers. The crossings are the corners of signoff/crossings.toml, which CI runs after the two other configurations (``make crossings`` runs it alone). The table was made before that configuration existed, by ``signoff sim`` of the four benches at the six crossings with lna_core as drawn and extracted, on the retuned drawn core of the drawn-core note below and before the solver options of the power and P1dB decks in the bench-trap note were set. "no value" marks a run that stopped on its time step. The first run of signoff/crossings.toml, with the decks of that time, gave the same S-parameter figures to the last digit.
 
 .. list-table::
    :header-rows: 1
@@ -181,11 +181,11 @@ The shortest bench of each block ran once, outside CI, at the crossings of the s
      - 1.44
      - 0.61
 
-The crossings find four misses beyond the open gain row, all listed in ``signoff/pending`` and none kept as a row, since a project corner runs every locked row there:
+The crossings find four misses beyond the open gain row. Each is a row of signoff/crossings.toml for its own crossing (gain_ff_hot_low, gain_ss_bcs_cold, gain_ss_bcs_hot, stability_k_ff_wcs_cold, bypass_loss_ss_bcs_hot and bypass_s11_ss_bcs_hot), listed in ``signoff/pending``, while the same rows over the other crossings gate CI:
 
 - K falls to 0.879 at ff_wcs_cold, where fast transistors at -40 C meet the slow corner's higher R_O and R_F, so the cascode has its most gain and least loading. The drawn core is not unconditionally stable there. A scratch run with R_O cut to 360 ohm raised K only to 0.99 there and pushed gain-mode S11 past -8 dB at the corners, so no mend was found in this pass.
 - At ss_bcs_hot the bypass S11 is -6.92 dB against -7 and the bypass S21 -6.26 dB against -6. Q1 runs at 5.42 mA there, because the low R_EB lowers the mirror's emitter drop while the VBE difference of the mirror note stays, and the fast capacitors move both matches up.
-- The power run at ss_bcs_cold and the modes run at ss_bcs_hot stopped on their time step. The power run passed once its deck had 1 Gohm shunts and first-order steps, and the table gives that run's Q1 VBC. The modes run at ss_bcs_hot still stops 0.24 us after the change to gain mode, near the release of the mirror, with the deck of the bench-trap note, so the drivers have no figure at that crossing.
+- The power run at ss_bcs_cold and the modes run at ss_bcs_hot stopped on their time step. The power run passed once its deck had 1 Gohm shunts and first-order steps, and the table gives that run's Q1 VBC. The modes run at ss_bcs_hot stopped 0.24 us after the change to gain mode, at the release of the mirror. The modes note under the bench traps gives the cause and the fix, and the crossing's modes rows are entries of their own (startup_gain_ss_bcs_hot and the like).
 
 Power rises to 27.0 mW at ff_wcs_cold, where Q1 runs at 10.3 mA. The specification holds power at the typical corner only, so this is no miss, but you should allow for it in the supply budget.
 
