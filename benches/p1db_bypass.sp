@@ -13,11 +13,12 @@ vin src 0 dc 0 sin(0 1m 10e9)
 rsrc src rf_in 50
 rload rf_out 0 50
 
-* The step is held at 2 ps. The loose charge tolerance keeps the drawn core's
-* RF fingers from forcing smaller steps, and moved the gain by under 0.005 dB
-* at the three levels compared at tt. The idle
-* HBTs stalled the step at ss_hot, so every node gets 1 Gohm to ground.
-.option chgtol=1e-12 rshunt=1e9
+* Trapezoidal steps, as in the gain-mode deck, with the truncation error allowed
+* 60 times over (trtol). The first step is held to 0.1 ps, because a 0.4 ps one
+* stalled at ss_cold. The loose charge tolerance keeps the drawn core's RF
+* fingers from forcing smaller steps. The idle HBTs stalled the step at ss_hot,
+* so every node gets 1 Gohm to ground.
+.option chgtol=1e-12 rshunt=1e9 method=trap trtol=60
 
 .control
 set wr_singlescale
@@ -27,10 +28,16 @@ setplot const
 let q1_vbe_reverse_v = 0
 
 * step the available power, one transient a level
-foreach level -10 0 6 10 13 15 17 19 21
+* +10 to +17 dBm bracket the 1 dB point at every corner. From +13 dBm the step
+* is held to 3 ps, because at 4 ps the off Q2 stalled the step at ss_cold.
+foreach level -10 6 10 13 15 17
   let amplitude = sqrt(8 * 50 * 1e-3 * 10^($level / 10))
   alter @vin[sin] = [ 0 $&amplitude 10e9 ]
-  tran 2p 20n 0 2p
+  if $level < 13
+    tran 1p 20n 0 4p
+  else
+    tran 1p 20n 0 3p
+  end
   wrdata level_{$level}.dat v(src) v(rf_out)
 
   * keep the largest reverse bias of the off Q1's base-emitter junction up to +6 dBm
@@ -43,7 +50,8 @@ foreach level -10 0 6 10 13 15 17 19 21
   setplot const
 end
 print q1_vbe_reverse_v
-* CPU time of the analyses (Total analysis time) and wall time, for the run log
-rusage
+
+* analysis time, Newton iterations and time points, for the run log
+rusage time traniter tranpoints
 .endc
 .end
