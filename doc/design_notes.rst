@@ -245,12 +245,141 @@ OpenVAF compiles ``c * ddt(V(a, b))`` and ngspice then sees no current through i
 
 The model bench failed at ff_cold at first, because the bypass levels stopped at +23 dBm and the model's 1 dB point lay above it. The levels now run to +27 dBm in bypass and +10 dBm in gain mode, which the model runs in seconds.
 
+Cost of the transient benches
+-----------------------------
+
+The transient benches were the whole cost of a sign-off. The clean-clone CI run of 978f75f took 55 minutes on an 8-core machine about 2.2 times slower than the one the project is built on, and would have needed 85 to 190 minutes on 2 cores. Every transient deck now ends with ``rusage time traniter tranpoints``, so its run log gives ngspice's Newton iterations and time points beside its analysis time, and the work is compared as counts, which do not depend on the machine or its load.
+
+Where the work went in the decks of 978f75f, from their counts and waveforms:
+
+- The P1dB decks ran ten (gain) and nine (bypass) transients of 20 ns at a step held to 2 ps, so each level took at least 10,000 time points. The levels below the two that bracket the 1 dB point, other than the lowest, set no figure. The bypass levels above +17 dBm lay past the highest 1 dB point (+15.4 dBm at ff_cold) and took the most iterations, because the switch's junctions conduct there.
+- In the function deck the off switch set the step. Its 22 fingers use the kit's non-quasi-static RF model, whose internal charges sit near 1e-19 at tt but near 1.5e-14 at ss_hot, within the default charge tolerance of 1e-14. At ss_hot the step fell to 0.064 ps through the whole gain-mode stretch, burst or not, against 1.5 ps at tt. After every change to bypass the same charges held the step near 0.035 ps for about 10 ns while the switch turned on, which was the largest cost at tt and ss_cold. A trial netlist with the RF model taken off the switch stepped normally again, and taking it off the clamps changed little.
+- The power deck simulated 40 us with the step held to 10 ns, although every figure it averages is settled within 0.5 us in gain mode and within 2 us of the change to bypass. About a third of its steps were in the 5 ns change itself, with backward Euler at the default truncation tolerance.
+- The modes deck spent about 70% of its time points on the 2 ns step held through 40 us of quiet run. The three mode edges and the two rail ramps took most of the rest, and after each 1 ns edge the truncation error held the step near 1 ps for about 5 ns.
+
+The cut decks keep the circuit, the corners, the samples and every measurement window's purpose:
+
+- p1db_gain runs five levels (-40, -13, -11, -9 and -7 dBm) and p1db_bypass six (-10, +6, +10, +13, +15 and +17 dBm), each its own 20 ns transient from the operating point, measured over 10 to 20 ns as before. The levels from -13 to -9 dBm and from +10 to +17 dBm bracket the 1 dB point at every corner, and the -7 dBm level leaves room above the highest gain-mode point (-9.8 dBm at ff_cold), which the -9 dBm level passed by only 0.26 dB. The bypass deck keeps the +6 dBm level, which sets q1_vbe_reverse_v.
+- Both P1dB decks take trapezoidal steps of at most 4 ps from a first step of 0.1 ps, with the truncation error allowed 60 times over (trtol). At 4 ps gear's damping of the matches took 0.25 dB off the small-signal gain, while trapezoidal steps agree with gear's at 2 ps within 0.03 dB, and trtol of 60 moved no level's gain by over 0.003 dB from 20. From +13 dBm the bypass step is held to 3 ps, because at 4 ps the off Q2 stalled the step at ss_cold, and a first step of 0.4 ps stalled there too.
+- function sets chgtol to 1e-13, which steps the bypass burst at about 2.3 ps (at most 4.8 ps). A chgtol of 1e-12 steps it at up to 19 ps, coarser than the measurement accepts, and a chgtol changed between ``stop`` and ``resume`` has no effect on a running transient. Both bursts settle within 0.5 ns, so the gain burst runs from 1 to 3 ns (measured over 1.5 to 3 ns). The change to bypass is at 3 ns, and the bypass burst starts 3 us after it (measured over 3.001 to 3.003 us). The bypass gain follows the switch's source and drain bias, and bursts at several delays after the change at ss_cold read 0.025 dB below the 5 us figure after 1 us and 0.002 dB below it after 3 us.
+- power starts from the gain-mode operating point, averages gain mode over 1 to 2 us, changes to bypass at 2 us and averages bypass over 5 to 6 us. At tt the bypass power reads 7.871 uW from 1.0 to 1.5 us after the change, 7.823 uW at 2 us and 7.825 uW from 15 to 20 us after it. A trtol of 70 passes the change in a third of the steps.
+- modes changes to bypass at 1.5 us and back at 3 us, and ends 2 us later, as the measurement needs. It powers up in bypass for 1 us, since all activity in that run is over by 0.2 us. The step may grow to 10 ns, and trtol is 35, because at 50 the run stopped just after the edge into gain mode at ss_hot. tstep stays at 2 ns: the first step follows from it, and after a longer first step ngspice chose a pivot order that doubled the factor time. Idle corners on the mode source hold the step near 1 ns across the release of the mirror (see the modes note under the bench traps).
+
+Side by side on one machine, today's decks (run folder of ``signoff sim -j 6 --out build/signoff/baseline signoff/bypass_lna.toml p1db_bypass p1db_gain function modes power --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`` on a tree of 978f75f whose decks print the counts) against the cut ones (``signoff sim signoff/bypass_lna.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2`` or ``-j 3`` of each deck), both with lna_core extracted. The costliest corner of each bench is the one whose run of today's deck took the longest. Analysis times were taken while other runs shared the machine, so the counts are the measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Time points, old / new
+     - Iterations, old / new
+     - Analysis time (s), old / new
+   * - p1db_gain, tt
+     - 135,883 / 29,120 (0.21)
+     - 409,290 / 102,627 (0.25)
+     - 552 / 141 (0.26)
+   * - p1db_gain, ff_hot
+     - 147,258 / 28,157 (0.19)
+     - 444,316 / 99,450 (0.22)
+     - 609 / 133 (0.22)
+   * - p1db_bypass, tt
+     - 126,980 / 35,265 (0.28)
+     - 441,141 / 126,088 (0.29)
+     - 616 / 170 (0.28)
+   * - p1db_bypass, ss_cold
+     - 135,666 / 35,265 (0.26)
+     - 504,332 / 131,554 (0.26)
+     - 676 / 191 (0.28)
+   * - function, tt
+     - 36,020 / 6,993 (0.19)
+     - 81,955 / 17,567 (0.21)
+     - 110 / 23 (0.21)
+   * - function, ss_hot
+     - 238,215 / 14,923 (0.06)
+     - 483,418 / 37,413 (0.08)
+     - 644 / 53 (0.08)
+   * - power, tt
+     - 8,207 / 1,713 (0.21)
+     - 20,349 / 4,705 (0.23)
+     - 54 / 15 (0.27)
+   * - power, ff_cold
+     - 9,057 / 1,992 (0.22)
+     - 22,815 / 5,558 (0.24)
+     - 62 / 15 (0.23)
+   * - modes, tt
+     - 32,466 / 7,602 (0.23)
+     - 78,987 / 22,334 (0.28)
+     - 97 / 29 (0.29)
+   * - modes, ff_cold
+     - 38,456 / 8,756 (0.23)
+     - 94,528 / 25,628 (0.27)
+     - 121 / 35 (0.29)
+
+The costliest single run was p1db_bypass at ss_cold (676 s) and is now p1db_bypass at ss_hot (196 s), 0.29 of it.
+
+The figures of the cut decks against the clean-clone CI run of 978f75f, from the same runs on the extracted core (the baseline run gave the CI figures to the last printed digit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - gain_p1db (dBm), old / new
+     - -10.525 / -10.602
+     - -10.127 / -10.212
+     - -11.705 / -11.816
+     - -9.781 / -9.835
+     - -10.758 / -10.825
+   * - bypass_p1db (dBm), old / new
+     - 13.645 / 13.636
+     - 11.287 / 11.263
+     - 11.666 / 11.659
+     - 15.361 / 15.346
+     - 14.215 / 14.203
+   * - function_gain (dB), old / new
+     - 14.456 / 14.454
+     - 14.593 / 14.588
+     - 13.558 / 13.557
+     - 14.888 / 14.889
+     - 14.026 / 14.027
+   * - function_bypass (dB), old / new
+     - -4.867 / -4.878
+     - -4.840 / -4.854
+     - -6.534 / -6.550
+     - -3.598 / -3.604
+     - -4.767 / -4.776
+   * - startup_gain (us), old / new
+     - 0.516 / 0.513
+     - 0.738 / 0.744
+     - 0.618 / 0.615
+     - 0.413 / 0.411
+     - 0.356 / 0.354
+   * - settle_gain (us), old / new
+     - 0.465 / 0.464
+     - 0.687 / 0.694
+     - 0.567 / 0.565
+     - 0.363 / 0.362
+     - 0.306 / 0.306
+   * - vce_max (V), old / new
+     - 1.276 / 1.276
+     - 1.337 / 1.336
+     - 1.255 / 1.255
+     - 1.325 / 1.311
+     - 1.417 / 1.417
+
+The gain-mode power, Q1 and Q2 VCE and VBC and idle current are the same to the printed digits at every corner, the bypass power moves by at most 0.03%, and power_mismatch is 20.187 mW at sample 20 in both. The gain-mode P1dB reads 0.05 to 0.11 dB lower with the trapezoidal steps, and function_bypass 0.006 to 0.017 dB lower with the coarser bypass steps, both inside the tolerances of 0.2 and 0.05 dB. One figure moves by more than its 0.01 V tolerance: vce_max at ff_cold falls from 1.325 to 1.311 V. The 1.325 V of the old deck came from a near-stall at the release of the mirror after the return to gain mode (1,748 time points within 1 ns of 20.284 us, with the cascode current swinging to -0.38 mA), which is no circuit behaviour. The new figure is the peak at the bypass edge, which the old run also shows at 1.311 V.
+
 Bench traps
 -----------
 
 - The kit's xschem rc file sources the rules of the kit named by the PDK variable, which names another kit in this shell. The netlists came out with every project symbol missing. The Makefile sets PDK=ihp-sg13g2 for xschem and fails on a netlist with a missing symbol.
 - ``wrs2p`` writes no file without an Rbase vector and ngspice still exits 0. The S-parameter decks set ``.csparam Rbase=50``.
 - In the function bench the simulator stepped over the 10 GHz bursts with steps of 5.7 ps (17 a cycle) and, after the long quiet stretch, of 5 ns. The deck sets ``trtol=1`` and places idle breakpoints just before the second burst. The gain-mode figure then agrees with the small-signal S21 at 10 GHz within 0.1 dB.
-- The bypass P1dB lies above +15 dBm at tt, so the first set of levels (up to +15 dBm) never reached the 1 dB point and the measurement failed. The levels were raised to run to +23 dBm. On the drawn core the run at ss_hot then stalled on its time step at +23 dBm, with 3.7 V of reverse VBE on the off Q1, and the drawn core's bypass P1dB is at most 15.4 dBm (ff_cold). The levels now stop at +21 dBm, which is still 5.6 dB past the highest 1 dB point, and the measurement fails if a level set never reaches it.
-- With the RF model on the hv NMOS (rfmode=1), the modes bench stopped with "timestep too small" in the edge into gain mode at tt and ff_cold, and at the cold crossings once the reference had four units. The node named in the message changed from run to run, but a probe of the stalled run showed every HBT idling within a few mV of zero bias, which is where the kit notes that self-heating stalls. Holding the step at 2 ns, turning the RF model off on M_PD, taking self-heating off the reference units, a 200 kohm bleed on vb, gmin up to 1e-8 and trapezoidal integration each passed some corners and failed others. On the schematic, 1 Gohm on every node (rshunt) with a charge tolerance (chgtol) of 1e-16 passed every corner and crossing. On the drawn core, whose RF transistors are simulated finger by finger with their non-quasi-static model, that tolerance held ngspice to tiny steps for over 15 minutes a run, and the default one took as long. A chgtol of 1e-13 passed tt and ff_cold on the drawn core but not ff_hot. The deck now sets rshunt to 1 Gohm and limits the integration to first order (maxord=1, backward Euler), which passed all five corners on the drawn core in 150 to 220 s, with the same settling times and largest VCE as the schematic within 0.01 us and 0.01 V at ff_hot. A chgtol of 1e-12 set for every bench cut a P1dB run on the drawn core from about 18 to 10 minutes and moved its gain by under 0.005 dB at three levels, but the function bench then stepped its bypass window at 8 ps, coarser than its measurement accepts. The loose tolerance is therefore set only in the decks whose step is held short or whose figures are averages: the two P1dB decks (2 ps steps), modes and power. The bypass P1dB deck and the power deck also stalled on the idle HBTs (at ss_hot and at the ss_bcs_cold crossing), so they set rshunt to 1 Gohm too, and power takes first-order steps like modes. The 1 Gohm shunts draw well under 1 uW from the rails, which the bypass power figure includes.
+- The bypass P1dB lies above +15 dBm at tt, so the first set of levels (up to +15 dBm) never reached the 1 dB point and the measurement failed. The levels were raised to run to +23 dBm. On the drawn core the run at ss_hot then stalled on its time step at +23 dBm, with 3.7 V of reverse VBE on the off Q1, and the drawn core's bypass P1dB is at most 15.4 dBm (ff_cold). The levels then stopped at +21 dBm, 5.6 dB past the highest 1 dB point, and they now stop at +17 dBm (see the cost note below). The measurement fails if a level set never reaches the point.
+- With the RF model on the hv NMOS (rfmode=1), the modes bench stopped with "timestep too small" in the edge into gain mode at tt and ff_cold, and at the cold crossings once the reference had four units. The node named in the message changed from run to run, but a probe of the stalled run showed every HBT idling within a few mV of zero bias, which is where the kit notes that self-heating stalls. Holding the step at 2 ns, turning the RF model off on M_PD, taking self-heating off the reference units, a 200 kohm bleed on vb, gmin up to 1e-8 and trapezoidal integration each passed some corners and failed others. On the schematic, 1 Gohm on every node (rshunt) with a charge tolerance (chgtol) of 1e-16 passed every corner and crossing. On the drawn core, whose RF transistors are simulated finger by finger with their non-quasi-static model, that tolerance held ngspice to tiny steps for over 15 minutes a run, and the default one took as long. A chgtol of 1e-13 passed tt and ff_cold on the drawn core but not ff_hot. The deck now sets rshunt to 1 Gohm and limits the integration to first order (maxord=1, backward Euler), which passed all five corners on the drawn core in 150 to 220 s, with the same settling times and largest VCE as the schematic within 0.01 us and 0.01 V at ff_hot. A chgtol of 1e-12 set for every bench cut a P1dB run on the drawn core from about 18 to 10 minutes and moved its gain by under 0.005 dB at three levels, but the function bench then stepped its bypass window at 8 ps, coarser than its measurement accepts. The loose tolerance is therefore set only in the decks whose step is held short or whose figures are averages: the two P1dB decks (then at 2 ps steps), modes and power. The bypass P1dB deck and the power deck also stalled on the idle HBTs (at ss_hot and at the ss_bcs_cold crossing), so they set rshunt to 1 Gohm too, and power takes first-order steps like modes. The 1 Gohm shunts draw well under 1 uW from the rails, which the bypass power figure includes.
 - ``make records`` reads the model cards and kit headers from the run folders of ``signoff sim signoff/bypass_lna.toml model``, and every ``signoff sim`` of that bench empties them first. A records run during which the model bench was run again by hand failed on a deck whose card had gone (ss_cold). Let a records run finish before running the model bench again.
+- The ss_bcs_hot crossing stopped the modes run with "timestep too small" at vb, 0.24 us after the return to gain mode. At that moment bias_en was rising through 0.43 V and M_EN was about to connect iref to vb, while the HBTs idled near zero bias and gain_en_b held M_CB, M_CC and M_PD off. The step into the bias_en edge failed to converge and was cut about 700-fold. In that one short step the internal body and non-quasi-static nodes of the off RF NMOS on base and vb (the 16 fingers of M_CB and the two end fingers of M_PD) jumped from 0 to about 0.2 V, and from there the run ran away. The same jump stops tt at its start-up release once the step there is a few ns long. gmin, reltol, itl4, pivrel, chgtol, KLU and removing rshunt each passed some runs and failed others. The deck now puts idle corners 2 ns apart on the mode source from 0.25 to 0.7 us after power-up and from 0.2 to 0.65 us after the return to gain mode, which spans the release at all five corners and six crossings and holds the step near 1 ns there. Corners 4 ns apart still failed at ss_bcs_cold. With the RF model taken off M_CB alone, the old 30 us deck ran through at ss_bcs_hot, with the same settling times within 0.002 us and the same largest VCE, so the stall comes from the RF model in its off state. Taking rfmode off M_CB and M_PD is a circuit change, which costs gain-mode S21 on the base (the kit note gives about 0.25 dB for the switch and clamps), and was not made.
