@@ -252,7 +252,7 @@ The transient benches were the whole cost of a sign-off. The clean-clone CI run 
 
 Where the work went in the decks of 978f75f, from their counts and waveforms:
 
-- The P1dB decks ran ten (gain) and nine (bypass) transients of 20 ns at a step held to 2 ps, so each level took at least 10,000 time points. The levels below the two that bracket the 1 dB point, other than the lowest, set no figure. The bypass levels above +17 dBm lay past the highest 1 dB point (+15.4 dBm at ff_cold) and took the most iterations, because the switch's junctions conduct there.
+- The P1dB decks ran ten (gain) and nine (bypass) transients of 20 ns at a step held to 2 ps, so each level took at least 10,000 time points. The levels below the two that bracket the 1 dB point, other than the lowest, set no figure. The bypass levels above +17 dBm lay past the highest 1 dB point (+15.4 dBm at ff_cold), and in the slower CI run the +19 and +21 dBm levels took 12 of the 27 minutes at ss_cold.
 - In the function deck the off switch set the step. Its 22 fingers use the kit's non-quasi-static RF model, whose internal charges sit near 1e-19 at tt but near 1.5e-14 at ss_hot, within the default charge tolerance of 1e-14. At ss_hot the step fell to 0.064 ps through the whole gain-mode stretch, burst or not, against 1.5 ps at tt. After every change to bypass the same charges held the step near 0.035 ps for about 10 ns while the switch turned on, which was the largest cost at tt and ss_cold. A trial netlist with the RF model taken off the switch stepped normally again, and taking it off the clamps changed little.
 - The power deck simulated 40 us with the step held to 10 ns, although every figure it averages is settled within 0.5 us in gain mode and within 2 us of the change to bypass. About a third of its steps were in the 5 ns change itself, with backward Euler at the default truncation tolerance.
 - The modes deck spent about 70% of its time points on the 2 ns step held through 40 us of quiet run. The three mode edges and the two rail ramps took most of the rest, and after each 1 ns edge the truncation error held the step near 1 ps for about 5 ns.
