@@ -252,7 +252,7 @@ The transient benches were the whole cost of a sign-off. The clean-clone CI run 
 
 Where the work went in the decks of 978f75f, from their counts and waveforms:
 
-- The P1dB decks ran ten (gain) and nine (bypass) transients of 20 ns at a step held to 2 ps, so each level took at least 10,000 time points. The levels below the two that bracket the 1 dB point, other than the lowest, set no figure. The bypass levels above +17 dBm lay past the highest 1 dB point (+15.4 dBm at ff_cold), and in the slower CI run the +19 and +21 dBm levels took 12 of the 27 minutes at ss_cold.
+- The P1dB decks ran ten (gain) and nine (bypass) transients of 20 ns at a step held to 2 ps, so each level took at least 10,000 time points. The driven levels took up to 20,900 at tt, because the truncation error held the step near 0.4 ps over part of each cycle. The levels below the two that bracket the 1 dB point, other than the lowest, set no figure. The bypass levels above +17 dBm lay past the highest 1 dB point (+15.4 dBm at ff_cold), and in the slower CI run the +19 and +21 dBm levels took 12 of the 27 minutes at ss_cold.
 - In the function deck the off switch set the step. Its 22 fingers use the kit's non-quasi-static RF model, whose internal charges sit near 1e-19 at tt but near 1.5e-14 at ss_hot, within the default charge tolerance of 1e-14. At ss_hot the step fell to 0.064 ps through the whole gain-mode stretch, burst or not, against 1.5 ps at tt. After every change to bypass the same charges held the step near 0.035 ps for about 10 ns while the switch turned on, which was the largest cost at tt and ss_cold. A trial netlist with the RF model taken off the switch stepped normally again, and taking it off the clamps changed little.
 - The power deck simulated 40 us with the step held to 10 ns, although every figure it averages is settled within 0.5 us in gain mode and within 2 us of the change to bypass. About a third of its steps were in the 5 ns change itself, with backward Euler at the default truncation tolerance.
 - The modes deck spent about 70% of its time points on the 2 ns step held through 40 us of quiet run. The three mode edges and the two rail ramps took most of the rest, and after each 1 ns edge the truncation error held the step near 1 ps for about 5 ns.
@@ -371,7 +371,7 @@ The figures of the cut decks against the clean-clone CI run of 978f75f, from the
      - 1.325 / 1.311
      - 1.417 / 1.417
 
-The gain-mode power, Q1 and Q2 VCE and VBC and idle current are the same to the printed digits at every corner, the bypass power moves by at most 0.03%, and power_mismatch is 20.187 mW at sample 20 in both. The gain-mode P1dB reads 0.05 to 0.11 dB lower with the trapezoidal steps, and function_bypass 0.006 to 0.017 dB lower with the coarser bypass steps, both inside the tolerances of 0.2 and 0.05 dB. One figure moves by more than its 0.01 V tolerance: vce_max at ff_cold falls from 1.325 to 1.311 V. The 1.325 V of the old deck came from a near-stall at the release of the mirror after the return to gain mode (1,748 time points within 1 ns of 20.284 us, with the cascode current swinging to -0.38 mA), which is no circuit behaviour. The new figure is the peak at the bypass edge, which the old run also shows at 1.311 V.
+The gain-mode power, Q1 and Q2 VCE and VBC and idle current are the same to the printed digits at every corner, the bypass power moves by at most 0.03%, and power_mismatch is 20.187 mW at sample 20 in both. The gain-mode P1dB reads 0.05 to 0.11 dB lower with the trapezoidal steps, because the small-signal gain rose 0.03 dB once gear's damping at 2 ps was gone and the input power measured from 4 ps steps reads about 0.035 dB lower, and function_bypass 0.006 to 0.017 dB lower with the coarser bypass steps, both inside the tolerances of 0.2 and 0.05 dB. One figure moves by more than its 0.01 V tolerance: vce_max at ff_cold falls from 1.325 to 1.311 V. The 1.325 V of the old deck came from a near-stall at the release of the mirror after the return to gain mode (1,748 time points within 1 ns of 20.284 us, with the cascode current swinging to -0.38 mA), which is no circuit behaviour. The new figure is the peak at the bypass edge, which the old run also shows at 1.311 V.
 
 Bench traps
 -----------
