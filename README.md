@@ -62,7 +62,7 @@ The mode-change, whole-circuit and bypass P1dB rows use the solver options of th
 
 The rows that miss, and why, are in `signoff/pending` and doc/design_notes.rst.
 
-In bypass, keep the input at or below +15 dBm. Above that the off Q1's reverse base-emitter voltage nears and then passes 1.0 V (0.64 V at +15 dBm, 1.17 V at +17 dBm and 2.18 V at +19 dBm at ss_hot on the drawn core, from the p1db_bypass log of the same CI run). doc/design_notes.rst gives the figures.
+In bypass, keep the input at or below +15 dBm. Above that the off Q1's reverse base-emitter voltage nears and then passes 1.0 V (0.64 V at +15 dBm, 1.17 V at +17 dBm and 2.18 V at +19 dBm at ss_hot on the drawn core, from the p1db_bypass log of the same CI run). doc/design_notes.rst gives the figures. The bypass P1dB deck now stops at +17 dBm, the level that brackets the highest 1 dB point, so later runs give the reverse VBE up to that level.
 
 ## Using it
 
