@@ -34,19 +34,19 @@ The core is 330 um by 261 um (86,000 um2), with about 38,000 um2 of MIM. DRC has
 
 ## Results
 
-The schematic column is from the clean-clone CI run (`make check`) of 2026-12-22, on the circuit before the matches were retuned for the drawn core: the xschem netlists with estimated wire loads, 5 pF DC blocks and the coils of that time. The drawn-core columns are from the clean-clone CI run (`.ci/run`) of commit ccc91ee on 2026-12-23, with lna_core extracted from its layout (Magic, capacitance only). "Worst" is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), or over the 20 fixed-seed mismatch samples at tt where the row says so.
+The schematic column is from the clean-clone CI run (`make check`) of 2026-12-22, on the circuit before the matches were retuned for the drawn core: the xschem netlists with estimated wire loads, 5 pF DC blocks and the coils of that time. The drawn-core columns are from the clean-clone CI run (`.ci/run`) of commit b50f28e on 2026-12-23, with lna_core extracted from its layout (Magic, capacitance only). "Worst" is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), or over the 20 fixed-seed mismatch samples at tt where the row says so.
 
 | Row | Limit | Schematic, worst | Drawn core, tt | Drawn core, worst | Status |
 |---|---|---|---|---|---|
 | Gain-mode S21, least over 8.5 to 11.5 GHz | at least 12 dB | 12.52 dB (ff_hot) | 12.72 dB | 11.67 dB (ff_hot) | missed on the drawn core, pending |
 | Gain-mode S11, greatest over the band | at most -8 dB | -8.76 dB (ff_cold) | -9.88 dB | -8.15 dB (ss_hot) | met |
 | Noise figure at 10 GHz, 290 K source | at most 4 dB | 3.21 dB (ss_hot) | 2.54 dB | 3.11 dB (ss_hot) | met |
-| Gain-mode input P1dB at 10 GHz | at least -18 dBm | -12.15 dBm (ss_hot) | -10.53 dBm | -11.70 dBm (ss_hot) | met |
+| Gain-mode input P1dB at 10 GHz | at least -18 dBm | -12.15 dBm (ss_hot) | -10.60 dBm | -11.82 dBm (ss_hot) | met |
 | Bypass S21 (loss), least over the band | at least -6 dB | -6.97 dB (ss_hot) | -5.36 dB | -7.14 dB (ss_hot) | missed at ss_hot, pending |
 | Bypass S11, greatest over the band | at most -7 dB | -8.27 dB (ss_hot) | -7.27 dB | -7.07 dB (ss_hot) | met |
-| Bypass input P1dB at 10 GHz | at least 3 dBm (stretch 6) | 12.91 dBm (ss_cold) | 13.64 dBm | 11.29 dBm (ss_cold) | met, stretch met |
+| Bypass input P1dB at 10 GHz | at least 3 dBm (stretch 6) | 12.91 dBm (ss_cold) | 13.64 dBm | 11.26 dBm (ss_cold) | met, stretch met |
 | Gain-mode power, both rails and iref | at most 22 mW | 19.90 mW (tt) | 19.73 mW |  | met |
-| Bypass power | at most 20 uW | 7.20 uW (tt) | 7.82 uW |  | met |
+| Bypass power | at most 20 uW | 7.20 uW (tt) | 7.83 uW |  | met |
 | Rollett K, least over 1 to 30 GHz | at least 1 | 1.099 (ff_cold) | 1.346 | 1.110 (ff_cold) | met |
 | abs(S11 S22 - S12 S21), greatest over 1 to 30 GHz | at most 1 | 0.980 (ss_cold) | 0.977 | 0.982 (ss_cold) | met |
 | Gain-mode S21 over 20 mismatch samples | at least 12 dB | 13.45 dB (sample 6) |  | 12.66 dB (sample 14) | met |
@@ -58,11 +58,11 @@ The schematic column is from the clean-clone CI run (`make check`) of 2026-12-22
 | Model against transistors, S21 at 10 GHz, bypass | at most 1 dB |  | 0.18 dB | 0.21 dB (ss_hot) | met |
 | Model's own gain-mode S21 at 10 GHz (own row) | at least 12 dB |  | 14.59 dB | 13.39 dB (ss_hot) | met |
 
-The mode-change, whole-circuit and bypass P1dB rows use the solver options of the bench-trap note in doc/design_notes.rst, and the bypass P1dB levels stop at +21 dBm. The bypass power includes about 0.6 uW drawn by the 1 Gohm shunts that the power deck sets. The model rows compare the Verilog-A model, fitted at each corner from block simulations, with the whole circuit on transistors (extracted core) at 10 GHz. The model's own figures and how far it departs from the transistors away from 10 GHz are in doc/datasheet.rst and doc/records.rst.
+The mode-change, whole-circuit and bypass P1dB rows use the solver options of the bench-trap note in doc/design_notes.rst, with the steps and levels of the cost note there, and the bypass P1dB levels stop at +17 dBm. The bypass power includes about 0.6 uW drawn by the 1 Gohm shunts that the power deck sets. The model rows compare the Verilog-A model, fitted at each corner from block simulations, with the whole circuit on transistors (extracted core) at 10 GHz. The model's own figures and how far it departs from the transistors away from 10 GHz are in doc/datasheet.rst and doc/records.rst.
 
 The rows that miss, and why, are in `signoff/pending` and doc/design_notes.rst.
 
-In bypass, keep the input at or below +15 dBm. Above that the off Q1's reverse base-emitter voltage nears and then passes 1.0 V (0.64 V at +15 dBm, 1.17 V at +17 dBm and 2.18 V at +19 dBm at ss_hot on the drawn core, from the p1db_bypass log of the same CI run). doc/design_notes.rst gives the figures. The bypass P1dB deck now stops at +17 dBm, the level that brackets the highest 1 dB point, so later runs give the reverse VBE up to that level.
+In bypass, keep the input at or below +15 dBm. Above that the off Q1's reverse base-emitter voltage passes 1.0 V (0.64 V at +15 dBm and 1.22 V at +17 dBm at ss_hot on the drawn core, from the p1db_bypass log of the same CI run, whose levels stop at +17 dBm). The CI run of ccc91ee, whose levels ran to +21 dBm, gave 2.18 V at +19 dBm. doc/design_notes.rst gives the figures.
 
 ## Using it
 
