@@ -185,14 +185,14 @@ The crossings find four misses beyond the open gain row. Each is a row of signof
 
 - K falls to 0.879 at ff_wcs_cold, where fast transistors at -40 C meet the slow corner's higher R_O and R_F, so the cascode has its most gain and least loading. The drawn core is not unconditionally stable there. A scratch run with R_O cut to 360 ohm raised K only to 0.99 there and pushed gain-mode S11 past -8 dB at the corners, so no mend was found in this pass.
 - At ss_bcs_hot the bypass S11 is -6.92 dB against -7 and the bypass S21 -6.26 dB against -6. Q1 runs at 5.42 mA there, because the low R_EB lowers the mirror's emitter drop while the VBE difference of the mirror note stays, and the fast capacitors move both matches up.
-- The power run at ss_bcs_cold and the modes run at ss_bcs_hot stopped on their time step. The power run passed once its deck had 1 Gohm shunts and first-order steps, and the table gives that run's Q1 VBC. The modes run at ss_bcs_hot stopped 0.24 us after the change to gain mode, at the release of the mirror. The modes note under the bench traps gives the cause and the fix, and the crossing's modes rows are entries of their own (startup_gain_ss_bcs_hot and the like).
+- The power run at ss_bcs_cold and the modes run at ss_bcs_hot stopped on their time step. The power run passed once its deck had 1 Gohm shunts and first-order steps, and the table gives that run's Q1 VBC. The modes run at ss_bcs_hot stopped 0.24 us after the change to gain mode, at the release of the mirror. The modes note under the bench traps gives the cause and the fix, and the crossing's modes rows are entries of their own (startup_gain_ss_bcs_hot and the like). With the cut modes deck, the clean-clone CI run of b50f28e gives power-up in 0.36 us and a largest VCE of 1.22 V at ss_bcs_hot.
 
 Power rises to 27.0 mW at ff_wcs_cold, where Q1 runs at 10.3 mA. The specification holds power at the typical corner only, so this is no miss, but you should allow for it in the supply budget.
 
 Reverse VBE of Q1 above the bypass P1dB
 ---------------------------------------
 
-The bypass P1dB bench runs to +23 dBm to reach the 1 dB point. Its log gives the largest reverse base-emitter voltage of the off Q1 at each level (``signoff run`` of ``make check`` on the first cut, schematic): 0.13 V at +6 dBm at tt and 0.19 V at ss_hot, but 1.03 V at +17 dBm at ss_hot, 1.87 V at +21 dBm at tt and 1.18 V at +23 dBm at ff_cold, past the 1.0 V BVEBO of the review's case R2. The base clamp's on-resistance (23 ohm at ss_hot) leaves part of the rf_in swing on the base through C_in, and that swing grows once the switch compresses. The printed figure q1_vbe_reverse_v is kept over the levels up to +6 dBm, the largest signal the specification names for bypass, and the higher levels serve only to find the 1 dB point. Not fixed: the datasheet must give an absolute maximum input in bypass of +15 dBm, and that item is on the pending list with the datasheet. With the retuned matches of the gain note, ``make check`` gives 0.64 V at +15 dBm, 0.91 V at +17 dBm and 1.87 V at +19 dBm at ss_hot, so the limit stands.
+The bypass P1dB bench of the first cut ran to +23 dBm to reach the 1 dB point. Its log gives the largest reverse base-emitter voltage of the off Q1 at each level (``signoff run`` of ``make check`` on the first cut, schematic): 0.13 V at +6 dBm at tt and 0.19 V at ss_hot, but 1.03 V at +17 dBm at ss_hot, 1.87 V at +21 dBm at tt and 1.18 V at +23 dBm at ff_cold, past the 1.0 V BVEBO of the review's case R2. The base clamp's on-resistance (23 ohm at ss_hot) leaves part of the rf_in swing on the base through C_in, and that swing grows once the switch compresses. The printed figure q1_vbe_reverse_v is kept over the levels up to +6 dBm, the largest signal the specification names for bypass, and the higher levels serve only to find the 1 dB point. Not fixed: the datasheet must give an absolute maximum input in bypass of +15 dBm, and that item is on the pending list with the datasheet. With the retuned matches of the gain note, ``make check`` gives 0.64 V at +15 dBm, 0.91 V at +17 dBm and 1.87 V at +19 dBm at ss_hot, so the limit stands. The levels now stop at +17 dBm, where the clean-clone CI run of b50f28e gives 0.64 V at +15 dBm and 1.22 V at +17 dBm at ss_hot.
 
 Q1 collector on a change to gain mode
 -------------------------------------
