@@ -76,6 +76,17 @@ make datasheet  # plots and tables of doc/datasheet.rst from the last sign-off r
 make records  # long sweeps on the model at five corners, into doc/records.rst, outside CI
 ```
 
+On an 8-core machine of this project, in the clean-clone run of b50f28e, `.ci/run` took 10 min 10 s, of which ngspice's analyses were about 50 CPU-minutes (bypass_lna 44, crossings 6, lna_core under 1). `make sim` took 2 min 53 s, since it ends with its slowest bench (p1db_bypass, about 3 min of analysis), and `make crossings` about 1 min. No run was made on 2 cores. Estimated from these analysis times, `.ci/run` should take about 30 minutes there, and about twice that on a machine as slow as the one whose CI run of 978f75f took 374 CPU-minutes.
+
+| Bench | Runs in a sign-off | Analysis time, summed (s) | Longest run (s) |
+|---|---|---|---|
+| p1db_bypass | 5 | 1034 | 213 (ss_hot) |
+| p1db_gain | 5 | 795 | 180 (ff_cold) |
+| power | 25 and 6 crossings | 395 and 99 | 21 |
+| modes | 5 and 6 crossings | 171 and 229 | 46 (ss_bcs_cold) |
+| function | 5 | 198 | 57 (ss_hot) |
+| sp_gain, sp_bypass, noise | 36, 11, 5 | 60 | 2 |
+
 `make check` draws lna_core (`make layout`, GDS into build/layout) and runs `signoff run` on signoff/lna_core.toml (DRC, LVS and extraction of the drawn core, and its gain with its coils) and on signoff/bypass_lna.toml, which simulates every bench at the five corners of process, supply and temperature, with a fixed-seed mismatch run where matching matters, and holds each figure to the specification. It then runs signoff/crossings.toml, whose corners are the six crossings of the specification's ranges that the five corners leave out (slow and cold at the high supply, fast and hot at the low supply, and slow or fast transistors against fast or slow passives, each cold and hot). It runs only the short benches (sp_gain, sp_bypass, power and modes) and holds the specification's gain, S11, stability, bypass and headroom limits. No locked file bears its name, so its limits are the project's own, as signoff notes. A row that misses at a crossing has a row of its own for that crossing, so a new miss at any other crossing fails CI. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints.
 
 ## Files
