@@ -143,6 +143,7 @@ foreach level {' '.join(map(str, levels))}
   wrdata model_{mode}_level_{{$level}}.dat v(src) v(rf_out)
   destroy tran1
 end
+rusage time traniter tranpoints
 .endc
 """
     fit.simulate(f"model_compression_{mode}", body, corner.folder, corner.header)

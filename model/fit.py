@@ -499,6 +499,7 @@ foreach level {' '.join(f'{level:g}' for level in VBE_LEVELS)}
   wrdata {name}_{{$level}}.dat i(vc) v(b)
   destroy tran1
 end
+rusage time traniter tranpoints
 .endc
 """
     simulate(name, body, corner.folder, corner.header)

@@ -178,7 +178,7 @@ class Run:
         return "\n".join([f"* {title}", f".include {self.header}", *device,
                           "vvdd vdd 0 {vdd}", "vv12 v12 0 {v12}", "vref_rail ref_rail 0 {vdd}",
                           f"vmode mode_src 0 dc {MODE_LEVEL[mode]}", ports, options,
-                          ".control", "set wr_singlescale", "set wr_vecnames", control, "rusage",
+                          ".control", "set wr_singlescale", "set wr_vecnames", control, "rusage time traniter tranpoints",
                           ".endc", ".end", ""])
 
     def sp(self, mode):
