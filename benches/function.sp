@@ -3,8 +3,8 @@
 .include benches/fixture.spice
 
 * rails, and a change to bypass at 3 ns
-* The bypass gain follows the switch's source and drain bias, which settles to within
-* 0.002 dB 3 us after the change. The idle corners at 2.999 and 3.000 us are
+* The bypass gain follows the switch's source and drain bias. At ss_cold a burst 3 us
+* after the change read 0.002 dB below one 5 us after it. The idle corners at 2.999 and 3.000 us are
 * breakpoints that make the simulator take short steps again before the second burst.
 vvdd vdd 0 {vdd}
 vv12 v12 0 {v12}
