@@ -24,6 +24,8 @@ rload rf_out 0 50
 .option trtol=70
 
 .control
+save v(vdd) v(v12) v(iref) i(vvdd) i(vv12) i(vmeas_iref) @r.xdut.xcoils.xle.r1[i]
+save xdut.mid xdut.e1 xdut.base xdut.coll xdut.cb2
 tran 10n 6u 0 10n
 
 * average the rail currents over the last microsecond of each mode
@@ -45,6 +47,15 @@ meas tran q1_vce_v avg q1_vce from=1u to=2u
 meas tran q1_vbc_v avg q1_vbc from=1u to=2u
 meas tran q2_vce_v avg q2_vce from=1u to=2u
 meas tran q2_vbc_v avg q2_vbc from=1u to=2u
+
+* Q1's current against the delivered reference, and the pin's voltage
+meas tran q1_gain avg @r.xdut.xcoils.xle.r1[i] from=1u to=2u
+meas tran iref_v avg v(iref) from=1u to=2u
+let q1_ma = q1_gain * 1e3
+let iref_ma = ref_gain * 1e3
+let bias_ratio = q1_gain / ref_gain
+let iref_headroom_v = vdd_v - iref_v
+print q1_ma iref_ma bias_ratio iref_v iref_headroom_v
 
 * power from both rails and the reference current
 let gain_mw = (-vdd_gain * vdd_v - v12_gain * v12_v + ref_gain * vdd_v) * 1e3
