@@ -8,7 +8,7 @@ set size(c_e)       {cmim w=58u l=58u}
 set size(c_vcc)     {cmim w=58u l=58u}
 set size(c_vb)      {cmim w=58u l=58u}
 set size(c_b2)      {cmim w=58u l=58u}
-set size(c_b2b)     {cmim w=25.8u l=25.8u}
+set size(c_b2b)     {cmim w=19.2u l=19.2u}
 set size(c_in)      {cmim w=12.18u l=12.18u}
 set size(c_out)     {cmim w=14.4u l=14.4u}
 set size(c_f)       {cmim w=20u l=20u}
@@ -16,26 +16,26 @@ set size(m_sw)      {nmosHV w=130u l=0.45u ng=22}
 set size(m_clamp)   {nmosHV w=120u l=0.45u ng=8}
 set size(m_cb)      {nmosHV w=104u l=0.45u ng=16}
 set size(m_cc)      {nmosHV w=400u l=0.45u ng=20}
-set size(m_en)      {nmosHV w=32u l=0.45u ng=4}
+set size(m_en)      {nmosHV w=128u l=0.45u ng=16}
 set size(m_pd)      {nmosHV w=40u l=0.45u ng=8}
 set size(r_g)       {rhigh w=0.5u l=6.08u b=0}
 set size(r_div_top) {rhigh w=0.5u l=30.78u b=0}
 set size(r_div_bot) {rhigh w=0.5u l=30.78u b=0}
 set size(r_bias_d)  {rhigh w=0.5u l=2.99u b=0}
 set size(r_bias_s)  {rhigh w=0.5u l=2.99u b=0}
-set size(r_b2t)     {rhigh w=1u l=2.3u b=0}
+set size(r_b2t)     {rhigh w=1u l=1.3u b=0}
 set size(r_b2b)     {rhigh w=1u l=12u b=0}
 set size(r_bleed)   {rhigh w=1u l=7u b=0}
-set size(r_e1)      {rppd w=20u l=0.65u b=0}
+set size(r_e1)      {rppd w=20u l=2u b=0}
 set size(r_o)       {rppd w=2u l=4.0u b=0}
-set size(r_eb)      {rppd w=1u l=13.6u b=0}
+set size(r_eb)      {rppd w=2u l=2u b=0}
+set size(r_bc)      {rppd w=0.5u l=25u b=0}
 set size(r_f)       {rppd w=1u l=8.04u b=0}
 set size(npn)       {npn13G2}
 
-# Mirror units in each row of the cascode, and bias reference units
+# Units in each row of the cascode
 set units_q1 8
 set units_q2 8
-set units_qb 4
 
 set build build/layout
 set devices_gds $build/lna_devices.gds
@@ -221,8 +221,9 @@ proc npn_unit {name x y kind} {
             rect via2 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
         }
         reference {
-            # diode: base joined to collector beside the emitter
-            rect metal1 [expr {$x + 0.62}] [expr {$y - 1.26}] [expr {$x + 0.92}] [expr {$y + 1.25}]
+            # collector up to the vb stack, base down to R_BC
+            rect metal1 [expr {$x - 0.4}] [expr {$y + 1.1}] [expr {$x + 0.4}] [expr {$y + 3.8}]
+            rect metal1 [expr {$x - 0.9}] 143 [expr {$x - 0.3}] [expr {$y - 1.0}]
         }
         dummy {
             # all terminals shorted to the ring, so LVS drops it
@@ -246,24 +247,21 @@ proc npn_row {y kinds names} {
 
 puts "lna_core: placing the transistor rows"
 
-# Q1 units with the QB units in the middle, Q2 units above, a dummy at each end
+# Q1 units with QB in the middle between two dummies, Q2 units above, a
+# dummy at each end
 set half [expr {$units_q1 / 2}]
 set kinds {dummy}
 set names {DQ1_L}
 for {set i 1} {$i <= $units_q1} {incr i} {
     if {$i == $half + 1} {
-        for {set j 1} {$j <= $units_qb} {incr j} {
-            lappend kinds reference
-            lappend names QB_$j
-        }
+        lappend kinds dummy reference dummy
+        lappend names DQB_L QB DQB_R
     }
     lappend kinds unit
     lappend names Q1_$i
 }
 set q1_x [npn_row $row_q1 [concat $kinds dummy] [concat $names DQ1_R]]
-set qb_xs [lrange $q1_x [expr {$half + 1}] [expr {$half + $units_qb}]]
-set qb_first [lindex $qb_xs 0]
-set qb_last [lindex $qb_xs end]
+set qb_x [lindex $q1_x [expr {$half + 2}]]
 set vb_x $centre_x
 
 set kinds {dummy}
@@ -290,29 +288,38 @@ rect metal4 110.5 130.5 112.5 [expr {$row_q2 + 2.8}]
 rect metal3 63 [expr {$row_q1 - 0.7}] $q1_last [expr {$row_q1 + 0.7}]
 rect metal3 $q2_first [expr {$row_q2 - 0.7}] 208 [expr {$row_q2 + 0.7}]
 
-# Q1 bases, bridged over the QB units on metal3
-rect metal1 88 [expr {$row_q1 - 5.0}] [expr {$qb_first - 2.6}] [expr {$row_q1 - 4.2}]
-rect metal1 [expr {$qb_last + 2.6}] [expr {$row_q1 - 5.0}] $q1_last [expr {$row_q1 - 4.2}]
-foreach x [list [expr {$qb_first - 3.1}] [expr {$qb_last + 3.1}]] {
+# Q1 bases, bridged over QB on metal3
+rect metal1 88 [expr {$row_q1 - 5.0}] [expr {$qb_x - 2.6}] [expr {$row_q1 - 4.2}]
+rect metal1 [expr {$qb_x + 2.6}] [expr {$row_q1 - 5.0}] $q1_last [expr {$row_q1 - 4.2}]
+foreach x [list [expr {$qb_x - 3.1}] [expr {$qb_x + 3.1}]] {
     stack 1 3 [expr {$x - 0.5}] [expr {$row_q1 - 5.0}] [expr {$x + 0.5}] [expr {$row_q1 - 4.2}]
 }
-rect metal3 [expr {$qb_first - 3.6}] [expr {$row_q1 - 5.0}] [expr {$qb_last + 3.6}] [expr {$row_q1 - 4.2}]
+rect metal3 [expr {$qb_x - 3.6}] [expr {$row_q1 - 5.0}] [expr {$qb_x + 3.6}] [expr {$row_q1 - 4.2}]
 
-# Q1 collectors (mid) and Q2 bases (cb2)
-rect metal1 $q1_first [expr {$row_q1 + 4.2}] 217.5 [expr {$row_q1 + 5.0}]
+# Q1 collectors (mid), bridged over QB on metal2, and Q2 bases (cb2)
+rect metal1 $q1_first [expr {$row_q1 + 4.2}] [expr {$qb_x - 2.6}] [expr {$row_q1 + 5.0}]
+rect metal1 [expr {$qb_x + 2.6}] [expr {$row_q1 + 4.2}] 217.5 [expr {$row_q1 + 5.0}]
+foreach x [list [expr {$qb_x - 3.1}] [expr {$qb_x + 3.1}]] {
+    stack 1 2 [expr {$x - 0.5}] [expr {$row_q1 + 4.4}] [expr {$x + 0.5}] [expr {$row_q1 + 5.0}]
+}
+rect metal2 [expr {$qb_x - 3.6}] [expr {$row_q1 + 4.3}] [expr {$qb_x + 3.6}] [expr {$row_q1 + 5.1}]
 rect metal1 $q2_first [expr {$row_q2 - 5.0}] 221 [expr {$row_q2 - 4.2}]
 
 # Q2 emitters down to the Q1 collectors (mid)
 rect metal3 206 [expr {$row_q1 + 4.2}] 208 [expr {$row_q2 + 0.7}]
 stack 1 3 206 [expr {$row_q1 + 4.2}] 208 [expr {$row_q1 + 5.0}]
 
-# Reference units: vb down on metal1 to a bar, then metal3; emitters on metal2
-foreach x $qb_xs {
-    rect metal1 [expr {$x - 0.9}] 143 [expr {$x - 0.3}] [expr {$row_q1 - 1.0}]
-}
-rect metal1 [expr {$qb_first - 0.9}] 143 [expr {$qb_last - 0.3}] 144.5
-stack 1 3 [expr {$vb_x - 1.0}] 143 [expr {$vb_x}] 144.5
-rect metal3 [expr {$vb_x - 1.0}] 64.5 [expr {$vb_x}] 144.5
+# QB: collector up through a stack that fits between the vss tie and the
+# mid bridge, then down on metal4 to the vb trunk on metal3
+stack 1 4 [expr {$qb_x - 0.4}] [expr {$row_q1 + 3.02}] [expr {$qb_x + 0.4}] [expr {$row_q1 + 3.78}]
+rect metal4 [expr {$qb_x - 0.5}] 140 [expr {$qb_x + 0.5}] [expr {$row_q1 + 3.88}]
+rect via3 [expr {$qb_x - 0.5}] 140 [expr {$vb_x}] 141
+rect metal3 [expr {$vb_x - 1.0}] 64.5 [expr {$vb_x}] 141.2
+
+# QB base out on metal2 to the left, down to R_BC
+stack 1 2 [expr {$qb_x - 0.9}] 143 [expr {$qb_x - 0.3}] 143.6
+rect metal2 136.5 142.9 [expr {$qb_x - 0.2}] 143.7
+rect metal2 136.5 91.3 137.5 143.7
 
 pin e1 3 70 [expr {$row_q1 - 0.7}] 72 [expr {$row_q1 + 0.7}]
 pin mid 1 209 [expr {$row_q1 + 4.2}] 211 [expr {$row_q1 + 5.0}]
@@ -390,18 +397,45 @@ rect metal1 [expr {$vb_x - 1.0}] [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
 pin iref 2 {*}$upper
 pin bias_en 1 {*}$gate
 
-# Emitter resistors under their units: emitter on metal2 to the lower
-# contact, upper contact to the ring
-set j 0
-foreach x $qb_xs {
-    incr j
-    set x_res [expr {$x + 0.125}]
-    place r_eb R_EB_$j $x_res 111
-    lassign [res_pins r_eb $x_res 111] centre bottom top
-    rect metal2 [expr {$x + 0.35}] [expr {$bottom - 0.3}] [expr {$x + 0.9}] [expr {$row_q1 - 0.5}]
-    rect via1 [expr {$centre - 0.15}] [expr {$bottom - 0.1}] [expr {$centre + 0.15}] [expr {$bottom + 0.1}]
-    rect metal1 [expr {$centre - 0.4}] $top [expr {$centre + 0.4}] 126.6
+# R_EB: four stripes in series above M_EN, QB's emitter on metal2 to the
+# first, the last to the ring
+set pins {}
+foreach j {1 2 3 4} x {167 171 175 179} {
+    place r_eb R_EB_$j $x 113
+    lappend pins [res_pins r_eb $x 113]
 }
+lassign [lindex $pins 0] centre bottom top
+rect metal1 [expr {$centre - 0.3}] $top [expr {$centre + 0.3}] 121
+rect via1 [expr {$centre - 0.15}] 120.2 [expr {$centre + 0.15}] 120.8
+rect metal2 [expr {$qb_x + 0.35}] 120.1 [expr {$centre + 0.3}] 120.9
+rect metal2 [expr {$qb_x + 0.35}] 120.1 [expr {$qb_x + 0.9}] [expr {$row_q1 - 0.5}]
+foreach {a b side} {0 1 bottom 1 2 top 2 3 bottom} {
+    set y [lindex [lindex $pins $a] [expr {$side eq "bottom" ? 1 : 2}]]
+    rect metal1 [expr {[lindex [lindex $pins $a] 0] - 0.3}] [expr {$y - 0.15}] \
+        [expr {[lindex [lindex $pins $b] 0] + 0.3}] [expr {$y + 0.15}]
+}
+lassign [lindex $pins 3] centre bottom top
+rect metal1 [expr {$centre - 0.3}] $top [expr {$centre + 0.3}] 126.6
+
+# R_BC: six stripes in series left of the mirror, vb on metal3 to the first,
+# QB's base from the last
+set pins {}
+foreach j {1 2 3 4 5 6} x {118 121 124 127 130 133} {
+    place r_bc R_BC_$j $x 92
+    lappend pins [res_pins r_bc $x 92]
+}
+foreach {a b side} {0 1 top 1 2 bottom 2 3 top 3 4 bottom 4 5 top} {
+    set y [lindex [lindex $pins $a] [expr {$side eq "bottom" ? 1 : 2}]]
+    rect metal1 [expr {[lindex [lindex $pins $a] 0] - 0.2}] [expr {$y - 0.15}] \
+        [expr {[lindex [lindex $pins $b] 0] + 0.2}] [expr {$y + 0.15}]
+}
+lassign [lindex $pins 0] centre bottom top
+rect metal1 116.7 [expr {$bottom - 0.15}] [expr {$centre + 0.2}] [expr {$bottom + 0.15}]
+stack 1 3 116.7 91.3 117.7 92.1
+rect metal3 116.6 91.2 [expr {$vb_x}] 92.2
+lassign [lindex $pins 5] centre bottom top
+rect metal1 [expr {$centre - 0.2}] [expr {$bottom - 0.15}] 137.5 [expr {$bottom + 0.15}]
+stack 1 2 136.5 91.3 137.5 92.1
 
 # ring to the spine
 rect metal1 150 126.2 153 130

@@ -100,59 +100,14 @@ C {lab_pin.sym} 1220 -520 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {Units are separate instances so that each draws its own mismatch sample.
 1.0 mA each, 8.0 mA in all} -40 -440 0 0 0.25 0.25 {}
 T {emitter degeneration} -40 -360 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -960 -260 0 0 {name=R_E1_1 w=2u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
-N -960 -290 -960 -310 {lab=e1}
-C {lab_pin.sym} -960 -310 3 0 {name=l35_1 sig_type=std_logic lab=e1}
-N -960 -230 -960 -210 {lab=emit}
-C {lab_pin.sym} -960 -210 1 0 {name=l36_1 sig_type=std_logic lab=emit}
-C {sg13g2_pr/rppd.sym} -880 -260 0 0 {name=R_E1_2 w=2u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
-N -880 -290 -880 -310 {lab=e1}
-C {lab_pin.sym} -880 -310 3 0 {name=l35_2 sig_type=std_logic lab=e1}
-N -880 -230 -880 -210 {lab=emit}
-C {lab_pin.sym} -880 -210 1 0 {name=l36_2 sig_type=std_logic lab=emit}
-C {sg13g2_pr/rppd.sym} -800 -260 0 0 {name=R_E1_3 w=2u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
-N -800 -290 -800 -310 {lab=e1}
-C {lab_pin.sym} -800 -310 3 0 {name=l35_3 sig_type=std_logic lab=e1}
-N -800 -230 -800 -210 {lab=emit}
-C {lab_pin.sym} -800 -210 1 0 {name=l36_3 sig_type=std_logic lab=emit}
-C {sg13g2_pr/rppd.sym} -720 -260 0 0 {name=R_E1_4 w=2u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
-N -720 -290 -720 -310 {lab=e1}
-C {lab_pin.sym} -720 -310 3 0 {name=l35_4 sig_type=std_logic lab=e1}
-N -720 -230 -720 -210 {lab=emit}
-C {lab_pin.sym} -720 -210 1 0 {name=l36_4 sig_type=std_logic lab=emit}
-C {sg13g2_pr/rppd.sym} -640 -260 0 0 {name=R_E1_5 w=2u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
-N -640 -290 -640 -310 {lab=e1}
-C {lab_pin.sym} -640 -310 3 0 {name=l35_5 sig_type=std_logic lab=e1}
-N -640 -230 -640 -210 {lab=emit}
-C {lab_pin.sym} -640 -210 1 0 {name=l36_5 sig_type=std_logic lab=emit}
-C {sg13g2_pr/rppd.sym} -560 -260 0 0 {name=R_E1_6 w=2u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
-N -560 -290 -560 -310 {lab=e1}
-C {lab_pin.sym} -560 -310 3 0 {name=l35_6 sig_type=std_logic lab=e1}
-N -560 -230 -560 -210 {lab=emit}
-C {lab_pin.sym} -560 -210 1 0 {name=l36_6 sig_type=std_logic lab=emit}
-C {sg13g2_pr/rppd.sym} -480 -260 0 0 {name=R_E1_7 w=2u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
-N -480 -290 -480 -310 {lab=e1}
-C {lab_pin.sym} -480 -310 3 0 {name=l35_7 sig_type=std_logic lab=e1}
-N -480 -230 -480 -210 {lab=emit}
-C {lab_pin.sym} -480 -210 1 0 {name=l36_7 sig_type=std_logic lab=emit}
-C {sg13g2_pr/rppd.sym} -400 -260 0 0 {name=R_E1_8 w=2u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
-N -400 -290 -400 -310 {lab=e1}
-C {lab_pin.sym} -400 -310 3 0 {name=l35_8 sig_type=std_logic lab=e1}
-N -400 -230 -400 -210 {lab=emit}
-C {lab_pin.sym} -400 -210 1 0 {name=l36_8 sig_type=std_logic lab=emit}
-C {sg13g2_pr/rppd.sym} -320 -260 0 0 {name=R_E1_9 w=2u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
-N -320 -290 -320 -310 {lab=e1}
-C {lab_pin.sym} -320 -310 3 0 {name=l35_9 sig_type=std_logic lab=e1}
-N -320 -230 -320 -210 {lab=emit}
-C {lab_pin.sym} -320 -210 1 0 {name=l36_9 sig_type=std_logic lab=emit}
-C {sg13g2_pr/rppd.sym} -240 -260 0 0 {name=R_E1_10 w=2u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
-N -240 -290 -240 -310 {lab=e1}
-C {lab_pin.sym} -240 -310 3 0 {name=l35_10 sig_type=std_logic lab=e1}
-N -240 -230 -240 -210 {lab=emit}
-C {lab_pin.sym} -240 -210 1 0 {name=l36_10 sig_type=std_logic lab=emit}
-T {R_E1 ten stripes of the mirror's unit rppd in parallel, 30 ohm.
-The reference drops the same voltage across four of the same
-stripes in series, so the ratio holds over the resistor corner} -960 -180 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 -260 0 0 {name=R_E1 w=20u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 0 -290 0 -310 {lab=e1}
+C {lab_pin.sym} 0 -310 3 0 {name=l35 sig_type=std_logic lab=e1}
+N 0 -230 0 -210 {lab=emit}
+C {lab_pin.sym} 0 -210 1 0 {name=l36 sig_type=std_logic lab=emit}
+T {R_E1 30 ohm, ten of the mirror's 2 um stripes side by side. The
+reference drops the same 0.25 V across four of them in series,
+so the ratio holds over the resistor corner} 30 -290 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -260 0 0 {name=C_E_1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 N 400 -290 400 -310 {lab=emit}
 C {lab_pin.sym} 400 -310 3 0 {name=l37_1 sig_type=std_logic lab=emit}
