@@ -8,7 +8,7 @@ set size(c_e)       {cmim w=58u l=58u}
 set size(c_vcc)     {cmim w=58u l=58u}
 set size(c_vb)      {cmim w=58u l=58u}
 set size(c_b2)      {cmim w=58u l=58u}
-set size(c_b2b)     {cmim w=19.2u l=19.2u}
+set size(c_b2b)     {cmim w=24.2u l=24.2u}
 set size(c_in)      {cmim w=12.18u l=12.18u}
 set size(c_out)     {cmim w=14.4u l=14.4u}
 set size(c_f)       {cmim w=20u l=20u}
@@ -23,10 +23,10 @@ set size(r_div_top) {rhigh w=0.5u l=30.78u b=0}
 set size(r_div_bot) {rhigh w=0.5u l=30.78u b=0}
 set size(r_bias_d)  {rhigh w=0.5u l=2.99u b=0}
 set size(r_bias_s)  {rhigh w=0.5u l=2.99u b=0}
-set size(r_b2t)     {rhigh w=1u l=1.3u b=0}
+set size(r_b2t)     {rhigh w=1u l=2.1u b=0}
 set size(r_b2b)     {rhigh w=1u l=12u b=0}
 set size(r_bleed)   {rhigh w=1u l=7u b=0}
-set size(r_e1)      {rppd w=20u l=2u b=0}
+set size(r_e1)      {rppd w=28u l=2u b=0}
 set size(r_o)       {rppd w=2u l=4.0u b=0}
 set size(r_eb)      {rppd w=2u l=2u b=0}
 set size(r_bc)      {rppd w=0.5u l=25u b=0}
@@ -319,7 +319,7 @@ rect metal3 [expr {$vb_x - 1.0}] 64.5 [expr {$vb_x}] 141.2
 # QB base out on metal2 to the left, down to R_BC
 stack 1 2 [expr {$qb_x - 0.9}] 143 [expr {$qb_x - 0.3}] 143.6
 rect metal2 136.5 142.9 [expr {$qb_x - 0.2}] 143.7
-rect metal2 136.5 91.3 137.5 143.7
+rect metal2 136.5 116.9 137.5 143.7
 
 pin e1 3 70 [expr {$row_q1 - 0.7}] 72 [expr {$row_q1 + 0.7}]
 pin mid 1 209 [expr {$row_q1 + 4.2}] 211 [expr {$row_q1 + 5.0}]
@@ -371,8 +371,8 @@ rect metal6 44 61 56 71
 rect metal5 0 62 16 70
 rect metal6 0 64 44 68
 pin emit 6 0 64 3 68
-place r_e1 R_E1 20 65.7
-lassign [res_pins r_e1 20 65.7] centre bottom top
+place r_e1 R_E1 12 65.7
+lassign [res_pins r_e1 12 65.7] centre bottom top
 rect metal1 16 [expr {$bottom - 0.15}] 21 [expr {$bottom + 0.15}]
 stack 1 5 14 64.2 17 65.7
 rect metal1 39 [expr {$top - 0.15}] 45 [expr {$top + 0.15}]
@@ -397,10 +397,10 @@ rect metal1 [expr {$vb_x - 1.0}] [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
 pin iref 2 {*}$upper
 pin bias_en 1 {*}$gate
 
-# R_EB: four stripes in series above M_EN, QB's emitter on metal2 to the
+# R_EB: three stripes in series above M_EN, QB's emitter on metal2 to the
 # first, the last to the ring
 set pins {}
-foreach j {1 2 3 4} x {167 171 175 179} {
+foreach j {1 2 3} x {167 171 175} {
     place r_eb R_EB_$j $x 113
     lappend pins [res_pins r_eb $x 113]
 }
@@ -409,22 +409,22 @@ rect metal1 [expr {$centre - 0.3}] $top [expr {$centre + 0.3}] 121
 rect via1 [expr {$centre - 0.15}] 120.2 [expr {$centre + 0.15}] 120.8
 rect metal2 [expr {$qb_x + 0.35}] 120.1 [expr {$centre + 0.3}] 120.9
 rect metal2 [expr {$qb_x + 0.35}] 120.1 [expr {$qb_x + 0.9}] [expr {$row_q1 - 0.5}]
-foreach {a b side} {0 1 bottom 1 2 top 2 3 bottom} {
+foreach {a b side} {0 1 bottom 1 2 top} {
     set y [lindex [lindex $pins $a] [expr {$side eq "bottom" ? 1 : 2}]]
     rect metal1 [expr {[lindex [lindex $pins $a] 0] - 0.3}] [expr {$y - 0.15}] \
         [expr {[lindex [lindex $pins $b] 0] + 0.3}] [expr {$y + 0.15}]
 }
-lassign [lindex $pins 3] centre bottom top
-rect metal1 [expr {$centre - 0.3}] $top [expr {$centre + 0.3}] 126.6
+lassign [lindex $pins 2] centre bottom top
+rect metal1 [expr {$centre - 0.3}] [expr {$bottom - 0.15}] 185.5 [expr {$bottom + 0.15}]
 
-# R_BC: six stripes in series left of the mirror, vb on metal3 to the first,
-# QB's base from the last
+# R_BC: five stripes in series left of the mirror, vb on metal3 to the
+# first, QB's base from the last
 set pins {}
-foreach j {1 2 3 4 5 6} x {118 121 124 127 130 133} {
+foreach j {1 2 3 4 5} x {118 121 124 127 130} {
     place r_bc R_BC_$j $x 92
     lappend pins [res_pins r_bc $x 92]
 }
-foreach {a b side} {0 1 top 1 2 bottom 2 3 top 3 4 bottom 4 5 top} {
+foreach {a b side} {0 1 top 1 2 bottom 2 3 top 3 4 bottom} {
     set y [lindex [lindex $pins $a] [expr {$side eq "bottom" ? 1 : 2}]]
     rect metal1 [expr {[lindex [lindex $pins $a] 0] - 0.2}] [expr {$y - 0.15}] \
         [expr {[lindex [lindex $pins $b] 0] + 0.2}] [expr {$y + 0.15}]
@@ -433,9 +433,9 @@ lassign [lindex $pins 0] centre bottom top
 rect metal1 116.7 [expr {$bottom - 0.15}] [expr {$centre + 0.2}] [expr {$bottom + 0.15}]
 stack 1 3 116.7 91.3 117.7 92.1
 rect metal3 116.6 91.2 [expr {$vb_x}] 92.2
-lassign [lindex $pins 5] centre bottom top
-rect metal1 [expr {$centre - 0.2}] [expr {$bottom - 0.15}] 137.5 [expr {$bottom + 0.15}]
-stack 1 2 136.5 91.3 137.5 92.1
+lassign [lindex $pins 4] centre bottom top
+rect metal1 [expr {$centre - 0.2}] [expr {$top - 0.15}] 137.5 [expr {$top + 0.15}]
+stack 1 2 136.5 116.9 137.5 117.7
 
 # ring to the spine
 rect metal1 150 126.2 153 130

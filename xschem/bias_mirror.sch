@@ -45,13 +45,8 @@ C {lab_pin.sym} 140 110 1 0 {name=l111b sig_type=std_logic lab=eb2}
 C {sg13g2_pr/rppd.sym} 260 60 0 0 {name=R_EB_3 w=2u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 260 30 260 10 {lab=eb2}
 C {lab_pin.sym} 260 10 3 0 {name=l112a sig_type=std_logic lab=eb2}
-N 260 90 260 110 {lab=eb3}
-C {lab_pin.sym} 260 110 1 0 {name=l112b sig_type=std_logic lab=eb3}
-C {sg13g2_pr/rppd.sym} 380 60 0 0 {name=R_EB_4 w=2u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 380 30 380 10 {lab=eb3}
-C {lab_pin.sym} 380 10 3 0 {name=l113a sig_type=std_logic lab=eb3}
-N 380 90 380 110 {lab=vss}
-C {lab_pin.sym} 380 110 1 0 {name=l113b sig_type=std_logic lab=vss}
+N 260 90 260 110 {lab=vss}
+C {lab_pin.sym} 260 110 1 0 {name=l112b sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 20 760 0 0 {name=R_BC_1 w=0.5u l=25u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 20 730 20 710 {lab=vb}
 C {lab_pin.sym} 20 710 3 0 {name=l120a sig_type=std_logic lab=vb}
@@ -75,17 +70,12 @@ C {lab_pin.sym} 380 810 1 0 {name=l123b sig_type=std_logic lab=bc4}
 C {sg13g2_pr/rppd.sym} 500 760 0 0 {name=R_BC_5 w=0.5u l=25u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 500 730 500 710 {lab=bc4}
 C {lab_pin.sym} 500 710 3 0 {name=l124a sig_type=std_logic lab=bc4}
-N 500 790 500 810 {lab=bc5}
-C {lab_pin.sym} 500 810 1 0 {name=l124b sig_type=std_logic lab=bc5}
-C {sg13g2_pr/rppd.sym} 620 760 0 0 {name=R_BC_6 w=0.5u l=25u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 620 730 620 710 {lab=bc5}
-C {lab_pin.sym} 620 710 3 0 {name=l125a sig_type=std_logic lab=bc5}
-N 620 790 620 810 {lab=qb_base}
-C {lab_pin.sym} 620 810 1 0 {name=l125b sig_type=std_logic lab=qb_base}
-T {R_EB is four stripes of R_E1's unit rppd in series, so QB and Q1
-drop the same 0.27 V on the same resistor. QB is one unit at about a
+N 500 790 500 810 {lab=qb_base}
+C {lab_pin.sym} 500 810 1 0 {name=l124b sig_type=std_logic lab=qb_base}
+T {R_EB is three stripes of R_E1's unit rppd in series, so QB and Q1
+drop about the same 0.2 V on the same resistor. QB is one unit at about a
 quarter of a Q1 unit's current density, which keeps the VT term small.} -40 150 0 0 0.25 0.25 {}
-T {R_BC 79 kohm. QB's base current raises vb as Q1's base current
+T {R_BC 66 kohm. QB's base current raises vb as Q1's base current
 lowers the reference, so the ratio holds as beta falls when hot} -40 850 0 0 0.25 0.25 {}
 T {decoupling} 500 -180 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 540 -80 0 0 {name=C_VB_1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}

@@ -100,13 +100,13 @@ C {lab_pin.sym} 1220 -520 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {Units are separate instances so that each draws its own mismatch sample.
 1.0 mA each, 8.0 mA in all} -40 -440 0 0 0.25 0.25 {}
 T {emitter degeneration} -40 -360 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -260 0 0 {name=R_E1 w=20u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -260 0 0 {name=R_E1 w=28u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 0 -290 0 -310 {lab=e1}
 C {lab_pin.sym} 0 -310 3 0 {name=l35 sig_type=std_logic lab=e1}
 N 0 -230 0 -210 {lab=emit}
 C {lab_pin.sym} 0 -210 1 0 {name=l36 sig_type=std_logic lab=emit}
-T {R_E1 30 ohm, ten of the mirror's 2 um stripes side by side. The
-reference drops the same 0.25 V across four of them in series,
+T {R_E1 21 ohm, fourteen of the mirror's 2 um stripes side by side. The
+reference drops about the same 0.2 V across three of them in series,
 so the ratio holds over the resistor corner} 30 -290 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -260 0 0 {name=C_E_1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 N 400 -290 400 -310 {lab=emit}
@@ -194,7 +194,7 @@ C {lab_pin.sym} 2600 -470 1 0 {name=l69 sig_type=std_logic lab=mid}
 N 2600 -520 2620 -520 {lab=vss}
 C {lab_pin.sym} 2620 -520 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {cascode base bias} 1400 -360 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1460 -260 0 0 {name=R_B2T w=1u l=1.3u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1460 -260 0 0 {name=R_B2T w=1u l=2.1u model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 1460 -290 1460 -310 {lab=vcc_lna}
 C {lab_pin.sym} 1460 -310 3 0 {name=l71 sig_type=std_logic lab=vcc_lna}
 N 1460 -230 1460 -210 {lab=cb2}
@@ -209,14 +209,15 @@ N 1780 -290 1780 -310 {lab=cb2}
 C {lab_pin.sym} 1780 -310 3 0 {name=l75 sig_type=std_logic lab=cb2}
 N 1780 -230 1780 -210 {lab=vcc_lna}
 C {lab_pin.sym} 1780 -210 1 0 {name=l76 sig_type=std_logic lab=vcc_lna}
-C {sg13g2_pr/cap_cmim.sym} 1940 -260 0 0 {name=C_B2B model=cap_cmim w=19.2u l=19.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1940 -260 0 0 {name=C_B2B model=cap_cmim w=24.2u l=24.2u m=1 spiceprefix=X}
 N 1940 -290 1940 -310 {lab=cb2}
 C {lab_pin.sym} 1940 -310 3 0 {name=l103 sig_type=std_logic lab=cb2}
 N 1940 -230 1940 -210 {lab=vss}
 C {lab_pin.sym} 1940 -210 1 0 {name=l104 sig_type=std_logic lab=vss}
-T {About 19 kohm, 0.9 of vcc_lna after the base-current droop. The
-higher Q2 base makes room for the mirror's 0.25 V on R_E1 at ss_cold.} 1840 -380 0 0 0.25 0.25 {}
-T {C_B2 5 pF to vcc_lna and C_B2B 0.56 pF to vss divide like the
+T {About 20 kohm, 0.85 of vcc_lna. Higher, Q2 would hold the Q1 collector
+above 1.5 V at ff_hot before the mirror is released, and lower, the
+mirror's 0.2 V on R_E1 would forward-bias Q1's base-collector at ss_cold.} 1840 -380 0 0 0.25 0.25 {}
+T {C_B2 5 pF to vcc_lna and C_B2B 0.88 pF to vss divide like the
 resistors, so the Q2 base tracks vcc_lna while the header
 ramps. A base cap to vss alone lags by about 0.6 V there
 and puts 1.7 V across Q2.} 2000 -200 0 0 0.25 0.25 {}
