@@ -2,7 +2,7 @@
 .include spice/coil.spice
 
 * core with its four coils
-xcore rf_in rf_out sw_out base vb emit coll vcc_lna v12 iref gain_en gain_en_b bias_en 0 mid e1 cb2 lna_core
+xcore rf_in rf_out sw_out base vb emit coll vcc_lna v12 iref gain_en gain_en_b bias_en 0 mid e1 cb2 switch_drain switch_source lna_core
 xcoils base vb emit coll vcc_lna sw_out rf_out 0 lna_coils
 
 * rails

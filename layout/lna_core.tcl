@@ -435,6 +435,10 @@ stack 1 6 180 222 183 227
 rect metal2 [lindex $upper 2] [lindex $upper 1] 183.1 [lindex $upper 3]
 rect metal2 180 222 183.1 [lindex $upper 3]
 
+# probe pins on the bars between the blocks and the switch, clear of the stacks
+pin switch_drain 1 151 [lindex $bar 1] 153 [lindex $bar 3]
+pin switch_source 2 175 [lindex $upper 1] 178 [lindex $upper 3]
+
 # tie strip under the switch, which is over 20 um from the ring (LU.b)
 rect psd 152 216.5 178 217.3
 rect psc 152.2 216.72 177.8 217.08

@@ -28,8 +28,8 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
 
 # Nets of the drawn core that are AC grounds or floating pieces, for the wiring capacitance
 GROUND_NETS = re.compile(r"^(vss|gain_en|gain_en_b|bias_en|iref|v12|emitter_*|net_.*)$")
-NET_NAMES = {"xswitch_switch_drain": "sw_drain", "xswitch_switch_gate": "sw_gate",
-             "xswitch_switch_source": "sw_source", "xswitch_bias_mid": "bias_mid",
+NET_NAMES = {"switch_drain": "sw_drain", "xswitch_switch_gate": "sw_gate",
+             "switch_source": "sw_source", "xswitch_bias_mid": "bias_mid",
              "xcascode_fb_mid": "fb_mid"}
 MODEL_NETS = ["rf_in", "rf_out", "base", "vb", "e1", "emit", "mid", "coll", "vcc_lna", "cb2",
               "fb_mid", "sw_drain", "sw_gate", "sw_source", "sw_out", "bias_mid"]
@@ -382,7 +382,7 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise FitError(f"{path}: no such file")
-        self.extracted = "xswitch_switch_drain" in self.netlist.read_text()
+        self.extracted = "xswitch_switch_gate" in self.netlist.read_text()
         temperature = re.search(r"^\.temp\s+(\S+)", self.header.read_text(), re.M)
         if not temperature:
             raise FitError(f"{self.header}: no .temp line")
@@ -403,7 +403,7 @@ def operating_point(corner, mode):
     """Node voltages and currents of the whole circuit on transistors in one mode."""
     level = "{vdd}" if mode == "bypass" else "0"
     probes = [f"v(xdut.{net})" for net in PORT_NETS]
-    probes += [f"v({corner.internal(net)})" for net in ["switch_drain", "switch_gate", "switch_source"]]
+    probes += ["v(xdut.switch_drain)", f"v({corner.internal('switch_gate')})", "v(xdut.switch_source)"]
     body = f"""
 .include {corner.netlist}
 .include {ROOT}/spice/bypass_lna.spice

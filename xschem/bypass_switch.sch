@@ -23,6 +23,12 @@ C {lab_pin.sym} -360 -200 0 1 {name=l15 sig_type=std_logic lab=v12}
 C {iopin.sym} -400 -160 0 0 {name=p16 lab=vss}
 N -400 -160 -360 -160 {lab=vss}
 C {lab_pin.sym} -360 -160 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {iopin.sym} -400 -100 0 0 {name=p86 lab=switch_drain}
+N -400 -100 -360 -100 {lab=switch_drain}
+C {lab_pin.sym} -360 -100 0 1 {name=l87 sig_type=std_logic lab=switch_drain}
+C {iopin.sym} -400 -60 0 0 {name=p88 lab=switch_source}
+N -400 -60 -360 -60 {lab=switch_source}
+C {lab_pin.sym} -360 -60 0 1 {name=l89 sig_type=std_logic lab=switch_source}
 T {Series path} 0 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 40 -300 0 0 {name=C_S1
 model=cap_cmim

@@ -29,5 +29,11 @@ T {v12} -10 -76 0 0 0.2 0.2 {}
 L 7 0 100 0 80 {}
 B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
 T {vss} -10 64 0 0 0.2 0.2 {}
+L 7 120 0 100 0 {}
+B 5 117.5 -2.5 122.5 2.5 {name=switch_drain dir=inout}
+T {switch_drain} 95 -6 0 1 0.2 0.2 {}
+L 7 120 40 100 40 {}
+B 5 117.5 37.5 122.5 42.5 {name=switch_source dir=inout}
+T {switch_source} 95 34 0 1 0.2 0.2 {}
 T {bypass_switch} -100 -120 0 0 0.3 0.3 {}
 T {@name} -100 105 0 0 0.2 0.2 {}

@@ -7,7 +7,8 @@ E {}
 T {LNA core} -600 -700 0 0 0.6 0.6 {}
 T {Cascode, bypass switch and bias mirror, drawn as one cell.} -600 -640 0 0 0.3 0.3 {}
 T {The coils L_B, L_E, L_O and L_S are outside and join at the pins.
-mid, e1 and cb2 are pins so that benches can probe the cascode once it is drawn.} -600 -610 0 0 0.3 0.3 {}
+mid, e1, cb2, switch_drain and switch_source are pins so that benches
+can probe the cascode and the switch once the core is drawn.} -600 -610 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -560 0 0 {name=p1 lab=rf_in}
 C {iopin.sym} -600 -530 0 0 {name=p2 lab=rf_out}
 C {iopin.sym} -600 -500 0 0 {name=p3 lab=sw_out}
@@ -25,6 +26,8 @@ C {iopin.sym} -600 -170 0 0 {name=p14 lab=vss}
 C {iopin.sym} -600 -140 0 0 {name=p15 lab=mid}
 C {iopin.sym} -600 -110 0 0 {name=p16 lab=e1}
 C {iopin.sym} -600 -80 0 0 {name=p17 lab=cb2}
+C {iopin.sym} -600 -50 0 0 {name=p18 lab=switch_drain}
+C {iopin.sym} -600 -20 0 0 {name=p19 lab=switch_source}
 C {bypass_switch.sym} 0 -350 0 0 {name=xswitch}
 C {lab_pin.sym} -120 -390 0 1 {name=l1 sig_type=std_logic lab=rf_in}
 C {lab_pin.sym} 120 -390 0 0 {name=l2 sig_type=std_logic lab=sw_out}
@@ -32,6 +35,8 @@ C {lab_pin.sym} -120 -350 0 1 {name=l3 sig_type=std_logic lab=gain_en}
 C {lab_pin.sym} -120 -310 0 1 {name=l4 sig_type=std_logic lab=gain_en_b}
 C {lab_pin.sym} 0 -450 0 1 {name=l5 sig_type=std_logic lab=v12}
 C {lab_pin.sym} 0 -250 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 -350 0 0 {name=l23 sig_type=std_logic lab=switch_drain}
+C {lab_pin.sym} 120 -310 0 0 {name=l24 sig_type=std_logic lab=switch_source}
 C {cascode.sym} 0 0 0 0 {name=xcascode}
 C {lab_pin.sym} -120 -60 0 1 {name=l7 sig_type=std_logic lab=rf_in}
 C {lab_pin.sym} 120 -60 0 0 {name=l8 sig_type=std_logic lab=rf_out}
