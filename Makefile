@@ -10,7 +10,7 @@ CONFIG := signoff/bypass_lna.toml
 CORE_CONFIG := signoff/lna_core.toml
 CROSSINGS_CONFIG := signoff/crossings.toml
 JOBS ?= $(shell nproc)
-BENCHES := sp_gain sp_bypass noise p1db_gain p1db_bypass power modes function model
+BENCHES := sp_gain sp_bypass noise p1db_gain p1db_bypass power modes function junctions model
 CELLS := lna_core mode_driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)

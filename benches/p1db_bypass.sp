@@ -25,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 save v(src) v(rf_out) xdut.base xdut.e1
 setplot const
-let q1_vbe_reverse_v = 0
+let q1_vbe_reverse_v = -1e9
 
 * step the available power, one transient a level
 * +10 to +17 dBm bracket the 1 dB point at every corner. From +13 dBm the step
@@ -40,16 +40,27 @@ foreach level -10 6 10 13 15 17
   end
   wrdata level_{$level}.dat v(src) v(rf_out)
 
-  * keep the largest reverse bias of the off Q1's base-emitter junction up to +6 dBm
-  let reverse = vecmax(v(xdut.e1) - v(xdut.base))
-  echo "reverse VBE of Q1 at $level dBm: $&reverse V"
-  if $level <= 6 & reverse > const.q1_vbe_reverse_v
-    let const.q1_vbe_reverse_v = reverse
+  * largest reverse bias of the off Q1's base-emitter junction after the first ns
+  * A failed meas keeps the old value, so the result starts far below any figure.
+  let reverse = v(xdut.e1) - v(xdut.base)
+  let level_reverse_v = -1e9
+  meas tran level_reverse_v max reverse from=1n to=20n
+  if level_reverse_v < -1e8
+    echo "error: no reverse VBE of Q1 measured at $level dBm"
+  else
+    echo "reverse VBE of Q1 at $level dBm: $&level_reverse_v V"
+  end
+
+  * keep the figure at +15 dBm, the largest rated bypass input
+  if $level = 15
+    let const.q1_vbe_reverse_v = level_reverse_v
   end
   destroy tran1
   setplot const
 end
-print q1_vbe_reverse_v
+if q1_vbe_reverse_v > -1e8
+  print q1_vbe_reverse_v
+end
 
 * analysis time, Newton iterations and time points, for the run log
 rusage time traniter tranpoints

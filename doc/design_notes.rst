@@ -192,7 +192,7 @@ Power rises to 27.0 mW at ff_wcs_cold, where Q1 runs at 10.3 mA. The specificati
 Reverse VBE of Q1 above the bypass P1dB
 ---------------------------------------
 
-The bypass P1dB bench of the first cut ran to +23 dBm to reach the 1 dB point. Its log gives the largest reverse base-emitter voltage of the off Q1 at each level (``signoff run`` of ``make check`` on the first cut, schematic): 0.13 V at +6 dBm at tt and 0.19 V at ss_hot, but 1.03 V at +17 dBm at ss_hot, 1.87 V at +21 dBm at tt and 1.18 V at +23 dBm at ff_cold, past the 1.0 V BVEBO of the review's case R2. The base clamp's on-resistance (23 ohm at ss_hot) leaves part of the rf_in swing on the base through C_in, and that swing grows once the switch compresses. The printed figure q1_vbe_reverse_v is kept over the levels up to +6 dBm, the largest signal the specification names for bypass, and the higher levels serve only to find the 1 dB point. Not fixed: the datasheet must give an absolute maximum input in bypass of +15 dBm, and that item is on the pending list with the datasheet. With the retuned matches of the gain note, ``make check`` gives 0.64 V at +15 dBm, 0.91 V at +17 dBm and 1.87 V at +19 dBm at ss_hot, so the limit stands. The levels now stop at +17 dBm, where the clean-clone CI run of b50f28e gives 0.64 V at +15 dBm and 1.22 V at +17 dBm at ss_hot.
+The bypass P1dB bench of the first cut ran to +23 dBm to reach the 1 dB point. Its log gives the largest reverse base-emitter voltage of the off Q1 at each level (``signoff run`` of ``make check`` on the first cut, schematic): 0.13 V at +6 dBm at tt and 0.19 V at ss_hot, but 1.03 V at +17 dBm at ss_hot, 1.87 V at +21 dBm at tt and 1.18 V at +23 dBm at ff_cold, past the 1.0 V BVEBO of the review's case R2. The base clamp's on-resistance (23 ohm at ss_hot) leaves part of the rf_in swing on the base through C_in, and that swing grows once the switch compresses. The printed figure q1_vbe_reverse_v was first kept over the levels up to +6 dBm, the largest signal the specification names for bypass, but there it read the same at -10 and +6 dBm, a floor that could not fail. It is now the largest reverse VBE at the +15 dBm level after the first nanosecond of that level's transient, and the project's row q1_vbe_reverse holds it to 1.0 V at every corner. Not fixed: the datasheet must give an absolute maximum input in bypass of +15 dBm, and that item is on the pending list with the datasheet. With the retuned matches of the gain note, ``make check`` gives 0.64 V at +15 dBm, 0.91 V at +17 dBm and 1.87 V at +19 dBm at ss_hot, so the limit stands. The levels now stop at +17 dBm, where the clean-clone CI run of b50f28e gives 0.64 V at +15 dBm and 1.22 V at +17 dBm at ss_hot.
 
 Q1 collector on a change to gain mode
 -------------------------------------
@@ -259,11 +259,12 @@ Where the work went in the decks of 978f75f, from their counts and waveforms:
 
 The cut decks keep the circuit, the corners, the samples and every measurement window's purpose:
 
-- p1db_gain runs five levels (-40, -13, -11, -9 and -7 dBm) and p1db_bypass six (-10, +6, +10, +13, +15 and +17 dBm), each its own 20 ns transient from the operating point, measured over 10 to 20 ns as before. The levels from -13 to -9 dBm and from +10 to +17 dBm bracket the 1 dB point at every corner, and the -7 dBm level leaves room above the highest gain-mode point (-9.8 dBm at ff_cold), which the -9 dBm level passed by only 0.26 dB. The bypass deck keeps the +6 dBm level, which sets q1_vbe_reverse_v.
+- p1db_gain runs five levels (-40, -13, -11, -9 and -7 dBm) and p1db_bypass six (-10, +6, +10, +13, +15 and +17 dBm), each its own 20 ns transient from the operating point, measured over 10 to 20 ns as before. The levels from -13 to -9 dBm and from +10 to +17 dBm bracket the 1 dB point at every corner, and the -7 dBm level leaves room above the highest gain-mode point (-9.8 dBm at ff_cold), which the -9 dBm level passed by only 0.26 dB. The bypass deck keeps the +15 dBm level, which sets q1_vbe_reverse_v.
 - Both P1dB decks take trapezoidal steps of at most 4 ps from a first step of 0.1 ps, with the truncation error allowed 60 times over (trtol). At 4 ps gear's damping of the matches took 0.25 dB off the small-signal gain, while trapezoidal steps agree with gear's at 2 ps within 0.03 dB, and trtol of 60 moved no level's gain by over 0.003 dB from 20. From +13 dBm the bypass step is held to 3 ps, because at 4 ps the off Q2 stalled the step at ss_cold, and a first step of 0.4 ps stalled there too.
 - function sets chgtol to 1e-13, which steps the bypass burst at about 2.3 ps (at most 4.8 ps). A chgtol of 1e-12 steps it at up to 19 ps, coarser than the measurement accepts, and a chgtol changed between ``stop`` and ``resume`` has no effect on a running transient. Both bursts settle within 0.5 ns, so the gain burst runs from 1 to 3 ns (measured over 1.5 to 3 ns). The change to bypass is at 3 ns, and the bypass burst starts 3 us after it (measured over 3.001 to 3.003 us). The bypass gain follows the switch's source and drain bias, and bursts at several delays after the change at ss_cold read 0.025 dB below the 5 us figure after 1 us and 0.002 dB below it after 3 us.
 - power starts from the gain-mode operating point, averages gain mode over 1 to 2 us, changes to bypass at 2 us and averages bypass over 5 to 6 us. At tt the bypass power reads 7.871 uW from 1.0 to 1.5 us after the change, 7.823 uW at 2 us and 7.825 uW from 15 to 20 us after it. A trtol of 70 passes the change in a third of the steps.
 - modes changes to bypass at 1.5 us and back at 3 us, and ends 2 us later, as the measurement needs. It powers up in bypass for 1 us, since all activity in that run is over by 0.2 us. The step may grow to 10 ns, and trtol is 35, because at 50 the run stopped just after the edge into gain mode at ss_hot. tstep stays at 2 ns: the first step follows from it, and after a longer first step ngspice chose a pivot order that doubled the factor time. Idle corners on the mode source hold the step near 1 ns across the release of the mirror (see the modes note under the bench traps).
+- junctions starts from the gain-mode operating point, changes to bypass at 1 ns and drives +6 dBm from 101 to 111 ns. It takes trapezoidal steps with trtol=1, so the 10 GHz burst is stepped at 3.1 to 3.7 ps at the five corners while the quiet stretch after the change takes long steps, and the deck prints no figure if a step in the burst exceeds 4 ps. In scratch runs at tt with a 16 ns burst, steps held to 4 ps over the whole run (trtol=60, as in the P1dB decks) gave a figure 1.4 mV higher, with 29,292 time points and 225 s of analysis against 10,158 and 66 s. With trtol=60 and steps of up to 1 ns the run stopped on its time step in the mode edge.
 
 Side by side on one machine, today's decks (run folder of ``signoff sim -j 6 --out build/signoff/baseline signoff/bypass_lna.toml p1db_bypass p1db_gain function modes power --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`` on a tree of 978f75f whose decks print the counts) against the cut ones (``signoff sim signoff/bypass_lna.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2`` or ``-j 3`` of each deck), both with lna_core extracted. The costliest corner of each bench is the one whose run of today's deck took the longest. Analysis times were taken while other runs shared the machine, so the counts are the measure.
 

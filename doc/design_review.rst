@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked each case by hand from the kit's model cards. A second review of the plan added one case (S1), which was then run on the switch alone. A third review, of the work that closes the corners, draws lna_core and adds the model, read the sign-off command's help and source and the first cut's runs, and added cases T1 to T5 and the minor cases t1 to t7. A fourth review, of the work that cuts the sign-off's cost and keeps the crossings as rows, read a clean-clone CI run with its run folders and added cases U1 to U3. The table gives each failing case, its severity, the fix taken and the row or test that covers it. Rows named here are rows of ``signoff/bypass_lna.limits.toml`` and are run by ``signoff run`` at every corner unless the row names fewer. Rows named with ``crossings`` are rows of ``signoff/crossings.toml``, run at its six crossings.
+The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked each case by hand from the kit's model cards. A second review of the plan added one case (S1), which was then run on the switch alone. A third review, of the work that closes the corners, draws lna_core and adds the model, read the sign-off command's help and source and the first cut's runs, and added cases T1 to T5 and the minor cases t1 to t7. A fourth review, of the work that cuts the sign-off's cost and keeps the crossings as rows, read a clean-clone CI run with its run folders and added cases U1 to U4. A fifth review, of the work on the bias and the bypass network, added cases W1 to W5. The table gives each failing case, its severity, the fix taken and the row or test that covers it. Rows named here are rows of ``signoff/bypass_lna.limits.toml`` and are run by ``signoff run`` at every corner unless the row names fewer. Rows named with ``crossings`` are rows of ``signoff/crossings.toml``, run at its six crossings.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The typical bypass P1dB of about +16 dBm lies above the +15 dBm largest bypass input that the off Q1's reverse VBE allows.
      - minor
      - doc/datasheet.rst gives +15 dBm as the absolute maximum bypass input and states where the bypass P1dB lies against it. On the drawn core it is +13.6 dBm at tt, below the rating, and +15.4 dBm at ff_cold, above it.
-     - none in CI as a row; p1db_bypass writes the off Q1's reverse VBE at each level into its log at every corner
+     - the project's row q1_vbe_reverse (case U4); p1db_bypass also writes the off Q1's reverse VBE at each level into its log at every corner
    * - t6
      - The core holds about 41,000 um2 of MIM, more than the 35,000 planned.
      - minor
@@ -148,3 +148,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - An isolated-body switch is judged first on a switch-alone deck with the kit's isolbox at its drawn size, and kept only with the isolbox in the schematic and a netlist that the project extracts itself, named as lna_core's ``extracted``. No isolated-body switch is in the design yet.
      - sp_bypass on that netlist, and a switch-alone record in doc/design_notes.rst, once such a switch is tried
+   * - U4, W5
+     - No row held the off Q1's reverse base-emitter voltage, and the printed figure, taken over the levels up to +6 dBm, was a DC floor that read the same at -10 and +6 dBm (0.268 V at ss_hot). At ss_hot the peak is 0.64 V at +15 dBm, the largest rated bypass input, and 1.22 V at +17 dBm, so a lighter or moved base clamp could pass BVEBO (1.0 V) unseen.
+     - serious
+     - q1_vbe_reverse_v is the largest reverse VBE of the off Q1 at the +15 dBm level after its first nanosecond, and +15 dBm stays in the level set.
+     - p1db_bypass at every corner: the project's row q1_vbe_reverse (at most 1.0 V)
+   * - W3
+     - A shunt switch DC-coupled from switch_source to vss pulls the switch's 0.6 V bias down (0.095 V in gain mode at ss_cold), and after a change to bypass the drain reaches 0.55 V only after 2.7 us. A +6 dBm input in that time forward-biases the switch's junctions by about 0.5 V, and no row watched them.
+     - serious
+     - A shunt at the switch's inner nets is blocked by a cap_cmim or biased at 0.6 V. switch_drain and switch_source are ports of lna_core, labelled in the layout, so that a bench can probe them on the extracted core.
+     - junctions at every corner: the project's row junction_forward_bias (at most 0.2 V of forward bias to vss), over a +6 dBm burst at rf_in that starts 100 ns after a change from gain mode to bypass
