@@ -69,6 +69,101 @@ The current falls when hot, because the VBE difference between QB (at a sixteent
 
 R_E1 is 11.9 ohm in the kit's model (rppd 20 um by 0.65 um, where the contacts take most of it), read from the operating point at tt (96 mV at 8.06 mA). It is one resistor under all eight Q1 units, so it cannot even out their currents, as its comment used to say. The comment now says that it degenerates the mirror. The units are not ballasted one by one, since they lie side by side in one row of the layout at about 1 mA each.
 
+Mirror that mirrors
+-------------------
+
+The first drawn mirror did not hold Q1's current to the reference. Its four QB units each ran at about a sixteenth of a Q1 unit's current density and dropped 0.17 to 0.24 V on their own R_EB, while the eight Q1 units dropped 0.07 to 0.15 V on R_E1, whose 11.9 ohm were mostly contacts. The ratio of Q1's current to iref was then set by the difference of two unequal drops against VT, and it moved with temperature and with the resistor corner. The bench's reference made it worse. Its hv PMOS mirror (20/5 um) needed 2.85 V of VSG at ss_cold, so its output was in triode and delivered 0.228 to 0.248 mA.
+
+Scratch operating points of the schematic netlists at the five corners and six crossings, with one element changed at a time, separated three causes:
+
+- The VT term of the density ratio and the difference of the units' own emitter resistance at a quarter and at the full current density together set Q1's VBE about 50 to 60 mV above QB's. That offset falls from the drops unevenly when the drops differ.
+- Q1's base current comes out of iref. Beta falls when hot, so the base current rises from 4.8% of iref at tt to 10.8% at ss_hot, and the ratio falls by the difference.
+- R_E1 and R_EB were of one material but of unlike geometry, so the contacts' share of each moved apart over the resistor corner.
+
+The mirror is now one QB unit whose emitter drops about 0.2 V across R_EB, three rppd stripes of 2 um by 2 um in series, while Q1 drops about the same across R_E1, one rppd stripe 28 um wide and 2 um long, so both sides hold the same sheet and contact resistance for each um of width. A 66 kohm rppd string (R_BC, five stripes of 0.5 um by 25 um) lies between vb and QB's base. QB's base current then raises vb by as much as Q1's base current lowers the reference, and the compensation follows beta over the corners. A single QB unit keeps QB's density at about a quarter of a Q1 unit's, so the VT term moves the ratio by only about 2% from -40 to 85 C. M_EN had to grow from 32 to 128 um, because vb now sits near 1.16 V at ss_cold and its gate only about 1.1 V above it. The bench's reference is now an hv PMOS mirror of 160/2 um, which delivers 0.250 mA with its output at 1.16 V at ss_cold.
+
+The larger drop raised Q1's base, and with it Q1's base-collector forward bias at ss_cold. A first cut with 0.27 V of drop and the Q2 base divider at 0.9 of vcc_lna met q1_vbc_bias (+0.18 V at ss_cold), but Q1 reached 1.57 V at ff_hot in the modes bench. Before the mirror is released, Q1 carries no current, and Q2, held only by R_BLEED, leaves the Q1 collector a small VBE (about 0.68 V at 85 C) below its base. Releasing the mirror earlier (R_DELAY cut to 15 um) still left 1.52 V, since vcc_lna rises faster than vb. The divider went back to 0.85 of vcc_lna (R_B2T 2.1 um, C_B2B 24.2 um square to keep the capacitive ratio), and the drop to about 0.2 V. vce_max at ff_hot is then 1.45 V, and q1_vbc_bias +0.23 V at ss_cold.
+
+Q1's current and the ratio of Q1's current to the delivered iref, both averaged over 1 to 2 us of the power bench's transient, from ``signoff sim`` of power at every corner and crossing with lna_core extracted. The old circuit was run as commit 3def47d with only its power deck replaced by today's, so that it prints the same figures through its own reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Q1 before (mA)
+     - Ratio before
+     - Q1 after (mA)
+     - Ratio after
+     - V(iref) after (V)
+   * - tt
+     - 7.78
+     - 32.1
+     - 7.67
+     - 30.6
+     - 1.06
+   * - ss_cold
+     - 8.25
+     - 35.0
+     - 7.81
+     - 31.3
+     - 1.16
+   * - ss_hot
+     - 6.26
+     - 27.4
+     - 7.67
+     - 30.7
+     - 1.05
+   * - ff_cold
+     - 8.97
+     - 36.2
+     - 7.83
+     - 31.3
+     - 1.08
+   * - ff_hot
+     - 7.19
+     - 29.4
+     - 7.42
+     - 29.6
+     - 0.97
+   * - ss_cold_high
+     - 8.79
+     - 35.7
+     - 7.87
+     - 31.4
+     - 1.14
+   * - ff_hot_low
+     - 6.69
+     - 28.4
+     - 7.36
+     - 29.4
+     - 0.97
+   * - ss_bcs_cold
+     - 7.26
+     - 30.4
+     - 7.44
+     - 29.8
+     - 1.11
+   * - ss_bcs_hot
+     - 5.42
+     - 23.5
+     - 7.26
+     - 29.0
+     - 1.01
+   * - ff_wcs_cold
+     - 10.30
+     - 41.6
+     - 8.16
+     - 32.6
+     - 1.12
+   * - ff_wcs_hot
+     - 8.44
+     - 34.6
+     - 7.81
+     - 31.2
+     - 1.01
+
+The ratio now stays within -5.2% and +6.4% of its tt value, against -27% and +30% before. The rows bias_ratio, bias_ratio_mismatch (20 samples at tt) and the crossings' bias_ratio hold it within 12% of 30.6. The iref pin sits at most at 1.16 V (ss_cold) with 2.28 V on vdd, so the reference source must deliver 0.25 mA with 1.12 V across it. Gain-mode power at tt is 19.5 mW.
+
 Input match bandwidth
 ---------------------
 
