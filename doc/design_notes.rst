@@ -102,6 +102,392 @@ A small-signal scratch deck (not kept) of the devices alone at 1 GHz (kit models
 
 The loss is set by the on-resistance times the off capacitance of the hv switch and of the hv clamps, each traded against the gain-mode match and K. None of the three attempts meets the row, and the switch and clamps stay as they were. After the gain retune of the note above, bypass_loss is -6.97 dB and function_bypass (the whole-circuit transient) -6.41 dB at ss_hot, both from ``signoff sim`` on the schematic. Both stay in ``signoff/pending`` until the whole specification is built. A retune of both matches with larger clamps is the next candidate.
 
+Budgets on the drawn core
+-------------------------
+
+Three rows miss on the extracted core: the gain at the band edges, the bypass loss at ss_hot and K at the ff_wcs_cold crossing. The budgets below show where those decibels go, element by element. Every figure comes from scratch copies of the run folders of ``signoff sim`` at commit 3def47d (run.sp and cells.spice, lna_core extracted, mode_driver from its schematic), edited and run again with ``ngspice -b``. Each table names the command whose decks were copied. The circuit in the repository was not changed. In the edits an ideal short is a 1 mohm resistor, a lossless coil has a Q of 10^6, and a gate or body is taken off at RF by a 1 H inductor, which keeps its DC path.
+
+Bypass loss at ss_hot
+~~~~~~~~~~~~~~~~~~~~~
+
+The decks are those of ``signoff sim signoff/bypass_lna.toml sp_bypass --corner ss_hot --samples 0`` at commit 3def47d, lna_core extracted. S21 at 11.5 GHz is -7.14 dB, the least over the band, with S11 of -7.07 dB and S22 of -10.13 dB. The switch's on-resistance was measured first, on its 22 extracted fingers alone with the gate fed through R_G from 2.28 V and drain and source at the deck's 0.57 V. It is 29.66 ohm at 10 MHz and 29.80 ohm from the drain-source admittance at 11.5 GHz. The clamp branches, measured in the same deck as the current into C_in and C_out over the port voltage, are 22.4 ohm in series with 245 fF at rf_in and 5.5 ohm in series with 346 fF at rf_out at 11.5 GHz.
+
+Each row changes one element of the unchanged deck and gives the change of S21 at 11.5 GHz. The last column is the share of the available power that each part dissipates in the unchanged deck, from an AC run at 11.5 GHz with current probes at C_in, C_S1, C_S2, L_S and C_out. Those shares add up exactly, with 19.3% reaching the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Change
+     - Change of S21 (dB)
+     - Share of available power (%)
+   * - M_SW, whole device
+     - 22 fingers replaced by a plain 29.66 ohm resistor
+     - +0.41
+     - 27.0 (switch path with C_S1, C_S2 and the gate)
+   * - M_SW channel
+     - that resistor replaced by a short
+     - +3.78
+     -
+   * - M_SW channel
+     - short across the fingers, device kept
+     - +3.61
+     -
+   * - M_SW junctions
+     - body of the fingers floated at RF
+     - +0.37
+     -
+   * - R_G
+     - open at RF
+     - +0.01
+     -
+   * - M_CLAMP
+     - 8 fingers removed (off capacitance)
+     - +0.10
+     -
+   * - Gate network
+     - R_G open, M_CLAMP and the gate's wiring removed
+     - +0.16
+     -
+   * - C_S1 and C_S2
+     - lossless capacitors of the same value (2.69 pF)
+     - +0.00 and +0.01
+     -
+   * - C_S1 and C_S2
+     - both shorted
+     - +1.06
+     -
+   * - Base clamp branch
+     - M_CB ideal (base shorted to vss)
+     - +0.81
+     - 25.1
+   * - Base clamp branch
+     - C_in removed
+     - +2.34
+     -
+   * - Collector clamp branch
+     - M_CC ideal (coll shorted to vss)
+     - +0.57
+     - 3.2
+   * - Collector clamp branch
+     - C_out removed
+     - +0.85
+     -
+   * - L_S
+     - lossless (Q of 10 in the deck)
+     - +0.77
+     - 5.6
+   * - L_B, L_O and L_E
+     - lossless
+     - -0.02
+     - 0.2 (with wiring and bias)
+   * - Switch-net wiring
+     - extracted capacitance of switch_drain, switch_source and sw_out to vss removed (59 fF)
+     - +0.05
+     -
+   * - Port wiring
+     - extracted capacitance of rf_in and rf_out to vss and bias_mid removed (31 fF)
+     - +0.17
+     -
+   * - Input mismatch
+     - 10 log(1 - abs(S11)^2)
+     - -0.95
+     - 19.6 (reflected)
+   * - Output mismatch
+     - 10 log(1 - abs(S22)^2)
+     - -0.44
+     -
+
+The switch's channel dominates. Taken one at a time, the channel (+3.61 dB with the device kept), the junctions and gate network (+0.53 dB), the loss of the DC blocks (+0.01 dB), the two clamps (+0.81 and +0.57 dB), L_S (+0.77 dB), the other coils (-0.02 dB) and the wiring (+0.22 dB) add up to 6.50 dB of the 7.14 dB lost, so they fall 0.64 dB short. Applied one after another in the order L_S, M_CC, M_CB, gate network, junctions, channel, DC blocks and other coils, the same changes raise S21 to -0.08 dB with S11 of -23.5 dB, in steps of +0.77, +0.58, +0.88, +0.14, +0.29, +4.38, +0.02 and 0.00 dB. The channel's step grows from 3.61 to 4.38 dB once the shunt losses are gone, which is most of the shortfall. The mismatch is a result of the losses and is not added to the sum: with every loss removed it costs 0.02 dB. Note that the base clamp branch dissipates almost as much as the switch path, but an ideal M_CB recovers only 0.81 dB, because C_in then stays at rf_in as a plain 245 fF shunt that detunes the input side of the pi. Shorting the DC blocks gains 1.06 dB by retuning, not by removing loss, since their series resistance costs 0.01 dB. The extracted core agrees with the schematic figures of case V2 in the design review. The switch as a short gives -2.95 dB (-2.94 dB on the schematic), and as a plain resistor -6.72 dB, 0.41 dB above the deck (0.55 dB on the schematic).
+
+Gain at the band edges
+~~~~~~~~~~~~~~~~~~~~~~
+
+The decks are those of ``signoff sim signoff/bypass_lna.toml sp_gain --corner ff_hot,ss_hot --samples 0`` and ``signoff sim signoff/crossings.toml sp_gain --corner ss_bcs_hot --samples 0`` at commit 3def47d, lna_core extracted. The least S21 sits at 8.5 GHz at ff_hot (11.67 dB) and ss_bcs_hot (10.47 dB), and at 11.5 GHz at ss_hot (11.71 dB). The table gives the change of S21 at that edge. Where the change moves the least to the other edge, the new least follows in parentheses. Q1's current was set by changing the bench's reference (iref_set) until q1_ic_ma read 7.70 mA, from 7.19, 6.26 and 5.42 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Change
+     - ff_hot, 8.5 GHz (dB)
+     - ss_hot, 11.5 GHz (dB)
+     - ss_bcs_hot, 8.5 GHz (dB)
+   * - L_O
+     - lossless
+     - +1.21
+     - +1.30
+     - +1.30
+   * - L_O
+     - +5% and -5%
+     - +0.47 and -0.52
+     - -0.17 and +0.14
+     - +0.49 and -0.55
+   * - L_B
+     - lossless
+     - +1.90
+     - +0.71
+     - +1.99
+   * - L_B
+     - +5% and -5%
+     - +0.24 and -0.33
+     - -0.17 and +0.17
+     - +0.18 and -0.27
+   * - L_E
+     - lossless (Q1's current rises by 0.3 to 0.5 mA, since its resistance degenerates the mirror)
+     - +0.37
+     - +0.42
+     - +0.37
+   * - R_O
+     - removed
+     - +0.79
+     - +1.09
+     - +0.84
+   * - R_F
+     - removed (1 Gohm)
+     - +3.10 (13.59 at 11.5 GHz)
+     - +0.07
+     - +2.82 (11.75 at 11.5 GHz)
+   * - M_CC
+     - 20 fingers removed
+     - -1.86
+     - +0.60 (10.44 at 8.5 GHz)
+     - -2.03
+   * - coll wiring
+     - capacitance to vss, gain_en_b and vcc_lna removed
+     - -0.80
+     - +0.50 (11.59 at 8.5 GHz)
+     - -0.82
+   * - M_CB
+     - 16 fingers removed
+     - -0.77
+     - +1.25 (12.02 at 8.5 GHz)
+     - -0.63
+   * - base wiring
+     - capacitance to vss, gain_en_b and vb removed
+     - -0.57
+     - +0.80 (12.12 at 8.5 GHz)
+     - -0.45
+   * - rf_in wiring
+     - capacitance to vss, bias_mid and gain_en_b removed (19.5 fF)
+     - +0.07
+     - +0.07
+     - +0.06
+   * - rf_out wiring
+     - capacitance to vss, cb2, vcc_lna and gain_en_b removed (13.9 fF)
+     - +0.09
+     - +0.03
+     - +0.08
+   * - Switch-net wiring
+     - capacitance of switch_drain, switch_source and sw_out to vss removed (59 fF)
+     - +0.38
+     - +0.35
+     - +0.36
+   * - Off bypass path
+     - C_S1 and C_S2 removed
+     - +0.61
+     - +0.56
+     - +0.63
+   * - Q1's current
+     - set to 7.70 mA
+     - +0.08
+     - +0.28
+     - +0.46
+
+The coils' Q dominates. L_B's loss costs 1.9 to 2.0 dB at the 8.5 GHz edges and L_O's 1.3 dB at the 11.5 GHz edge of ss_hot, where R_O costs another 1.1 dB. The capacitance of coll and base does not cost gain as such. It is part of the tuning, so removing it raises the 11.5 GHz edge and lowers the 8.5 GHz edge, as a shorter coil does. The carriers, measured as the fingers alone at the corner's operating point and read from the extracted netlist, are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Carrier
+     - Capacitance (fF)
+   * - coll
+     - M_CC, 20 fingers of 20 um, off
+     - 116 (ff_hot), 123 (ss_hot and ss_bcs_hot)
+   * - coll
+     - wiring to vss, gain_en_b and vcc_lna
+     - 53
+   * - coll
+     - C_out, in series towards rf_out (its bottom plate lies on rf_out)
+     - 282 (bcs) to 344 (wcs)
+   * - base
+     - M_CB, 16 fingers of 6.5 um, off
+     - 35 to 36
+   * - base
+     - wiring to vss, gain_en_b and vb, with the bottom plates of C_in and C_F (about 3 and 5 fF by the Metal5 area and fringe figures of the kit's Magic rules)
+     - 35
+   * - base
+     - C_in, in series towards rf_in
+     - 202 (bcs) to 247 (wcs)
+
+The layout's own capacitance at the ports is 19.5 fF at rf_in and 13.9 fF at rf_out. With the off bypass path, measured with C_in and C_out removed, the ports see at the edge frequencies 102 to 105 fF at rf_in and 127 to 161 fF at rf_out, and that load costs 0.56 to 0.63 dB at the edges. Setting Q1 to 7.70 mA gains only 0.08 to 0.46 dB.
+
+K at ff_wcs_cold and ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decks are those of ``signoff sim signoff/crossings.toml sp_gain --corner ff_wcs_cold --samples 0`` and ``signoff sim signoff/bypass_lna.toml sp_gain --corner ff_cold --samples 0`` at commit 3def47d, lna_core extracted. K is least at 23.2 GHz (0.879) and 23.3 GHz (1.110), well above the band, where S11 is -0.7 dB, S21 -8.1 dB and S12 -20.6 dB at ff_wcs_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Change
+     - Least K, ff_wcs_cold
+     - Least K, ff_cold
+   * - none
+     - deck as run
+     - 0.879 at 23.2 GHz
+     - 1.110 at 23.3 GHz
+   * - M_SW drain-source wiring
+     - extracted 7.07 fF between switch_drain and switch_source removed
+     - 2.008 at 10.7 GHz
+     - 1.870 at 10.9 GHz
+   * - M_SW fingers
+     - 22 fingers removed, wiring kept
+     - 1.246 at 20.8 GHz
+     - 1.284 at 20.2 GHz
+   * - M_SW and its wiring
+     - fingers and their drain-source, drain-gate and gate-source wiring removed
+     - 1.902 at 13.2 GHz
+     - 1.836 at 12.6 GHz
+   * - Gate path
+     - switch_gate shorted to vss
+     - 0.548
+     - 0.762
+   * - Substrate
+     - body of the M_SW fingers floated at RF
+     - 0.694
+     - 0.942
+   * - R_F path
+     - R_F removed (1 Gohm)
+     - 0.722
+     - 0.927
+   * - R_O
+     - removed
+     - 0.630
+     - 0.792
+   * - Port wiring
+     - base to rf_in, coll to rf_out and rf_in to fb_mid removed
+     - 0.880
+     - 1.112
+   * - Bypass path
+     - C_S1 and C_S2 removed
+     - 1.852 at 14.1 GHz
+     - 1.785 at 13.5 GHz
+   * - L_S
+     - lossless
+     - 0.074 at 22.4 GHz
+     - 0.245 at 22.6 GHz
+   * - L_S
+     - +5% and -5%
+     - 0.785 at 22.7 GHz and 1.000 at 23.7 GHz
+     - 0.997 at 22.8 GHz and 1.255 at 23.8 GHz
+   * - L_E
+     - +5% and -5%
+     - 1.005 and 0.768 (23.1 and 23.3 GHz)
+     - 1.261 and 0.977
+   * - L_O and L_B
+     - +5% and -5%
+     - 0.870 to 0.890 at 23.2 GHz
+     - 1.100 to 1.121 at 23.3 GHz
+
+The ports are coupled by the drain-source wiring of M_SW's straps. The off fingers themselves couple only 0.3 fF from drain to source (0.002 fF/um, measured as in the bound below), so their 7.07 fF of extracted wiring is the path, and removing it alone lifts K to 2.0. Grounding the gate, floating the body or removing R_F or R_O lowers K, since each removes loss that damps the resonance, and the port wiring does not matter. The deck ties every body and vss to the bench's ideal ground, so shared-ground coupling appears only through L_E, and 5% on L_E moves K by 0.11 to 0.15.
+
+The frequency is set by L_S. With C_in and C_out removed, the off bypass path is a series trap at rf_out at 19.1 GHz (L_S with about 91 fF at switch_source and sw_out: the off fingers' 49 fF, 34 fF of wiring and the gate-source and drain-source straps) and is inductive above it. The least K lies just above the trap, where the path carries 2.26 mS from rf_in to rf_out at 23.2 GHz (0.94 mS without the drain-source wiring). L_S raised and lowered by 5% moves that frequency by -2.2% and +2.2%, as an LC resonance of L_S would, while L_E moves it by 0.4% and L_O and L_B not at all. L_S's own loss is what holds K near 1 there.
+
+Least loss of a series hv switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One finger of M_SW (sg13_hv_nmos, rfmode=1, 5.905 um by 0.45 um, the extracted junction areas) was measured alone at ss_hot, with the corner's model lines of ``signoff sim signoff/bypass_lna.toml sp_bypass --corner ss_hot --samples 0`` at commit 3def47d. With drain and source at 0.6 V and the gate at 2.28 V it gives 3998 ohm um of on-resistance at 10 MHz (4016 ohm um at 11.5 GHz with the gate fed through its share of R_G). Off, with the gate at 0 V through its share of M_CLAMP and R_G, it gives 0.374 fF/um at the drain and at the source and 0.003 fF/um from drain to source at 11.5 GHz. On, the shunt capacitance is 0.436 fF/um at each side.
+
+The bound was computed by nodal analysis of the bypass network at ss_hot from these measured admittances, scaled with the width W of the series switch:
+
+- rf_in with 19.5 fF of wiring and the base clamp branch as measured today (22.4 ohm and 245 fF at 11.5 GHz, measured from 8.5 to 11.5 GHz).
+- C_S1 and C_S2 as today (2.69 pF, 55 mohm), with today's 26, 13.9 and 19.6 fF of wiring at switch_drain, switch_source and sw_out.
+- The series switch on, with R_G and M_CLAMP scaled with it.
+- A 40 um shunt hv NMOS at switch_source, off, AC-coupled to vss by a 2 pF cap_cmim.
+- L_S lossless, and rf_out with 13.9 fF of wiring and the collector clamp branch as measured today (5.5 ohm and 346 fF).
+
+For each W, L_S and a lossless capacitance added at each port were chosen for the most S21 at 11.5 GHz, so that the switch's capacitance is absorbed into the low-pass pi. The same network with today's switch, no shunt switch and L_S at a Q of 10 gives -7.10 dB against the extracted deck's -7.14 dB, and a SPICE deck of the kit's devices at 561 um (95 fingers) with the optimum network gives -4.56 dB, as the calculation does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - W (um)
+     - S21 at 11.5 GHz (dB)
+     - L_S (nH)
+     - Capacitance added at rf_out (fF)
+   * - 130
+     - -6.30
+     - 0.778
+     - 0
+   * - 200
+     - -5.31
+     - 0.709
+     - 0
+   * - 260
+     - -4.96
+     - 0.674
+     - 0
+   * - 400
+     - -4.64
+     - 0.597
+     - 142
+   * - 560
+     - -4.57
+     - 0.528
+     - 265
+   * - 800
+     - -4.66
+     - 0.454
+     - 428
+
+The bound is -4.57 dB at 11.5 GHz, reached at about 560 um and within 0.1 dB from 400 to 800 um. No capacitance was wanted at rf_in, where the base clamp branch is already more than the pi needs. Tuned for the least S21 over the band instead, it is -4.61 dB at 440 um. Both optimums leave bypass S11 at -6.7 to -6.8 dB at 11.5 GHz and at -3.9 to -4.8 dB at 8.5 GHz, past the -7 dB row. With bypass S11 held at -7 dB or below over the band, the bound is -5.08 dB over the band at 260 to 275 um, with L_S at 0.74 nH and 56 to 76 fF added at rf_out.
+
+The clamps set the bound. With both clamp branches removed it would be -1.97 dB at 400 um, while the shunt switch's off capacitance costs under 0.01 dB and L_S at today's Q of 10 costs 1.2 dB (-5.75 dB at 400 um). The bound leaves gain mode aside. The series switch's off capacitance at the drain grows as 0.374 fF/um (49 fF at 130 um, 210 fF at 560 um) and loads rf_in through C_S1 in gain mode, and the strap wiring of a wider switch is taken as today's.
+
+Isolated-body switch, switch alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The switch of the bypass LNA in "A SiGe BiCMOS Bypass Low-Noise Amplifier for X-Band Phased Array RADARs" (section II) sits in an isolated p-well whose body is tied through a large resistor. It was judged on a switch-alone deck only (case U3), with the corner's model lines of ``signoff sim signoff/bypass_lna.toml sp_bypass --corner ss_hot --samples 0`` at commit 3def47d. The deck holds M_SW's 22 extracted fingers, M_CLAMP's 8 fingers, R_G, the bias divider with C_MID and R_BIAS_D and R_BIAS_S as in the schematic, C_S1 and C_S2, and 50 ohm ports. The box is the kit's isolbox of 24.1 um by 12.1 um outside (292 um2, 72.4 um of perimeter), which leaves 2 um around the switch's 18 um by 6 um of active inside the 1.05 um ring. Its isolation junction holds 150 fF at 2.28 V of reverse bias, and the nBuLay 34 fF to the substrate. The body is tied to vss through rhigh of 21.8 kohm (or 100 kohm), and the isolation is biased from vdd through 21.8 kohm of rhigh.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Bypass S21 at 11.5 GHz (dB)
+     - Off S21 at 11.5 GHz (dB)
+     - Off drain, source (fF)
+     - Off drain-source (fF)
+     - On drain, source (fF)
+   * - body on vss (as drawn)
+     - -3.00
+     - -39.0
+     - 50.7, 49.0
+     - 0.34
+     - 60.2, 58.5
+   * - isolbox, body through 21.8 kohm
+     - -2.56
+     - -29.8
+     - 42.2, 41.1
+     - 4.43
+     - 28.5, 28.1
+   * - isolbox, body through 100 kohm
+     - -2.55
+     - -29.8
+     - 42.3, 41.2
+     - 4.40
+     - 28.8, 28.4
+   * - isolbox, isolation also decoupled by 1 pF of cap_cmim
+     - -2.73
+     - -33.5
+     - 45.8, 44.4
+     - 2.70
+     - 43.7, 42.7
+
+The isolated body halves the on switch's shunt capacitance and gains 0.44 dB of bypass S21 on the switch alone (0.27 dB with the isolation decoupled), but it raises the off drain-source capacitance from 0.3 to 4.4 fF and the off switch's coupling by 9 dB. That adds more than half again to the 7.07 fF of strap wiring that sets K at ff_wcs_cold, so the isolbox was not put into any schematic.
+
 Crossings of the ranges
 -----------------------
 
