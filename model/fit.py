@@ -27,7 +27,7 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
           "f": 1e-15}
 
 # Nets of the drawn core that are AC grounds or floating pieces, for the wiring capacitance
-GROUND_NETS = re.compile(r"^(vss|gain_en|gain_en_b|bias_en|iref|v12|emitter_*|net_.*)$")
+GROUND_NETS = re.compile(r"^(vss|gain_en|gain_en_b|bias_en|iref|v12|emitter_*|net_.*|xmirror_.*)$")
 NET_NAMES = {"switch_drain": "sw_drain", "xswitch_switch_gate": "sw_gate",
              "switch_source": "sw_source", "xswitch_bias_mid": "bias_mid",
              "xcascode_fb_mid": "fb_mid"}
@@ -664,9 +664,10 @@ def fit_corner(corner, schematic):
         values[key], values[f"r_l{key[-1]}"] = coils[name]
 
     # Mirror output at vb and the supply header, from the operating point
-    mirror_units = count_units(circuits, "bias_mirror", "XQB_")
+    mirror_units = count_units(circuits, "bias_mirror", "XQB")
+    emitter_stripes = count_units(circuits, "bias_mirror", "XR_EB_")
     unit_current = gain_point["i_ref"] / mirror_units
-    values["r_vb"] = (corner.thermal_volts / unit_current + measured["r_eb"]) / mirror_units
+    values["r_vb"] = (corner.thermal_volts / unit_current + emitter_stripes * measured["r_eb"]) / mirror_units
     divider = values["r_b2t"] + values["r_b2b"]
     values["r_header"] = max((gain_point["v_vdd"] - gain_point["vcc_lna"]) / gain_point["i_vdd"], 1e-3)
     values["i_vdd_gain"] = gain_point["i_vdd"] - gain_point["vcc_lna"] / divider
