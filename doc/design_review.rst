@@ -148,6 +148,21 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - An isolated-body switch is judged first on a switch-alone deck with the kit's isolbox at its drawn size, and kept only with the isolbox in the schematic and a netlist that the project extracts itself, named as lna_core's ``extracted``. No isolated-body switch is in the design yet.
      - sp_bypass on that netlist, and a switch-alone record in doc/design_notes.rst, once such a switch is tried
+   * - V1
+     - The bias mirror did not mirror. Q1 ran at 7.78 mA at tt but at 5.42 mA at ss_bcs_hot and 10.30 mA at ff_wcs_cold, because QB dropped 0.17 to 0.24 V on R_EB at a sixteenth of a Q1 unit's density while Q1 dropped 0.07 to 0.15 V on a contact-dominated R_E1. The ratio to iref moved by -27% and +30%.
+     - serious
+     - One QB unit with about 0.2 V of drop on three rppd stripes of 2 by 2 um, R_E1 one rppd stripe 28 um wide and 2 um long, so both sides drop the same voltage across the same sheet and contact share. A 66 kohm rppd base resistor on QB cancels Q1's base current as beta falls when hot. The Q2 base divider stays at 0.85 of vcc_lna, since 0.9 left Q1 at 1.57 V at ff_hot before the mirror's release. The ratio now moves by -5.2% and +6.4% (doc/design_notes.rst, "Mirror that mirrors").
+     - power at every corner and sample and at the crossings: the project's rows bias_ratio, bias_ratio_mismatch and crossings bias_ratio (within 12% of 30.6), with q1_vbc_bias, vce_max and power_mismatch
+   * - W1
+     - The bench's reference (hv PMOS 20/5 um) needed 2.85 V of VSG, so its output was in triode and delivered 0.228 to 0.248 mA. A base-current follower between QB and vb left 0.9 uA of iref at ss_cold, because M_EN needs its source below about 1.2 V.
+     - serious
+     - The reference is an hv PMOS mirror of 160/2 um, which delivers 0.250 mA at every corner with the pin at up to 1.16 V. No follower is used; QB's base resistor compensates the base current instead, and M_EN grew to 128 um for the higher vb. The datasheet gives the pin's compliance.
+     - power at every corner and crossing, which prints iref_v, iref_ma and iref_headroom_v
+   * - W2
+     - A window on Q1's current alone fails with a perfect mirror, since the delivered iref moves and the VT term of the density ratio moves the emitter drop with temperature.
+     - minor
+     - The rows hold the ratio of Q1's current to the delivered iref, both averaged over 1 to 2 us of the power bench's transient, within 12% of its tt value. The emitter drop was set against q1_vbc_bias at ss_cold (+0.23 V) and ss_bcs_cold (+0.17 V).
+     - bias_ratio, bias_ratio_mismatch and crossings bias_ratio
    * - U4, W5
      - No row held the off Q1's reverse base-emitter voltage, and the printed figure, taken over the levels up to +6 dBm, was a DC floor that read the same at -10 and +6 dBm (0.268 V at ss_hot). At ss_hot the peak is 0.64 V at +15 dBm, the largest rated bypass input, and 1.22 V at +17 dBm, so a lighter or moved base clamp could pass BVEBO (1.0 V) unseen.
      - serious
