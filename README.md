@@ -1,18 +1,18 @@
 # X-band bypass LNA in IHP SG13G2
 
-This IP is the first stage of the X-band receive path of a phased-array radio chip. In gain mode it is a single-stage npn13G2 cascode with inductive emitter degeneration, specified for at least 12 dB from 8.5 to 11.5 GHz. A shunt feedback resistor from the collector to the base widens both matches. The schematic holds 12 dB across the band at every corner, but the drawn core reaches 11.7 dB at the slow-hot and fast-hot corners, so the gain row is still open. For strong signals a static pin powers the cascode down and closes a series sg13_hv NMOS switch from rf_in to rf_out. The switch's gate is fed from the 2.4 V rail through a 20 kohm rhigh resistor, so it follows the signal and the switch keeps a constant gate-source voltage at large swing. Its source and drain sit at 0.6 V behind 2.4 pF DC blocks, so +6 dBm into 50 ohm never forward-biases its junctions.
+This IP is the first stage of the X-band receive path of a phased-array radio chip. In gain mode it is a single-stage npn13G2 cascode with inductive emitter degeneration, specified for at least 12 dB from 8.5 to 11.5 GHz. A shunt feedback resistor from the collector to the base widens both matches. The schematic holds 12 dB across the band at every corner, but the drawn core reaches 11.74 dB at the fast-hot corner and 11.95 dB at the slow-hot one, so the gain row is still open. For strong signals a static pin powers the cascode down and closes a series sg13_hv NMOS switch from rf_in to rf_out. The switch's gate is fed from the 2.4 V rail through a 20 kohm rhigh resistor, so it follows the signal and the switch keeps a constant gate-source voltage at large swing. Its source and drain sit at 0.6 V behind 2.4 pF DC blocks, so +6 dBm into 50 ohm never forward-biases its junctions.
 
 ```
  rf_in --+----------- Cs1 -- M_sw (hv nmos, bootstrapped gate) -- Cs2 -- sw_out --[L_S]--+-- rf_out
          |                    gate: Rg from gain_en_b, clamp to vss in gain mode          |
-         +-- C_in -- base Q1 ----[L_B]---- vb (bias mirror, four QB units, iref)          |
-                     |  Q2 (base 0.84 of vcc_lna)        R_F + C_F from coll to base      |
+         +-- C_in -- base Q1 ----[L_B]---- vb (bias mirror, one QB unit, iref)           |
+                     |  Q2 (base 0.85 of vcc_lna)        R_F + C_F from coll to base      |
                      |  coll --[L_O || R_O]-- vcc_lna --- C_out ---------------------------+
                      emit --[L_E]-- vss         (base and coll clamped to vss in bypass)
  bypass -- mode_driver -- gain_en, gain_en_b, bias_en, hv PMOS header vdd -> vcc_lna
 ```
 
-The cascode, the switch and the bias mirror form one drawn cell, lna_core, drawn by a Magic Tcl script (layout/lna_core.tcl) and signed off as extracted. The coils L_B, L_E, L_O and L_S are lumped models with a Q of 10 at 10 GHz (spice/coil.spice) and lie outside it. The mode and supply driver (mode_driver) stays a schematic. The IP has no logic: hv inverters in mode_driver decode the mode pin, so there is no RTL, reset test in Icarus, OpenROAD flow or logic fault.
+The cascode, the switch and the bias mirror form one drawn cell, lna_core, drawn by a Magic Tcl script (layout/lna_core.tcl) and signed off as extracted. The coils L_B, L_E, L_O and L_S are lumped models with a Q of 10 at 10 GHz (spice/coil.spice) and lie outside it. The bias mirror holds Q1's current at 30.6 times the delivered iref, within -5% and +7% over the corners and crossings, with equal emitter drops on one resistor type and a base resistor on its one reference unit that cancels Q1's base current. The mode and supply driver (mode_driver) stays a schematic. The IP has no logic: hv inverters in mode_driver decode the mode pin, so there is no RTL, reset test in Icarus, OpenROAD flow or logic fault.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). A Verilog-A model of the IP (model/bypass_lna.va, compiled by `make model`) is fitted at each corner from block simulations and compared with the transistors by the `model` bench. The records that are too long for CI are taken on it by `make records` and kept in [doc/records.rst](doc/records.rst).
 
@@ -27,42 +27,45 @@ The core is 330 um by 261 um (86,000 um2), with about 38,000 um2 of MIM. DRC has
 | rf_in | input | RF input, 50 ohm, AC-coupled |
 | rf_out | output | RF output, 50 ohm, AC-coupled |
 | bypass | input | static mode pin: 0 V for gain mode, vdd for bypass |
-| iref | input | bias reference current, 0.25 mA into the pin |
+| iref | input | bias reference current, 0.25 mA into the pin, which sits at up to 1.16 V in gain mode |
 | vdd | supply | 2.4 V, plus or minus 5% |
 | v12 | supply | 1.2 V, plus or minus 5%, bias of the switch's source and drain |
 | vss | ground | |
 
 ## Results
 
-The schematic column is from the clean-clone CI run (`make check`) of 2026-12-22, on the circuit before the matches were retuned for the drawn core: the xschem netlists with estimated wire loads, 5 pF DC blocks and the coils of that time. The drawn-core columns are from the clean-clone CI run (`.ci/run`) of commit b50f28e on 2026-12-23, with lna_core extracted from its layout (Magic, capacitance only). "Worst" is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), or over the 20 fixed-seed mismatch samples at tt where the row says so.
+The schematic column is from the clean-clone CI run (`make check`) of 2026-12-22, on the circuit before the matches were retuned for the drawn core and before the bias mirror was rebuilt: the xschem netlists with estimated wire loads, 5 pF DC blocks and the coils of that time. The drawn-core columns are from the clean-clone CI run (`.ci/run`) of commit 3b3a92c on 2026-12-23, with lna_core extracted from its layout (Magic, capacitance only). "Worst" is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), or over the 20 fixed-seed mismatch samples at tt where the row says so.
 
 | Row | Limit | Schematic, worst | Drawn core, tt | Drawn core, worst | Status |
 |---|---|---|---|---|---|
-| Gain-mode S21, least over 8.5 to 11.5 GHz | at least 12 dB | 12.52 dB (ff_hot) | 12.72 dB | 11.67 dB (ff_hot) | missed on the drawn core, pending |
-| Gain-mode S11, greatest over the band | at most -8 dB | -8.76 dB (ff_cold) | -9.88 dB | -8.15 dB (ss_hot) | met |
-| Noise figure at 10 GHz, 290 K source | at most 4 dB | 3.21 dB (ss_hot) | 2.54 dB | 3.11 dB (ss_hot) | met |
-| Gain-mode input P1dB at 10 GHz | at least -18 dBm | -12.15 dBm (ss_hot) | -10.60 dBm | -11.82 dBm (ss_hot) | met |
+| Gain-mode S21, least over 8.5 to 11.5 GHz | at least 12 dB | 12.52 dB (ff_hot) | 12.72 dB | 11.74 dB (ff_hot) | missed on the drawn core, pending |
+| Gain-mode S11, greatest over the band | at most -8 dB | -8.76 dB (ff_cold) | -9.85 dB | -8.37 dB (ff_cold) | met |
+| Noise figure at 10 GHz, 290 K source | at most 4 dB | 3.21 dB (ss_hot) | 2.53 dB | 3.14 dB (ss_hot) | met |
+| Gain-mode input P1dB at 10 GHz | at least -18 dBm | -12.15 dBm (ss_hot) | -11.13 dBm | -11.44 dBm (ff_cold) | met |
 | Bypass S21 (loss), least over the band | at least -6 dB | -6.97 dB (ss_hot) | -5.36 dB | -7.14 dB (ss_hot) | missed at ss_hot, pending |
-| Bypass S11, greatest over the band | at most -7 dB | -8.27 dB (ss_hot) | -7.27 dB | -7.07 dB (ss_hot) | met |
+| Bypass S11, greatest over the band | at most -7 dB | -8.27 dB (ss_hot) | -7.28 dB | -7.07 dB (ss_hot) | met |
 | Bypass input P1dB at 10 GHz | at least 3 dBm (stretch 6) | 12.91 dBm (ss_cold) | 13.64 dBm | 11.26 dBm (ss_cold) | met, stretch met |
-| Gain-mode power, both rails and iref | at most 22 mW | 19.90 mW (tt) | 19.73 mW |  | met |
+| Gain-mode power, both rails and iref | at most 22 mW | 19.90 mW (tt) | 19.49 mW |  | met |
 | Bypass power | at most 20 uW | 7.20 uW (tt) | 7.83 uW |  | met |
-| Rollett K, least over 1 to 30 GHz | at least 1 | 1.099 (ff_cold) | 1.346 | 1.110 (ff_cold) | met |
+| Rollett K, least over 1 to 30 GHz | at least 1 | 1.099 (ff_cold) | 1.437 | 1.222 (ff_cold) | met |
 | abs(S11 S22 - S12 S21), greatest over 1 to 30 GHz | at most 1 | 0.980 (ss_cold) | 0.977 | 0.982 (ss_cold) | met |
-| Gain-mode S21 over 20 mismatch samples | at least 12 dB | 13.45 dB (sample 6) |  | 12.66 dB (sample 14) | met |
-| Gain-mode power over 20 mismatch samples | at most 22 mW | 20.63 mW (sample 19) |  | 20.19 mW (sample 20) | met |
-| Q1 and Q2 VCE in gain mode (own rows) | at most 1.5 V | 1.32 V (Q2, ss_cold) | 0.95 V, 1.27 V | 1.33 V (Q2, ss_cold) | met |
-| Q1 and Q2 base-collector forward bias (own rows) | at most +0.3 V | +0.20 V (Q1, ss_cold) | -0.08 V, -0.40 V | +0.20 V (Q1, ss_cold) | met |
-| Core alone with its coils, S21 (core_gain) | at least 12 dB | 12.33 dB (ss_hot) | 12.63 dB | 11.60 dB (ff_hot) | missed on the drawn core, pending |
-| Model against transistors, S21 at 10 GHz, gain mode | at most 1 dB |  | 0.11 dB | 0.26 dB (ff_cold) | met |
+| Gain-mode S21 over 20 mismatch samples | at least 12 dB | 13.45 dB (sample 6) |  | 12.65 dB (sample 12) | met |
+| Gain-mode power over 20 mismatch samples | at most 22 mW | 20.63 mW (sample 19) |  | 20.55 mW (sample 9) | met |
+| Q1 and Q2 VCE in gain mode (own rows) | at most 1.5 V | 1.32 V (Q2, ss_cold) | 0.92 V, 1.24 V | 1.30 V (Q2, ss_cold) | met |
+| Q1 and Q2 base-collector forward bias (own rows) | at most +0.3 V | +0.20 V (Q1, ss_cold) | -0.04 V, -0.37 V | +0.23 V (Q1, ss_cold) | met |
+| Q1 current over delivered iref (own rows) | 27.0 to 34.3 |  | 30.64 | 29.62 (ff_hot), 29.69 (sample 12), 32.29 (sample 9) | met |
+| Switch junction forward bias, +6 dBm burst 100 ns after a change to bypass (own row) | at most 0.2 V |  | -0.064 V | -0.028 V (ss_cold) | met |
+| Off Q1 reverse VBE at +15 dBm in bypass (own row) | at most 1.0 V |  | 0.40 V | 0.62 V (ss_hot) | met |
+| Core alone with its coils, S21 (core_gain) | at least 12 dB | 12.33 dB (ss_hot) | 12.59 dB | 11.64 dB (ff_hot) | missed on the drawn core, pending |
+| Model against transistors, S21 at 10 GHz, gain mode | at most 1 dB |  | 0.12 dB | 0.26 dB (ff_cold) | met |
 | Model against transistors, S21 at 10 GHz, bypass | at most 1 dB |  | 0.18 dB | 0.21 dB (ss_hot) | met |
-| Model's own gain-mode S21 at 10 GHz (own row) | at least 12 dB |  | 14.59 dB | 13.39 dB (ss_hot) | met |
+| Model's own gain-mode S21 at 10 GHz (own row) | at least 12 dB |  | 14.59 dB | 13.72 dB (ss_hot) | met |
 
 The mode-change, whole-circuit and bypass P1dB rows use the solver options of the bench-trap note in doc/design_notes.rst, with the steps and levels of the cost note there, and the bypass P1dB levels stop at +17 dBm. The bypass power includes about 0.6 uW drawn by the 1 Gohm shunts that the power deck sets. The model rows compare the Verilog-A model, fitted at each corner from block simulations, with the whole circuit on transistors (extracted core) at 10 GHz. The model's own figures and how far it departs from the transistors away from 10 GHz are in doc/datasheet.rst and doc/records.rst.
 
 The rows that miss, and why, are in `signoff/pending` and doc/design_notes.rst.
 
-In bypass, keep the input at or below +15 dBm. Above that the off Q1's reverse base-emitter voltage passes 1.0 V (0.64 V at +15 dBm and 1.22 V at +17 dBm at ss_hot on the drawn core, from the p1db_bypass log of the same CI run, whose levels stop at +17 dBm). The CI run of ccc91ee, whose levels ran to +21 dBm, gave 2.18 V at +19 dBm. doc/design_notes.rst gives the figures.
+In bypass, keep the input at or below +15 dBm. Above that the off Q1's reverse base-emitter voltage passes 1.0 V. The own row q1_vbe_reverse holds it at +15 dBm after the first nanosecond (0.62 V at ss_hot on the drawn core in the CI run of 3b3a92c), and the p1db_bypass log gives it at every level, which stops at +17 dBm. The CI run of ccc91ee, whose levels ran to +21 dBm, gave 2.18 V at +19 dBm. doc/design_notes.rst gives the figures.
 
 ## Using it
 
@@ -76,16 +79,17 @@ make datasheet  # plots and tables of doc/datasheet.rst from the last sign-off r
 make records  # long sweeps on the model at five corners, into doc/records.rst, outside CI
 ```
 
-On an 8-core machine of this project, in the clean-clone run of b50f28e, `.ci/run` took 10 min 10 s, of which ngspice's analyses were about 50 CPU-minutes (bypass_lna 44, crossings 6, lna_core under 1). `make sim` took 2 min 53 s, since it ends with its slowest bench (p1db_bypass, about 3 min of analysis), and `make crossings` about 1 min. No run was made on 2 cores. Estimated from these analysis times, `.ci/run` should take about 30 minutes there, and about twice that on a machine as slow as the one whose CI run of 978f75f took 374 CPU-minutes.
+The work of a whole sign-off is best compared as ngspice's counts, which do not depend on the machine or its load. In the clean-clone run of 3b3a92c the transient benches took 1,858,886 Newton iterations and 549,568 time points, 1.10 and 1.07 times those of the decks of 3def47d run the same day on the same machine (the junctions bench, new since, adds 100,919 iterations). That run shared the 8-core machine with other simulation jobs, so its wall time (40 min) and its summed analysis time (12,170 s, against 8,543 s for the run of 3def47d under a lighter load) overstate the cost. The earlier clean-clone run of b50f28e on an idle 8-core machine took 10 min 10 s, with about 50 CPU-minutes of analysis, and `make sim` 2 min 53 s. No run was made on 2 cores. Scaled by the counts from that idle run, `.ci/run` should take about 35 minutes there.
 
-| Bench | Runs in a sign-off | Analysis time, summed (s) | Longest run (s) |
-|---|---|---|---|
-| p1db_bypass | 5 | 1034 | 213 (ss_hot) |
-| p1db_gain | 5 | 795 | 180 (ff_cold) |
-| power | 25 and 6 crossings | 395 and 99 | 21 |
-| modes | 5 and 6 crossings | 171 and 229 | 46 (ss_bcs_cold) |
-| function | 5 | 198 | 57 (ss_hot) |
-| sp_gain, sp_bypass, noise | 36, 11, 5 | 60 | 2 |
+| Bench | Runs in a sign-off | Iterations, 3b3a92c | Analysis time, summed (s), loaded run of 3b3a92c | Longest run (s) |
+|---|---|---|---|---|
+| p1db_bypass | 5 | 635,627 | 4025 | 857 |
+| p1db_gain | 5 | 520,171 | 3126 | 657 |
+| power | 25 and 6 crossings | 118,419 and 93,312 | 1285 and 667 | 390 (ff_hot_low) |
+| modes | 5 and 6 crossings | 114,636 and 141,710 | 779 and 730 | 190 |
+| function | 5 | 134,092 | 856 | 247 |
+| junctions | 5 | 100,919 | 478 | 101 |
+| sp_gain, sp_bypass, noise | 36, 11, 5 |  | 199 | 15 |
 
 `make check` draws lna_core (`make layout`, GDS into build/layout) and runs `signoff run` on signoff/lna_core.toml (DRC, LVS and extraction of the drawn core, and its gain with its coils) and on signoff/bypass_lna.toml, which simulates every bench at the five corners of process, supply and temperature, with a fixed-seed mismatch run where matching matters, and holds each figure to the specification. It then runs signoff/crossings.toml, whose corners are the six crossings of the specification's ranges that the five corners leave out (slow and cold at the high supply, fast and hot at the low supply, and slow or fast transistors against fast or slow passives, each cold and hot). It runs only the short benches (sp_gain, sp_bypass, power and modes) and holds the specification's gain, S11, stability, bypass and headroom limits. No locked file bears its name, so its limits are the project's own, as signoff notes. A row that misses at a crossing has a row of its own for that crossing, so a new miss at any other crossing fails CI. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints.
 
