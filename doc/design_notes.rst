@@ -855,6 +855,46 @@ The figures of the cut decks against the clean-clone CI run of 978f75f, from the
 
 The gain-mode power, Q1 and Q2 VCE and VBC and idle current are the same to the printed digits at every corner, the bypass power moves by at most 0.03%, and power_mismatch is 20.187 mW at sample 20 in both. The gain-mode P1dB reads 0.05 to 0.11 dB lower with the trapezoidal steps, because the small-signal gain rose 0.03 dB once gear's damping at 2 ps was gone and the input power measured from 4 ps steps reads about 0.035 dB lower, and function_bypass 0.006 to 0.017 dB lower with the coarser bypass steps, both inside the tolerances of 0.2 and 0.05 dB. One figure moves by more than its 0.01 V tolerance: vce_max at ff_cold falls from 1.325 to 1.311 V. The 1.325 V of the old deck came from a near-stall at the release of the mirror after the return to gain mode (1,748 time points within 1 ns of 20.284 us, with the cascode current swinging to -0.38 mA), which is no circuit behaviour. The new figure is the peak at the bypass edge, which the old run also shows at 1.311 V.
 
+Cost after the mirror and the new rows
+--------------------------------------
+
+The clean-clone CI run of 3b3a92c and a run of every configuration of 3def47d on the same machine the same day were compared by ngspice's counts, since both shared the machine with other simulation jobs and their analysis times are not comparable (12,170 s against 8,543 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Iterations, 3def47d / 3b3a92c
+     - Time points, 3def47d / 3b3a92c
+   * - p1db_bypass
+     - 634,342 / 635,627
+     - 176,298 / 176,298
+   * - p1db_gain
+     - 520,886 / 520,171
+     - 142,245 / 143,100
+   * - power, corners and samples
+     - 118,247 / 118,419
+     - 43,078 / 42,973
+   * - power, crossings
+     - 29,569 / 93,312
+     - 10,644 / 12,734
+   * - modes, corners and crossings
+     - 253,866 / 256,346
+     - 87,266 / 88,183
+   * - function
+     - 131,328 / 134,092
+     - 53,253 / 53,104
+   * - junctions (new)
+     - 0 / 100,919
+     - 0 / 33,176
+   * - all transient benches
+     - 1,688,238 / 1,858,886 (1.10)
+     - 512,784 / 549,568 (1.07)
+
+The drawn core still holds 74 RF MOS fingers that ngspice simulates with the non-quasi-static model: M_SW 22, M_CLAMP 8, M_CC 20, M_CB 16 and M_PD 8, counted by the rfmode=1 instances of the extracted netlist. The mirror adds no RF finger, because M_EN is a plain hv NMOS.
+
+The power run at the ff_hot_low crossing took 67,587 iterations for 3,536 time points, against 4,095 iterations at 3def47d, so about 60,000 iterations were spent on rejected Newton steps somewhere in its 6 us. Its figures are settled averages and it met every row, but the cause was not found in this pass. Every other power run kept its old count.
+
 Bench traps
 -----------
 

@@ -163,6 +163,26 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - minor
      - The rows hold the ratio of Q1's current to the delivered iref, both averaged over 1 to 2 us of the power bench's transient, within 12% of its tt value. The emitter drop was set against q1_vbc_bias at ss_cold (+0.23 V) and ss_bcs_cold (+0.17 V).
      - bias_ratio, bias_ratio_mismatch and crossings bias_ratio
+   * - V2
+     - The switch's channel, not the clamps, is most of the bypass loss, and the switch cannot grow while its off capacitance sets K. A DC-coupled shunt lifted K but pulled the switch's bias (case W3).
+     - serious
+     - Measured on the extracted core (doc/design_notes.rst, "Budgets on the drawn core"): shorting M_SW's channel gains 3.8 dB of the 7.14 dB at ss_hot, and 7.07 fF of drain-source strap wiring on M_SW, not the fingers, couples the ports and sets K. The bound of a series hv switch with series-shunt isolation and today's clamps is -5.08 dB at 260 to 275 um with bypass S11 held at -7 dB. The fourth attempt on a wider switch with an AC-coupled shunt was searched on scratch decks only, and the switch is unchanged, so the rows stay pending.
+     - sp_bypass (bypass_loss, bypass_s11), function (function_bypass), sp_gain (stability_k) at every corner and crossing; bypass_loss, function_bypass and crossings stability_k_ff_wcs_cold in signoff/pending
+   * - V3
+     - The gain peaks at 9.8 to 10.5 GHz as the capacitor corner moves, and the least S21 falls at 8.5 GHz (ff_hot, ss_bcs_hot) or 11.5 GHz (ss_hot).
+     - serious
+     - With Q1's current held by the mirror (case V1) the least gain rose from 11.71 to 11.95 dB at ss_hot and from 10.47 to 10.89 dB at ss_bcs_hot. The budget puts most of the band-edge loss in the Q of L_B and L_O (1.2 to 2.0 dB each at the edge that sets the least gain). Not met.
+     - gain and core_gain at every corner and the crossing gain rows, pending
+   * - W4
+     - A wider switch and a shunt add RF fingers, each simulated with its own non-quasi-static model, and 30 more made the function deck 1.56 times slower.
+     - minor
+     - The finger count is kept in doc/design_notes.rst (74, unchanged). The sign-off's work is compared as ngspice's counts: 1.10 times the iterations of 3def47d, the new junctions bench included.
+     - the counts in the run logs of every transient bench
+   * - U5
+     - The top gain-mode P1dB level passed the 1 dB point by only 0.26 dB at ff_cold, so less compression would leave it unreached and fail a met row.
+     - minor
+     - With the mirror, the gain-mode 1 dB points lie from -11.44 dBm (ff_cold) to -10.70 dBm (ss_hot), so the levels of -13 to -7 dBm bracket every point with at least 3.7 dB above it. The bypass points (+11.26 to +15.35 dBm) are bracketed by +10 to +17 dBm as before.
+     - gain_p1db and bypass_p1db at every corner
    * - U4, W5
      - No row held the off Q1's reverse base-emitter voltage, and the printed figure, taken over the levels up to +6 dBm, was a DC floor that read the same at -10 and +6 dBm (0.268 V at ss_hot). At ss_hot the peak is 0.64 V at +15 dBm, the largest rated bypass input, and 1.22 V at +17 dBm, so a lighter or moved base clamp could pass BVEBO (1.0 V) unseen.
      - serious
