@@ -726,6 +726,51 @@ OpenVAF compiles ``c * ddt(V(a, b))`` and ngspice then sees no current through i
 
 The model bench failed at ff_cold at first, because the bypass levels stopped at +23 dBm and the model's 1 dB point lay above it. The levels now run to +27 dBm in bypass and +10 dBm in gain mode, which the model runs in seconds.
 
+Fourth attempt on gain, bypass loss and K
+-----------------------------------------
+
+The fourth attempt started from the budgets above and changed the bias first, since every other figure moves with Q1's current. With the mirror of the note "Mirror that mirrors" and nothing else changed, the clean-clone CI run of 3b3a92c (lna_core extracted) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before (3def47d)
+     - After (3b3a92c)
+   * - gain, ss_hot
+     - 11.71 dB
+     - 11.95 dB
+   * - gain, ff_hot
+     - 11.67 dB
+     - 11.74 dB
+   * - gain, ss_bcs_hot
+     - 10.47 dB
+     - 10.89 dB
+   * - gain, ss_bcs_cold
+     - 11.59 dB
+     - 11.63 dB
+   * - gain, ff_hot_low
+     - 11.61 dB
+     - 11.76 dB
+   * - core_gain, ff_hot
+     - 11.60 dB
+     - 11.64 dB
+   * - K, ff_wcs_cold
+     - 0.879
+     - 0.984
+   * - K, ff_cold
+     - 1.110
+     - 1.222
+   * - bypass S21, ss_hot
+     - -7.14 dB
+     - -7.14 dB
+
+The bypass figures do not move, since the cascode is off in bypass.
+
+The structural candidates were then searched on scratch decks: the extracted netlist of 3def47d, with M_SW, a shunt hv NMOS at switch_source (AC-coupled through a cap_cmim and biased from the switch's bias_mid) and the clamps edited in the netlist, reduced to n-port models of the core at each corner so that the passives and coils could be searched in milliseconds an evaluation, with Q1's current held near 7.7 mA by the bench's reference. Switches of 160 to 260 um in 14 to 20 fingers, shunts of 20 to 60 um, and base and collector clamps of other widths were searched together with C_S1, C_S2, C_in, C_out, C_F, R_F, R_O and the four coils against every row's limit at the five corners and six crossings. The best set found, a 160 um switch in 14 fingers with M_CB cut to 60 um and retuned passives, met every limit of that reduced model, but by 0.07 dB or less at ss_hot, inside the spread between a reduced model and the whole extracted circuit. The search with the shunt did not reach the gain and bypass targets together. No candidate was drawn or simulated as a whole circuit in this pass, so the switch, the clamps and the matches are as before, and gain, core_gain, bypass_loss, function_bypass and the crossing rows stay in ``signoff/pending`` with the figures above.
+
+The isolated-body switch was judged on its switch-alone deck only (see "Budgets on the drawn core"). It gains 0.44 dB of bypass S21 at ss_hot but adds about 4 fF of drain-source capacitance through the body, over half again the 7 fF that sets K, so it was not put into the schematic.
+
 Cost of the transient benches
 -----------------------------
 
