@@ -767,7 +767,7 @@ The fourth attempt started from the budgets above and changed the bias first, si
 
 The bypass figures do not move, since the cascode is off in bypass.
 
-The structural candidates were then searched on scratch decks: the extracted netlist of 3def47d, with M_SW, a shunt hv NMOS at switch_source (AC-coupled through a cap_cmim and biased from the switch's bias_mid) and the clamps edited in the netlist, reduced to n-port models of the core at each corner so that the passives and coils could be searched in milliseconds an evaluation, with Q1's current held near 7.7 mA by the bench's reference. Switches of 160 to 260 um in 14 to 20 fingers, shunts of 20 to 60 um, and base and collector clamps of other widths were searched together with C_S1, C_S2, C_in, C_out, C_F, R_F, R_O and the four coils against every row's limit at the five corners and six crossings. The best set found, a 160 um switch in 14 fingers with M_CB cut to 60 um and retuned passives, met every limit of that reduced model, but by 0.07 dB or less at ss_hot, inside the spread between a reduced model and the whole extracted circuit. The search with the shunt did not reach the gain and bypass targets together. No candidate was drawn or simulated as a whole circuit in this pass, so the switch, the clamps and the matches are as before, and gain, core_gain, bypass_loss, function_bypass and the crossing rows stay in ``signoff/pending`` with the figures above.
+The structural candidates were then searched on scratch decks: the extracted netlist of 3def47d, with M_SW, a shunt hv NMOS at switch_source (AC-coupled through a cap_cmim and biased from the switch's bias_mid) and the clamps edited in the netlist, reduced to n-port models of the core at each corner so that the passives and coils could be searched in milliseconds an evaluation, with Q1's current held near 7.7 mA by the bench's reference. Switches of 160 to 260 um in 14 to 20 fingers, shunts of 20 to 60 um, and base and collector clamps of other widths were searched together with C_S1, C_S2, C_in, C_out, C_F, R_F, R_O and the four coils against every row's limit at the five corners and six crossings. The best set found, a 160 um switch in 14 fingers with M_CB cut to 60 um and retuned passives, met every limit of that reduced model, but by 0.07 dB or less at ss_hot, inside the spread between a reduced model and the whole extracted circuit. The search with the shunt (a 260 um switch with a 20, 40 or 60 um shunt, the shunt at switch_source or at switch_drain) did not reach the gain and bypass targets together: its best sets still missed the targets of the fourth attempt (gain 12.3 dB at every corner, bypass S21 -5.7 dB, bypass S11 -7.3 dB) by 0.9 to 1.4 dB at ss_hot, because the shunt's on-resistance loads rf_out through C_S2 and L_S in gain mode (case V2). No candidate was drawn or simulated as a whole circuit in this pass, so the switch, the clamps and the matches are as before, and gain, core_gain, bypass_loss, function_bypass and the crossing rows stay in ``signoff/pending`` with the figures above.
 
 The isolated-body switch was judged on its switch-alone deck only (see "Budgets on the drawn core"). It gains 0.44 dB of bypass S21 at ss_hot but adds about 4 fF of drain-source capacitance through the body, over half again the 7 fF that sets K, so it was not put into the schematic.
 
