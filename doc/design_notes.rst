@@ -771,6 +771,65 @@ The structural candidates were then searched on scratch decks: the extracted net
 
 The isolated-body switch was judged on its switch-alone deck only (see "Budgets on the drawn core"). It gains 0.44 dB of bypass S21 at ss_hot but adds about 4 fF of drain-source capacitance through the body, over half again the 7 fF that sets K, so it was not put into the schematic.
 
+Fifth attempt: a 160 um switch on the drawn core
+------------------------------------------------
+
+The fifth attempt drew the structure that the fourth attempt's search had pointed to, after one more check that the search had left out: the swing on Q1's base in bypass, which sets the row q1_vbe_reverse. The n-port scratch models were built again from the extracted core of a97a05e (mirror in place, iref of 0.25 mA from the bench's reference), and the unchanged design closed by the models agreed with whole ``signoff sim`` decks of the same netlist within 0.01 dB in gain, S11 and bypass S21 and within 0.002 in K at all five corners and six crossings. The base's swing at 10 GHz per unit incident wave was compared with the largest reverse VBE of two p1db_bypass runs at +15 dBm at ss_hot: 0.300 with 0.64 V (the drawn core of a97a05e) and 0.403 with 1.04 V (the fourth attempt's best set, with M_CB at 60 um). That set therefore breaks the 1.0 V row and was not drawn: a 60 um clamp leaves too much of rf_in's swing on the base through C_in. With M_CB at 80 um in 8 fingers and the swing held to 0.37, the search of C_S1, C_S2, C_in, C_out, C_F, R_F, R_O and the four coils against the specification's limits gave a least margin of 0.017 dB (bypass S21 at ss_hot) in the reduced model.
+
+Drawn: M_SW of 160 um in 14 fingers of 11.4 um (from 130 um in 22), M_CB of 80 um in 8 fingers of 10 um (from 104 um in 16), C_S1 44.94 um (3.0 pF) and C_S2 42.9 um (2.8 pF) square, C_in 11.33 um (195 fF), C_out 13.07 um (258 fF), C_F 7 um (75 fF), R_F 3.9 kohm and R_O 3.9 kohm, each one 0.5 um rppd stripe so that it fits where the old one stood. The coils were then tuned again on an n-port of the drawn, extracted core with only the four coils outside it, for the largest least margin to the specification's limits: L_B 1.263 nH, L_E 0.245 nH, L_O 0.684 nH and L_S 0.703 nH. Figures from ``signoff sim`` of sp_gain, sp_bypass, noise and p1db_bypass on the extracted core of the working tree, against the clean-clone CI run of a97a05e:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - a97a05e
+     - Fifth attempt
+   * - gain, ss_hot
+     - 11.95 dB
+     - 12.18 dB
+   * - gain, ff_hot
+     - 11.74 dB
+     - 13.01 dB
+   * - gain, ss_bcs_hot
+     - 10.89 dB
+     - 12.25 dB
+   * - gain, ff_wcs_cold
+     - 13.99 dB
+     - 14.46 dB
+   * - gain S11, worst corner
+     - -8.37 dB (ff_cold)
+     - -8.18 dB (ss_hot)
+   * - K, ff_wcs_cold
+     - 0.984
+     - 1.048
+   * - K, least corner
+     - 1.222 (ff_cold)
+     - 1.223 (ff_cold)
+   * - noise figure, ss_hot
+     - 3.14 dB
+     - 3.07 dB
+   * - bypass S21, ss_hot
+     - -7.14 dB
+     - -5.99 dB
+   * - bypass S21, ss_bcs_hot
+     - -6.26 dB
+     - -5.37 dB
+   * - bypass S11, worst corner
+     - -7.07 dB (ss_hot)
+     - -7.20 dB (ss_cold)
+   * - bypass S11, ss_bcs_hot
+     - -6.92 dB
+     - -7.06 dB
+   * - Q1 reverse VBE at +15 dBm, ss_hot
+     - 0.62 V
+     - 0.71 V
+
+Every row of the specification is met on the drawn core with these values, and the ten rows of ``signoff/pending`` were taken off it. The margins are thin: bypass_loss by 0.013 dB at ss_hot (-5.987 dB), gain_s11 by 0.18 dB. The targets set for this attempt beyond the specification are not all met: gain is 12.18 dB at ss_hot against 12.3, K is 1.048 at ff_wcs_cold against 1.05, and bypass S11 is -7.20 dB at ss_cold against -7.3. The coil search aimed at those targets instead ended at best 0.075 dB short of them (bypass S11 at ss_cold), with the least gain 0.06 dB short at ss_hot and bypass S21 0.01 dB inside its limit, so with this core the targets trade against one another and the specification's limits were chosen. A narrower base clamp buys gain and costs bypass loss: in the reduced model, M_CB at 72 um raised the least gain by 0.14 dB and lowered bypass S21 at ss_hot by 0.05 dB, since the clamp's on-resistance in series with C_in is a shunt loss at rf_in in bypass.
+
+Layout: the switch's ring rose from y 256 to 260 and R_G, M_CLAMP and the gate street moved above the longer fingers; M_CB is placed so that its fingers end at y 145.5 whatever their length, where its upper bar meets the base bar; C_F, R_O and the rf_out run moved with the new sizes. The first build after the resize failed LVS: C_out's smaller bottom plate no longer reached the rf_out run on Metal5, which left rf_out without the plate; the run now starts at x 248. The reduced models also showed that an odd finger count leaves the last odd strip off the upper bar of ``mos_wiring``, floating (a 70 um clamp in 7 fingers), so the script's devices keep even counts. DRC is clean and LVS matches with 19 ports.
+
+The RF fingers that ngspice simulates with the non-quasi-static model are now 58: M_SW 14, M_CLAMP 8, M_CC 20, M_CB 8 and M_PD 8, against 74 before.
+
 Cost of the transient benches
 -----------------------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked each case by hand from the kit's model cards. A second review of the plan added one case (S1), which was then run on the switch alone. A third review, of the work that closes the corners, draws lna_core and adds the model, read the sign-off command's help and source and the first cut's runs, and added cases T1 to T5 and the minor cases t1 to t7. A fourth review, of the work that cuts the sign-off's cost and keeps the crossings as rows, read a clean-clone CI run with its run folders and added cases U1 to U4. A fifth review, of the work on the bias and the bypass network, added cases W1 to W5. The table gives each failing case, its severity, the fix taken and the row or test that covers it. Rows named here are rows of ``signoff/bypass_lna.limits.toml`` and are run by ``signoff run`` at every corner unless the row names fewer. Rows named with ``crossings`` are rows of ``signoff/crossings.toml``, run at its six crossings.
+The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked each case by hand from the kit's model cards. A second review of the plan added one case (S1), which was then run on the switch alone. A third review, of the work that closes the corners, draws lna_core and adds the model, read the sign-off command's help and source and the first cut's runs, and added cases T1 to T5 and the minor cases t1 to t7. A fourth review, of the work that cuts the sign-off's cost and keeps the crossings as rows, read a clean-clone CI run with its run folders and added cases U1 to U4. A fifth review, of the work on the bias and the bypass network, added cases W1 to W5. Case X1 was found while drawing the fifth attempt on gain, bypass loss and K. The table gives each failing case, its severity, the fix taken and the row or test that covers it. Rows named here are rows of ``signoff/bypass_lna.limits.toml`` and are run by ``signoff run`` at every corner unless the row names fewer. Rows named with ``crossings`` are rows of ``signoff/crossings.toml``, run at its six crossings.
 
 .. list-table::
    :header-rows: 1
@@ -166,17 +166,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - V2
      - The switch's channel, not the clamps, is most of the bypass loss, and the switch cannot grow while its off capacitance sets K. A DC-coupled shunt lifted K but pulled the switch's bias (case W3).
      - serious
-     - Measured on the extracted core (doc/design_notes.rst, "Budgets on the drawn core"): shorting M_SW's channel gains 3.8 dB of the 7.14 dB at ss_hot, and 7.07 fF of drain-source strap wiring on M_SW, not the fingers, couples the ports and sets K. The bound of a series hv switch with series-shunt isolation and today's clamps is -5.08 dB at 260 to 275 um with bypass S11 held at -7 dB. The fourth attempt on a wider switch with an AC-coupled shunt was searched on scratch decks only, and the switch is unchanged, so the rows stay pending.
-     - sp_bypass (bypass_loss, bypass_s11), function (function_bypass), sp_gain (stability_k) at every corner and crossing; bypass_loss, function_bypass and crossings stability_k_ff_wcs_cold in signoff/pending
+     - Measured on the extracted core (doc/design_notes.rst, "Budgets on the drawn core"): shorting M_SW's channel gains 3.8 dB of the 7.14 dB at ss_hot, and 7.07 fF of drain-source strap wiring on M_SW, not the fingers, couples the ports and sets K. The bound of a series hv switch with series-shunt isolation and today's clamps is -5.08 dB at 260 to 275 um with bypass S11 held at -7 dB. The shunt sets missed by 0.9 to 1.4 dB in the scratch search, since the shunt's on-resistance loads rf_out in gain mode. The fifth attempt drew a 160 um switch in 14 longer fingers instead, with fewer straps, and M_CB cut from 104 to 80 um: on the extracted core bypass S21 is -5.99 dB at ss_hot and K 1.048 at ff_wcs_cold (doc/design_notes.rst, "Fifth attempt").
+     - sp_bypass (bypass_loss, bypass_s11), function (function_bypass), sp_gain (stability_k) at every corner and crossing, and crossings stability_k_ff_wcs_cold
    * - V3
      - The gain peaks at 9.8 to 10.5 GHz as the capacitor corner moves, and the least S21 falls at 8.5 GHz (ff_hot, ss_bcs_hot) or 11.5 GHz (ss_hot).
      - serious
-     - With Q1's current held by the mirror (case V1) the least gain rose from 11.71 to 11.95 dB at ss_hot and from 10.47 to 10.89 dB at ss_bcs_hot. The budget puts most of the band-edge loss in the Q of L_B and L_O (1.2 to 2.0 dB each at the edge that sets the least gain). Not met.
-     - gain and core_gain at every corner and the crossing gain rows, pending
+     - With Q1's current held by the mirror (case V1) the least gain rose from 11.71 to 11.95 dB at ss_hot and from 10.47 to 10.89 dB at ss_bcs_hot. The budget puts most of the band-edge loss in the Q of L_B and L_O (1.2 to 2.0 dB each at the edge that sets the least gain). With less capacitance on base and coll (M_CB at 80 um, C_F at 75 fF) and lighter damping (R_F and R_O at 3.9 kohm), the fifth attempt gives 12.18 dB at ss_hot and 12.25 dB at ss_bcs_hot on the extracted core, with the coils tuned again on the drawn core. The 12.3 dB aimed at for the corners is not reached at ss_hot.
+     - gain and core_gain at every corner and the crossing gain rows
    * - W4
      - A wider switch and a shunt add RF fingers, each simulated with its own non-quasi-static model, and 30 more made the function deck 1.56 times slower.
      - minor
-     - The finger count is kept in doc/design_notes.rst (74, unchanged). The sign-off's work is compared as ngspice's counts: 1.10 times the iterations of 3def47d, the new junctions bench included.
+     - The finger count is kept in doc/design_notes.rst: 58 after the fifth attempt (M_SW 14, M_CB 8), from 74. The sign-off's work is compared as ngspice's counts against 3def47d, the new junctions bench included.
      - the counts in the run logs of every transient bench
    * - U5
      - The top gain-mode P1dB level passed the 1 dB point by only 0.26 dB at ff_cold, so less compression would leave it unreached and fail a met row.
@@ -188,6 +188,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - q1_vbe_reverse_v is the largest reverse VBE of the off Q1 at the +15 dBm level after its first nanosecond, and +15 dBm stays in the level set.
      - p1db_bypass at every corner: the project's row q1_vbe_reverse (at most 1.0 V)
+   * - X1
+     - The fourth attempt's best set (a 160 um switch with M_CB at 60 um) was searched without Q1's base swing in bypass. Its p1db_bypass run gave 1.04 V of reverse VBE at +15 dBm at ss_hot, past the 1.0 V row, since a narrower base clamp leaves more of rf_in's swing on the base through C_in.
+     - serious
+     - The fifth attempt's search held the base swing at 10 GHz to 0.37 of the incident wave, set from two p1db_bypass runs (0.300 with 0.64 V, 0.403 with 1.04 V), and kept M_CB at 80 um. The drawn core gives 0.71 V at ss_hot.
+     - p1db_bypass at every corner: the project's row q1_vbe_reverse
    * - W3
      - A shunt switch DC-coupled from switch_source to vss pulls the switch's 0.6 V bias down (0.095 V in gain mode at ss_cold), and after a change to bypass the drain reaches 0.55 V only after 2.7 us. A +6 dBm input in that time forward-biases the switch's junctions by about 0.5 V, and no row watched them.
      - serious

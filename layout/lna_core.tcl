@@ -1,20 +1,20 @@
 # LNA core layout
 
 # Device sizes, one cell each; units of an array share one size
-set size(c_s1)      {cmim w=40.3u l=40.3u}
-set size(c_s2)      {cmim w=40.3u l=40.3u}
+set size(c_s1)      {cmim w=44.94u l=44.94u}
+set size(c_s2)      {cmim w=42.9u l=42.9u}
 set size(c_mid)     {cmim w=57.7u l=57.7u}
 set size(c_e)       {cmim w=58u l=58u}
 set size(c_vcc)     {cmim w=58u l=58u}
 set size(c_vb)      {cmim w=58u l=58u}
 set size(c_b2)      {cmim w=58u l=58u}
 set size(c_b2b)     {cmim w=24.2u l=24.2u}
-set size(c_in)      {cmim w=12.18u l=12.18u}
-set size(c_out)     {cmim w=14.4u l=14.4u}
-set size(c_f)       {cmim w=20u l=20u}
-set size(m_sw)      {nmosHV w=130u l=0.45u ng=22}
+set size(c_in)      {cmim w=11.33u l=11.33u}
+set size(c_out)     {cmim w=13.07u l=13.07u}
+set size(c_f)       {cmim w=7u l=7u}
+set size(m_sw)      {nmosHV w=160u l=0.45u ng=14}
 set size(m_clamp)   {nmosHV w=120u l=0.45u ng=8}
-set size(m_cb)      {nmosHV w=104u l=0.45u ng=16}
+set size(m_cb)      {nmosHV w=80u l=0.45u ng=8}
 set size(m_cc)      {nmosHV w=400u l=0.45u ng=20}
 set size(m_en)      {nmosHV w=128u l=0.45u ng=16}
 set size(m_pd)      {nmosHV w=40u l=0.45u ng=8}
@@ -27,10 +27,10 @@ set size(r_b2t)     {rhigh w=1u l=2.1u b=0}
 set size(r_b2b)     {rhigh w=1u l=12u b=0}
 set size(r_bleed)   {rhigh w=1u l=7u b=0}
 set size(r_e1)      {rppd w=28u l=2u b=0}
-set size(r_o)       {rppd w=2u l=4.0u b=0}
+set size(r_o)       {rppd w=0.5u l=7.43u b=0}
 set size(r_eb)      {rppd w=2u l=2u b=0}
 set size(r_bc)      {rppd w=0.5u l=25u b=0}
-set size(r_f)       {rppd w=1u l=8.04u b=0}
+set size(r_f)       {rppd w=0.5u l=7.33u b=0}
 set size(npn)       {npn13G2}
 
 # Units in each row of the cascode
@@ -340,16 +340,19 @@ rect metal5 105.25 146.5 106.75 168
 stack 1 5 104.5 146.5 107.5 148.5
 pin base 5 105.25 155 106.75 158
 
-# Base clamp M_CB under the base bar: upper bar to base, lower bar to vss
-place m_cb M_CB 88 139
-lassign [mos_wiring m_cb 88 139] bar upper gate
+# Base clamp M_CB under the base bar: upper bar to base, lower bar to vss.
+# Its fingers end at y 145.5 whatever their length, so that the upper bar
+# meets the base bar.
+set cb_y [expr {145.5 - floor([size_of m_cb w] / [size_of m_cb ng] * 200 + 1e-6) / 200.0}]
+place m_cb M_CB 88 $cb_y
+lassign [mos_wiring m_cb 88 $cb_y] bar upper gate
 rect via1 90 147.05 [expr {[lindex $upper 2] - 0.2}] 147.45
 rect metal1 [lindex $bar 0] 131 91 [lindex $bar 3]
 stack 1 4 88 131 91 133.5
-rect psd 103 137 103.8 145
-rect psc 103.22 137.2 103.58 144.8
+rect psd 103 [lindex $bar 1] 103.8 145
+rect psc 103.22 [expr {[lindex $bar 1] + 0.2}] 103.58 144.8
 rect metal1 [lindex $bar 2] [lindex $bar 1] 103.7 [lindex $bar 3]
-rect metal1 103.1 137.1 103.7 144.9
+rect metal1 103.1 [expr {[lindex $bar 1] + 0.1}] 103.7 144.9
 rect metal1 69 [lindex $gate 1] [lindex $gate 0] [lindex $gate 3]
 rect via1 69.2 [expr {[lindex $gate 1] + 0.1}] 70.8 [expr {[lindex $gate 3] - 0.1}]
 
@@ -454,10 +457,12 @@ rect metal6 127 20 137 40
 
 # Bypass switch between its DC blocks C_S1 and C_S2
 puts "lna_core: bypass switch"
-tie_ring 133 200 197 256
+tie_ring 133 200 197 260
 set switch_x [expr {$centre_x - 9.28}]
 place m_sw M_SW $switch_x 222
 lassign [mos_wiring m_sw $switch_x 222] bar upper gate
+# the gate street runs above the switch's upper bar
+set street [expr {[lindex $upper 3] + 1.1}]
 
 # drain: C_S1 bottom plate to the bar, source: C_S2 top plate to the upper bar
 set block [size_of c_s1 w]
@@ -502,22 +507,22 @@ stack 1 3 137 204 139.5 206
 rect metal1 137 $top 137.5 250
 pin v12 1 136.5 246 138 250
 lassign [res_pins r_div_bot 140 209] centre bottom top
-rect metal1 140 $top 140.5 255.5
+rect metal1 140 $top 140.5 259.5
 
 # gate: M_SW gate bar, R_G, M_CLAMP lower bar
 lassign $gate gate_x1 gate_y1 gate_x2 gate_y2
-rect metal1 165 $gate_y1 166 232
-rect metal1 160 231 192 232
-place r_g R_G 160 233
-lassign [res_pins r_g 160 233] centre bottom top
-rect metal1 160 231 160.5 $bottom
+rect metal1 165 $gate_y1 166 [expr {$street + 1}]
+rect metal1 160 $street 189 [expr {$street + 1}]
+place r_g R_G 160 [expr {$street + 2}]
+lassign [res_pins r_g 160 [expr {$street + 2}]] centre bottom top
+rect metal1 160 $street 160.5 $bottom
 stack 1 4 159.5 $top 162 [expr {$top + 2}]
 rect metal4 159.5 185 161.5 [expr {$top + 2}]
 rect via3 159.5 185 161.5 187
 
-place m_clamp M_CLAMP 187 236
-lassign [mos_wiring m_clamp 187 236] bar upper gate
-rect metal1 188 231 189 [lindex $bar 3]
+place m_clamp M_CLAMP 187 [expr {$street + 3.5}]
+lassign [mos_wiring m_clamp 187 [expr {$street + 3.5}]] bar upper gate
+rect metal1 188 $street 189 [lindex $bar 3]
 rect metal2 [lindex $upper 2] [lindex $upper 1] 196.8 [lindex $upper 3]
 rect via1 196.4 [expr {[lindex $upper 1] + 0.1}] 196.8 [expr {[lindex $upper 3] - 0.1}]
 pin gain_en 1 {*}$gate
@@ -555,7 +560,7 @@ place c_out C_out 237 174
 rect metal1 [lindex $bar 2] [lindex $bar 1] 237 [lindex $bar 3]
 stack 1 6 236 168.5 239.5 171
 rect metal6 235.6 168.1 241 175
-rect metal5 251 178 327 182
+rect metal5 248 178 327 182
 stack 5 7 325 177 329 183
 rect metal7 325 177 330 183
 pin rf_out 7 328 177 330 183
@@ -569,13 +574,13 @@ rect metal1 [expr {$centre - 0.4}] [expr {$row_q2 + 4.2}] [expr {$centre + 0.4}]
 stack 1 7 127 [expr {$top - 1.0}] 129 [expr {$top + 1.0}]
 rect metal7 127 161.5 129 [expr {$top + 1.0}]
 rect metal7 91.5 161.5 129 163.5
-place c_f C_F 76 155
+place c_f C_F 88.3 157.5
 stack 6 7 91.5 161.5 94.5 163.5
 rect metal5 95 160.5 106 162
 
 # R_O from coll to vcc_lna
-place r_o R_O 244 164
-lassign [res_pins r_o 244 164] centre bottom top
+place r_o R_O 244 160.6
+lassign [res_pins r_o 244 160.6] centre bottom top
 rect metal1 244 [expr {$top - 0.15}] 246 169
 rect metal1 239 168 246 169
 rect metal1 244 150 245 $bottom
@@ -634,7 +639,7 @@ rect metal5 236 126 240 134
 stack 4 5 236 131 240 133.5
 
 # sw_out: C_S2 bottom plate to the top edge
-rect metal5 225 [expr {202 + $block - 1}] 235 264
+rect metal5 225 [expr {202 + [size_of c_s2 w] - 1}] 235 264
 pin sw_out 5 225 262 235 264
 
 # Write the GDS

@@ -32,20 +32,21 @@ C {lab_pin.sym} -360 -60 0 1 {name=l89 sig_type=std_logic lab=switch_source}
 T {Series path} 0 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 40 -300 0 0 {name=C_S1
 model=cap_cmim
-w=40.3e-6
-l=40.3e-6
+w=44.94e-6
+l=44.94e-6
 m=1
 spiceprefix=X}
 N 40 -330 40 -350 {lab=sw_in}
 C {lab_pin.sym} 40 -350 0 1 {name=l22 sig_type=std_logic lab=sw_in}
 N 40 -270 40 -250 {lab=switch_drain}
 C {lab_pin.sym} 40 -250 0 1 {name=l24 sig_type=std_logic lab=switch_drain}
-T {2.4 pF each. Their bottom plates load both ports in
-gain mode, so they are kept as small as L_S allows.} 120 -340 0 0 0.2 0.2 {}
+T {3.0 and 2.8 pF. With L_S they form the bypass pi
+section; their bottom plates load both ports in gain
+mode, so they are kept as small as the match allows.} 120 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_rf_nmos.sym} 440 -300 0 0 {name=M_SW
 l=0.45u
-w=130u
-ng=22
+w=160u
+ng=14
 m=1
 model=sg13_hv_nmos
 rfmode=1
@@ -59,13 +60,14 @@ N 420 -300 400 -300 {lab=switch_gate}
 C {lab_pin.sym} 400 -300 0 0 {name=l32 sig_type=std_logic lab=switch_gate}
 N 460 -300 480 -300 {lab=vss}
 C {lab_pin.sym} 480 -300 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {130 um for about 19 ohm on at tt. More fingers
-lower the on-resistance in the model but raise
-the off coupling, which sets K in gain mode.} 520 -360 0 0 0.2 0.2 {}
+T {160 um in 14 fingers of 11.4 um: about 16 ohm
+on at tt. Fewer, longer fingers keep the drain-
+source strap coupling, which sets K in gain mode,
+below that of 130 um in 22 fingers.} 520 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 -300 0 0 {name=C_S2
 model=cap_cmim
-w=40.3e-6
-l=40.3e-6
+w=42.9e-6
+l=42.9e-6
 m=1
 spiceprefix=X}
 N 840 -330 840 -350 {lab=switch_source}

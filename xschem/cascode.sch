@@ -17,13 +17,14 @@ C {iopin.sym} -20 -860 0 0 {name=p_e1 lab=e1}
 C {iopin.sym} 100 -860 0 0 {name=p_mid lab=mid}
 C {iopin.sym} 220 -860 0 0 {name=p_cb2 lab=cb2}
 T {input coupling} -40 -840 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -740 0 0 {name=C_in model=cap_cmim w=12.18u l=12.18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -740 0 0 {name=C_in model=cap_cmim w=11.33u l=11.33u m=1 spiceprefix=X}
 N 0 -770 0 -790 {lab=rf_in}
 C {lab_pin.sym} 0 -790 3 0 {name=l1 sig_type=std_logic lab=rf_in}
 N 0 -710 0 -690 {lab=base}
 C {lab_pin.sym} 0 -690 1 0 {name=l2 sig_type=std_logic lab=base}
-T {C_in 225 fF, sized with L_B for the input match.
-In bypass it is the shunt load seen at rf_in} 40 -780 0 0 0.25 0.25 {}
+T {C_in 195 fF, sized with L_B for the input match.
+In bypass it is the shunt load seen at rf_in, and with
+M_CB it sets the base swing there} 40 -780 0 0 0.25 0.25 {}
 T {gain device, 8 separate units} -40 -640 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 60 -520 0 0 {name=Q1_1 model=npn13G2 spiceprefix=X Nx=1}
 N 80 -550 80 -570 {lab=mid}
@@ -222,19 +223,20 @@ resistors, so the Q2 base tracks vcc_lna while the header
 ramps. A base cap to vss alone lags by about 0.6 V there
 and puts 1.7 V across Q2.} 2000 -200 0 0 0.25 0.25 {}
 T {output} -40 -140 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -40 0 0 {name=R_O w=2u l=4.0u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -40 0 0 {name=R_O w=0.5u l=7.43u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 0 -70 0 -90 {lab=coll}
 C {lab_pin.sym} 0 -90 3 0 {name=l77 sig_type=std_logic lab=coll}
 N 0 -10 0 10 {lab=vcc_lna}
 C {lab_pin.sym} 0 10 1 0 {name=l78 sig_type=std_logic lab=vcc_lna}
-T {R_O about 550 ohm across L_O. With R_F it sets
-the gain flatness and K with the off switch in place} 30 -70 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -40 0 0 {name=C_out model=cap_cmim w=14.4u l=14.4u m=1 spiceprefix=X}
+T {R_O about 3.9 kohm across L_O, a light damping: with the
+narrower switch and base clamp K holds without more, and
+each kohm less costs gain at ss_hot. 0.5 um wide to fit} 30 -70 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -40 0 0 {name=C_out model=cap_cmim w=13.07u l=13.07u m=1 spiceprefix=X}
 N 400 -70 400 -90 {lab=coll}
 C {lab_pin.sym} 400 -90 3 0 {name=l79 sig_type=std_logic lab=coll}
 N 400 -10 400 10 {lab=rf_out}
 C {lab_pin.sym} 400 10 1 0 {name=l80 sig_type=std_logic lab=rf_out}
-T {C_out 310 fF, output match with L_O. Kept small,
+T {C_out 258 fF, output match with L_O. Kept small,
 since in bypass it loads rf_out through the clamp} 440 -70 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -40 0 0 {name=C_VCC_1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 N 800 -70 800 -90 {lab=vcc_lna}
@@ -257,22 +259,22 @@ C {lab_pin.sym} 1040 -90 3 0 {name=l81_4 sig_type=std_logic lab=vcc_lna}
 N 1040 -10 1040 10 {lab=vss}
 C {lab_pin.sym} 1040 10 1 0 {name=l82_4 sig_type=std_logic lab=vss}
 T {shunt feedback} 1200 -140 0 0 0.25 0.25 {}
-T {R_F 2.1 kohm with C_F 600 fF from collector to base. It widens
-both matches, so the gain holds to 11.5 GHz at ss_hot, and lets
-R_O rise for gain without losing K.} 1420 -70 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1200 -40 0 0 {name=R_F w=1u l=8.04u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R_F 3.9 kohm with C_F 75 fF from collector to base. It widens
+both matches a little, so the gain holds to 11.5 GHz at ss_hot;
+more feedback costs gain there. 0.5 um wide to fit} 1420 -70 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1200 -40 0 0 {name=R_F w=0.5u l=7.33u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1200 -70 1200 -90 {lab=coll}
 C {lab_pin.sym} 1200 -90 3 0 {name=l120 sig_type=std_logic lab=coll}
 N 1200 -10 1200 10 {lab=fb_mid}
 C {lab_pin.sym} 1200 10 1 0 {name=l121 sig_type=std_logic lab=fb_mid}
-C {sg13g2_pr/cap_cmim.sym} 1360 -40 0 0 {name=C_F model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 -40 0 0 {name=C_F model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 N 1360 -70 1360 -90 {lab=fb_mid}
 C {lab_pin.sym} 1360 -90 3 0 {name=l122 sig_type=std_logic lab=fb_mid}
 N 1360 -10 1360 10 {lab=base}
 C {lab_pin.sym} 1360 10 1 0 {name=l123 sig_type=std_logic lab=base}
 T {C_VCC 20 pF supply decoupling} 840 -70 0 0 0.25 0.25 {}
 T {bypass clamps, on when gain_en_b is high} -40 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_rf_nmos.sym} 0 180 0 0 {name=M_CB l=0.45u w=104u ng=16 m=1 model=sg13_hv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_rf_nmos.sym} 0 180 0 0 {name=M_CB l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos rfmode=1 spiceprefix=X}
 N 20 150 20 130 {lab=base}
 C {lab_pin.sym} 20 130 3 0 {name=l83 sig_type=std_logic lab=base}
 N -20 180 -40 180 {lab=gain_en_b}
@@ -281,8 +283,9 @@ N 20 210 20 230 {lab=vss}
 C {lab_pin.sym} 20 230 1 0 {name=l85 sig_type=std_logic lab=vss}
 N 20 180 40 180 {lab=vss}
 C {lab_pin.sym} 40 180 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {About 17 ohm on, well below the 70 ohm of C_in at 10 GHz.
-Its off capacitance is part of the input match} 40 120 0 0 0.25 0.25 {}
+T {About 22 ohm on, well below the 80 ohm of C_in at 10 GHz.
+Narrower, the base swings past 1 V reverse VBE at +15 dBm;
+wider, its off capacitance costs gain and bypass loss} 40 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_rf_nmos.sym} 600 180 0 0 {name=M_CC l=0.45u w=400u ng=20 m=1 model=sg13_hv_nmos rfmode=1 spiceprefix=X}
 N 620 150 620 130 {lab=coll}
 C {lab_pin.sym} 620 130 3 0 {name=l87 sig_type=std_logic lab=coll}
