@@ -181,7 +181,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - U5
      - The top gain-mode P1dB level passed the 1 dB point by only 0.26 dB at ff_cold, so less compression would leave it unreached and fail a met row.
      - minor
-     - With the mirror, the gain-mode 1 dB points lie from -11.44 dBm (ff_cold) to -10.70 dBm (ss_hot), so the levels of -13 to -7 dBm bracket every point with at least 3.7 dB above it. The bypass points (+11.26 to +15.35 dBm) are bracketed by +10 to +17 dBm as before.
+     - With the mirror, the gain-mode 1 dB points lie from -11.44 dBm (ff_cold) to -10.70 dBm (ss_hot), so the levels of -13 to -7 dBm bracket every point with at least 3.7 dB above it. The bypass points (+11.26 to +15.35 dBm) are bracketed by +10 to +17 dBm as before. After the fifth attempt the gain-mode points lie from -11.58 to -10.69 dBm and the bypass points from +13.11 to +15.92 dBm (ff_cold), which +17 dBm passes by 1.1 dB, so the levels stay (CI run of 9ee8a2b).
      - gain_p1db and bypass_p1db at every corner
    * - U4, W5
      - No row held the off Q1's reverse base-emitter voltage, and the printed figure, taken over the levels up to +6 dBm, was a DC floor that read the same at -10 and +6 dBm (0.268 V at ss_hot). At ss_hot the peak is 0.64 V at +15 dBm, the largest rated bypass input, and 1.22 V at +17 dBm, so a lighter or moved base clamp could pass BVEBO (1.0 V) unseen.

@@ -34,38 +34,38 @@ The core is 330 um by 261 um (86,000 um2), with about 38,000 um2 of MIM. DRC has
 
 ## Results
 
-The schematic column is from the clean-clone CI run (`make check`) of 2026-12-22, on the circuit before the matches were retuned for the drawn core and before the bias mirror was rebuilt: the xschem netlists with estimated wire loads, 5 pF DC blocks and the coils of that time. The drawn-core columns are from the clean-clone CI run (`.ci/run`) of commit 3b3a92c on 2026-12-23, with lna_core extracted from its layout (Magic, capacitance only). "Worst" is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), or over the 20 fixed-seed mismatch samples at tt where the row says so.
+The schematic column is from the clean-clone CI run (`make check`) of 2026-12-22, on the circuit before the matches were retuned for the drawn core, before the bias mirror was rebuilt and before the switch was resized: the xschem netlists with estimated wire loads, 5 pF DC blocks and the coils of that time. The drawn-core columns are from the clean-clone CI run (`.ci/run`) of commit 9ee8a2b on 2026-12-24, with lna_core extracted from its layout (Magic, capacitance only). "Worst" is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), or over the 20 fixed-seed mismatch samples at tt where the row says so.
 
 | Row | Limit | Schematic, worst | Drawn core, tt | Drawn core, worst | Status |
 |---|---|---|---|---|---|
-| Gain-mode S21, least over 8.5 to 11.5 GHz | at least 12 dB | 12.52 dB (ff_hot) | 12.72 dB | 11.74 dB (ff_hot) | missed on the drawn core, pending |
-| Gain-mode S11, greatest over the band | at most -8 dB | -8.76 dB (ff_cold) | -9.85 dB | -8.37 dB (ff_cold) | met |
-| Noise figure at 10 GHz, 290 K source | at most 4 dB | 3.21 dB (ss_hot) | 2.53 dB | 3.14 dB (ss_hot) | met |
-| Gain-mode input P1dB at 10 GHz | at least -18 dBm | -12.15 dBm (ss_hot) | -11.13 dBm | -11.44 dBm (ff_cold) | met |
-| Bypass S21 (loss), least over the band | at least -6 dB | -6.97 dB (ss_hot) | -5.36 dB | -7.14 dB (ss_hot) | missed at ss_hot, pending |
-| Bypass S11, greatest over the band | at most -7 dB | -8.27 dB (ss_hot) | -7.28 dB | -7.07 dB (ss_hot) | met |
-| Bypass input P1dB at 10 GHz | at least 3 dBm (stretch 6) | 12.91 dBm (ss_cold) | 13.64 dBm | 11.26 dBm (ss_cold) | met, stretch met |
-| Gain-mode power, both rails and iref | at most 22 mW | 19.90 mW (tt) | 19.49 mW |  | met |
-| Bypass power | at most 20 uW | 7.20 uW (tt) | 7.83 uW |  | met |
-| Rollett K, least over 1 to 30 GHz | at least 1 | 1.099 (ff_cold) | 1.437 | 1.222 (ff_cold) | met |
-| abs(S11 S22 - S12 S21), greatest over 1 to 30 GHz | at most 1 | 0.980 (ss_cold) | 0.977 | 0.982 (ss_cold) | met |
-| Gain-mode S21 over 20 mismatch samples | at least 12 dB | 13.45 dB (sample 6) |  | 12.65 dB (sample 12) | met |
-| Gain-mode power over 20 mismatch samples | at most 22 mW | 20.63 mW (sample 19) |  | 20.55 mW (sample 9) | met |
-| Q1 and Q2 VCE in gain mode (own rows) | at most 1.5 V | 1.32 V (Q2, ss_cold) | 0.92 V, 1.24 V | 1.30 V (Q2, ss_cold) | met |
+| Gain-mode S21, least over 8.5 to 11.5 GHz | at least 12 dB | 12.52 dB (ff_hot) | 13.76 dB | 12.18 dB (ss_hot) | met |
+| Gain-mode S11, greatest over the band | at most -8 dB | -8.76 dB (ff_cold) | -9.38 dB | -8.18 dB (ss_hot) | met |
+| Noise figure at 10 GHz, 290 K source | at most 4 dB | 3.21 dB (ss_hot) | 2.46 dB | 3.07 dB (ss_hot) | met |
+| Gain-mode input P1dB at 10 GHz | at least -18 dBm | -12.15 dBm (ss_hot) | -11.26 dBm | -11.58 dBm (ff_cold) | met |
+| Bypass S21 (loss), least over the band | at least -6 dB | -6.97 dB (ss_hot) | -4.57 dB | -5.99 dB (ss_hot) | met, by 0.013 dB |
+| Bypass S11, greatest over the band | at most -7 dB | -8.27 dB (ss_hot) | -7.29 dB | -7.20 dB (ss_cold) | met |
+| Bypass input P1dB at 10 GHz | at least 3 dBm (stretch 6) | 12.91 dBm (ss_cold) | 15.00 dBm | 13.11 dBm (ss_cold) | met, stretch met |
+| Gain-mode power, both rails and iref | at most 22 mW | 19.90 mW (tt) | 19.40 mW |  | met |
+| Bypass power | at most 20 uW | 7.20 uW (tt) | 7.73 uW |  | met |
+| Rollett K, least over 1 to 30 GHz | at least 1 | 1.099 (ff_cold) | 1.270 | 1.223 (ff_cold) | met |
+| abs(S11 S22 - S12 S21), greatest over 1 to 30 GHz | at most 1 | 0.980 (ss_cold) | 0.978 | 0.983 (ss_cold) | met |
+| Gain-mode S21 over 20 mismatch samples | at least 12 dB | 13.45 dB (sample 6) |  | 13.74 dB (sample 14) | met |
+| Gain-mode power over 20 mismatch samples | at most 22 mW | 20.63 mW (sample 19) |  | 20.28 mW (sample 4) | met |
+| Q1 and Q2 VCE in gain mode (own rows) | at most 1.5 V | 1.32 V (Q2, ss_cold) | 0.92 V, 1.24 V | 1.29 V (Q2, ss_cold) | met |
 | Q1 and Q2 base-collector forward bias (own rows) | at most +0.3 V | +0.20 V (Q1, ss_cold) | -0.04 V, -0.37 V | +0.23 V (Q1, ss_cold) | met |
-| Q1 current over delivered iref (own rows) | 27.0 to 34.3 |  | 30.64 | 29.62 (ff_hot), 29.69 (sample 12), 32.29 (sample 9) | met |
-| Switch junction forward bias, +6 dBm burst 100 ns after a change to bypass (own row) | at most 0.2 V |  | -0.064 V | -0.028 V (ss_cold) | met |
-| Off Q1 reverse VBE at +15 dBm in bypass (own row) | at most 1.0 V |  | 0.40 V | 0.62 V (ss_hot) | met |
-| Core alone with its coils, S21 (core_gain) | at least 12 dB | 12.33 dB (ss_hot) | 12.59 dB | 11.64 dB (ff_hot) | missed on the drawn core, pending |
-| Model against transistors, S21 at 10 GHz, gain mode | at most 1 dB |  | 0.12 dB | 0.26 dB (ff_cold) | met |
-| Model against transistors, S21 at 10 GHz, bypass | at most 1 dB |  | 0.18 dB | 0.21 dB (ss_hot) | met |
-| Model's own gain-mode S21 at 10 GHz (own row) | at least 12 dB |  | 14.59 dB | 13.72 dB (ss_hot) | met |
+| Q1 current over delivered iref (own rows) | 27.0 to 34.3 |  | 30.48 | 29.46 (ff_hot), 29.38 (sample 5), 31.89 (sample 4) | met |
+| Switch junction forward bias, +6 dBm burst 100 ns after a change to bypass (own row) | at most 0.2 V |  | -0.084 V | -0.047 V (ss_hot) | met |
+| Off Q1 reverse VBE at +15 dBm in bypass (own row) | at most 1.0 V |  | 0.44 V | 0.71 V (ss_hot) | met |
+| Core alone with its coils, S21 (core_gain) | at least 12 dB | 12.33 dB (ss_hot) | 13.78 dB | 12.10 dB (ss_hot) | met |
+| Model against transistors, S21 at 10 GHz, gain mode | at most 1 dB |  | 0.28 dB | 0.61 dB (ff_cold) | met |
+| Model against transistors, S21 at 10 GHz, bypass | at most 1 dB |  | 0.29 dB | 0.33 dB (ss_hot) | met |
+| Model's own gain-mode S21 at 10 GHz (own row) | at least 12 dB |  | 16.85 dB | 15.44 dB (ss_hot) | met |
 
 The mode-change, whole-circuit and bypass P1dB rows use the solver options of the bench-trap note in doc/design_notes.rst, with the steps and levels of the cost note there, and the bypass P1dB levels stop at +17 dBm. The bypass power includes about 0.6 uW drawn by the 1 Gohm shunts that the power deck sets. The model rows compare the Verilog-A model, fitted at each corner from block simulations, with the whole circuit on transistors (extracted core) at 10 GHz. The model's own figures and how far it departs from the transistors away from 10 GHz are in doc/datasheet.rst and doc/records.rst.
 
-The rows that miss, and why, are in `signoff/pending` and doc/design_notes.rst.
+Every row is met in that run, at the five corners and at the six crossings of signoff/crossings.toml, and `signoff/pending` is empty; all three configurations end in SIGNOFF PASS. Several margins are thin (bypass loss 0.013 dB at ss_hot, K 1.048 at the ff_wcs_cold crossing); doc/design_notes.rst ("Fifth attempt") gives them and the targets beyond the specification that are not reached.
 
-In bypass, keep the input at or below +15 dBm. Above that the off Q1's reverse base-emitter voltage passes 1.0 V. The own row q1_vbe_reverse holds it at +15 dBm after the first nanosecond (0.62 V at ss_hot on the drawn core in the CI run of 3b3a92c), and the p1db_bypass log gives it at every level, which stops at +17 dBm. The CI run of ccc91ee, whose levels ran to +21 dBm, gave 2.18 V at +19 dBm. doc/design_notes.rst gives the figures.
+In bypass, keep the input at or below +15 dBm. Above that the off Q1's reverse base-emitter voltage passes 1.0 V. The own row q1_vbe_reverse holds it at +15 dBm after the first nanosecond (0.71 V at ss_hot on the drawn core in the CI run of 9ee8a2b), and the p1db_bypass log gives it at every level, which stops at +17 dBm, where it reaches 1.50 V at ss_hot. doc/design_notes.rst gives the figures.
 
 ## Using it
 
@@ -79,17 +79,17 @@ make datasheet  # plots and tables of doc/datasheet.rst from the last sign-off r
 make records  # long sweeps on the model at five corners, into doc/records.rst, outside CI
 ```
 
-The work of a whole sign-off is best compared as ngspice's counts, which do not depend on the machine or its load. In the clean-clone run of 3b3a92c the transient benches took 1,858,886 Newton iterations and 549,568 time points, 1.10 and 1.07 times those of the decks of 3def47d run the same day on the same machine (the junctions bench, new since, adds 100,919 iterations). That run shared the 8-core machine with other simulation jobs, so its wall time (40 min) and its summed analysis time (12,170 s, against 8,543 s for the run of 3def47d under a lighter load) overstate the cost. The earlier clean-clone run of b50f28e on an idle 8-core machine took 10 min 10 s, with about 50 CPU-minutes of analysis, and `make sim` 2 min 53 s. No run was made on 2 cores. Scaled by the counts from that idle run, `.ci/run` should take about 35 minutes there.
+The work of a whole sign-off is best compared as ngspice's counts, which do not depend on the machine or its load. In the clean-clone run of 9ee8a2b the transient benches took 1,866,198 Newton iterations and 548,922 time points, 1.11 and 1.07 times those of the decks of 3def47d run on the same machine on 2026-12-23 (the junctions bench, new since, adds 101,104 iterations). That run had the 8-core machine nearly to itself: its wall time was 16 min 46 s and its summed analysis time 5,641 s, against 8,543 s for the run of 3def47d under a light load. No run was made on 2 cores. With about 94 CPU-minutes of analysis, `.ci/run` should take about 55 minutes there (an estimate from this run's counts and times, not a measurement).
 
-| Bench | Runs in a sign-off | Iterations, 3b3a92c | Analysis time, summed (s), loaded run of 3b3a92c | Longest run (s) |
+| Bench | Runs in a sign-off | Iterations, 9ee8a2b | Analysis time, summed (s), 9ee8a2b | Longest run (s) |
 |---|---|---|---|---|
-| p1db_bypass | 5 | 635,627 | 4025 | 857 |
-| p1db_gain | 5 | 520,171 | 3126 | 657 |
-| power | 25 and 6 crossings | 118,419 and 93,312 | 1285 and 667 | 390 (ff_hot_low) |
-| modes | 5 and 6 crossings | 114,636 and 141,710 | 779 and 730 | 190 |
-| function | 5 | 134,092 | 856 | 247 |
-| junctions | 5 | 100,919 | 478 | 101 |
-| sp_gain, sp_bypass, noise | 36, 11, 5 |  | 199 | 15 |
+| p1db_bypass | 5 | 632,744 | 1761 | 429 (ss_hot) |
+| p1db_gain | 5 | 607,232 | 1911 | 413 (ff_cold) |
+| power | 25 and 6 crossings | 118,574 and 29,614 | 477 and 192 | 40 (ss_bcs_cold) |
+| modes | 5 and 6 crossings | 113,943 and 138,090 | 274 and 353 | 77 (ss_cold_high) |
+| function | 5 | 124,897 | 333 | 99 (ss_hot) |
+| junctions | 5 | 101,104 | 222 | 47 (ss_cold) |
+| sp_gain, sp_bypass, noise | 36, 11, 5 |  | 119 | 8 |
 
 `make check` draws lna_core (`make layout`, GDS into build/layout) and runs `signoff run` on signoff/lna_core.toml (DRC, LVS and extraction of the drawn core, and its gain with its coils) and on signoff/bypass_lna.toml, which simulates every bench at the five corners of process, supply and temperature, with a fixed-seed mismatch run where matching matters, and holds each figure to the specification. It then runs signoff/crossings.toml, whose corners are the six crossings of the specification's ranges that the five corners leave out (slow and cold at the high supply, fast and hot at the low supply, and slow or fast transistors against fast or slow passives, each cold and hot). It runs only the short benches (sp_gain, sp_bypass, power and modes) and holds the specification's gain, S11, stability, bypass and headroom limits. No locked file bears its name, so its limits are the project's own, as signoff notes. A row that misses at a crossing has a row of its own for that crossing, so a new miss at any other crossing fails CI. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints.
 
