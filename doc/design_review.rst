@@ -70,7 +70,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S1
      - The bypass path has no inductance to absorb C_in and C_out, which the clamps turn into shunt capacitors at both ports. Worked from the plan's figures, S11 is -5.3 dB at 11.5 GHz, and clamp resistance trades it against loss at ss_hot. A switch-alone deck with 145 fF in series with 20 ohm at each port and no series coil gave S11 of -6.5 dB and S21 of -5.4 dB at 11.5 GHz at ss_hot.
      - serious
-     - A series coil L_S (0.56 nH, Q = 10, outside the drawn core) from the switch to rf_out forms a low-pass pi section with the two shunt capacitors. The DC blocks were raised to 5 pF so that L_S stays small, and on the drawn core cut to 2.4 pF with L_S at 0.765 nH, since their bottom plates load both ports. Bypass S11 is met at every corner on the drawn core (worst -7.07 dB, ss_hot). The bypass loss at ss_hot (-7.14 dB against -6 on the drawn core) is still open and listed in ``signoff/pending``.
+     - A series coil L_S (0.56 nH, Q = 10, outside the drawn core) from the switch to rf_out forms a low-pass pi section with the two shunt capacitors. The DC blocks were raised to 5 pF so that L_S stays small, and on the drawn core cut to 2.4 pF with L_S at 0.765 nH, since their bottom plates load both ports; with the 160 um switch of the fifth attempt they are 3.0 and 2.8 pF with L_S at 0.703 nH. Bypass S11 is met at every corner on the drawn core (worst -7.20 dB, ss_cold), and the bypass loss at ss_hot is -5.99 dB against -6 (CI run of 9ee8a2b).
      - sp_bypass (bypass_loss, bypass_s11) at every corner, and the fault series_coil_left_out, which wires the core's switch pin straight to rf_out in spice/bypass_lna.spice and must fail bypass_s11
    * - T1
      - Once lna_core is drawn, the models configuration simulates the netlist extracted from its layout, so a fault patched into a schematic inside the core no longer reaches any simulation. The switch clamp fault of the first cut would then catch nothing.
@@ -95,7 +95,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - T5
      - A crossing kept as a project corner runs every locked row there, about 7 CPU-minutes a corner.
      - minor
-     - The crossings are the corners of their own configuration, signoff/crossings.toml, with the short benches only (sp_gain, sp_bypass, power and modes) and the specification's limits. Each row that misses at a crossing has a row of its own there, listed in ``signoff/pending``.
+     - The crossings are the corners of their own configuration, signoff/crossings.toml, with the short benches only (sp_gain, sp_bypass, power and modes) and the specification's limits. Each row that missed at a crossing has a row of its own there, which was listed in ``signoff/pending`` while it missed; after the fifth attempt all are met.
      - crossings rows gain, gain_ff_hot_low, gain_ss_bcs_cold, gain_ss_bcs_hot, gain_s11, stability_k, stability_k_ff_wcs_cold, stability_delta, bypass_loss, bypass_loss_ss_bcs_hot, bypass_s11, bypass_s11_ss_bcs_hot, the four headroom rows, and the modes rows with their ss_bcs_hot entries, in CI
    * - t1
      - Headroom rows whose figures are negative meet a lone maximum only by being negative.
@@ -125,7 +125,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - t6
      - The core holds about 41,000 um2 of MIM, more than the 35,000 planned.
      - minor
-     - The floor plan gives the twelve large capacitors 66 um slots around the transistor rows. With the DC blocks cut to 2.4 pF the core holds about 38,000 um2 of MIM in 86,000 um2 (330 by 261 um).
+     - The floor plan gives the twelve large capacitors 66 um slots around the transistor rows. With the DC blocks at 3.0 and 2.8 pF the core holds about 38,000 um2 of MIM in 86,000 um2 (330 by 261 um).
      - drc and lvs of signoff/lna_core.toml
    * - t7
      - signoff gives an extracted MOS rfmode=1 by its gate net, so M_PD, which shares gain_en_b with the clamps, gets the RF model too.
@@ -136,7 +136,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - U1
      - signoff judges a row as one item over all its corners, and one run that prints no value voids the row at every corner. Kept as whole rows, gain, bypass_loss, bypass_s11 and stability_k would be pending from the start, so K could fall below 1 at another crossing with CI still green, and the modes run that stops at ss_bcs_hot would void vce_max (1.44 V at ff_wcs_hot) at every crossing.
      - serious
-     - Each crossing row that misses is split by ``corners`` into the crossings where it is met and one row for each crossing where it misses, and only the latter are pending. The modes rows of ss_bcs_hot are entries of their own.
+     - Each crossing row that misses is split by ``corners`` into the crossings where it is met and one row for each crossing where it missed, and only the latter were pending; after the fifth attempt none is. The modes rows of ss_bcs_hot are entries of their own.
      - signoff/crossings.toml in CI
    * - U2
      - The P1dB figures still drift at the end of their 10 to 20 ns window, by up to 0.23 dB between windows at ff_hot, so a shorter settle moves the corners unevenly, and a check at tt and the slowest corner alone would pass it. One transient that steps through the levels would carry the pumped switch nets from one level into the next.

@@ -1,6 +1,6 @@
 # X-band bypass LNA in IHP SG13G2
 
-This IP is the first stage of the X-band receive path of a phased-array radio chip. In gain mode it is a single-stage npn13G2 cascode with inductive emitter degeneration, specified for at least 12 dB from 8.5 to 11.5 GHz. A shunt feedback resistor from the collector to the base widens both matches. The schematic holds 12 dB across the band at every corner, but the drawn core reaches 11.74 dB at the fast-hot corner and 11.95 dB at the slow-hot one, so the gain row is still open. For strong signals a static pin powers the cascode down and closes a series sg13_hv NMOS switch from rf_in to rf_out. The switch's gate is fed from the 2.4 V rail through a 20 kohm rhigh resistor, so it follows the signal and the switch keeps a constant gate-source voltage at large swing. Its source and drain sit at 0.6 V behind 2.4 pF DC blocks, so +6 dBm into 50 ohm never forward-biases its junctions.
+This IP is the first stage of the X-band receive path of a phased-array radio chip. In gain mode it is a single-stage npn13G2 cascode with inductive emitter degeneration, specified for at least 12 dB from 8.5 to 11.5 GHz. A shunt feedback resistor from the collector to the base widens both matches. The drawn and extracted core holds at least 12.18 dB across the band at every corner (ss_hot is the least). For strong signals a static pin powers the cascode down and closes a series sg13_hv NMOS switch from rf_in to rf_out. The switch's gate is fed from the 2.4 V rail through a 20 kohm rhigh resistor, so it follows the signal and the switch keeps a constant gate-source voltage at large swing. Its source and drain sit at 0.6 V behind DC blocks of 3.0 and 2.8 pF, so +6 dBm into 50 ohm never forward-biases its junctions.
 
 ```
  rf_in --+----------- Cs1 -- M_sw (hv nmos, bootstrapped gate) -- Cs2 -- sw_out --[L_S]--+-- rf_out
