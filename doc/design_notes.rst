@@ -824,7 +824,7 @@ Drawn: M_SW of 160 um in 14 fingers of 11.4 um (from 130 um in 22), M_CB of 80 u
      - 0.62 V
      - 0.71 V
 
-Every row of the specification is met on the drawn core with these values, at the five corners, in the 20 mismatch samples (K 1.262 at least) and at the six crossings, and the ten rows of ``signoff/pending`` were taken off it; the CI run of 9ee8a2b ends in SIGNOFF PASS on all three configurations. Q1's reverse VBE at +17 dBm, above the rating, is 1.50 V at ss_hot (1.22 V before). The bypass 1 dB points now lie from +13.11 dBm (ss_cold) to +15.92 dBm (ff_cold), so the +17 dBm level passes the highest by 1.1 dB, and the gain-mode points from -11.58 dBm (ff_cold) to -10.69 dBm (ss_hot), bracketed by -13 to -7 dBm as before; the levels were not moved. The margins are thin: bypass_loss by 0.013 dB at ss_hot (-5.987 dB), gain_s11 by 0.18 dB. The targets set for this attempt beyond the specification are not all met: gain is 12.18 dB at ss_hot against 12.3, K is 1.048 at ff_wcs_cold against 1.05, and bypass S11 is -7.20 dB at ss_cold against -7.3. The coil search aimed at those targets instead ended at best 0.075 dB short of them (bypass S11 at ss_cold), with the least gain 0.06 dB short at ss_hot and bypass S21 0.01 dB inside its limit, so with this core the targets trade against one another and the specification's limits were chosen. A narrower base clamp buys gain and costs bypass loss: in the reduced model, M_CB at 72 um raised the least gain by 0.14 dB and lowered bypass S21 at ss_hot by 0.05 dB, since the clamp's on-resistance in series with C_in is a shunt loss at rf_in in bypass.
+Every row of the specification is met on the drawn core with these values, at the five corners, in the 20 mismatch samples (K 1.262 at least) and at the six crossings, and the ten rows of ``signoff/pending`` were taken off it; the CI run of 9ee8a2b ends in SIGNOFF PASS on all three configurations. Q1's reverse VBE at +17 dBm, above the rating, is 1.50 V at ss_hot (1.22 V before). The bypass 1 dB points now lie from +13.11 dBm (ss_cold) to +15.92 dBm (ff_cold), so the +17 dBm level passes the highest by 1.1 dB, and the gain-mode points from -11.58 dBm (ff_cold) to -10.69 dBm (ss_hot), bracketed by -13 to -7 dBm as before; the levels were not moved. The margins are thin: bypass_loss by 0.013 dB at ss_hot (-5.987 dB), gain_s11 by 0.18 dB. The targets set for this attempt beyond the specification are not all met: gain is 12.18 dB at ss_hot against 12.3, K is 1.048 at ff_wcs_cold against 1.05, and bypass S11 is -7.20 dB at ss_cold against -7.3. The coil search aimed at those targets instead ended at best 0.075 dB short of them (bypass S11 at ss_cold), with the least gain 0.06 dB short at ss_hot and bypass S21 0.01 dB inside its limit, so with this core the targets trade against one another and the specification's limits were chosen. The targets are the project's own rows gain_target (12.3 dB), stability_k_target and stability_k_target_mismatch (1.10) and bypass_s11_target (-7.3 dB) in signoff/bypass_lna.toml, and stability_k_target (1.05) in signoff/crossings.toml with its ff_wcs_cold entry apart; gain_target, bypass_s11_target and the ff_wcs_cold entry are listed in ``signoff/pending`` with these figures. A narrower base clamp buys gain and costs bypass loss: in the reduced model, M_CB at 72 um raised the least gain by 0.14 dB and lowered bypass S21 at ss_hot by 0.05 dB, since the clamp's on-resistance in series with C_in is a shunt loss at rf_in in bypass.
 
 Layout: the switch's ring rose from y 256 to 260 and R_G, M_CLAMP and the gate street moved above the longer fingers; M_CB is placed so that its fingers end at y 145.5 whatever their length, where its upper bar meets the base bar; C_F, R_O and the rf_out run moved with the new sizes. The first build after the resize failed LVS: C_out's smaller bottom plate no longer reached the rf_out run on Metal5, which left rf_out without the plate; the run now starts at x 248. The reduced models also showed that an odd finger count leaves the last odd strip off the upper bar of ``mos_wiring``, floating (a 70 um clamp in 7 fingers), so the script's devices keep even counts. DRC is clean and LVS matches with 19 ports.
 

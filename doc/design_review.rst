@@ -167,12 +167,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The switch's channel, not the clamps, is most of the bypass loss, and the switch cannot grow while its off capacitance sets K. A DC-coupled shunt lifted K but pulled the switch's bias (case W3).
      - serious
      - Measured on the extracted core (doc/design_notes.rst, "Budgets on the drawn core"): shorting M_SW's channel gains 3.8 dB of the 7.14 dB at ss_hot, and 7.07 fF of drain-source strap wiring on M_SW, not the fingers, couples the ports and sets K. The bound of a series hv switch with series-shunt isolation and today's clamps is -5.08 dB at 260 to 275 um with bypass S11 held at -7 dB. The shunt sets missed by 0.9 to 1.4 dB in the scratch search, since the shunt's on-resistance loads rf_out in gain mode. The fifth attempt drew a 160 um switch in 14 longer fingers instead, with fewer straps, and M_CB cut from 104 to 80 um: on the extracted core bypass S21 is -5.99 dB at ss_hot and K 1.048 at ff_wcs_cold (doc/design_notes.rst, "Fifth attempt").
-     - sp_bypass (bypass_loss, bypass_s11), function (function_bypass), sp_gain (stability_k) at every corner and crossing, and crossings stability_k_ff_wcs_cold
+     - sp_bypass (bypass_loss, bypass_s11), function (function_bypass), sp_gain (stability_k) at every corner and crossing, and crossings stability_k_ff_wcs_cold; the project's target rows stability_k_target (met at the corners and in the samples) and bypass_s11_target, and crossings stability_k_target_ff_wcs_cold, the last two pending
    * - V3
      - The gain peaks at 9.8 to 10.5 GHz as the capacitor corner moves, and the least S21 falls at 8.5 GHz (ff_hot, ss_bcs_hot) or 11.5 GHz (ss_hot).
      - serious
      - With Q1's current held by the mirror (case V1) the least gain rose from 11.71 to 11.95 dB at ss_hot and from 10.47 to 10.89 dB at ss_bcs_hot. The budget puts most of the band-edge loss in the Q of L_B and L_O (1.2 to 2.0 dB each at the edge that sets the least gain). With less capacitance on base and coll (M_CB at 80 um, C_F at 75 fF) and lighter damping (R_F and R_O at 3.9 kohm), the fifth attempt gives 12.18 dB at ss_hot and 12.25 dB at ss_bcs_hot on the extracted core, with the coils tuned again on the drawn core. The 12.3 dB aimed at for the corners is not reached at ss_hot.
-     - gain and core_gain at every corner and the crossing gain rows
+     - gain and core_gain at every corner and the crossing gain rows; the project's row gain_target (12.3 dB), pending at ss_hot
    * - W4
      - A wider switch and a shunt add RF fingers, each simulated with its own non-quasi-static model, and 30 more made the function deck 1.56 times slower.
      - minor

@@ -60,10 +60,13 @@ The schematic column is from the clean-clone CI run (`make check`) of 2026-12-22
 | Model against transistors, S21 at 10 GHz, gain mode | at most 1 dB |  | 0.28 dB | 0.61 dB (ff_cold) | met |
 | Model against transistors, S21 at 10 GHz, bypass | at most 1 dB |  | 0.29 dB | 0.33 dB (ss_hot) | met |
 | Model's own gain-mode S21 at 10 GHz (own row) | at least 12 dB |  | 16.85 dB | 15.44 dB (ss_hot) | met |
+| Gain-mode S21, design target (own row) | at least 12.3 dB |  | 13.76 dB | 12.18 dB (ss_hot) | missed at ss_hot, pending |
+| Rollett K, design target (own rows) | at least 1.10 (corners, samples), 1.05 (crossings) |  | 1.270 | 1.223 (ff_cold), 1.262 (samples), 1.048 (ff_wcs_cold crossing) | missed at ff_wcs_cold, pending |
+| Bypass S11, design target (own row) | at most -7.3 dB |  | -7.29 dB | -7.20 dB (ss_cold) | missed, pending |
 
 The mode-change, whole-circuit and bypass P1dB rows use the solver options of the bench-trap note in doc/design_notes.rst, with the steps and levels of the cost note there, and the bypass P1dB levels stop at +17 dBm. The bypass power includes about 0.6 uW drawn by the 1 Gohm shunts that the power deck sets. The model rows compare the Verilog-A model, fitted at each corner from block simulations, with the whole circuit on transistors (extracted core) at 10 GHz. The model's own figures and how far it departs from the transistors away from 10 GHz are in doc/datasheet.rst and doc/records.rst.
 
-Every row is met in that run, at the five corners and at the six crossings of signoff/crossings.toml, and `signoff/pending` is empty; all three configurations end in SIGNOFF PASS. Several margins are thin (bypass loss 0.013 dB at ss_hot, K 1.048 at the ff_wcs_cold crossing); doc/design_notes.rst ("Fifth attempt") gives them and the targets beyond the specification that are not reached.
+Every row of the specification is met in that run, at the five corners, in the samples and at the six crossings of signoff/crossings.toml. Several margins are thin (bypass loss 0.013 dB at ss_hot, K 1.048 at the ff_wcs_cold crossing). The project's own rows for its design targets (0.3 dB of gain, 0.1 of K at the corners and 0.05 at the crossings, and 0.3 dB of bypass S11 beyond the limits) were added after that run and miss at the places in the table; they are listed in `signoff/pending`, so the configurations end in SIGNOFF OPEN. doc/design_notes.rst ("Fifth attempt") gives the figures and the attempts.
 
 In bypass, keep the input at or below +15 dBm. Above that the off Q1's reverse base-emitter voltage passes 1.0 V. The own row q1_vbe_reverse holds it at +15 dBm after the first nanosecond (0.71 V at ss_hot on the drawn core in the CI run of 9ee8a2b), and the p1db_bypass log gives it at every level, which stops at +17 dBm, where it reaches 1.50 V at ss_hot. doc/design_notes.rst gives the figures.
 
