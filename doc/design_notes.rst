@@ -774,7 +774,7 @@ The isolated-body switch was judged on its switch-alone deck only (see "Budgets 
 Fifth attempt: a 160 um switch on the drawn core
 ------------------------------------------------
 
-The fifth attempt drew the structure that the fourth attempt's search had pointed to, after one more check that the search had left out: the swing on Q1's base in bypass, which sets the row q1_vbe_reverse. The n-port scratch models were built again from the extracted core of a97a05e (mirror in place, iref of 0.25 mA from the bench's reference), and the unchanged design closed by the models agreed with whole ``signoff sim`` decks of the same netlist within 0.01 dB in gain, S11 and bypass S21 and within 0.002 in K at all five corners and six crossings. The base's swing at 10 GHz per unit incident wave was compared with the largest reverse VBE of two p1db_bypass runs at +15 dBm at ss_hot: 0.300 with 0.64 V (the drawn core of a97a05e) and 0.403 with 1.04 V (the fourth attempt's best set, with M_CB at 60 um). That set therefore breaks the 1.0 V row and was not drawn: a 60 um clamp leaves too much of rf_in's swing on the base through C_in. With M_CB at 80 um in 8 fingers and the swing held to 0.37, the search of C_S1, C_S2, C_in, C_out, C_F, R_F, R_O and the four coils against the specification's limits gave a least margin of 0.017 dB (bypass S21 at ss_hot) in the reduced model.
+The fifth attempt drew the structure that the fourth attempt's search had pointed to, after one more check that the search had left out: the swing on Q1's base in bypass, which sets the row q1_vbe_reverse. The n-port scratch models were built again from the extracted core of a97a05e (mirror in place, iref of 0.25 mA from the bench's reference), and the unchanged design closed by the models agreed with whole ``signoff sim`` decks of the same netlist within 0.01 dB in gain, S11 and bypass S21 and within 0.002 in K at all five corners and six crossings. The base's swing at 10 GHz per unit incident wave was compared with the largest reverse VBE at +15 dBm at ss_hot from two p1db_bypass runs: 0.300 with 0.62 V (the drawn core of a97a05e, its clean-clone CI run) and 0.403 with 1.04 V (the fourth attempt's best set, with M_CB at 60 um; a scratch run of the earlier search on the edited extracted netlist of 3def47d, read from its logs and not run again). That set therefore breaks the 1.0 V row and was not drawn: a 60 um clamp leaves too much of rf_in's swing on the base through C_in. With M_CB at 80 um in 8 fingers and the swing held to 0.37, the search of C_S1, C_S2, C_in, C_out, C_F, R_F, R_O and the four coils against the specification's limits gave a least margin of 0.017 dB (bypass S21 at ss_hot) in the reduced model.
 
 Drawn: M_SW of 160 um in 14 fingers of 11.4 um (from 130 um in 22), M_CB of 80 um in 8 fingers of 10 um (from 104 um in 16), C_S1 44.94 um (3.0 pF) and C_S2 42.9 um (2.8 pF) square, C_in 11.33 um (195 fF), C_out 13.07 um (258 fF), C_F 7 um (75 fF), R_F 3.9 kohm and R_O 3.9 kohm, each one 0.5 um rppd stripe so that it fits where the old one stood. The coils were then tuned again on an n-port of the drawn, extracted core with only the four coils outside it, for the largest least margin to the specification's limits: L_B 1.263 nH, L_E 0.245 nH, L_O 0.684 nH and L_S 0.703 nH. Figures from the clean-clone CI run of 9ee8a2b (lna_core extracted), which gave the same values as the ``signoff sim`` runs of the working tree during the attempt, against the clean-clone CI run of a97a05e:
 
@@ -826,7 +826,7 @@ Drawn: M_SW of 160 um in 14 fingers of 11.4 um (from 130 um in 22), M_CB of 80 u
 
 Every row of the specification is met on the drawn core with these values, at the five corners, in the 20 mismatch samples (K 1.262 at least) and at the six crossings, and the ten rows of ``signoff/pending`` were taken off it; the CI run of 9ee8a2b ends in SIGNOFF PASS on all three configurations. Q1's reverse VBE at +17 dBm, above the rating, is 1.50 V at ss_hot (1.22 V before). The bypass 1 dB points now lie from +13.11 dBm (ss_cold) to +15.92 dBm (ff_cold), so the +17 dBm level passes the highest by 1.1 dB, and the gain-mode points from -11.58 dBm (ff_cold) to -10.69 dBm (ss_hot), bracketed by -13 to -7 dBm as before; the levels were not moved. The margins are thin: bypass_loss by 0.013 dB at ss_hot (-5.987 dB), gain_s11 by 0.18 dB. The targets set for this attempt beyond the specification are not all met: gain is 12.18 dB at ss_hot against 12.3, K is 1.048 at ff_wcs_cold against 1.05, and bypass S11 is -7.20 dB at ss_cold against -7.3. The coil search aimed at those targets instead ended at best 0.075 dB short of them (bypass S11 at ss_cold), with the least gain 0.06 dB short at ss_hot and bypass S21 0.01 dB inside its limit, so with this core the targets trade against one another and the specification's limits were chosen. The targets are the project's own rows gain_target (12.3 dB), stability_k_target and stability_k_target_mismatch (1.10) and bypass_s11_target (-7.3 dB) in signoff/bypass_lna.toml, and stability_k_target (1.05) in signoff/crossings.toml with its ff_wcs_cold entry apart; gain_target, bypass_s11_target and the ff_wcs_cold entry are listed in ``signoff/pending`` with these figures. A narrower base clamp buys gain and costs bypass loss: in the reduced model, M_CB at 72 um raised the least gain by 0.14 dB and lowered bypass S21 at ss_hot by 0.05 dB, since the clamp's on-resistance in series with C_in is a shunt loss at rf_in in bypass.
 
-Layout: the switch's ring rose from y 256 to 260 and R_G, M_CLAMP and the gate street moved above the longer fingers; M_CB is placed so that its fingers end at y 145.5 whatever their length, where its upper bar meets the base bar; C_F, R_O and the rf_out run moved with the new sizes. The first build after the resize failed LVS: C_out's smaller bottom plate no longer reached the rf_out run on Metal5, which left rf_out without the plate; the run now starts at x 248. The reduced models also showed that an odd finger count leaves the last odd strip off the upper bar of ``mos_wiring``, floating (a 70 um clamp in 7 fingers), so the script's devices keep even counts. DRC is clean and LVS matches with 19 ports.
+Layout: the switch's ring rose from y 256 to 260 and R_G, M_CLAMP and the gate street moved above the longer fingers; M_CB is placed so that its fingers end at y 145.5 whatever their length, where its upper bar meets the base bar; C_F, R_O and the rf_out run moved with the new sizes. The first extraction with the reduced model's coils (L_B 1.248, L_E 0.244, L_O 0.677 and L_S 0.704 nH) missed gain_s11 at ff_cold (-7.95 dB against -8), since the drawn resistors and the moved C_F and M_CB differ from the reduced model's estimates by about 0.1 to 0.2 dB; the coil retune on the drawn core's n-port fixed it (-8.23 dB there, CI run of 9ee8a2b). The first build after the resize failed LVS: C_out's smaller bottom plate no longer reached the rf_out run on Metal5, which left rf_out without the plate; the run now starts at x 248. The resized layout also broke the planted fault switch_clamp_enable_swapped, whose layout hunk pointed at the old gate street; it was written again for the new street, in the schematic and the layout, and is caught (bypass S11 -1.27 dB at tt). The reduced models also showed that an odd finger count leaves the last odd strip off the upper bar of ``mos_wiring``, floating (a 70 um clamp in 7 fingers), so the script's devices keep even counts. DRC is clean and LVS matches with 19 ports.
 
 The RF fingers that ngspice simulates with the non-quasi-static model are now 58: M_SW 14, M_CLAMP 8, M_CC 20, M_CB 8 and M_PD 8, against 74 before.
 
@@ -1048,7 +1048,7 @@ The clean-clone CI run of 9ee8a2b had the machine nearly to itself (wall time 16
      - 512,784 / 548,922 (1.07)
      - 8,543 / 5,641 (0.66)
 
-The summed analysis time is 0.66 times that of 3def47d, within the 1.5 times allowed, but the two loads differed, so the counts are the fairer measure. The gain-mode P1dB decks took 17% more iterations, at every corner, for 4% more time points; the cause was not looked into. The near-stall of the power run at ff_hot_low seen in the run of 3b3a92c is gone (29,614 iterations for the six crossings). The RF fingers fell from 74 to 58 (M_SW 14, M_CLAMP 8, M_CC 20, M_CB 8, M_PD 8), which makes each iteration cheaper; how much of the time saved comes from the fingers and how much from the lighter load was not measured.
+The summed analysis time is 0.66 times that of 3def47d, within the 1.5 times allowed, but the two loads differed, so the counts are the fairer measure. The gain-mode P1dB decks took 17% more iterations in all for 4% more time points; the cause was not looked into. The near-stall of the power run at ff_hot_low seen in the run of 3b3a92c is gone (29,614 iterations for the six crossings). The RF fingers fell from 74 to 58 (M_SW 14, M_CLAMP 8, M_CC 20, M_CB 8, M_PD 8), which should make each iteration cheaper; how much of the time saved comes from the fingers and how much from the lighter load was not measured. The later clean-clone CI run of aec6652, which adds only the target rows, had the same counts and took 7,170 s of summed analysis time (22 min 17 s wall time) under another load.
 
 Bench traps
 -----------

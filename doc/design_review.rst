@@ -189,9 +189,9 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - q1_vbe_reverse_v is the largest reverse VBE of the off Q1 at the +15 dBm level after its first nanosecond, and +15 dBm stays in the level set.
      - p1db_bypass at every corner: the project's row q1_vbe_reverse (at most 1.0 V)
    * - X1
-     - The fourth attempt's best set (a 160 um switch with M_CB at 60 um) was searched without Q1's base swing in bypass. Its p1db_bypass run gave 1.04 V of reverse VBE at +15 dBm at ss_hot, past the 1.0 V row, since a narrower base clamp leaves more of rf_in's swing on the base through C_in.
+     - The fourth attempt's best set (a 160 um switch with M_CB at 60 um) was searched without Q1's base swing in bypass. A scratch p1db_bypass run of that set (on the edited extracted netlist of 3def47d, read from the earlier search's logs) gave 1.04 V of reverse VBE at +15 dBm at ss_hot, past the 1.0 V row, since a narrower base clamp leaves more of rf_in's swing on the base through C_in.
      - serious
-     - The fifth attempt's search held the base swing at 10 GHz to 0.37 of the incident wave, set from two p1db_bypass runs (0.300 with 0.64 V, 0.403 with 1.04 V), and kept M_CB at 80 um. The drawn core gives 0.71 V at ss_hot.
+     - The fifth attempt's search held the base swing at 10 GHz to 0.37 of the incident wave, set from two p1db_bypass runs (0.300 with 0.62 V in the CI run of a97a05e, 0.403 with 1.04 V in that scratch run), and kept M_CB at 80 um. The drawn core gives 0.71 V at ss_hot.
      - p1db_bypass at every corner: the project's row q1_vbe_reverse
    * - W3
      - A shunt switch DC-coupled from switch_source to vss pulls the switch's 0.6 V bias down (0.095 V in gain mode at ss_cold), and after a change to bypass the drain reaches 0.55 V only after 2.7 us. A +6 dBm input in that time forward-biases the switch's junctions by about 0.5 V, and no row watched them.
