@@ -200,7 +200,10 @@ cap_at c_vcc   C_VCC_2 4 0
 # npn13G2 pins relative to the cell origin: emitter metal2 pad at the
 # centre, base metal1 bar below it, collector bar above. The substrate ring
 # of the cell has no contacts, so contacts are added on its two sides and
-# tied to a metal2 vss line across the row.
+# tied to a metal2 vss line across the row. Each contact's pSD overlaps the
+# ring's own pSD in the readonly cell, which Magic reports as a CIF
+# disagreement between parent and child when it writes the GDS (two a unit,
+# 46 in all). The written GDS has pSD over every contact and passes DRC.
 set pitch_npn 7.2
 set row_q1 152
 set row_q2 163
@@ -646,4 +649,7 @@ pin sw_out 5 225 262 235 264
 select top cell
 puts "lna_core: writing $build/lna_core.gds"
 gds write $build/lna_core.gds
+
+# Write the LEF: ports on their metal, the rest under obstruction
+lef write $build/lna_core.lef -hide
 quit -noprompt
