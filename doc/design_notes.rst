@@ -487,7 +487,7 @@ The decks are those of ``signoff sim signoff/crossings.toml sp_gain --corner ff_
      - 0.870 to 0.890 at 23.2 GHz
      - 1.100 to 1.121 at 23.3 GHz
 
-The ports are coupled by the drain-source wiring of M_SW's straps. The off fingers themselves couple only 0.3 fF from drain to source (0.002 fF/um, measured as in the bound below), so their 7.07 fF of extracted wiring is the path, and removing it alone lifts K to 2.0. Grounding the gate, floating the body or removing R_F or R_O lowers K, since each removes loss that damps the resonance, and the port wiring does not matter. The deck ties every body and vss to the bench's ideal ground, so shared-ground coupling appears only through L_E, and 5% on L_E moves K by 0.11 to 0.15.
+The ports are coupled by M_SW's drain-source wiring. The off channels themselves couple only 0.3 fF from drain to source (0.002 fF/um, measured as in the bound below), so the 7.07 fF of extracted wiring is the path. Most of it is the device's own adjacent Metal1 drain and source strips, about 0.051 fF per um of width (review case Y3), and not the straps drawn above them, and removing it alone lifts K to 2.0. Grounding the gate, floating the body or removing R_F or R_O lowers K, since each removes loss that damps the resonance, and the port wiring does not matter. The deck ties every body and vss to the bench's ideal ground, so shared-ground coupling appears only through L_E, and 5% on L_E moves K by 0.11 to 0.15.
 
 The frequency is set by L_S. With C_in and C_out removed, the off bypass path is a series trap at rf_out at 19.1 GHz (L_S with about 91 fF at switch_source and sw_out: the off fingers' 49 fF, 34 fF of wiring and the gate-source and drain-source straps) and is inductive above it. The least K lies just above the trap, where the path carries 2.26 mS from rf_in to rf_out at 23.2 GHz (0.94 mS without the drain-source wiring). L_S raised and lowered by 5% moves that frequency by -2.2% and +2.2%, as an LC resonance of L_S would, while L_E moves it by 0.4% and L_O and L_B not at all. L_S's own loss is what holds K near 1 there.
 
@@ -581,7 +581,7 @@ The switch of the bypass LNA in "A SiGe BiCMOS Bypass Low-Noise Amplifier for X-
      - 2.70
      - 43.7, 42.7
 
-The isolated body halves the on switch's shunt capacitance and gains 0.44 dB of bypass S21 on the switch alone (0.27 dB with the isolation decoupled), but it raises the off drain-source capacitance from 0.3 to 4.4 fF and the off switch's coupling by 9 dB. That adds more than half again to the 7.07 fF of strap wiring that sets K at ff_wcs_cold, so the isolbox was not put into any schematic.
+The isolated body halves the on switch's shunt capacitance and gains 0.44 dB of bypass S21 on the switch alone (0.27 dB with the isolation decoupled), but it raises the off drain-source capacitance from 0.3 to 4.4 fF and the off switch's coupling by 9 dB. That adds more than half again to the 7.07 fF of drain-source wiring that set K at ff_wcs_cold, so the isolbox was not put into any schematic.
 
 Crossings of the ranges
 -----------------------

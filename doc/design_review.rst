@@ -166,7 +166,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - V2
      - The switch's channel, not the clamps, is most of the bypass loss, and the switch cannot grow while its off capacitance sets K. A DC-coupled shunt lifted K but pulled the switch's bias (case W3).
      - serious
-     - Measured on the extracted core (doc/design_notes.rst, "Budgets on the drawn core"): shorting M_SW's channel gains 3.8 dB of the 7.14 dB at ss_hot, and 7.07 fF of drain-source strap wiring on M_SW, not the fingers, couples the ports and sets K. The bound of a series hv switch with series-shunt isolation and today's clamps is -5.08 dB at 260 to 275 um with bypass S11 held at -7 dB. The shunt sets missed by 0.9 to 1.4 dB in the scratch search, since the shunt's on-resistance loads rf_out in gain mode. The fifth attempt drew a 160 um switch in 14 longer fingers instead, with fewer straps, and M_CB cut from 104 to 80 um: on the extracted core bypass S21 is -5.99 dB at ss_hot and K 1.048 at ff_wcs_cold (doc/design_notes.rst, "Fifth attempt").
+     - Measured on the extracted core (doc/design_notes.rst, "Budgets on the drawn core"): shorting M_SW's channel gains 3.8 dB of the 7.14 dB at ss_hot, and 7.07 fF of drain-source wiring on M_SW, not the channels, couples the ports and sets K. It is mostly the device's own Metal1 strips (case Y3). The bound of a series hv switch with series-shunt isolation and today's clamps is -5.08 dB at 260 to 275 um with bypass S11 held at -7 dB. The shunt sets missed by 0.9 to 1.4 dB in the scratch search, since the shunt's on-resistance loads rf_out in gain mode. The fifth attempt drew a 160 um switch in 14 longer fingers instead, and M_CB cut from 104 to 80 um: on the extracted core bypass S21 is -5.99 dB at ss_hot and K 1.048 at ff_wcs_cold (doc/design_notes.rst, "Fifth attempt").
      - sp_bypass (bypass_loss, bypass_s11), function (function_bypass), sp_gain (stability_k) at every corner and crossing, and crossings stability_k_ff_wcs_cold; the project's target rows stability_k_target (met at the corners and in the samples) and bypass_s11_target, and crossings stability_k_target_ff_wcs_cold, the last two pending
    * - V3
      - The gain peaks at 9.8 to 10.5 GHz as the capacitor corner moves, and the least S21 falls at 8.5 GHz (ff_hot, ss_bcs_hot) or 11.5 GHz (ss_hot).

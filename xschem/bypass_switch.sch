@@ -61,9 +61,10 @@ C {lab_pin.sym} 400 -300 0 0 {name=l32 sig_type=std_logic lab=switch_gate}
 N 460 -300 480 -300 {lab=vss}
 C {lab_pin.sym} 480 -300 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {160 um in 14 fingers of 11.4 um: about 16 ohm
-on at tt. Fewer, longer fingers keep the drain-
-source strap coupling, which sets K in gain mode,
-below that of 130 um in 22 fingers.} 520 -360 0 0 0.2 0.2 {}
+on at tt. The drain-source coupling that sets K in
+gain mode is the device's own Metal1 strips, about
+0.051 fF/um: 8.4 fF extracted here, against 7.1 fF
+at 130 um in 22 fingers.} 520 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 -300 0 0 {name=C_S2
 model=cap_cmim
 w=42.9e-6
