@@ -7,7 +7,7 @@ from rfmeas import (MeasurementError, Parser, progress, read_two_port, report, r
 
 
 def main():
-    parser = Parser(description="Gain, match and stability from a .s2p file.")
+    parser = Parser(description="Gain, ripple, matches and stability from a .s2p file.")
     parser.add_argument("file", help="Touchstone file written by wrs2p")
     parser.add_argument("--band", nargs=2, type=float, required=True, metavar=("LOW", "HIGH"),
                         help="band edges (Hz)")
@@ -21,14 +21,19 @@ def main():
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     progress(f"{len(frequency)} points from {frequency[0]:g} to {frequency[-1]:g} Hz")
 
-    # Gain and input match in band
+    # Gain, its ripple and both matches in band
     band = select_range(frequency, *args.band, args.file, "band")
     progress(f"band holds {np.count_nonzero(band)} points")
-    if np.any(s21[band] == 0) or np.any(s11[band] == 0):
-        raise MeasurementError(f"{args.file}: zero S21 or S11 in band, dB undefined")
+    for name, values in (("S21", s21), ("S11", s11), ("S22", s22)):
+        if np.any(values[band] == 0):
+            raise MeasurementError(f"{args.file}: zero {name} in band, dB undefined")
+    gain = np.abs(s21[band])
     figures = {
-        "s21_min_db": to_db(np.abs(s21[band]).min()),
+        "s21_min_db": to_db(gain.min()),
+        "s21_max_db": to_db(gain.max()),
+        "s21_ripple_db": to_db(gain.max()) - to_db(gain.min()),
         "s11_max_db": to_db(np.abs(s11[band]).max()),
+        "s22_max_db": to_db(np.abs(s22[band]).max()),
     }
 
     # Rollett stability over the wider range

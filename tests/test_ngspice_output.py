@@ -48,6 +48,29 @@ wrs2p series.s2p
     assert result.figures["delta_max"] == pytest.approx(1 / 3, abs=1e-4)
 
 
+def test_output_match_from_wrs2p(run_script, tmp_path):
+    # 50 ohm in series, then 200 ohm to ground at port 2: S11 = 2/7, S22 = 1/7, S21 = 4/7
+    simulate(tmp_path, "ell", """series and shunt resistors between ports
+v1 in 0 dc 0 ac 1 portnum 1 z0 50
+v2 out 0 dc 0 ac 0 portnum 2 z0 50
+r1 in out 50
+r2 out 0 200
+.control
+set num_threads=1
+sp lin 31 1e9 30e9
+let Rbase = 50
+wrs2p ell.s2p
+.endc
+.end
+""")
+    result = run_script("sparams", tmp_path / "ell.s2p", "--band", "8.5e9", "11.5e9")
+    assert result.returncode == 0
+    assert result.figures["s11_max_db"] == pytest.approx(20 * math.log10(2 / 7), abs=1e-4)
+    assert result.figures["s22_max_db"] == pytest.approx(20 * math.log10(1 / 7), abs=1e-4)
+    assert result.figures["s21_max_db"] == pytest.approx(20 * math.log10(4 / 7), abs=1e-4)
+    assert result.figures["s21_ripple_db"] == pytest.approx(0.0, abs=1e-4)
+
+
 def test_transient_columns(run_script, tmp_path):
     simulate(tmp_path, "divider", f"""matched divider
 vs src 0 sin(0 0.1 10e9)
