@@ -9,6 +9,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bypass_lna.toml
 CORE_CONFIG := signoff/lna_core.toml
 CROSSINGS_CONFIG := signoff/crossings.toml
+DRIVER_CONFIG := signoff/mode_driver.toml
 JOBS ?= $(shell nproc)
 BENCHES := sp_gain sp_bypass noise p1db_gain p1db_bypass power modes function junctions model
 CELLS := lna_core mode_driver
@@ -20,7 +21,7 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 XSCHEM := HOME=$(CURDIR)/build/xschem_home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist venv test sim check crossings clean layout picture model datasheet records
+.PHONY: all netlist venv test sim check crossings clean layout picture model datasheet records release
 
 all: netlist venv
 
@@ -76,17 +77,47 @@ test: venv
 	$(VENV)/bin/pytest -v tests
 
 # every bench once at the typical corner, side by side, then a table of what each printed
+# The table is printed even when a row misses, and make then exits with signoff's status.
 sim: netlist venv layout model
 	@mkdir -p build/sim
-	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) $(BENCHES) --corner tt --samples 0 | tee build/sim/sim.log
-	@echo "== figures at tt (lna_core extracted from its layout, mode_driver from its schematic)"
-	@for bench in $(BENCHES); do grep -h "^$$bench tt: " build/sim/sim.log; done
+	@status=0; \
+	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) $(BENCHES) --corner tt --samples 0 | tee build/sim/sim.log \
+		|| status=$$?; \
+	echo "== figures at tt (lna_core and mode_driver extracted from their layouts)"; \
+	for bench in $(BENCHES); do \
+		grep -h "^$$bench tt: " build/sim/sim.log || echo "$$bench tt: no figures"; \
+	done; \
+	missed=$$(awk '/^row [^ ]+, / && $$3 != "met" { sub(/,$$/, "", $$2); print $$2 }' build/sim/sim.log); \
+	if [ -n "$$missed" ]; then echo "== rows not met at tt:" $$missed; fi; \
+	if [ $$status -ne 0 ]; then echo "== signoff sim exited $$status"; fi; \
+	exit $$status
 
 # build, tests and the whole sign-off of the three configurations
 check: netlist venv test layout model
 	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CROSSINGS_CONFIG)
+
+# release sign-off of every configuration, core and driver first
+# Every configuration runs even after one fails, so that one pass gives every verdict; make
+# then exits with the first failing status. The last lines of each run stay in build/release.
+RELEASE_CONFIGS := $(CORE_CONFIG) $(DRIVER_CONFIG) $(CONFIG) $(CROSSINGS_CONFIG)
+
+release: netlist venv layout model
+	@mkdir -p build/release
+	@first=0; \
+	for config in $(RELEASE_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run --release $$config"; \
+		status=0; \
+		$(SIGNOFF) run --release $$config 2>&1 | tee build/release/$$name.out || status=$$?; \
+		{ tail -n 40 build/release/$$name.out; echo "signoff run --release $$config exited $$status"; } \
+			> build/release/$$name.log; \
+		rm -f build/release/$$name.out; \
+		if [ $$status -ne 0 ] && [ $$first -eq 0 ]; then first=$$status; fi; \
+	done; \
+	for config in $(RELEASE_CONFIGS); do tail -n 1 build/release/$$(basename $$config .toml).log; done; \
+	exit $$first
 
 # short benches at the crossings of the ranges, as signed off in CI
 crossings: netlist venv layout
