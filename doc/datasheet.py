@@ -46,6 +46,14 @@ MODEL_LABELS = {
 }
 TYPICAL = "tt"
 
+# Band figures that the S-parameter benches print and no row holds
+BAND_FIGURES = [
+    ("sp_gain", "s22_max_db", "Gain-mode S22, greatest"),
+    ("sp_gain", "s21_ripple_db", "Gain-mode S21 ripple (greatest less least)"),
+    ("sp_bypass", "s22_max_db", "Bypass S22, greatest"),
+    ("sp_bypass", "s21_ripple_db", "Bypass S21 ripple (greatest less least)"),
+]
+
 # Absolute maximum bypass input, set by the off Q1's reverse VBE
 BYPASS_INPUT_MAX_DBM = 15.0
 
@@ -301,6 +309,20 @@ def netlist_kind(run):
     return extracted, schematic
 
 
+def source_label(extracted, schematic):
+    """Source of the transistor figures, short enough for the table's Source column."""
+    if not schematic:
+        return "extracted layout"
+    if not extracted:
+        return "schematic"
+    return "extracted layout and schematic"
+
+
+def netlist_text(extracted, schematic):
+    return ", ".join([f"{cell} extracted" for cell in extracted] +
+                     [f"{cell} schematic" for cell in schematic])
+
+
 def bench_folder(run, bench, where):
     folder = run / "spec" / bench / where
     if not folder.is_dir():
@@ -318,6 +340,34 @@ def printed_figures(folder):
                 match = FIGURE_LINE.fullmatch(line.strip())
                 if match:
                     figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def band_figures(run, benches, rows, values, corner_names):
+    """Band figures that no row holds, as {figure: (label, {corner: value})}.
+
+    A corner where the bench's rows have values must print the figure too. A corner without
+    them (a failed run) is left out, and the table then says that it has no value there.
+    """
+    figures = {}
+    for bench, name, label in BAND_FIGURES:
+        if bench not in benches:
+            raise DatasheetError(f"the configuration has no bench {bench}")
+        if not (run / "spec" / bench).is_dir():
+            continue
+        low, high = post_option(benches[bench], "--band", 2)
+        measured = {where for row in rows if row["bench"] == bench
+                    for where in values.get(row["name"], {})}
+        found = {}
+        for corner in corner_names:
+            if corner not in measured:
+                continue
+            folder = bench_folder(run, bench, corner)
+            printed = printed_figures(folder)
+            if name not in printed:
+                raise DatasheetError(f"{folder}: no {name} printed in post.log")
+            found[corner] = printed[name]
+        figures[f"{bench}.{name}"] = (f"{label} from {low / 1e9:g} to {high / 1e9:g} GHz", found)
     return figures
 
 
@@ -352,7 +402,7 @@ def draw_limit(axis, level):
 def plot_sparams(run, corners, rows, band, credit):
     figure, axes = new_figure(2)
     panels = [("sp_gain", "Gain mode", "gain", "gain_s11", (-30, 20)),
-              ("sp_bypass", "Bypass", "bypass_loss", "bypass_s11", (-15, 0))]
+              ("sp_bypass", "Bypass", "bypass_loss", "bypass_s11", (-30, 0))]
     for axis, (bench, title, s21_row, s11_row, limits) in zip(axes, panels):
         for corner in corners:
             path = bench_folder(run, bench, corner) / f"{bench}.s2p"
@@ -361,6 +411,8 @@ def plot_sparams(run, corners, rows, band, credit):
             colour = COLOURS.get(corner)
             axis.plot(ghz, 20 * np.log10(np.abs(s[:, 1, 0])), color=colour)
             axis.plot(ghz, 20 * np.log10(np.abs(s[:, 0, 0])), color=colour, linestyle="--")
+            axis.plot(ghz, 20 * np.log10(np.abs(s[:, 1, 1])), color=colour, linestyle="-.",
+                      linewidth=0.8)
 
         # Mark the band and the limits
         axis.axvspan(band[0] / 1e9, band[1] / 1e9, color="0.92", zorder=0)
@@ -370,10 +422,10 @@ def plot_sparams(run, corners, rows, band, credit):
         axis.set_title(f"{title}, {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz")
         axis.set_xlabel("Frequency (GHz)")
         axis.grid(True, linewidth=0.3)
-    axes[0].set_ylabel("dB (S21 solid, S11 dashed)")
+    axes[0].set_ylabel("dB (S21 solid, S11 dashed, S22 dash-dot)")
     handles = [plt.Line2D([], [], color=COLOURS.get(corner)) for corner in corners]
     axes[1].legend(handles, corners, loc="lower left")
-    figure.suptitle("S21 and S11 at every corner (band shaded, limits dotted)")
+    figure.suptitle("S21, S11 and S22 at every corner (band shaded, limits dotted)")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     finish(figure, DOC / "datasheet_sparams.png", credit)
 
@@ -523,7 +575,7 @@ def list_table(title, header, body, widths=None):
     return lines
 
 
-def table_rows(rows, values, corner_names, sources, model_figures):
+def table_rows(rows, values, corner_names, sources, model_figures, printed=None):
     body = []
     for row in rows:
         if row["name"] not in values:
@@ -541,6 +593,15 @@ def table_rows(rows, values, corner_names, sources, model_figures):
                      format_value(summary["typ"], unit),
                      format_value(summary["max"], unit),
                      unit, limit_text(row), result_text(row, summary), sources[row["bench"]]])
+
+    # Band figures without a limit, greatest over the corners in Max
+    for figure, (label, found) in (printed or {}).items():
+        bench, name = figure.split(".", 1)
+        unit = next((unit for suffix, unit in UNIT_SUFFIX.items() if name.endswith(suffix)), "")
+        summary = summarise({"name": figure}, found, corner_names)
+        absent = f"no value at {', '.join(summary['absent'])}" if summary["absent"] else ""
+        body.append([label, format_value(summary["min"], unit), format_value(summary["typ"], unit),
+                     format_value(summary["max"], unit), unit, "", absent, sources[bench]])
 
     # Figures of the model bench that no row holds. Those named circuit_ are the transistors'
     # own, which the bench simulates to compare with.
@@ -637,7 +698,9 @@ def main():
     if drawn - set(extracted):
         raise DatasheetError(f"cells {sorted(drawn - set(extracted))} are drawn but the run "
                              f"simulated their schematics")
-    transistors = "extracted layout" if extracted else "schematic"
+    transistors = source_label(extracted, schematic)
+    netlists = netlist_text(extracted, schematic)
+    described = netlists if extracted and schematic else transistors
     sources = {bench: "model" if bench == MODEL_BENCH else transistors for bench in needed}
 
     # Collect the model bench's own figures
@@ -650,6 +713,9 @@ def main():
         if not model_figures:
             raise DatasheetError(f"{run / 'spec' / MODEL_BENCH}: no printed figures")
 
+    # Collect the band figures that no row holds
+    printed = band_figures(run, benches, rows, values, corner_names)
+
     # Describe the run
     head = git("rev-parse", "--short", "HEAD")
     dirty = bool(git("status", "--porcelain"))
@@ -660,9 +726,7 @@ def main():
         origin = f"{when} on the circuit of commit {head}"
         if dirty:
             origin += " (working tree dirty outside the run's inputs)"
-    netlists = ", ".join([f"{cell} extracted" for cell in extracted] +
-                         [f"{cell} schematic" for cell in schematic])
-    credit = f"Generated by {GENERATOR}: signoff run of {origin}, {transistors}"
+    credit = f"Generated by {GENERATOR}: signoff run of {origin}, {described}"
     header_comment = [
         f"Generated by {GENERATOR} from {os.path.relpath(run, ROOT)}. Do not edit.",
         f"Run: signoff {report['version']} run of {report['name']}, verdict {report['verdict']}, "
@@ -681,7 +745,7 @@ def main():
     plot_modes(run, benches["modes"], credit)
 
     # Write the tables
-    body = table_rows(rows, values, corner_names, sources, model_figures)
+    body = table_rows(rows, values, corner_names, sources, model_figures, printed)
     caption = (f"Generated by {GENERATOR} from the signoff run of {origin}. "
                f"Transistor figures are from the {transistors} ({netlists}).")
     if (run / "spec" / MODEL_BENCH).is_dir():
@@ -689,7 +753,7 @@ def main():
     write_table(DOC / TABLE_FILE, header_comment, caption, body, not_measured)
     write_vbe_table(DOC / VBE_FILE, run, corner_names, header_comment,
                     f"Generated by {GENERATOR} from the p1db_bypass logs of the signoff run of "
-                    f"{origin}, {transistors}.")
+                    f"{origin}, {described}.")
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -164,3 +165,142 @@ def test_model_figures_have_model_source(datasheet):
                                 figures)
     circuit = [line for line in body if line[0].startswith("Gain-mode S21 at 10 GHz, whole circuit")]
     assert len(circuit) == 1 and circuit[0][-1] == "extracted layout"
+
+
+# Band figures of the S-parameter benches
+BAND_BENCHES = {
+    "sp_gain": {"name": "sp_gain", "post": "python3 analysis/sparams.py x.s2p --band 8.5e9 11.5e9"},
+    "sp_bypass": {"name": "sp_bypass", "post": "python3 analysis/sparams.py x.s2p --band 8.5e9 11.5e9"},
+}
+BAND_ROWS = [dict(row("gain", min=12, unit="dB"), bench="sp_gain"),
+             dict(row("bypass_loss", min=-6, unit="dB"), bench="sp_bypass")]
+
+
+def write_post_logs(run, printed):
+    """post.log of each bench and corner, as {bench: {corner: text}}."""
+    for bench, corners in printed.items():
+        for corner, text in corners.items():
+            folder = run / "spec" / bench / corner
+            folder.mkdir(parents=True)
+            (folder / "post.log").write_text(f"reading {bench}.s2p\n{text}\n")
+
+
+def band_case(order):
+    """Two corners whose figures trade places with the order."""
+    first, second = ("tt", "ss_hot") if order == "forward" else ("ss_hot", "tt")
+    printed = {
+        "sp_gain": {first: "s21_min_db = 13.76\ns22_max_db = -4.08\ns21_ripple_db = 2.81",
+                    second: "s21_min_db = 12.18\ns22_max_db = -3.50\ns21_ripple_db = 3.24"},
+        "sp_bypass": {first: "s22_max_db = -10.31\ns21_ripple_db = 0.69",
+                      second: "s22_max_db = -9.12\ns21_ripple_db = 1.05"},
+    }
+    values = {"gain": {first: (13.76, "dB"), second: (12.18, "dB")},
+              "bypass_loss": {first: (-4.57, "dB"), second: (-5.99, "dB")}}
+    return printed, values
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_band_figures(datasheet, tmp_path, order):
+    printed, values = band_case(order)
+    write_post_logs(tmp_path, printed)
+    figures = datasheet.band_figures(tmp_path, BAND_BENCHES, BAND_ROWS, values, CORNERS)
+    print(f"band figures, {order}: {figures}")
+    label, found = figures["sp_gain.s22_max_db"]
+    assert label == "Gain-mode S22, greatest from 8.5 to 11.5 GHz"
+    expected_tt, expected_ss_hot = (-4.08, -3.50) if order == "forward" else (-3.50, -4.08)
+    assert found == {"tt": expected_tt, "ss_hot": expected_ss_hot}
+
+    # Least, typical and greatest over the corners, with the corners that did not run
+    sources = {"sp_gain": "extracted layout", "sp_bypass": "extracted layout"}
+    body = datasheet.table_rows(BAND_ROWS, values, CORNERS, sources, {}, figures)
+    rows = {line[0]: line for line in body}
+    s22 = rows["Gain-mode S22, greatest from 8.5 to 11.5 GHz"]
+    assert s22[1:5] == ["-4.08", f"{expected_tt:.2f}", "-3.50", "dB"]
+    assert s22[5] == "" and s22[6] == "no value at ss_cold, ff_cold, ff_hot"
+    ripple = rows["Bypass S21 ripple (greatest less least) from 8.5 to 11.5 GHz"]
+    assert ripple[1] == "0.69" and ripple[3] == "1.05"
+    assert ripple[2] == ("0.69" if order == "forward" else "1.05")
+
+
+def test_band_figure_left_out_where_the_bench_failed(datasheet, tmp_path):
+    printed, values = band_case("forward")
+    printed["sp_gain"]["ss_hot"] = "ngspice stopped"
+    write_post_logs(tmp_path, printed)
+    del values["gain"]["ss_hot"]
+    figures = datasheet.band_figures(tmp_path, BAND_BENCHES, BAND_ROWS, values, CORNERS)
+    assert figures["sp_gain.s22_max_db"][1] == {"tt": -4.08}
+    assert figures["sp_bypass.s22_max_db"][1] == {"tt": -10.31, "ss_hot": -9.12}
+
+
+@pytest.mark.parametrize("garble, reason", [
+    (lambda text: text.replace("s22_max_db = -4.08\n", ""), "no s22_max_db printed"),
+    (lambda text: text.replace("-4.08", "-4.0.8"), "no s22_max_db printed"),
+    (lambda text: text.replace("-4.08", "nan"), "no s22_max_db printed"),
+])
+def test_band_figure_missing_or_garbled(datasheet, tmp_path, garble, reason):
+    printed, values = band_case("forward")
+    printed["sp_gain"]["tt"] = garble(printed["sp_gain"]["tt"])
+    write_post_logs(tmp_path, printed)
+    with pytest.raises(datasheet.DatasheetError, match=reason):
+        datasheet.band_figures(tmp_path, BAND_BENCHES, BAND_ROWS, values, CORNERS)
+
+
+def test_band_figure_without_its_run_folder(datasheet, tmp_path):
+    printed, values = band_case("forward")
+    del printed["sp_bypass"]["ss_hot"]
+    write_post_logs(tmp_path, printed)
+    with pytest.raises(datasheet.DatasheetError, match="no such folder"):
+        datasheet.band_figures(tmp_path, BAND_BENCHES, BAND_ROWS, values, CORNERS)
+
+
+def test_sparams_plot_draws_s22(datasheet, tmp_path, monkeypatch):
+    for bench, case in (("sp_gain", "two_port_match_first.s2p"),
+                        ("sp_bypass", "two_port_match_last.s2p")):
+        folder = tmp_path / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / f"{bench}.s2p").write_text((CASES / case).read_text())
+    drawn = []
+    monkeypatch.setattr(datasheet, "finish", lambda figure, path, credit: drawn.append(figure))
+    rows = [row("gain", min=12), row("gain_s11", max=-8), row("bypass_loss", min=-6),
+            row("bypass_s11", max=-7)]
+    datasheet.plot_sparams(tmp_path, ["tt"], rows, (8.5e9, 11.5e9), "test")
+
+    # |S22| at 8.5 GHz is 0.6 in the first case and 0.1 in the second
+    for axis, expected in zip(drawn[0].axes, (0.6, 0.1)):
+        curves = [line for line in axis.get_lines() if line.get_linestyle() == "-."]
+        assert len(curves) == 1
+        print(f"S22 curve of {axis.get_title()}: {curves[0].get_ydata()}")
+        assert curves[0].get_ydata()[1] == pytest.approx(20 * np.log10(expected), abs=1e-9)
+
+
+def write_netlist(folder, name, first_line):
+    folder.mkdir(exist_ok=True)
+    (folder / name).write_text(f"{first_line}\n.subckt {name.split('.')[0]} a b\n.ends\n")
+
+
+def test_sources_name_the_run_cells(datasheet, tmp_path):
+    netlists = tmp_path / "netlists"
+    write_netlist(netlists, "lna_core.spice", "* lna_core, extracted by Magic")
+    write_netlist(netlists, "mode_driver.schematic.spice", "* mode_driver")
+    extracted, schematic = datasheet.netlist_kind(tmp_path)
+    print(f"mixed run: {extracted}, {schematic}")
+    assert (extracted, schematic) == (["lna_core"], ["mode_driver"])
+    assert datasheet.source_label(extracted, schematic) == "extracted layout and schematic"
+    assert datasheet.netlist_text(extracted, schematic) == \
+        "lna_core extracted, mode_driver schematic"
+
+    # Both cells drawn
+    (netlists / "mode_driver.schematic.spice").unlink()
+    write_netlist(netlists, "mode_driver.spice", "* mode_driver, extracted by Magic")
+    extracted, schematic = datasheet.netlist_kind(tmp_path)
+    assert (extracted, schematic) == (["lna_core", "mode_driver"], [])
+    assert datasheet.source_label(extracted, schematic) == "extracted layout"
+    assert datasheet.netlist_text(extracted, schematic) == \
+        "lna_core extracted, mode_driver extracted"
+    assert datasheet.source_label([], ["lna_core"]) == "schematic"
+
+
+def test_unknown_netlist_fails(datasheet, tmp_path):
+    write_netlist(tmp_path / "netlists", "mode_driver.spice", "* mode_driver")
+    with pytest.raises(datasheet.DatasheetError, match="neither"):
+        datasheet.netlist_kind(tmp_path)
