@@ -540,7 +540,7 @@ For each W, L_S and a lossless capacitance added at each port were chosen for th
 
 The bound is -4.57 dB at 11.5 GHz, reached at about 560 um and within 0.1 dB from 400 to 800 um. No capacitance was wanted at rf_in, where the base clamp branch is already more than the pi needs. Tuned for the least S21 over the band instead, it is -4.61 dB at 440 um. Both optimums leave bypass S11 at -6.7 to -6.8 dB at 11.5 GHz and at -3.9 to -4.8 dB at 8.5 GHz, past the -7 dB row. With bypass S11 held at -7 dB or below over the band, the bound is -5.08 dB over the band at 260 to 275 um, with L_S at 0.74 nH and 56 to 76 fF added at rf_out.
 
-The clamps set the bound. With both clamp branches removed it would be -1.97 dB at 400 um, while the shunt switch's off capacitance costs under 0.01 dB and L_S at today's Q of 10 costs 1.2 dB (-5.75 dB at 400 um). The bound leaves gain mode aside. The series switch's off capacitance at the drain grows as 0.374 fF/um (49 fF at 130 um, 210 fF at 560 um) and loads rf_in through C_S1 in gain mode, and the strap wiring of a wider switch is taken as today's.
+The clamps set the bound. With both clamp branches removed it would be -1.97 dB at 400 um, while the shunt switch's off capacitance costs under 0.01 dB and L_S at today's Q of 10 costs 1.2 dB (-5.75 dB at 400 um). The bound leaves gain mode aside. The series switch's off capacitance at the drain grows as 0.374 fF/um (49 fF at 130 um, 210 fF at 560 um) and loads rf_in through C_S1 in gain mode. The drain-source wiring was taken as today's at every width, although it is mostly the device's own Metal1 strips and grows as about 0.051 fF/um (review case Y3), so a wider switch couples the ports in gain mode more than this bound assumes.
 
 Isolated-body switch, switch alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
