@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked each case by hand from the kit's model cards. A second review of the plan added one case (S1), which was then run on the switch alone. A third review, of the work that closes the corners, draws lna_core and adds the model, read the sign-off command's help and source and the first cut's runs, and added cases T1 to T5 and the minor cases t1 to t7. A fourth review, of the work that cuts the sign-off's cost and keeps the crossings as rows, read a clean-clone CI run with its run folders and added cases U1 to U4. A fifth review, of the work on the bias and the bypass network, added cases W1 to W5. Case X1 was found while drawing the fifth attempt on gain, bypass loss and K. The table gives each failing case, its severity, the fix taken and the row or test that covers it. Rows named here are rows of ``signoff/bypass_lna.limits.toml`` and are run by ``signoff run`` at every corner unless the row names fewer. Rows named with ``crossings`` are rows of ``signoff/crossings.toml``, run at its six crossings.
+The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked each case by hand from the kit's model cards. A second review of the plan added one case (S1), which was then run on the switch alone. A third review, of the work that closes the corners, draws lna_core and adds the model, read the sign-off command's help and source and the first cut's runs, and added cases T1 to T5 and the minor cases t1 to t7. A fourth review, of the work that cuts the sign-off's cost and keeps the crossings as rows, read a clean-clone CI run with its run folders and added cases U1 to U4. A fifth review, of the work on the bias and the bypass network, added cases W1 to W5. Case X1 was found while drawing the fifth attempt on gain, bypass loss and K. A sixth review, of the plan for margins and an attenuated range, ran its own decks on copies of the CI's extracted netlists and added cases Y1 to Y5. Y3 and Y4 bear on release 1.0 and are in the table, while Y1, Y2 and Y5 concern the attenuated range, which is not built yet. The table gives each failing case, its severity, the fix taken and the row or test that covers it. Rows named here are rows of ``signoff/bypass_lna.limits.toml`` and are run by ``signoff run`` at every corner unless the row names fewer. Rows named with ``crossings`` are rows of ``signoff/crossings.toml``, run at its six crossings.
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +198,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - A shunt at the switch's inner nets is blocked by a cap_cmim or biased at 0.6 V. switch_drain and switch_source are ports of lna_core, labelled in the layout, so that a bench can probe them on the extracted core.
      - junctions at every corner: the project's row junction_forward_bias (at most 0.2 V of forward bias to vss), over a +6 dBm burst at rf_in that starts 100 ns after a change from gain mode to bypass
+   * - Y3
+     - Drawing M_SW's straps apart cannot raise K, because the drain-source coupling belongs to the device. The 14 fingers of 160 um extract 8.41 fF, more than the 7.07 fF of the earlier 22 fingers of 130 um, and the device cell extracted alone gives 8.19 fF from its adjacent Metal1 drain and source strips (0.051 fF per um of width). Ideally separated straps would lift K at ff_wcs_cold only from 1.048 to 1.078, and K would reach 1.847 only without the device's own coupling.
+     - serious
+     - The strap lever was dropped. The design notes give the coupling as part of the switch (doc/design_notes.rst, "K at ff_wcs_cold and ff_cold"), the bound of a series switch says that it took today's coupling at every width, which favours a wide switch ("Least loss of a series hv switch"), and the note beside M_SW in xschem/bypass_switch.sch gives the extracted figures of both switches. The third attempt's search counts the coupling at every width (case Y4).
+     - sp_gain at ff_cold (stability_k and the project's row stability_k_target) and at the crossing ff_wcs_cold (crossings stability_k_ff_wcs_cold and stability_k_target_ff_wcs_cold, the last pending)
+   * - Y4
+     - A wider switch costs more gain and K than it saves in bypass loss, and more bias current buys little. Scaled from the 14 extracted fingers with the device's own coupling, 200 um gives -5.63 dB of bypass S21 at ss_hot, but the gain there falls to 11.36 dB and K at ff_wcs_cold to 0.845 (260 um: -5.37 dB, 9.64 dB and 0.658). At 200 um K reaches 1.05 only with L_S at 0.62 nH or less, which leaves bypass S11 at -6.3 to -6.7 dB. The bound's -5.31 and -4.96 dB at 200 and 260 um took L_S as lossless. Because the worst mismatch sample draws 4.5% more power than tt, only 1.65 mW is left for Q1's current, not 2.6 mW, and 8.5% more current gives 12.26 dB at ss_hot while K at ff_wcs_cold falls to 1.038.
+     - serious
+     - The margin plan no longer promises the targets. The third attempt aimed at the targets searches every lever together on the drawn core's n-port, with the switch's own coupling, L_S at a Q of 10 and the current budget of the worst sample (doc/design_notes.rst, "Third attempt aimed at the targets"). A target that this search does not reach stays in ``signoff/pending`` with its best figure and the three attempts' records.
+     - the project's rows gain_target, stability_k_target and bypass_s11_target at every corner, crossings stability_k_target and stability_k_target_ff_wcs_cold, and power_mismatch over the 20 samples; the third attempt's search in doc/design_notes.rst, "Third attempt aimed at the targets"
