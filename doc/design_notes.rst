@@ -700,8 +700,15 @@ Traps met while drawing:
 - The hv NMOS PCell leaves its gate fingers and source and drain strips apart. The script draws a contacted poly strap, which must reach 0.1 um past its contacts (Cnt.d), and the drain and source bars.
 - TopMetal1 must reach 0.42 um past TopVia1, where Magic's via gives 0.1 um, and a narrower wire joining a wider pad leaves notches (TM1.b). Via stacks grow TopMetal1 by 0.4 um, and joining wires take the pad's full width.
 - LU.b asks for a substrate tie within 20 um of every device. The middle of M_SW and M_CC were too far, and tie strips were added beside them.
-- The npn13G2 cell's substrate ring has no contacts. They are painted on the ring in the top cell, and Magic then warns that parent and child disagree on the PSD layer, which is harmless.
+- The npn13G2 cell's substrate ring has no contacts. They are painted on the ring in the top cell (see the GDS write reports below).
 - Magic moves a label drawn on a via to the via layer, so every port label sits on plain metal.
+
+GDS write reports
+~~~~~~~~~~~~~~~~~
+
+When ``make layout`` writes lna_core's GDS, Magic prints "46 problems occurred. See feedback entries." Every one of the 46 feedback entries reads "CIF error in cell lna_core, layer PSD: parent and child disagree on CIF". The kit's npn13G2 cell is read in as a read-only cell, and its substrate ring carries pSD but no contacts. layout/lna_core.tcl therefore paints a psc contact strip on the ring at each side of every unit in the top cell (``npn_unit``). The pSD that Magic generates over each strip overlaps the ring's own pSD inside the npn cell, and Magic reports each overlap as a disagreement between parent and child. The 23 npn13G2 units with two strips each give the 46 reports.
+
+The reports are harmless, because pSD covers each contact whether it comes from the top cell or from the npn cell. ``signoff run signoff/lna_core.toml --only drc`` on the GDS from ``make layout`` passes with no violation in the kit's DRC deck. The written GDS was also read with KLayout's Python module: every one of the 46 top-cell Activ pieces beside the 23 units lies inside pSD, and the top cell's pSD overlaps the npn cell's pSD in exactly 46 places. If the count printed by ``make layout`` changes, the new reports are not these and must be read (Magic's ``feedback why`` gives their text).
 
 Behavioural model
 -----------------
