@@ -1,0 +1,360 @@
+# Mode driver layout
+
+# Device sizes, one cell each
+set size(m_header) {pmosHV w=1200u l=0.4u ng=120}
+set size(m_p1)     {pmosHV w=16u l=0.4u ng=4}
+set size(m_n1)     {nmosHV w=8u l=0.45u ng=2}
+set size(m_p2)     {pmosHV w=24u l=0.4u ng=4}
+set size(m_n2)     {nmosHV w=12u l=0.45u ng=2}
+set size(m_reset)  {nmosHV w=4u l=0.45u ng=1}
+set size(m_p3)     {pmosHV w=2u l=0.4u ng=1}
+set size(m_n3)     {nmosHV w=1u l=0.45u ng=1}
+set size(m_p4a)    {pmosHV w=16u l=0.4u ng=2}
+set size(m_p4b)    {pmosHV w=16u l=0.4u ng=2}
+set size(m_n4a)    {nmosHV w=4u l=0.45u ng=1}
+set size(m_n4b)    {nmosHV w=8u l=0.45u ng=2}
+set size(r_header) {rhigh w=0.5u l=37u b=0}
+set size(r_delay)  {rhigh w=0.5u l=90u b=0}
+set size(c_header) {cmim w=25u l=25u}
+set size(c_delay)  {cmim w=36.5u l=36.5u}
+
+set build build/layout
+set devices_gds $build/driver_devices.gds
+
+# Build the device cells with KLayout
+file mkdir $build
+set entries {}
+foreach name [lsort [array names size]] {
+    lappend entries "$name $size($name)"
+}
+puts "mode_driver: building [llength $entries] device cells"
+exec env KLAYOUT_PATH=$env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+    klayout -zz -rd devices=[join $entries ";"] -rd output=$devices_gds \
+    -r layout/devices.py >@ stdout 2>@ stderr
+
+# Read them, keeping their GDS as drawn
+gds readonly true
+gds rescale false
+gds read $devices_gds
+load mode_driver -silent
+cellname filepath mode_driver $build
+snap internal
+
+# Drawing helpers
+proc size_of {name key} {
+    foreach word [lrange $::size($name) 1 end] {
+        lassign [split $word =] k v
+        if {$k eq $key} {return [string trimright $v u]}
+    }
+    error "no $key in $name"
+}
+
+proc metal {level} {
+    return [lindex {- metal1 metal2 metal3 metal4 metal5 metal6 metal7} $level]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc grow {layer x1 y1 x2 y2 by} {
+    rect $layer [expr {min($x1, $x2) - $by}] [expr {min($y1, $y2) - $by}] \
+        [expr {max($x1, $x2) + $by}] [expr {max($y1, $y2) + $by}]
+}
+
+# Via stack from metal level bottom to top over a box. TopMetal1 must
+# reach 0.42 um past TopVia1, more than Magic's via5 gives.
+proc stack {bottom top x1 y1 x2 y2} {
+    for {set level $bottom} {$level <= $top} {incr level} {
+        set by [expr {$level == 6 ? 0.4 : 0.1}]
+        grow [metal $level] $x1 $y1 $x2 $y2 $by
+    }
+    for {set level $bottom} {$level < $top} {incr level} {
+        rect via$level $x1 $y1 $x2 $y2
+    }
+}
+
+proc place {cell name x y {turn 0}} {
+    box values $x $y $x $y
+    if {$turn} {
+        getcell $cell $turn child 0 0 parent $x $y
+    } else {
+        getcell $cell child 0 0 parent $x $y
+    }
+    identify $name
+}
+
+proc pin {net level x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    label $net c [metal $level]
+    port make
+}
+
+# Wiring of a multi-finger hv MOS PCell placed at x0 y0, as in lna_core.
+# Even source/drain strips drop to a metal1 bar below, odd strips rise
+# through via1 to a metal2 bar above the gate, which runs on to the
+# column's output riser at x_out. The gate strap runs left to a via stack
+# at x0 - 1.7 for the column's metal3 gate riser. Returns the lower bar,
+# the upper bar and the top of the fingers.
+proc mos_wiring {name x0 y0 x_out} {
+    set ng [size_of $name ng]
+    set pitch [expr {[size_of $name l] + 0.38}]
+    set finger [expr {double([size_of $name w]) / $ng}]
+    set top [expr {$y0 + floor($finger * 200 + 1e-6) / 200.0}]
+    set right [expr {$x0 + $ng * $pitch + 0.3}]
+
+    # even strips to the bar below
+    for {set k 0} {$k <= $ng} {incr k 2} {
+        set cx [expr {$x0 + 0.15 + $k * $pitch}]
+        rect metal1 [expr {$cx - 0.08}] [expr {$y0 - 1.1}] [expr {$cx + 0.08}] [expr {$y0 + 0.3}]
+    }
+    set bar [list $x0 [expr {$y0 - 1.9}] $right [expr {$y0 - 1.1}]]
+    rect metal1 {*}$bar
+
+    # odd strips to the bar above
+    set upper [list [expr {$x0 + 0.6}] [expr {$top + 1.2}] $x_out [expr {$top + 2.0}]]
+    rect metal2 {*}$upper
+    for {set k 1} {$k <= $ng} {incr k 2} {
+        set cx [expr {$x0 + 0.15 + $k * $pitch}]
+        rect metal1 [expr {$cx - 0.13}] [expr {$top - 1.0}] [expr {$cx + 0.13}] [expr {$top - 0.1}]
+        rect metal2 [expr {$cx - 0.15}] [expr {$top - 1.0}] [expr {$cx + 0.15}] [expr {$top + 2.0}]
+        rect via1 [expr {$cx - 0.1}] [expr {$top - 0.95}] [expr {$cx + 0.1}] [expr {$top - 0.15}]
+    }
+
+    # gate strap, out to the left
+    set gate_right [expr {$x0 + 0.34 + [size_of $name l] + ($ng - 1) * $pitch}]
+    rect poly [expr {$x0 + 0.24}] [expr {$top + 0.1}] [expr {$gate_right + 0.1}] [expr {$top + 0.5}]
+    rect pc [expr {$x0 + 0.34}] [expr {$top + 0.19}] $gate_right [expr {$top + 0.49}]
+    rect metal1 [expr {$x0 - 1.7}] [expr {$top + 0.19}] $gate_right [expr {$top + 0.9}]
+    stack 1 3 [expr {$x0 - 1.7}] [expr {$top + 0.1}] [expr {$x0 - 0.9}] [expr {$top + 0.7}]
+    return [list $bar $upper $top]
+}
+
+# Resistor pins: the PCells put both contacts 0.28 um outside the body.
+# A resistor turned by 90 (clockwise) runs to the right of its origin.
+proc res_pins {name x y {turn 0}} {
+    set l [size_of $name l]
+    if {$turn == 90} {
+        set centre [expr {$y - [size_of $name w] / 2.0}]
+        return [list $centre [expr {$x - 0.28}] [expr {$x + $l + 0.28}]]
+    }
+    set centre [expr {$x + [size_of $name w] / 2.0}]
+    return [list $centre [expr {$y - 0.28}] [expr {$y + $l + 0.28}]]
+}
+
+# Floor plan, in um from the lower left corner: the header across the top
+# between its vdd bar and its vcc_lna bar, the inverters in two rows
+# below it between C_HEADER and C_DELAY, and R_DELAY turned along the
+# bottom edge
+set row_n 11
+set row_p 31
+set header_x 6
+set header_y 50
+
+# Rails of the inverter rows: vss with a substrate tie strip, vdd with an
+# nwell tie strip
+puts "mode_driver: rails"
+set logic_x 38
+rect metal1 33 4.9 117.6 9.9
+rect psd 34 5.0 76 5.8
+rect psc 34.22 5.22 75.78 5.58
+
+# Inverter columns, from the left: bypass to gain_en, gain_en to
+# gain_en_b, M_RESET, enable_delay to enable_delay_b, and the NOR to
+# bias_en. Each column has a metal3 gate riser on its left and a metal2
+# output riser on its right.
+puts "mode_driver: inverters"
+proc column {x0 nmos pmos} {
+    set right $x0
+    foreach name [list $nmos $pmos] {
+        if {$name eq ""} continue
+        set pitch [expr {[size_of $name l] + 0.38}]
+        set right [expr {max($right, $x0 + [size_of $name ng] * $pitch + 0.3)}]
+    }
+    return $right
+}
+
+set columns {
+    1 m_n1 M_N1 m_p1 M_P1
+    2 m_n2 M_N2 m_p2 M_P2
+    3 m_reset M_RESET {} {}
+    4 m_n3 M_N3 m_p3 M_P3
+    5 m_n4b M_N4B m_p4a M_P4A
+    6 m_n4a M_N4A m_p4b M_P4B
+}
+set x $logic_x
+foreach {index nmos n_name pmos p_name} $columns {
+    set right [column $x $nmos $pmos]
+    set x0($index) $x
+    set out($index) [expr {$right + 0.5}]
+    set gate($index) [expr {$x - 1.6}]
+    place $nmos $n_name $x $row_n
+    lassign [mos_wiring $nmos $x $row_n [expr {$right + 1.1}]] bar upper top
+    set n_top($index) $top
+    if {$pmos ne ""} {
+        place $pmos $p_name $x $row_p
+        lassign [mos_wiring $pmos $x $row_p [expr {$right + 1.1}]] bar upper top
+        set p_top($index) $top
+    }
+    set x [expr {$right + 4.3}]
+}
+
+# vdd rail and its nwell; it stops short of M_P4B, whose lower bar is nor_mid
+set rail_end [expr {$x0(5) + 2 * 0.78 + 0.3}]
+rect metal1 33 26.4 $rail_end 29.9
+rect nsd 34 26.6 $rail_end 27.4
+rect nsc 34.22 26.82 [expr {$rail_end - 0.22}] 27.18
+rect nwell 33.5 25.6 [expr {$out(6) + 2}] 40
+
+# gate risers
+foreach index {1 2 4 5 6} {
+    rect metal3 $gate($index) [expr {$n_top($index) + 0.1}] \
+        [expr {$gate($index) + 0.6}] [expr {$p_top($index) + 0.7}]
+}
+rect metal3 $gate(3) [expr {$n_top(3) + 0.1}] [expr {$gate(3) + 0.6}] 23.2
+
+# output risers of the inverters
+foreach index {1 2 4} {
+    rect metal2 $out($index) [expr {$n_top($index) + 1.2}] \
+        [expr {$out($index) + 0.6}] [expr {$p_top($index) + 2.0}]
+}
+
+# gain_en: down to R_DELAY, across to the second column
+rect metal2 $out(1) 2.2 [expr {$out(1) + 0.6}] [expr {$n_top(1) + 1.2}]
+rect metal2 $out(1) 20.0 [expr {$gate(2) + 0.6}] 20.6
+stack 2 3 $gate(2) 20.0 [expr {$gate(2) + 0.6}] 20.6
+pin gain_en 2 $out(1) 30 [expr {$out(1) + 0.6}] 32
+
+# gain_en_b on metal4: R_HEADER, M_RESET, M_P4A and M_N4B
+rect metal4 0.5 22.6 [expr {$gate(5) + 0.6}] 23.2
+stack 2 4 $out(2) 22.6 [expr {$out(2) + 0.6}] 23.2
+foreach index {3 5} {
+    rect via3 $gate($index) 22.6 [expr {$gate($index) + 0.6}] 23.2
+}
+pin gain_en_b 2 $out(2) 30 [expr {$out(2) + 0.6}] 32
+
+# enable_delay on metal4: M_RESET drain, third inverter, R_DELAY, C_DELAY
+rect metal2 $out(3) [expr {$n_top(3) + 1.2}] [expr {$out(3) + 0.6}] 21.6
+stack 2 4 $out(3) 21.0 [expr {$out(3) + 0.6}] 21.6
+rect metal4 $out(3) 21.0 94.7 21.6
+rect via3 $gate(4) 21.0 [expr {$gate(4) + 0.6}] 21.6
+
+# enable_delay_b to the NOR
+rect metal2 $out(4) 20.0 [expr {$gate(6) + 0.6}] 20.6
+stack 2 3 $gate(6) 20.0 [expr {$gate(6) + 0.6}] 20.6
+
+# nor_mid: M_P4A drain down to the lower bar of M_P4B
+set mid_x [expr {$rail_end + 0.6}]
+rect metal2 [expr {$x0(5) + 0.6}] [expr {$p_top(5) + 1.2}] [expr {$mid_x + 0.6}] [expr {$p_top(5) + 2.0}]
+rect metal2 $mid_x 29.1 [expr {$mid_x + 0.6}] [expr {$p_top(5) + 2.0}]
+rect metal1 [expr {$mid_x - 0.1}] 29.1 $x0(6) 29.9
+rect via1 $mid_x 29.2 [expr {$mid_x + 0.6}] 29.8
+
+# bias_en: both NMOS drains up to M_P4B
+rect metal2 [expr {$x0(5) + 0.6}] [expr {$n_top(5) + 1.2}] [expr {$out(6) + 0.6}] [expr {$n_top(5) + 2.0}]
+rect metal2 $out(6) [expr {$n_top(6) + 1.2}] [expr {$out(6) + 0.6}] [expr {$p_top(6) + 2.0}]
+pin bias_en 2 $out(6) 30 [expr {$out(6) + 0.6}] 32
+pin bypass 3 $gate(1) 30 [expr {$gate(1) + 0.6}] 32
+
+# R_DELAY turned along the bottom: gain_en at its left end, enable_delay
+# at its right end under C_DELAY
+puts "mode_driver: delay and header RC"
+place r_delay R_DELAY 4 1.5 90
+lassign [res_pins r_delay 4 1.5 90] centre left right
+stack 1 3 [expr {$left - 0.15}] [expr {$centre - 0.2}] [expr {$left + 0.15}] [expr {$centre + 0.2}]
+rect metal3 [expr {$left - 0.25}] [expr {$centre - 0.3}] [expr {$left + 0.35}] 2.8
+rect metal3 [expr {$left - 0.25}] 2.2 [expr {$out(1) + 0.6}] 2.8
+rect via2 $out(1) 2.2 [expr {$out(1) + 0.6}] 2.8
+stack 1 4 [expr {$right - 0.15}] [expr {$centre - 0.2}] [expr {$right + 0.15}] [expr {$centre + 0.2}]
+rect metal4 [expr {$right - 0.4}] [expr {$centre - 0.3}] [expr {$right + 0.4}] 21.6
+
+# C_DELAY: top plate to enable_delay through a TopMetal1 tab on its left,
+# bottom plate to the vss rail on its right
+set cap_x 78
+place c_delay C_DELAY $cap_x 5
+stack 4 6 74.5 20.5 76.5 22.5
+rect metal6 74.1 20.1 [expr {$cap_x + 1}] 22.9
+set plate_right [expr {$cap_x + [size_of c_delay w] + 0.6}]
+rect metal5 [expr {$plate_right - 1}] 5.5 117.6 9.5
+stack 1 5 115.6 5.5 117.5 9.5
+pin vss 1 110 4.9 114 9.9
+
+# R_HEADER up the left edge: gain_en_b at its foot, header_gate at its head
+place r_header R_HEADER 1 3.5
+lassign [res_pins r_header 1 3.5] centre bottom top
+stack 1 4 [expr {$centre - 0.2}] [expr {$bottom - 0.15}] [expr {$centre + 0.2}] [expr {$bottom + 0.15}]
+rect metal4 0.5 [expr {$bottom - 0.25}] 1.5 23.2
+rect metal1 [expr {$centre - 0.2}] [expr {$top - 0.2}] 3.5 [expr {$top + 0.2}]
+rect via1 2.6 [expr {$top - 0.15}] 3.4 [expr {$top + 0.15}]
+
+# header_gate riser on metal2 at the left edge, from R_HEADER to the
+# header's gate strap, with C_HEADER's bottom plate on a Metal5 tab
+set header_top [expr {$header_y + [size_of m_header w] / [size_of m_header ng]}]
+rect metal2 2.5 30 3.5 [expr {$header_top + 0.9}]
+place c_header C_HEADER 6 12
+rect metal5 2.4 30 6 33
+stack 2 5 2.5 30 3.5 33
+
+# C_HEADER top plate up to the header's vdd bar
+rect metal6 10 36 27 46
+
+# vdd riser of the inverter rows
+rect metal1 33 26.4 35 48.9
+
+# Header: 120 fingers of 10 um in one row. Source strips drop to the vdd
+# bar below, drain strips rise to the vcc_lna bar above. Every strip
+# carries its via1 and a metal2 strap over its whole length, which halves
+# its resistance; the slow header gate does not mind the coupling.
+puts "mode_driver: header"
+place m_header M_HEADER $header_x $header_y
+set ng [size_of m_header ng]
+set pitch [expr {[size_of m_header l] + 0.38}]
+set right [expr {$header_x + $ng * $pitch + 0.3}]
+for {set k 0} {$k <= $ng} {incr k} {
+    set cx [expr {$header_x + 0.15 + $k * $pitch}]
+    if {$k % 2 == 0} {
+        set y1 [expr {$header_y - 1.1}]
+        set y2 [expr {$header_top - 0.1}]
+    } else {
+        set y1 [expr {$header_y + 0.1}]
+        set y2 [expr {$header_top + 1.2}]
+    }
+    rect metal1 [expr {$cx - 0.13}] [expr {max($y1, $header_y + 0.1)}] [expr {$cx + 0.13}] [expr {min($y2, $header_top - 0.1)}]
+    rect metal1 [expr {$cx - 0.08}] $y1 [expr {$cx + 0.08}] [expr {min($y2, $header_top - 0.1)}]
+    rect via1 [expr {$cx - 0.1}] [expr {$header_y + 0.15}] [expr {$cx + 0.1}] [expr {$header_top - 0.15}]
+    rect metal2 [expr {$cx - 0.15}] $y1 [expr {$cx + 0.15}] $y2
+}
+
+# vdd bar with the header's nwell tie under it, TopMetal1 on top
+rect metal1 $header_x 44 $right 48.9
+rect metal2 $header_x 44 $right 48.9
+stack 1 6 [expr {$header_x + 0.5}] 44.5 [expr {$right - 0.5}] 48.4
+rect nsd [expr {$header_x + 0.5}] 44.4 [expr {$right - 0.5}] 45.2
+rect nsc [expr {$header_x + 0.72}] 44.62 [expr {$right - 0.72}] 44.98
+rect nwell [expr {$header_x - 1}] 43.4 [expr {$right + 1}] [expr {$header_top + 0.7}]
+pin vdd 6 [expr {$header_x + 0.5}] 44.5 [expr {$right - 0.5}] 48.4
+
+# vcc_lna bar
+set drain_y [expr {$header_top + 1.2}]
+rect metal2 [expr {$header_x + 0.6}] $drain_y [expr {$right - 0.6}] [expr {$drain_y + 4.8}]
+stack 2 6 [expr {$header_x + 1.1}] [expr {$drain_y + 0.5}] [expr {$right - 1.1}] [expr {$drain_y + 4.3}]
+pin vcc_lna 6 [expr {$header_x + 1.1}] [expr {$drain_y + 0.5}] [expr {$right - 1.1}] [expr {$drain_y + 4.3}]
+
+# gate strap, out to the header_gate riser on the left
+set gate_right [expr {$header_x + 0.34 + [size_of m_header l] + ($ng - 1) * $pitch}]
+rect poly [expr {$header_x + 0.24}] [expr {$header_top + 0.1}] [expr {$gate_right + 0.1}] [expr {$header_top + 0.5}]
+rect pc [expr {$header_x + 0.34}] [expr {$header_top + 0.19}] $gate_right [expr {$header_top + 0.49}]
+rect metal1 2.5 [expr {$header_top + 0.19}] $gate_right [expr {$header_top + 0.9}]
+rect via1 2.6 [expr {$header_top + 0.25}] 3.4 [expr {$header_top + 0.85}]
+
+# Write the GDS
+select top cell
+puts "mode_driver: writing $build/mode_driver.gds"
+gds write $build/mode_driver.gds
+
+# Write the LEF: ports on their metal, the rest under obstruction
+lef write $build/mode_driver.lef -hide
+quit -noprompt
