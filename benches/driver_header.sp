@@ -9,9 +9,9 @@ vmode mode_src 0 pwl(0 {vdd} 20n {vdd} 21n 0)
 xrmode mode_src bypass 0 rppd w=1u l=3.6u b=0
 
 * core current on vcc_lna
-* rppd of 9 squares draws 9.1 mA at ss_hot, above the core's 8.5 mA
-* at the same corner. A resistor load follows the supply, so the fast
-* corners draw up to 11 mA.
+* rppd 10 by 9 um, about 240 ohm at tt. It draws 8.3 mA at ss_hot and
+* up to 11.5 mA at ff_cold, above the core's 7.7 to 8.0 mA in gain mode
+* at the five corners (power bench, whole circuit).
 xrload vcc_lna 0 0 rppd w=10u l=9u b=0
 
 * Gate loads of the core, from the gate areas of its schematic at the hv

@@ -376,9 +376,9 @@ def write_document(path, results, limits, context):
     lines += [
         "These records sweep further than CI does. They are taken on the behavioural model "
         "(model/bypass_lna.va), whose card ``signoff sim signoff/bypass_lna.toml model`` fits at each corner "
-        "from block simulations of the extracted lna_core and the mode_driver schematic. Where the same "
+        "from block simulations of the extracted lna_core and mode_driver. Where the same "
         "record runs on the transistors in a few minutes, it is also given at tt on the extracted lna_core "
-        "with the schematic of mode_driver, from the kit models and cells.spice of that corner's run "
+        "and mode_driver, from the kit models and cells.spice of that corner's run "
         "folder. Every deck feeds rf_in from a 50 ohm source and loads rf_out with 50 ohm through "
         "benches/fixture.spice.", ""]
     lines += ["A figure that misses a limit of the specification is marked (miss) and kept. The limits are "
@@ -537,7 +537,7 @@ def plot(results, folder, commit):
     axes[0].legend(fontsize=6, ncol=3)
     axes[2].set_ylim(0, 10)
     axes[2].set_xlabel("frequency (GHz)")
-    figure.suptitle("Model at each corner (solid), extracted core with the mode_driver schematic (dashed)",
+    figure.suptitle("Model at each corner (solid), extracted lna_core and mode_driver (dashed)",
                     fontsize=9)
     figure.text(0.01, 0.005, note, fontsize=6)
     figure.tight_layout(rect=(0, 0.02, 1, 0.97))
