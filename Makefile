@@ -9,6 +9,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bypass_lna.toml
 CORE_CONFIG := signoff/lna_core.toml
 CROSSINGS_CONFIG := signoff/crossings.toml
+DRIVER_CONFIG := signoff/mode_driver.toml
 JOBS ?= $(shell nproc)
 BENCHES := sp_gain sp_bypass noise p1db_gain p1db_bypass power modes function junctions model
 CELLS := lna_core mode_driver
@@ -87,9 +88,10 @@ sim: netlist venv layout model
 	@echo "== figures at tt (lna_core extracted from its layout, mode_driver from its schematic)"
 	@for bench in $(BENCHES); do grep -h "^$$bench tt: " build/sim/sim.log; done
 
-# build, tests and the whole sign-off of the three configurations
+# build, tests and the whole sign-off of the four configurations
 check: netlist venv test layout model
 	$(SIGNOFF) run $(CORE_CONFIG)
+	$(SIGNOFF) run $(DRIVER_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CROSSINGS_CONFIG)
 

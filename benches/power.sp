@@ -19,9 +19,10 @@ rload rf_out 0 50
 .option rshunt=1e9 maxord=1 chgtol=1e-12
 
 * The figures are averages over settled stretches, so the truncation error may be
-* loose. A trtol of 70 passes the change to bypass in a third of the steps, and the
-* Newton tolerance stays as it is.
-.option trtol=70
+* loose. With the drawn mode driver a trtol of 70 stalled on a Q2 unit 0.3 ns after
+* the change to bypass at ff_cold, and 50 passed it only in twice the steps of 35.
+* The Newton tolerance stays as it is.
+.option trtol=35
 
 .control
 save v(vdd) v(v12) v(iref) i(vvdd) i(vv12) i(vmeas_iref) @r.xdut.xcoils.xle.r1[i]
