@@ -52,9 +52,11 @@ build/layout/mode_driver.gds: layout/mode_driver.tcl layout/devices.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mode_driver.tcl < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-# picture of the layout for the documentation
-picture: build/layout/lna_core.gds
+# pictures of the layouts for the documentation
+picture: build/layout/lna_core.gds build/layout/mode_driver.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cell=mode_driver -rd height=520 \
+		-r layout/picture.py
 
 # behavioural model
 model: build/model/bypass_lna.osdi

@@ -1,10 +1,13 @@
-# Generates the layout picture doc/lna_core_layout.png from the built GDS
+# Generates the layout picture doc/CELL_layout.png from the built GDS
 import os
 
 import pya
 
-gds = "build/layout/lna_core.gds"
-png = "doc/lna_core_layout.png"
+# cell and height come from klayout -rd, for the drawn blocks other than lna_core
+name = globals().get("cell", "lna_core")
+height = int(globals().get("height", 720))
+gds = f"build/layout/{name}.gds"
+png = f"doc/{name}_layout.png"
 layer_properties = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 print(f"picture: reading {gds}")
@@ -27,5 +30,5 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(png, 900, 720)
+view.save_image(png, 900, height)
 print(f"picture: wrote {png} ({os.path.getsize(png)} bytes)")
