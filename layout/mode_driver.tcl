@@ -306,8 +306,9 @@ rect metal1 33 26.4 35 48.9
 
 # Header: 120 fingers of 10 um in one row. Source strips drop to the vdd
 # bar below, drain strips rise to the vcc_lna bar above. Every strip
-# carries its via1 and a metal2 strap over its whole length, which halves
-# its resistance; the slow header gate does not mind the coupling.
+# carries via1 and a metal2 strap over its whole length, which brings its
+# resistance to about 0.4 of the metal1 alone. The coupling that the
+# straps add sits between two supplies and does not matter.
 puts "mode_driver: header"
 place m_header M_HEADER $header_x $header_y
 set ng [size_of m_header ng]
