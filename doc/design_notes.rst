@@ -830,6 +830,145 @@ Layout: the switch's ring rose from y 256 to 260 and R_G, M_CLAMP and the gate s
 
 The RF fingers that ngspice simulates with the non-quasi-static model are now 58: M_SW 14, M_CLAMP 8, M_CC 20, M_CB 8 and M_PD 8, against 74 before.
 
+Drawn mode driver
+-----------------
+
+layout/mode_driver.tcl draws mode_driver in the same way as lna_core, from device cells that layout/devices.py builds with KLayout (the SG13_dev PCells for the hv MOS, rhigh and MIM). The cell is 117.1 um by 65.1 um (7,635 um2). The header M_HEADER (1200 um in 120 fingers of 10 um) forms one row, 94 um long, along the top edge. Its source strips drop to a vdd bar below the row and its drain strips rise to a vcc_lna bar above it. Both bars are stacked up to TopMetal1 and carry their port over their whole length, and every strip has Via1 and a Metal2 strap over its whole length. The header's nwell tie lies under the vdd bar. The gate strap leaves at the left end on a Metal2 riser to R_HEADER, which runs up the left edge, and to the bottom plate of C_HEADER, whose top plate joins the vdd bar on TopMetal1. The inverters stand in two rows below the header, the hv NMOS on a vss rail with a substrate tie strip and the hv PMOS on a vdd rail with an nwell tie strip, in six columns from bypass to bias_en. C_DELAY is placed to the right of the rows, and R_DELAY (90 um) is turned along the bottom edge, from gain_en at its left end to enable_delay under C_DELAY.
+
+.. figure:: mode_driver_layout.png
+
+   mode_driver as drawn (``make picture``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - vdd
+     - TopMetal1
+     - bar below the header, 93 um long
+   * - vcc_lna
+     - TopMetal1
+     - bar above the header, 91 um long
+   * - vss
+     - Metal1
+     - rail under the hv NMOS row
+   * - bypass
+     - Metal3
+     - gate riser of M_P1 and M_N1
+   * - gain_en, gain_en_b, bias_en
+     - Metal2
+     - output risers of their columns
+
+``signoff run signoff/mode_driver.toml`` (commit 1a7eef6) ends in SIGNOFF PASS. The kit's DRC deck finds no error, LVS matches the 16 devices and 7 ports of the schematic, and the LEF written by Magic's ``lef write -hide`` has each port on its own metal and the rest under obstruction. The planted fault header_gate_via_missing leaves out the Via1 between the header_gate riser and the gate strap, and LVS catches it (the header's gates on a net of their own). Magic extracts the header finger by finger, so the extracted driver holds 133 hv PMOS (120 of them the header), 9 hv NMOS, 2 rhigh, 2 cap_cmim and 43 wiring capacitors, against 16 devices in the schematic.
+
+The own row header_drop (benches/driver_header.sp) loads vcc_lna with an rppd resistor of about 240 ohm, which draws 8.3 to 11.5 mA over the corners. The core draws 7.7 to 8.0 mA from vdd in gain mode at the five corners (power bench, ``signoff sim -j 2 signoff/bypass_lna.toml power`` with the schematic driver). The enables are loaded with cap_cmim equal to the core's gate capacitance, from the gate areas of lna_core's schematic at the hv oxide's 4.65 fF/um2 plus 20%: 0.30 pF on gain_en, 1.7 pF on gain_en_b and 0.32 pF on bias_en. bypass changes to gain mode through 1 kohm with a 1 ns edge, and the drop is averaged from 2.8 to 3 us, after the header's ramp. Each run takes under 1,000 Newton iterations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load (mA)
+     - Drop, extracted (mV)
+     - Drop, schematic (mV)
+   * - tt
+     - 9.76
+     - 49.3
+     - 49.3
+   * - ss_cold
+     - 8.51
+     - 48.7
+     - 48.9
+   * - ss_hot
+     - 8.33
+     - 59.0
+     - 59.1
+   * - ff_cold
+     - 11.49
+     - 40.6
+     - 40.6
+   * - ff_hot
+     - 11.26
+     - 50.7
+     - 50.7
+
+The extracted column is from ``signoff run signoff/mode_driver.toml``, the schematic column from ``signoff sim signoff/mode_driver.toml driver_header --schematic`` at the five corners. The drop is the channel's, about 7.1 ohm at ss_hot, so at the core's own 7.78 mA there it would be about 55 mV. Note that the extraction is capacitance only, so the wiring's resistance is not in the figure. From the sheet resistances of Magic's extraction rules (Metal1 110, Metal2 88 and TopMetal1 18 mohm per square) the strips add about 0.02 ohm and each bar, if fed from one end, about 0.06 ohm, together about 1 mV at 8.3 mA. The margin at ss_hot is 1.0 mV at the bench's load, so the top level should strap vdd and vcc_lna along the bars rather than at one end. A probe with Magic's resistance extraction (``parasitics = "rc"`` in a scratch copy of the configuration) read 2.3 to 3.2 mV more, 61.3 mV at ss_hot, but its netlist joins pieces of the vdd bar through resistors of megohms and was not trusted. Stacking the bars up to TopMetal2 raised that probe's figure to 62.2 mV and was not kept.
+
+The power bench stalled with the drawn driver ("timestep too small" on a Q2 unit 0.3 ns after the change to bypass at ff_cold), which it had passed with the schematic. A trtol of 50 passed it in 15,371 iterations and 35 in 7,654, while breakpoints every 1 ns after the edge and a gmin of 1e-11 still stalled. The deck now takes trtol=35, as modes does, which costs about 1.4 times the iterations of trtol=70 at tt (6,418 against 4,665).
+
+The bypass power reads higher with the drawn driver: 11.35 uW against 7.73 uW at tt and 16.77 against 12.75 uW at ff_hot. The difference is the bench's 1 Gohm shunts (rshunt), which the extracted driver's many more nodes multiply. With rshunt raised to 1e12 in a copy of the tt deck the drawn driver gives 7.20 uW. The row is still met, with the shunts counted.
+
+Cost with the drawn driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim -j 2 signoff/bypass_lna.toml function modes power sp_gain --corner tt --samples 0`` was run on one machine without the [[cell]] key of mode_driver (``--out build/signoff/cmp_before``, the schematic driver) and with it (``--out build/signoff/cmp_after``, the extracted driver), both with the power deck at trtol=70:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - Iterations, schematic / extracted
+     - Time points, schematic / extracted
+     - Analysis time (s), schematic / extracted
+   * - function
+     - 18,369 / 18,192
+     - 6,946 / 6,884
+     - 19.4 / 59.3
+   * - modes
+     - 22,489 / 22,214
+     - 7,712 / 7,723
+     - 20.8 / 37.0
+   * - power
+     - 4,630 / 4,665
+     - 1,682 / 1,703
+     - 7.2 / 13.2
+   * - sp_gain
+     - 
+     - 
+     - 0.54 / 1.25
+
+The figures agree: function gain 16.508 / 16.518 dB and bypass -4.212 / -4.211 dB, gain power 19.402 / 19.405 mW, gain start-up 0.513 / 0.516 us and settling 0.464 / 0.467 us, vce_max 1.290 / 1.290 V, least gain 13.760 / 13.773 dB and K 1.270 / 1.269. The Newton iterations and time points are unchanged within 1%, but each iteration costs 1.8 to 3 times as much. The header's 120 instances make most of that: with them replaced by one instance of ng=120 in a copy of the extracted function deck at tt, the run took 18,170 iterations in 19.6 s.
+
+modes at ss_hot, run the same way (``--out build/signoff/modes_ss_hot_before`` with the schematic driver, against the whole run below), took 20,114 / 20,117 iterations and 6,948 / 7,023 time points, in 21.3 / 44.7 s. Gain start-up reads 0.623 / 0.627 us, gain settling 0.574 / 0.578 us, bypass settling 1.92 / 1.91 ns and vce_max 1.253 / 1.253 V.
+
+The whole sign-off with both blocks extracted (``signoff run -j 2 signoff/bypass_lna.toml`` and ``signoff run -j 2 signoff/crossings.toml`` on commit 0ad31ed) ends in SIGNOFF OPEN on the pending target rows alone. Against the clean-clone CI run of 9ee8a2b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Iterations, 9ee8a2b / drawn driver
+     - Time points, 9ee8a2b / drawn driver
+   * - p1db_bypass
+     - 632,744 / 634,419
+     - 176,195 / 176,217
+   * - p1db_gain
+     - 607,232 / 607,760
+     - 148,497 / 148,748
+   * - power, corners and samples
+     - 118,574 / 161,080
+     - 42,988 / 57,480
+   * - power, crossings
+     - 29,614 / 40,052
+     - 10,674 / 14,259
+   * - modes, corners and crossings
+     - 252,033 / 251,313
+     - 87,623 / 88,237
+   * - function
+     - 124,897 / 123,473
+     - 49,429 / 49,377
+   * - junctions
+     - 101,104 / 98,867
+     - 33,516 / 32,690
+   * - all
+     - 1,866,198 / 1,916,964 (1.03)
+     - 548,922 / 567,008 (1.03)
+
+The whole increase is the power deck's trtol of 35. The summed analysis time of the two runs was 4,748 s under ``-j 2`` on this machine, which is not comparable with the 5,641 s of 9ee8a2b on another machine. From the tt runs above, the transient decks that simulate the whole circuit can be expected to take up to three times their former analysis time with the header drawn finger by finger, which a 2-core CI run must allow for.
+
+At the ff_wcs_cold crossing K falls from 1.0485 (sp_gain with the schematic driver, scratch copy of crossings.toml without the [[cell]] key) to 1.0385 with the drawn driver. The limit of 1 is met. In a copy of the extracted deck, taking out the driver's wiring capacitors on gain_en_b (about 20 fF in all, to vdd, vss, gain_en and header_gate) gives 1.050, taking out those on gain_en gives 1.040, and merging the header's fingers changes nothing. gain_en_b holds the gates of M_CC, M_CB and M_PD in gain mode, so its impedance is part of the feedback path from coll to base. The target of 1.05 at that crossing was already pending, and its entry now gives both figures.
+
 Cost of the transient benches
 -----------------------------
 
