@@ -861,9 +861,9 @@ layout/mode_driver.tcl draws mode_driver in the same way as lna_core, from devic
      - Metal2
      - output risers of their columns
 
-``signoff run signoff/mode_driver.toml`` (commit 1a7eef6) ends in SIGNOFF PASS. The kit's DRC deck finds no error, LVS matches the 16 devices and 7 ports of the schematic, and the LEF written by Magic's ``lef write -hide`` has each port on its own metal and the rest under obstruction. The planted fault header_gate_via_missing leaves out the Via1 between the header_gate riser and the gate strap, and LVS catches it (the header's gates on a net of their own). Magic extracts the header finger by finger, so the extracted driver holds 133 hv PMOS (120 of them the header), 9 hv NMOS, 2 rhigh, 2 cap_cmim and 43 wiring capacitors, against 16 devices in the schematic.
+``signoff run signoff/mode_driver.toml`` (commits 1a7eef6 and 77cea96) ends in SIGNOFF PASS. The kit's DRC deck finds no error, LVS matches the 16 devices and 7 ports of the schematic, and the LEF written by Magic's ``lef write -hide`` has each port on its own metal and the rest under obstruction. The planted fault header_gate_via_missing leaves out the Via1 between the header_gate riser and the gate strap, and LVS catches it (the header's gates on a net of their own). Magic extracts the header finger by finger, so the extracted driver holds 133 hv PMOS (120 of them the header), 9 hv NMOS, 2 rhigh, 2 cap_cmim and 43 wiring capacitors, against 16 devices in the schematic.
 
-The own row header_drop (benches/driver_header.sp) loads vcc_lna with an rppd resistor of about 240 ohm, which draws 8.3 to 11.5 mA over the corners. The core draws 7.7 to 8.0 mA from vdd in gain mode at the five corners (power bench, ``signoff sim -j 2 signoff/bypass_lna.toml power`` with the schematic driver). The enables are loaded with cap_cmim equal to the core's gate capacitance, from the gate areas of lna_core's schematic at the hv oxide's 4.65 fF/um2 plus 20%: 0.30 pF on gain_en, 1.7 pF on gain_en_b and 0.32 pF on bias_en. bypass changes to gain mode through 1 kohm with a 1 ns edge, and the drop is averaged from 2.8 to 3 us, after the header's ramp. Each run takes under 1,000 Newton iterations.
+The own row header_drop (benches/driver_header.sp) loads vcc_lna with an rppd resistor of about 240 ohm, which draws 8.3 to 11.5 mA over the corners. The core draws 7.7 to 8.0 mA from vdd in gain mode at the five corners (power bench, ``signoff sim -j 2 signoff/bypass_lna.toml power`` with the schematic driver). The enables are loaded with cap_cmim equal to the core's gate capacitance, from the gate areas of lna_core's schematic at the hv oxide's 4.65 fF/um2 plus 20%: 0.30 pF on gain_en, 1.7 pF on gain_en_b and 0.32 pF on bias_en. bypass changes to gain mode through 1 kohm with a 1 ns edge, and the drop is averaged from 2.8 to 3 us, after the header's ramp. Each run takes about 1,000 Newton iterations (952 to 1,003).
 
 .. list-table::
    :header-rows: 1
