@@ -40,16 +40,23 @@ build/xschem_home/.xschem:
 # drawn core: KLayout builds the device cells, Magic places and wires them
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/lna_core.gds
+layout: build/layout/lna_core.gds build/layout/mode_driver.gds
 
 build/layout/lna_core.gds: layout/lna_core.tcl layout/devices.py
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-# picture of the layout for the documentation
-picture: build/layout/lna_core.gds
+build/layout/mode_driver.gds: layout/mode_driver.tcl layout/devices.py
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mode_driver.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# pictures of the layouts for the documentation
+picture: build/layout/lna_core.gds build/layout/mode_driver.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cell=mode_driver -rd height=520 \
+		-r layout/picture.py
 
 # behavioural model
 model: build/model/bypass_lna.osdi
@@ -92,9 +99,10 @@ sim: netlist venv layout model
 	if [ $$status -ne 0 ]; then echo "== signoff sim exited $$status"; fi; \
 	exit $$status
 
-# build, tests and the whole sign-off of the three configurations
+# build, tests and the whole sign-off of the four configurations
 check: netlist venv test layout model
 	$(SIGNOFF) run $(CORE_CONFIG)
+	$(SIGNOFF) run $(DRIVER_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CROSSINGS_CONFIG)
 
