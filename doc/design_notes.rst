@@ -830,6 +830,275 @@ Layout: the switch's ring rose from y 256 to 260 and R_G, M_CLAMP and the gate s
 
 The RF fingers that ngspice simulates with the non-quasi-static model are now 58: M_SW 14, M_CLAMP 8, M_CC 20, M_CB 8 and M_PD 8, against 74 before.
 
+Third attempt aimed at the targets
+----------------------------------
+
+The third attempt aimed at the three target rows that the fifth attempt left in ``signoff/pending`` (gain_target, bypass_s11_target and the K target at ff_wcs_cold). It searched every lever together on n-port models of the drawn, extracted core, and it changed nothing in the design.
+
+The models were built from the extracted netlist of lna_core at commit 7522068, as written by ``signoff sim`` of sp_gain and sp_bypass at the five corners and the six crossings. In a scratch copy, C_in, C_out, C_F, R_F, R_O, C_S1 and C_S2 were cut out, and the core's Z matrix was taken at eleven nodes (rf_in, rf_out, base, coll, xcascode_fb_mid, vcc_lna, switch_drain, switch_source, sw_out, vb and emit) from eleven AC sweeps, each driving one node with a current source, on the frequency points of the two benches. The Z matrix is taken this way because ngspice-45's ``.sp`` never finishes with ten or more ports. The coils and the cut resistors keep their DC paths through 1 kH inductors in series with their own resistance. These ideal elements are part of the scratch analysis only and never of a bench of the product. The kit's cap_cmim and rppd were simulated alone at each corner. A resized MIM capacitor adds or removes Metal5 bottom-plate capacitance at its second pin (7.1 aF/um2 and 27.5 aF/um from Magic's extraction rules, with the plate 0.6 um beyond the MIM). The coils are series L and R with Q = 10 at 10 GHz, as in spice/coil.spice. numpy closes the models with the levers and reduces them to the two ports, which takes about 25 ms for the 22 pairs of corner and mode.
+
+Closed with today's values, the models agree with the figures that ``signoff sim`` printed for the same netlist at all eleven corners and crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Largest difference
+   * - gain, least in band
+     - 0.0001 dB
+   * - gain-mode S11, greatest in band
+     - under 0.0001 dB
+   * - K, least from 1 to 30 GHz
+     - under 0.0001
+   * - delta, greatest
+     - under 0.0001
+   * - bypass S21, least in band
+     - 0.0002 dB
+   * - bypass S11, greatest in band
+     - 0.0001 dB
+
+For a changed set the models were checked against whole scratch decks of the extracted netlist with the passives resized in place, the bottom-plate estimates added and the coils changed. They agree within 0.001 dB and 0.0003 in K for the set of all passives below. What the models cannot give is how the layout itself changes when a part is resized or moved. In the fifth attempt the drawn resistors and the moved C_F differed from such estimates by 0.1 to 0.2 dB.
+
+Device grid
+~~~~~~~~~~~
+
+The device levers were simulated again as new n-port models on this grid:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Values
+     - Edit in the scratch netlist
+   * - M_SW
+     - 140, 160 and 180 um in 14 fingers
+     - finger width and junction areas scaled, with the device's own drain-source coupling of 0.051 fF per um of width added or removed between switch_drain and switch_source
+   * - M_CB
+     - 80 and 96 um in 8 fingers
+     - finger width and junction areas scaled (80 um is the least that holds q1_vbe_reverse)
+   * - M_CC
+     - 320 and 400 um in 20 fingers
+     - finger width and junction areas scaled
+   * - Q1's current
+     - +0, +4.5, +8.45 and +9.0% (7.60 to 8.28 mA at tt)
+     - the bench's reference raised by 0, 4, 7.5 and 8%
+
++8.45% is the most that the worst mismatch sample leaves under power_mismatch (1.65 mW), so the +9.0% points break that row by about 0.04 mW and were kept only to show the trend. The 36 points of the full grid and the +8.45% point at today's switch and clamps took 539 n-port runs, each of eleven AC sweeps. Bypass was run once for each switch and clamp, since the cascode is off in bypass. The wiring capacitance that a resized device brings with it in the layout was not scaled.
+
+Search
+~~~~~~
+
+At each device point the search varied C_in, C_out, C_F, C_S1 and C_S2 (side of the square, C_F from its drawn 7 um up to 12 um), R_F and R_O (length of a 0.5 um rppd stripe, 2 to 14 um) and the four coils. Every set was judged at every corner and crossing against gain of 12 dB, gain-mode S11 of -8 dB, bypass S21 of -6 dB, bypass S11 of -7 dB, K of 1 and delta of 1 (each with 0.01 dB or 0.002 to spare), K of 1.10 at the five corners (stability_k_target) and the base's swing in bypass. The swing at 10 GHz per unit incident wave was held to 0.36. It is 0.327 today at ss_hot, where q1_vbe_reverse is 0.71 V, and the line through the fifth attempt's two points reaches 1.0 V at 0.393. K over the mismatch samples was judged from the margin of K at the corners (1.224 at least, against 1.10). The noise figure was left to the decks of the chosen set.
+
+The search ran differential evolution (scipy, seed 1, a population of 66, 12 or 25 generations) and a Nelder-Mead polish, once for each target alone and once for the three together, where the score is the least of the gain margin, the bypass S11 margin and ten times the K margin. SLSQP then started from the best joint set of every point, with each limit and each target margin as a constraint. Two more starts (seed 2, and the best set of a neighbouring point) checked the joint search at today's devices, where differential evolution alone ended between 0.022 and 0.045 dB short and SLSQP reached the same set from two starts. All told, about 245,000 sets were evaluated.
+
+Results
+~~~~~~~
+
+Figures are from the n-port models of the extracted core of 7522068, for today's switch and clamps unless a row names another device point. The gain is the least over the five corners, bypass S11 the greatest over the five corners, and K is at ff_wcs_cold, which is the least crossing in every row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Changed values
+     - Gain
+     - Bypass S11
+     - K
+     - Limits within 0.015 dB
+     - Gain S22
+   * - Today
+     - none
+     - 12.178 dB (ss_hot)
+     - -7.198 dB (ss_cold)
+     - 1.048
+     - bypass S21 (0.013 dB)
+     - -3.48 dB
+   * - Gain alone, coils
+     - L_B 1.243, L_E 0.236, L_O 0.667, L_S 0.671 nH
+     - 12.701 dB
+     - -7.017 dB
+     - 1.081
+     - gain at ss_bcs_hot, gain S11, bypass S21, bypass S11
+     - -3.29 dB
+   * - Gain alone, every passive
+     - C_F 8.41 um, C_S2 40.23 um, R_O 11.41 um and others
+     - 12.716 dB
+     - -7.020 dB
+     - 1.103
+     - gain S11, bypass S21, bypass S11
+     - -3.28 dB
+   * - Bypass S11 alone, coils
+     - L_B 1.279, L_E 0.248, L_S 0.719 nH
+     - 12.010 dB
+     - -7.280 dB
+     - 1.014
+     - gain, gain S11, bypass S21
+     - -3.44 dB
+   * - Bypass S11 alone, every passive
+     - R_F 9.81 um, R_O 11.64 um, L_S 0.735 nH and others
+     - 12.027 dB
+     - -7.386 dB
+     - 1.003
+     - gain at ss_bcs_hot, bypass S21, K (1.003)
+     - -3.21 dB
+   * - K alone, coils
+     - L_B 1.260, L_E 0.255, L_S 0.684 nH
+     - 12.010 dB
+     - -7.093 dB
+     - 1.246
+     - gain, gain S11
+     - -3.47 dB
+   * - Three together, coils
+     - L_B 1.260, L_E 0.247, L_O 0.676, L_S 0.709 nH
+     - 12.227 dB
+     - -7.227 dB
+     - 1.043
+     - gain at ss_bcs_hot, bypass S21
+     - -3.34 dB
+   * - Gain and K, coils, bypass S11 held close
+     - L_B 1.255, L_E 0.244, L_O 0.675, L_S 0.700 nH
+     - 12.330 dB
+     - -7.180 dB
+     - 1.053
+     - bypass S21
+     - -3.34 dB
+   * - Three together, every passive
+     - C_in 11.24, C_out 13.24, C_S1 46.35, C_S2 42.67 um, R_F 7.99, R_O 14.0 um, L_E 0.249, L_O 0.664, L_S 0.707 nH
+     - 12.319 dB
+     - -7.319 dB
+     - 1.052
+     - gain at ss_bcs_hot, gain S11, bypass S21
+     - -3.30 dB
+   * - The same with Q1 at +4.5%
+     - as above, retuned
+     - 12.333 dB
+     - -7.333 dB
+     - 1.053
+     - gain at ss_bcs_hot, gain S11, bypass S21
+     - -3.27 dB
+   * - The same with Q1 at +8.45%
+     - as above, retuned
+     - 12.344 dB
+     - -7.344 dB
+     - 1.054
+     - gain at ss_bcs_hot, gain S11, bypass S21
+     - -3.24 dB
+   * - M_CC of 320 um, every passive
+     - C_in 11.18, C_out 12.93, C_S2 44.25 um, R_F 7.22, R_O 14.0 um, L_B 1.287, L_E 0.259, L_O 0.719, L_S 0.711 nH
+     - 12.344 dB
+     - -7.344 dB
+     - 1.054
+     - gain at ss_bcs_hot, gain S11, bypass S21
+     - -3.27 dB
+   * - The same with Q1 at +4.5%
+     - as above, retuned
+     - 12.356 dB
+     - -7.356 dB
+     - 1.056
+     - gain at ss_bcs_hot, gain S11, bypass S21
+     - -3.25 dB
+
+Each target can be met alone, the gain and K targets even with the coils alone, but every such set pays for it with the other targets and with the margins to the specification's limits. The gain rises at ss_hot only as the band is pulled up, which costs gain at ss_bcs_hot (12.25 dB today) and gain-mode S11 at ss_hot and ff_cold. With the coils alone the three targets miss together by 0.073 dB and 0.007 of K, the same trade that the fifth attempt's coil search found. The gain and K targets can be met together by the coils alone if bypass S11 gives up 0.018 dB at ss_cold (to -7.180 dB), with the gain at ss_bcs_hot falling to 12.016 dB.
+
+The three targets are met together only when the drawn passives change as well: by 0.019 dB and 0.002 of K with today's devices, by 0.033 and 0.044 dB with Q1's current raised by 4.5 and 8.45%, and by 0.044 and 0.056 dB with M_CC cut to 320 um at today's current and at +4.5%. In every such set the gain at ss_bcs_hot, gain-mode S11 and bypass S21 sit at the 0.01 dB kept to spare, and R_O ran to the top of its range (14 um, about 7.3 kohm), so a lighter load on coll is what the search asks for. The noise figure of the set for today's devices, from scratch copies of the noise deck, is 2.47 dB at tt and 3.08 dB at ss_hot (2.46 and 3.07 dB today), and its base swing is 0.323 at ss_hot. These margins are far above the models' agreement but well inside the 0.1 to 0.2 dB by which a redraw moved the figures in the fifth attempt, and every such set needs C_in, C_out, C_S1 or C_S2, R_F and R_O drawn again. None was drawn.
+
+With today's passives M_CC of 320 um takes K at ff_wcs_cold to 0.92 and bypass S21 to -6.09 dB, so it pays only with the passives retuned. A 140 um switch loses 0.28 dB of bypass S21 at ss_hot (-6.26 dB with today's passives), and with the passives retuned it meets the three targets by 0.010 and 0.016 dB at Q1 +4.5 and +9.0% and misses them by 0.005 dB at today's current. A 180 um switch (K of 0.92 at ff_wcs_cold with today's passives) misses the targets by 0.17 to 0.25 dB with every limit held. An M_CB of 96 um (0.24 dB less gain at ss_hot and 0.56 dB worse gain-mode S11 with today's passives) holds the limits only with the gain 0.29 dB short of its target. With today's passives, Q1's current raised by 4.5% adds 0.040 dB to the least gain and takes 0.005 from K at ff_wcs_cold (0.071 dB and 0.010 at +8.45%), as case Y4 of the plan's review found. With the passives retuned it adds 0.012 to 0.025 dB to the margin of the three targets.
+
+Sensitivity and the attenuated range's legs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+25 fF added from one node to vss at ss_hot, with today's values (n-port models of the extracted core of 7522068):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Least gain
+     - Change
+     - Gain-mode S11
+     - Change
+   * - none
+     - 12.178 dB
+     -
+     - -8.180 dB
+     -
+   * - base
+     - 11.387 dB
+     - -0.791 dB
+     - -5.938 dB
+     - +2.242 dB
+   * - coll
+     - 11.376 dB
+     - -0.802 dB
+     - -8.292 dB
+     - -0.112 dB
+   * - switch_source
+     - 11.371 dB
+     - -0.807 dB
+     - -8.923 dB
+     - -0.742 dB
+   * - sw_out
+     - 11.290 dB
+     - -0.888 dB
+     - -8.985 dB
+     - -0.805 dB
+   * - rf_in
+     - 12.053 dB
+     - -0.125 dB
+     - -7.542 dB
+     - +0.639 dB
+   * - rf_out
+     - 12.044 dB
+     - -0.134 dB
+     - -8.405 dB
+     - -0.225 dB
+
+The figures for switch_source, sw_out, rf_in and rf_out agree with case Y1 of the plan's review. The attenuated range's legs put about 25 fF each at rf_in and rf_out when off. With both in place and nothing retuned, the worst figures over the five corners and six crossings are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Today
+     - With 25 fF at rf_in and rf_out
+     - Three together, every passive
+     - The same with 25 fF at rf_in and rf_out
+   * - gain
+     - 12.178 dB (ss_hot)
+     - 11.923 dB (ss_hot)
+     - 12.010 dB (ss_bcs_hot)
+     - 11.737 dB (ss_bcs_hot)
+   * - gain-mode S11
+     - -8.180 dB (ss_hot)
+     - -7.553 dB (ss_bcs_hot)
+     - -8.010 dB (ss_hot)
+     - -7.345 dB (ss_bcs_hot)
+   * - gain-mode S22
+     - -3.48 dB (ff_cold)
+     - -3.28 dB (ff_cold)
+     - -3.30 dB (ff_cold)
+     - -3.12 dB (ff_cold)
+   * - K
+     - 1.048 (ff_wcs_cold)
+     - 1.048 (ff_wcs_cold)
+     - 1.052 (ff_wcs_cold)
+     - 1.052 (ff_wcs_cold)
+   * - bypass S21
+     - -5.987 dB (ss_hot)
+     - -6.205 dB (ss_hot)
+     - -5.990 dB (ss_hot)
+     - -6.211 dB (ss_hot)
+   * - bypass S11
+     - -7.061 dB (ss_bcs_hot)
+     - -6.662 dB (ss_bcs_hot)
+     - -7.155 dB (ss_bcs_hot)
+     - -6.750 dB (ss_bcs_hot)
+
+The legs' off capacitance breaks four limits of the specification (gain, gain-mode S11, bypass S21 and bypass S11) before the matches are retuned, with today's values and with the set above. The attenuated range therefore needs its retune on the drawn core with the legs in place, as the plan's margin section says.
+
+The target rows stay in ``signoff/pending``. Their best figures with every limit held are those of the table above.
+
 Cost of the transient benches
 -----------------------------
 
