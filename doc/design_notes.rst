@@ -888,7 +888,7 @@ The device levers were simulated again as new n-port models on this grid:
 Search
 ~~~~~~
 
-At each device point the search varied C_in, C_out, C_F, C_S1 and C_S2 (side of the square, C_F from its drawn 7 um up to 12 um), R_F and R_O (length of a 0.5 um rppd stripe, 2 to 14 um) and the four coils. Every set was judged at every corner and crossing against gain of 12 dB, gain-mode S11 of -8 dB, bypass S21 of -6 dB, bypass S11 of -7 dB, K of 1 and delta of 1 (each with 0.01 dB or 0.002 to spare), K of 1.10 at the five corners (stability_k_target) and the base's swing in bypass. The swing at 10 GHz per unit incident wave was held to 0.36. It is 0.327 today at ss_hot, where q1_vbe_reverse is 0.71 V, and the line through the fifth attempt's two points reaches 1.0 V at 0.393. K over the mismatch samples was judged from the margin of K at the corners (1.224 at least, against 1.10). The noise figure was left to the decks of the chosen set.
+At each device point the search varied C_in, C_out, C_F, C_S1 and C_S2 (side of the square, C_F from its drawn 7 um up to 12 um), R_F and R_O (length of a 0.5 um rppd stripe, 2 to 14 um) and the four coils. Every set was judged at every corner and crossing against gain of 12 dB, gain-mode S11 of -8 dB, bypass S21 of -6 dB, bypass S11 of -7 dB, K of 1 and delta of 1 (each with 0.01 dB or 0.002 to spare), K of 1.10 at the five corners (stability_k_target) and the base's swing in bypass. The swing at 10 GHz per unit incident wave was held to 0.36. It is 0.327 today at ss_hot, where q1_vbe_reverse is 0.71 V, and the line through the fifth attempt's two points reaches 1.0 V at 0.393. K over the mismatch samples was judged from the margin of K at the corners (1.20 or more in every set below, against 1.10). The noise figure was left to the decks of the chosen set.
 
 The search ran differential evolution (scipy, seed 1, a population of 66, 12 or 25 generations) and a Nelder-Mead polish, once for each target alone and once for the three together, where the score is the least of the gain margin, the bypass S11 margin and ten times the K margin. SLSQP then started from the best joint set of every point, with each limit and each target margin as a constraint. Two more starts (seed 2, and the best set of a neighbouring point) checked the joint search at today's devices, where differential evolution alone ended between 0.022 and 0.045 dB short and SLSQP reached the same set from two starts. All told, about 245,000 sets were evaluated.
 
@@ -999,9 +999,9 @@ Figures are from the n-port models of the extracted core of 7522068, for today's
      - gain at ss_bcs_hot, gain S11, bypass S21
      - -3.25 dB
 
-Each target can be met alone, the gain and K targets even with the coils alone, but every such set pays for it with the other targets and with the margins to the specification's limits. The gain rises at ss_hot only as the band is pulled up, which costs gain at ss_bcs_hot (12.25 dB today) and gain-mode S11 at ss_hot and ff_cold. With the coils alone the three targets miss together by 0.073 dB and 0.007 of K, the same trade that the fifth attempt's coil search found. The gain and K targets can be met together by the coils alone if bypass S11 gives up 0.018 dB at ss_cold (to -7.180 dB), with the gain at ss_bcs_hot falling to 12.016 dB.
+Each target can be met alone, the gain and K targets even with the coils alone, but every such set pays for it with the other targets and with the margins to the specification's limits. The gain rises at ss_hot only as the band is pulled up, which costs gain at ss_bcs_hot (12.25 dB today) and gain-mode S11 at ss_hot and ff_cold. With the coils alone the three targets miss together by 0.073 dB and 0.007 of K, the same trade that the fifth attempt's coil search found. The gain and K targets can be met together by the coils alone if bypass S11 gives up 0.018 dB at ss_cold (to -7.180 dB), with the gain at ss_bcs_hot falling to 12.016 dB. ``signoff sim`` of sp_gain and sp_bypass on the working tree of 309921d with those four coils in spice/coil.spice, at every corner and crossing, gave 12.330 dB at ss_hot, K of 1.0521 at ff_wcs_cold, bypass S11 of -7.180 dB at ss_cold, bypass S21 of -5.989 dB at ss_hot and gain of 12.018 dB at ss_bcs_hot. The coils were then put back, because that set still misses bypass_s11_target. K is 0.001 under the model's figure there, because the models' DC paths keep today's coil resistance, so a changed L_E moves Q1's bias a little.
 
-The three targets are met together only when the drawn passives change as well: by 0.019 dB and 0.002 of K with today's devices, by 0.033 and 0.044 dB with Q1's current raised by 4.5 and 8.45%, and by 0.044 and 0.056 dB with M_CC cut to 320 um at today's current and at +4.5%. In every such set the gain at ss_bcs_hot, gain-mode S11 and bypass S21 sit at the 0.01 dB kept to spare, and R_O ran to the top of its range (14 um, about 7.3 kohm), so a lighter load on coll is what the search asks for. The noise figure of the set for today's devices, from scratch copies of the noise deck, is 2.47 dB at tt and 3.08 dB at ss_hot (2.46 and 3.07 dB today), and its base swing is 0.323 at ss_hot. These margins are far above the models' agreement but well inside the 0.1 to 0.2 dB by which a redraw moved the figures in the fifth attempt, and every such set needs C_in, C_out, C_S1 or C_S2, R_F and R_O drawn again. None was drawn.
+The three targets are met together only when the drawn passives change as well: by 0.019 dB and 0.002 of K with today's devices, by 0.033 and 0.044 dB with Q1's current raised by 4.5 and 8.45%, and by 0.044 and 0.056 dB with M_CC cut to 320 um at today's current and at +4.5%. In every such set the gain at ss_bcs_hot, gain-mode S11 and bypass S21 sit at the 0.01 dB kept to spare, and R_O ran to the top of its range (14 um, about 7.3 kohm), so a lighter load on coll is what the search asks for. With R_F and R_O allowed up to 40 um, R_O went to 40 um (about 21 kohm, close to leaving it out) and the margins rose to 0.030 dB and 0.003 of K with today's devices, and to 0.071 dB and 0.007 with M_CC of 320 um and Q1 at +4.5%. The same R_O with only the coils retuned still misses by 0.049 dB. The noise figure of the set for today's devices, from scratch copies of the noise deck, is 2.47 dB at tt and 3.08 dB at ss_hot (2.46 and 3.07 dB today), and its base swing is 0.323 at ss_hot. These margins are far above the models' agreement but well inside the 0.1 to 0.2 dB by which a redraw moved the figures in the fifth attempt, and every such set needs C_in, C_out, C_S1 or C_S2, R_F and R_O drawn again. None was drawn.
 
 With today's passives M_CC of 320 um takes K at ff_wcs_cold to 0.92 and bypass S21 to -6.09 dB, so it pays only with the passives retuned. A 140 um switch loses 0.28 dB of bypass S21 at ss_hot (-6.26 dB with today's passives), and with the passives retuned it meets the three targets by 0.010 and 0.016 dB at Q1 +4.5 and +9.0% and misses them by 0.005 dB at today's current. A 180 um switch (K of 0.92 at ff_wcs_cold with today's passives) misses the targets by 0.17 to 0.25 dB with every limit held. An M_CB of 96 um (0.24 dB less gain at ss_hot and 0.56 dB worse gain-mode S11 with today's passives) holds the limits only with the gain 0.29 dB short of its target. With today's passives, Q1's current raised by 4.5% adds 0.040 dB to the least gain and takes 0.005 from K at ff_wcs_cold (0.071 dB and 0.010 at +8.45%), as case Y4 of the plan's review found. With the passives retuned it adds 0.012 to 0.025 dB to the margin of the three targets.
 
@@ -1097,7 +1097,7 @@ The figures for switch_source, sw_out, rf_in and rf_out agree with case Y1 of th
 
 The legs' off capacitance breaks four limits of the specification (gain, gain-mode S11, bypass S21 and bypass S11) before the matches are retuned, with today's values and with the set above. The attenuated range therefore needs its retune on the drawn core with the legs in place, as the plan's margin section says.
 
-The target rows stay in ``signoff/pending``. Their best figures with every limit held are those of the table above.
+The target rows stay in ``signoff/pending``. Their best figures with every limit held are those of the table above. A redraw of the passives, with R_O lighter or left out and M_CC possibly narrower, is the one lever left, and its margin of a few hundredths of a dB must be confirmed on the drawn core before any target can be called met.
 
 Cost of the transient benches
 -----------------------------
