@@ -1106,6 +1106,72 @@ The legs' off capacitance breaks four limits of the specification (gain, gain-mo
 
 The target rows stay in ``signoff/pending``. Their best figures with every limit held are those of the table above. A redraw of the passives, with R_O lighter or left out and M_CC possibly narrower, is the one lever left, and its margin of a few hundredths of a dB must be confirmed on the drawn core before any target can be called met.
 
+With the drawn mode driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The models above were taken while mode_driver was still simulated from its schematic. At fe46d36 both lna_core and mode_driver are extracted, and the driver's wiring (about 20 fF on gain_en_b) lowers K at ff_wcs_cold from 1.048 to 1.038 with today's values. The scratch n-port models were therefore taken again in the same way from the decks that ``signoff sim`` of sp_gain and sp_bypass wrote at fe46d36 for the five corners and the six crossings, for today's devices only (M_SW 160 um, M_CB 80 um, M_CC 400 um and Q1's current as drawn). Closed with today's values they agree with those decks within 0.0002 dB in every figure and under 0.0001 in K and delta at all eleven corners and crossings.
+
+The table gives the figures of these n-port models of the extracted lna_core and mode_driver of fe46d36. The columns are those of the results table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Changed values
+     - Gain
+     - Bypass S11
+     - K
+     - Limits within 0.015 dB
+     - Gain S22
+   * - Today
+     - none
+     - 12.189 dB (ss_hot)
+     - -7.198 dB (ss_cold)
+     - 1.038
+     - bypass S21 (0.014 dB)
+     - -3.48 dB
+   * - Three together, every passive, as found above
+     - as in the results table
+     - 12.329 dB
+     - -7.319 dB
+     - 1.042
+     - gain-mode S11 at ff_cold (0.009 dB), bypass S21
+     - -3.30 dB
+   * - Gain and K, coils, as found above
+     - as in the results table
+     - 12.341 dB
+     - -7.181 dB
+     - 1.042
+     - bypass S21
+     - -3.34 dB
+   * - Three together, every passive, searched again
+     - C_in 11.23, C_out 13.26, C_S1 46.43, C_S2 42.85 um, R_F 7.91, R_O 14.0 um, L_B 1.265, L_E 0.249, L_O 0.664, L_S 0.705 nH
+     - 12.322 dB
+     - -7.322 dB
+     - 1.052
+     - gain at ss_bcs_hot, gain-mode S11 at ss_hot, ff_cold and ss_bcs_hot, bypass S21
+     - -3.31 dB
+   * - Three together, coils, searched again
+     - L_B 1.255, L_E 0.247, L_O 0.677, L_S 0.708 nH
+     - 12.226 dB
+     - -7.226 dB
+     - 1.043
+     - gain at ss_bcs_hot, bypass S21
+     - -3.37 dB
+   * - Gain and K, coils, searched again
+     - L_B 1.255, L_E 0.245, L_O 0.674, L_S 0.700 nH
+     - 12.330 dB
+     - -7.179 dB
+     - 1.053
+     - gain at ss_bcs_hot, bypass S21
+     - -3.34 dB
+
+Both earlier sets still hold every limit, but with the drawn driver they miss the K target at ff_wcs_cold by 0.008. The set of all passives still meets the gain and bypass S11 targets (by 0.029 and 0.019 dB).
+
+The search was run again with the bounds, limits, margins and score given above. Differential evolution of 25 generations with seeds 1 and 2 and its Nelder-Mead polish took 2,116 evaluations for each seed. SLSQP then started from that result and from four sets of the earlier search, and it took 61 to 109 evaluations from each. Every start reached the same set, which meets the three targets together by 0.022 dB and 0.0022 of K. Gain at ss_bcs_hot, gain-mode S11 at ss_hot, ff_cold and ss_bcs_hot and bypass S21 at ss_hot are held at the 0.01 dB kept to spare, and R_O is again at the top of its range. The set differs from the earlier one by 0.2 um or less in every capacitor, 0.08 um in R_F and 0.003 nH or less in every coil. Runs of 12 generations with the same seeds reached the same set. Whole scratch decks of the extracted netlist of fe46d36 with this set agree with the models within 0.0017 dB and 0.0003 in K. They give 12.322 dB at ss_hot, bypass S11 of -7.322 dB at ss_hot and K of 1.0519 at ff_wcs_cold, and every limit holds in them, the closest being gain of 12.009 dB at ss_bcs_hot. With the coils alone (792 and 909 evaluations for the two seeds, then SLSQP), the three targets still miss together by 0.074 dB and 0.007 of K. The coils meet the gain and K targets only when bypass S11 is allowed to fall to -7.179 dB (845 evaluations).
+
+The joint set of every passive therefore still meets all three targets in the models with the drawn driver, but only after it is retuned, and with the same few hundredths of a dB as before. None of these sets was drawn, and the target rows stay in ``signoff/pending``.
+
 Drawn mode driver
 -----------------
 
