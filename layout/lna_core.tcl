@@ -1,16 +1,16 @@
 # LNA core layout
 
 # Device sizes, one cell each; units of an array share one size
-set size(c_s1)      {cmim w=44.94u l=44.94u}
-set size(c_s2)      {cmim w=42.9u l=42.9u}
+set size(c_s1)      {cmim w=46.425u l=46.425u}
+set size(c_s2)      {cmim w=42.845u l=42.845u}
 set size(c_mid)     {cmim w=57.7u l=57.7u}
 set size(c_e)       {cmim w=58u l=58u}
 set size(c_vcc)     {cmim w=58u l=58u}
 set size(c_vb)      {cmim w=58u l=58u}
 set size(c_b2)      {cmim w=58u l=58u}
 set size(c_b2b)     {cmim w=24.2u l=24.2u}
-set size(c_in)      {cmim w=11.33u l=11.33u}
-set size(c_out)     {cmim w=13.07u l=13.07u}
+set size(c_in)      {cmim w=11.23u l=11.23u}
+set size(c_out)     {cmim w=13.26u l=13.26u}
 set size(c_f)       {cmim w=7u l=7u}
 set size(m_sw)      {nmosHV w=160u l=0.45u ng=14}
 set size(m_clamp)   {nmosHV w=120u l=0.45u ng=8}
@@ -27,10 +27,10 @@ set size(r_b2t)     {rhigh w=1u l=2.1u b=0}
 set size(r_b2b)     {rhigh w=1u l=12u b=0}
 set size(r_bleed)   {rhigh w=1u l=7u b=0}
 set size(r_e1)      {rppd w=28u l=2u b=0}
-set size(r_o)       {rppd w=0.5u l=7.43u b=0}
+set size(r_o)       {rppd w=0.5u l=14.0u b=0}
 set size(r_eb)      {rppd w=2u l=2u b=0}
 set size(r_bc)      {rppd w=0.5u l=25u b=0}
-set size(r_f)       {rppd w=0.5u l=7.33u b=0}
+set size(r_f)       {rppd w=0.5u l=7.91u b=0}
 set size(npn)       {npn13G2}
 
 # Units in each row of the cascode
@@ -581,9 +581,9 @@ place c_f C_F 88.3 157.5
 stack 6 7 91.5 161.5 94.5 163.5
 rect metal5 95 160.5 106 162
 
-# R_O from coll to vcc_lna
-place r_o R_O 244 160.6
-lassign [res_pins r_o 244 160.6] centre bottom top
+# R_O from coll to vcc_lna, its upper end kept at y 168.2 below the C_out tap
+place r_o R_O 244 153.9
+lassign [res_pins r_o 244 153.9] centre bottom top
 rect metal1 244 [expr {$top - 0.15}] 246 169
 rect metal1 239 168 246 169
 rect metal1 244 150 245 $bottom

@@ -17,12 +17,12 @@ C {iopin.sym} -20 -860 0 0 {name=p_e1 lab=e1}
 C {iopin.sym} 100 -860 0 0 {name=p_mid lab=mid}
 C {iopin.sym} 220 -860 0 0 {name=p_cb2 lab=cb2}
 T {input coupling} -40 -840 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -740 0 0 {name=C_in model=cap_cmim w=11.33u l=11.33u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -740 0 0 {name=C_in model=cap_cmim w=11.23u l=11.23u m=1 spiceprefix=X}
 N 0 -770 0 -790 {lab=rf_in}
 C {lab_pin.sym} 0 -790 3 0 {name=l1 sig_type=std_logic lab=rf_in}
 N 0 -710 0 -690 {lab=base}
 C {lab_pin.sym} 0 -690 1 0 {name=l2 sig_type=std_logic lab=base}
-T {C_in 195 fF, sized with L_B for the input match.
+T {C_in 191 fF, sized with L_B for the input match.
 In bypass it is the shunt load seen at rf_in, and with
 M_CB it sets the base swing there} 40 -780 0 0 0.25 0.25 {}
 T {gain device, 8 separate units} -40 -640 0 0 0.25 0.25 {}
@@ -223,20 +223,20 @@ resistors, so the Q2 base tracks vcc_lna while the header
 ramps. A base cap to vss alone lags by about 0.6 V there
 and puts 1.7 V across Q2.} 2000 -200 0 0 0.25 0.25 {}
 T {output} -40 -140 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -40 0 0 {name=R_O w=0.5u l=7.43u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -40 0 0 {name=R_O w=0.5u l=14.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 0 -70 0 -90 {lab=coll}
 C {lab_pin.sym} 0 -90 3 0 {name=l77 sig_type=std_logic lab=coll}
 N 0 -10 0 10 {lab=vcc_lna}
 C {lab_pin.sym} 0 10 1 0 {name=l78 sig_type=std_logic lab=vcc_lna}
-T {R_O about 3.9 kohm across L_O, a light damping: with the
-narrower switch and base clamp K holds without more, and
-each kohm less costs gain at ss_hot. 0.5 um wide to fit} 30 -70 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -40 0 0 {name=C_out model=cap_cmim w=13.07u l=13.07u m=1 spiceprefix=X}
+T {R_O about 7.4 kohm across L_O, a light damping. K holds
+at ff_wcs_cold without more, and each kohm less costs
+gain at ss_hot. 0.5 um wide to fit} 30 -70 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -40 0 0 {name=C_out model=cap_cmim w=13.26u l=13.26u m=1 spiceprefix=X}
 N 400 -70 400 -90 {lab=coll}
 C {lab_pin.sym} 400 -90 3 0 {name=l79 sig_type=std_logic lab=coll}
 N 400 -10 400 10 {lab=rf_out}
 C {lab_pin.sym} 400 10 1 0 {name=l80 sig_type=std_logic lab=rf_out}
-T {C_out 258 fF, output match with L_O. Kept small,
+T {C_out 266 fF, output match with L_O. Kept small,
 since in bypass it loads rf_out through the clamp} 440 -70 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -40 0 0 {name=C_VCC_1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 N 800 -70 800 -90 {lab=vcc_lna}
@@ -259,10 +259,10 @@ C {lab_pin.sym} 1040 -90 3 0 {name=l81_4 sig_type=std_logic lab=vcc_lna}
 N 1040 -10 1040 10 {lab=vss}
 C {lab_pin.sym} 1040 10 1 0 {name=l82_4 sig_type=std_logic lab=vss}
 T {shunt feedback} 1200 -140 0 0 0.25 0.25 {}
-T {R_F 3.9 kohm with C_F 75 fF from collector to base. It widens
+T {R_F 4.25 kohm with C_F 75 fF from collector to base. It widens
 both matches a little, so the gain holds to 11.5 GHz at ss_hot;
 more feedback costs gain there. 0.5 um wide to fit} 1420 -70 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1200 -40 0 0 {name=R_F w=0.5u l=7.33u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -40 0 0 {name=R_F w=0.5u l=7.91u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1200 -70 1200 -90 {lab=coll}
 C {lab_pin.sym} 1200 -90 3 0 {name=l120 sig_type=std_logic lab=coll}
 N 1200 -10 1200 10 {lab=fb_mid}
