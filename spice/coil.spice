@@ -7,10 +7,10 @@ r1 mid n {6.283185307*f0*l/q}
 
 * the four coils that join lna_core at its pins
 .subckt lna_coils base vb emit coll vcc_lna sw_out rf_out vss
-xlb base vb coil l=1.265n
-xle emit vss coil l=0.249n
-xlo coll vcc_lna coil l=0.664n
+xlb base vb coil l=1.2646n
+xle emit vss coil l=0.2483n
+xlo coll vcc_lna coil l=0.6662n
 
 * series coil of the bypass path, which absorbs the off cascode's shunt caps at both ports
-xls sw_out rf_out coil l=0.705n
+xls sw_out rf_out coil l=0.7029n
 .ends lna_coils
