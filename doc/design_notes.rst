@@ -1172,6 +1172,130 @@ The search was run again with the bounds, limits, margins and score given above.
 
 The joint set of every passive therefore still meets all three targets in the models with the drawn driver, but only after it is retuned, and with the same few hundredths of a dB as before. None of these sets was drawn, and the target rows stay in ``signoff/pending``.
 
+Drawn
+~~~~~
+
+The joint set of every passive was drawn at 00e80f4, with each side or length rounded to the 0.005 um grid and the coils to 1 pH:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - Drawn
+   * - C_in
+     - 11.33 um (195 fF)
+     - 11.23 um (191 fF)
+   * - C_out
+     - 13.07 um (258 fF)
+     - 13.26 um (266 fF)
+   * - C_S1
+     - 44.94 um (3.0 pF)
+     - 46.425 um (3.24 pF)
+   * - C_S2
+     - 42.9 um (2.8 pF)
+     - 42.845 um (2.76 pF)
+   * - R_F
+     - 7.33 um (3.9 kohm)
+     - 7.91 um (4.25 kohm)
+   * - R_O
+     - 7.43 um (3.9 kohm)
+     - 14.0 um (7.4 kohm)
+
+C_F stays at 7 um. R_O's origin moved down from y 160.6 to 153.9, so that its upper end stays under the C_out tap at y 168 and its lower end reaches the vcc_lna stack at y 150 to 152. C_S1 grows into free space to the right and above, and the switch drain's Metal5 run follows its edge. DRC is clean and LVS matches with 58 devices and 19 ports, and ``signoff run signoff/lna_core.toml`` ends in SIGNOFF PASS (core_gain 12.23 dB at ss_hot with the retuned coils, against 12.10 dB in the CI run of 9ee8a2b).
+
+The first extraction missed two rows. ``signoff sim -j 5`` of sp_gain and sp_bypass on the working tree of 00e80f4 (lna_core and mode_driver extracted, five corners and six crossings) gave gain-mode S11 of -7.998 dB at ss_hot against the -8 dB limit, and K of 1.0497 at ff_wcs_cold against the 1.05 target. On the n-port models of fe46d36, rounding the coils to 1 pH alone takes K at ff_wcs_cold from 1.0519 to 1.0499 and gain-mode S11 at ss_hot from -8.010 to -8.007 dB, since 1 pH of L_E moves the least gain by 0.022 dB and K at ff_wcs_cold by 0.015. The K miss therefore comes from the rounding. The drawn layout moved gain-mode S11 at ss_hot by a further 0.008 dB and K by 0.0002. The n-port models were therefore taken again from the decks of that run. Closed with the drawn values, they agree with the decks within 0.0002 dB and 0.0001 in K at all eleven corners and crossings. SLSQP on the four coils alone from the drawn values (27 evaluations), then a grid of 0.1 pH steps around its result, gave L_B 1.2646, L_E 0.2483, L_O 0.6662 and L_S 0.7029 nH. Differential evolution of the coils (20 generations, seed 1) followed by SLSQP reached the same set. spice/coil.spice now gives the coils to 0.1 pH.
+
+The table gives the worst figure over the five corners and six crossings, from ``signoff sim`` of sp_gain and sp_bypass with lna_core and mode_driver extracted. The first column is from the reference decks of fe46d36, the second from the working tree of 00e80f4 and the third from the working tree of 7213dd1 (retuned coils).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fe46d36
+     - Drawn
+     - Drawn, coils retuned
+   * - gain, least at the corners (target 12.3 dB)
+     - 12.189 dB (ss_hot)
+     - 12.316 dB (ss_hot)
+     - 12.314 dB (ss_hot)
+   * - gain, least at the crossings
+     - 12.256 dB (ss_bcs_hot)
+     - 12.024 dB (ss_bcs_hot)
+     - 12.090 dB (ss_bcs_hot)
+   * - gain-mode S11, worst
+     - -8.196 dB (ss_hot)
+     - -7.998 dB (ss_hot)
+     - -8.010 dB (ss_hot, ff_cold)
+   * - K, least at the corners
+     - 1.221 (ff_cold)
+     - 1.223 (ff_cold)
+     - 1.221 (ff_cold)
+   * - K, ff_wcs_cold (target 1.05)
+     - 1.0385
+     - 1.0497
+     - 1.0513
+   * - delta, worst
+     - 0.9830 (ff_wcs_cold)
+     - 0.9830 (ff_wcs_cold)
+     - 0.9830 (ff_wcs_cold)
+   * - bypass S21, least
+     - -5.986 dB (ss_hot)
+     - -5.991 dB (ss_hot)
+     - -5.990 dB (ss_hot)
+   * - bypass S11, worst corner (target -7.3 dB)
+     - -7.198 dB (ss_cold)
+     - -7.320 dB (ss_hot)
+     - -7.312 dB (ss_hot)
+   * - bypass S11, worst crossing
+     - -7.061 dB (ss_bcs_hot)
+     - -7.159 dB (ss_bcs_hot)
+     - -7.158 dB (ss_bcs_hot)
+   * - gain-mode S22, worst
+     - -3.48 dB (ff_cold)
+     - -3.31 dB (ff_cold)
+     - -3.35 dB (ff_cold)
+
+With the retuned coils the three targets are met together, by 0.014 dB in gain, 0.012 dB in bypass S11 and 0.0013 in K, and every limit holds. The closest limits are bypass S21 at ss_hot (0.010 dB) and gain-mode S11 at ss_hot and ff_cold (0.010 dB). The other benches were run on the working tree of 7213dd1 with ``signoff sim``, lna_core and mode_driver extracted. Their figures are compared with the CI run of 9ee8a2b, where mode_driver was still a schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 9ee8a2b
+     - Drawn, coils retuned
+   * - K over 20 mismatch samples at tt (target 1.10)
+     - 1.262
+     - 1.260 (sample 1)
+   * - gain over 20 mismatch samples at tt
+     - 13.74 dB (sample 14)
+     - 13.87 dB (sample 2)
+   * - noise figure at 10 GHz, worst of five corners
+     - 3.07 dB (ss_hot)
+     - 3.08 dB (ss_hot)
+   * - bypass input P1dB, ss_cold and ss_hot
+     - 13.11 dBm (ss_cold)
+     - 13.07 dBm (ss_cold), 13.12 dBm (ss_hot)
+   * - Q1 reverse VBE at +15 dBm, ss_hot
+     - 0.71 V
+     - 0.70 V (0.45 V at ss_cold)
+   * - Q1 reverse VBE at +17 dBm, ss_hot
+     - 1.50 V
+     - 1.48 V
+   * - model against transistors, gain, at 10 GHz
+     - 0.28 dB (tt)
+     - 0.30 dB (tt), 0.17 dB (ss_hot)
+   * - model against transistors, bypass, at 10 GHz
+     - 0.33 dB (ss_hot)
+     - 0.34 dB (ss_hot), 0.30 dB (tt)
+   * - model's own gain at 10 GHz, ss_hot
+     - 15.44 dB
+     - 15.47 dB
+
+The whole-circuit bench (function) at ss_hot gives 15.63 dB in gain mode and -5.55 dB in bypass.
+
+The rows gain_target and bypass_s11_target of signoff/bypass_lna.toml and the ff_wcs_cold entry of stability_k_target in signoff/crossings.toml were taken off ``signoff/pending``. The planted faults were run again with ``signoff run signoff/bypass_lna.toml --only faults``, and base_coil_decimal_slip now plants 12.646 nH in place of 1.2646 nH. p1db_gain, power, modes and junctions were not run again with this set, nor were noise and p1db_bypass at the crossings.
+
 Drawn mode driver
 -----------------
 
