@@ -1294,7 +1294,7 @@ With the retuned coils the three targets are met together, by 0.014 dB in gain, 
 
 The whole-circuit bench (function) at ss_hot gives 15.63 dB in gain mode and -5.55 dB in bypass.
 
-The rows gain_target and bypass_s11_target of signoff/bypass_lna.toml and the ff_wcs_cold entry of stability_k_target in signoff/crossings.toml were taken off ``signoff/pending``. The planted faults were run again with ``signoff run signoff/bypass_lna.toml --only faults``, and base_coil_decimal_slip now plants 12.646 nH in place of 1.2646 nH. power, modes, junctions and p1db_gain at the five corners, and power and modes at the six crossings, hold every row on the same tree. The closest figures are 20.89 mW of gain-mode power (ff_cold), 16.8 uW in bypass (ff_hot), a VCE peak of 1.469 V (ff_wcs_hot crossing), Q1's base-collector forward bias of +0.23 V (ss_cold), gain-mode settling in 0.70 us (ss_cold), a switch junction forward bias of -0.050 V (ss_hot) and a gain-mode input P1dB of -11.56 dBm (ff_cold). Noise and p1db_bypass were not run at the crossings, nor power over the mismatch samples.
+The rows gain_target and bypass_s11_target of signoff/bypass_lna.toml and the ff_wcs_cold entry of stability_k_target in signoff/crossings.toml were taken off ``signoff/pending``. The planted faults were run again with ``signoff run signoff/bypass_lna.toml --only faults``, and base_coil_decimal_slip now plants 12.646 nH in place of 1.2646 nH. power, modes, junctions and p1db_gain at the five corners, and power and modes at the six crossings, hold every row on the same tree. The closest figures are 20.89 mW of gain-mode power (ff_cold), 16.8 uW in bypass (ff_hot), a VCE peak of 1.469 V (ff_wcs_hot crossing), Q1's base-collector forward bias of +0.23 V (ss_cold), gain-mode settling in 0.70 us (ss_cold), a switch junction forward bias of -0.050 V (ss_hot) and a gain-mode input P1dB of -11.56 dBm (ff_cold). Over the 20 mismatch samples at tt the gain-mode power is at most 20.20 mW (sample 4). Noise and p1db_bypass were not run at the crossings.
 
 Drawn mode driver
 -----------------
