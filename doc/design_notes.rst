@@ -1294,7 +1294,25 @@ With the retuned coils the three targets are met together, by 0.014 dB in gain, 
 
 The whole-circuit bench (function) at ss_hot gives 15.63 dB in gain mode and -5.55 dB in bypass.
 
-The rows gain_target and bypass_s11_target of signoff/bypass_lna.toml and the ff_wcs_cold entry of stability_k_target in signoff/crossings.toml were taken off ``signoff/pending``. The planted faults were run again with ``signoff run signoff/bypass_lna.toml --only faults``, and base_coil_decimal_slip now plants 12.646 nH in place of 1.2646 nH. power, modes, junctions and p1db_gain at the five corners, and power and modes at the six crossings, hold every row on the same tree. The closest figures are 20.89 mW of gain-mode power (ff_cold), 16.8 uW in bypass (ff_hot), a VCE peak of 1.469 V (ff_wcs_hot crossing), Q1's base-collector forward bias of +0.23 V (ss_cold), gain-mode settling in 0.70 us (ss_cold), a switch junction forward bias of -0.050 V (ss_hot) and a gain-mode input P1dB of -11.56 dBm (ff_cold). Over the 20 mismatch samples at tt the gain-mode power is at most 20.20 mW (sample 4). Noise and p1db_bypass were not run at the crossings.
+The rows gain_target and bypass_s11_target of signoff/bypass_lna.toml and the ff_wcs_cold entry of stability_k_target in signoff/crossings.toml were taken off ``signoff/pending``. base_coil_decimal_slip now plants 12.646 nH in place of 1.2646 nH. ``signoff run -j 3 signoff/bypass_lna.toml --only faults`` on the tree of 7213dd1 catches every planted fault:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+     - Figure
+   * - switch_clamp_enable_swapped
+     - bypass_s11
+     - -0.79 dB (ff_cold)
+   * - series_coil_left_out
+     - bypass_s11
+     - -3.04 dB (ff_cold)
+   * - base_coil_decimal_slip
+     - model_gain_at_10ghz
+     - 9.24 dB (ss_hot)
+
+The clean run inside that check simulates every row of signoff/bypass_lna.toml at the five corners and in the mismatch samples, and every row is met in it. Its only failures are the two pending rows above, which it read before they were taken off. It also gives the model against the transistors at every corner: 0.60 dB in gain mode (ff_cold) and 0.34 dB in bypass (ss_hot). power, modes, junctions and p1db_gain at the five corners, and power and modes at the six crossings, hold every row on the same tree. The closest figures are 20.89 mW of gain-mode power (ff_cold), 16.8 uW in bypass (ff_hot), a VCE peak of 1.469 V (ff_wcs_hot crossing), Q1's base-collector forward bias of +0.23 V (ss_cold), gain-mode settling in 0.70 us (ss_cold), a switch junction forward bias of -0.050 V (ss_hot) and a gain-mode input P1dB of -11.56 dBm (ff_cold). Over the 20 mismatch samples at tt the gain-mode power is at most 20.20 mW (sample 4). Noise and p1db_bypass were not run at the crossings.
 
 Drawn mode driver
 -----------------
