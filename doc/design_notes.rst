@@ -1204,7 +1204,7 @@ The joint set of every passive was drawn at 00e80f4, with each side or length ro
 
 C_F stays at 7 um. R_O's origin moved down from y 160.6 to 153.9, so that its upper end stays under the C_out tap at y 168 and its lower end reaches the vcc_lna stack at y 150 to 152. C_S1 grows into free space to the right and above, and the switch drain's Metal5 run follows its edge. DRC is clean and LVS matches with 58 devices and 19 ports, and ``signoff run signoff/lna_core.toml`` ends in SIGNOFF PASS (core_gain 12.23 dB at ss_hot with the retuned coils, against 12.10 dB in the CI run of 9ee8a2b).
 
-The first extraction missed two rows. ``signoff sim -j 5`` of sp_gain and sp_bypass on the working tree of 00e80f4 (lna_core and mode_driver extracted, five corners and six crossings) gave gain-mode S11 of -7.998 dB at ss_hot against the -8 dB limit, and K of 1.0497 at ff_wcs_cold against the 1.05 target. On the n-port models of fe46d36, rounding the coils to 1 pH alone takes K at ff_wcs_cold from 1.0519 to 1.0499 and gain-mode S11 at ss_hot from -8.010 to -8.007 dB, since 1 pH of L_E moves the least gain by 0.022 dB and K at ff_wcs_cold by 0.015. The K miss therefore comes from the rounding. The drawn layout moved gain-mode S11 at ss_hot by a further 0.008 dB and K by 0.0002. The n-port models were therefore taken again from the decks of that run. Closed with the drawn values, they agree with the decks within 0.0002 dB and 0.0001 in K at all eleven corners and crossings. SLSQP on the four coils alone from the drawn values (27 evaluations), then a grid of 0.1 pH steps around its result, gave L_B 1.2646, L_E 0.2483, L_O 0.6662 and L_S 0.7029 nH. Differential evolution of the coils (20 generations, seed 1) followed by SLSQP reached the same set. spice/coil.spice now gives the coils to 0.1 pH.
+The first extraction missed two rows. ``signoff sim -j 5`` of sp_gain and sp_bypass on the working tree of 00e80f4 (lna_core and mode_driver extracted, five corners and six crossings) gave gain-mode S11 of -7.998 dB at ss_hot against the -8 dB limit, and K of 1.0497 at ff_wcs_cold against the 1.05 target. On the n-port models of fe46d36, rounding the coils to 1 pH alone takes K at ff_wcs_cold from 1.0519 to 1.0499 and gain-mode S11 at ss_hot from -8.010 to -8.007 dB, since 1 pH of L_E moves the least gain by 0.022 dB and K at ff_wcs_cold by 0.015. The K miss therefore comes from the rounding. The drawn layout moved gain-mode S11 at ss_hot by a further 0.008 dB and K by 0.0002. The n-port models were taken again from the decks of that run. Closed with the drawn values, they agree with the decks within 0.0002 dB and 0.0001 in K at all eleven corners and crossings. SLSQP on the four coils alone from the drawn values (27 evaluations), then a grid of 0.1 pH steps around its result, gave L_B 1.2646, L_E 0.2483, L_O 0.6662 and L_S 0.7029 nH. Differential evolution of the coils (20 generations, seed 1) followed by SLSQP reached the same set. spice/coil.spice now gives the coils to 0.1 pH.
 
 The table gives the worst figure over the five corners and six crossings, from ``signoff sim`` of sp_gain and sp_bypass with lna_core and mode_driver extracted. The first column is from the reference decks of fe46d36, the second from the working tree of 00e80f4 and the third from the working tree of 7213dd1 (retuned coils).
 
@@ -1312,7 +1312,7 @@ The rows gain_target and bypass_s11_target of signoff/bypass_lna.toml and the ff
      - model_gain_at_10ghz
      - 9.24 dB (ss_hot)
 
-The clean run inside that check simulates every row of signoff/bypass_lna.toml at the five corners and in the mismatch samples, and every row is met in it. Its only failures are the two pending rows above, which it read before they were taken off. It also gives the model against the transistors at every corner: 0.60 dB in gain mode (ff_cold) and 0.34 dB in bypass (ss_hot). power, modes, junctions and p1db_gain at the five corners, and power and modes at the six crossings, hold every row on the same tree. The closest figures are 20.89 mW of gain-mode power (ff_cold), 16.8 uW in bypass (ff_hot), a VCE peak of 1.469 V (ff_wcs_hot crossing), Q1's base-collector forward bias of +0.23 V (ss_cold), gain-mode settling in 0.70 us (ss_cold), a switch junction forward bias of -0.050 V (ss_hot) and a gain-mode input P1dB of -11.56 dBm (ff_cold). Over the 20 mismatch samples at tt the gain-mode power is at most 20.20 mW (sample 4). Noise and p1db_bypass were not run at the crossings.
+The clean run inside that check simulates every row of signoff/bypass_lna.toml at the five corners and in the mismatch samples, and every row is met in it. Its only failures are the two pending rows above, which it read before they were taken off. It also gives the model against the transistors at every corner: 0.60 dB in gain mode (ff_cold) and 0.34 dB in bypass (ss_hot). The power, modes, junctions and p1db_gain benches at the five corners, and power and modes at the six crossings, hold every row on the same tree. The closest figures are 20.89 mW of gain-mode power (ff_cold), 16.8 uW in bypass (ff_hot), a VCE peak of 1.469 V (ff_wcs_hot crossing), Q1's base-collector forward bias of +0.23 V (ss_cold), gain-mode settling in 0.70 us (ss_cold), a switch junction forward bias of -0.050 V (ss_hot) and a gain-mode input P1dB of -11.56 dBm (ff_cold). Over the 20 mismatch samples at tt the gain-mode power is at most 20.20 mW (sample 4). Noise and p1db_bypass were not run at the crossings.
 
 Drawn mode driver
 -----------------
