@@ -202,9 +202,9 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Drawing M_SW's straps apart cannot raise K, because the drain-source coupling belongs to the device. The 14 fingers of 160 um extract 8.41 fF, more than the 7.07 fF of the earlier 22 fingers of 130 um, and the device cell extracted alone gives 8.19 fF from its adjacent Metal1 drain and source strips (0.051 fF per um of width). Ideally separated straps would lift K at ff_wcs_cold only from 1.048 to 1.078, and K would reach 1.847 only without the device's own coupling.
      - serious
      - The strap lever was dropped. The design notes give the coupling as part of the switch (doc/design_notes.rst, "K at ff_wcs_cold and ff_cold"), the bound of a series switch says that it took today's coupling at every width, which favours a wide switch ("Least loss of a series hv switch"), and the note beside M_SW in xschem/bypass_switch.sch gives the extracted figures of both switches. The third attempt's search counts the coupling at every width (case Y4).
-     - sp_gain at ff_cold (stability_k and the project's row stability_k_target) and at the crossing ff_wcs_cold (crossings stability_k_ff_wcs_cold and stability_k_target_ff_wcs_cold, the last pending)
+     - sp_gain at ff_cold (stability_k and the project's row stability_k_target) and at the crossing ff_wcs_cold (crossings stability_k_ff_wcs_cold and stability_k_target_ff_wcs_cold)
    * - Y4
      - A wider switch costs more gain and K than it saves in bypass loss, and more bias current buys little. Scaled from the 14 extracted fingers with the device's own coupling, 200 um gives -5.63 dB of bypass S21 at ss_hot, but the gain there falls to 11.36 dB and K at ff_wcs_cold to 0.845 (260 um: -5.37 dB, 9.64 dB and 0.658). At 200 um K reaches 1.05 only with L_S at 0.62 nH or less, which leaves bypass S11 at -6.3 to -6.7 dB. The bound's -5.31 and -4.96 dB at 200 and 260 um took L_S as lossless. Because the worst mismatch sample draws 4.5% more power than tt, only 1.65 mW is left for Q1's current, not 2.6 mW, and 8.5% more current gives 12.26 dB at ss_hot while K at ff_wcs_cold falls to 1.038.
      - serious
-     - The margin plan no longer promises the targets. The third attempt aimed at the targets searches every lever together on the drawn core's n-port, with the switch's own coupling, L_S at a Q of 10 and the current budget of the worst sample (doc/design_notes.rst, "Third attempt aimed at the targets"). A target that this search does not reach stays in ``signoff/pending`` with its best figure and the three attempts' records.
+     - The margin plan no longer promises the targets. The third attempt aimed at the targets searches every lever together on the drawn core's n-port, with the switch's own coupling, L_S at a Q of 10 and the current budget of the worst sample (doc/design_notes.rst, "Third attempt aimed at the targets"). The search found one set of passives and coils that meets the three targets together, with the switch and clamps unchanged and Q1's current as before. It was drawn, and the coils were tuned again on the drawn core, so every target row is met (doc/design_notes.rst, "Drawn").
      - the project's rows gain_target, stability_k_target and bypass_s11_target at every corner, crossings stability_k_target and stability_k_target_ff_wcs_cold, and power_mismatch over the 20 samples; the third attempt's search in doc/design_notes.rst, "Third attempt aimed at the targets"

@@ -12,7 +12,7 @@ This IP is the first stage of the X-band receive path of a phased-array radio ch
  bypass -- mode_driver -- gain_en, gain_en_b, bias_en, hv PMOS header vdd -> vcc_lna
 ```
 
-The cascode, the switch and the bias mirror form one drawn cell, lna_core, drawn by a Magic Tcl script (layout/lna_core.tcl) and signed off as extracted. The coils L_B, L_E, L_O and L_S are lumped models with a Q of 10 at 10 GHz (spice/coil.spice) and lie outside it. The bias mirror holds Q1's current at 30.6 times the delivered iref, within -5% and +7% over the corners and crossings, with equal emitter drops on one resistor type and a base resistor on its one reference unit that cancels Q1's base current. The mode and supply driver (mode_driver) stays a schematic. The IP has no logic: hv inverters in mode_driver decode the mode pin, so there is no RTL, reset test in Icarus, OpenROAD flow or logic fault.
+The cascode, the switch and the bias mirror form one drawn cell, lna_core, drawn by a Magic Tcl script (layout/lna_core.tcl) and signed off as extracted. The coils L_B, L_E, L_O and L_S are lumped models with a Q of 10 at 10 GHz (spice/coil.spice) and lie outside it. The bias mirror holds Q1's current at 30.6 times the delivered iref, within -5% and +7% over the corners and crossings, with equal emitter drops on one resistor type and a base resistor on its one reference unit that cancels Q1's base current. The mode and supply driver, mode_driver, is a second drawn cell (layout/mode_driver.tcl, 117 um by 65 um) with the 1.2 mm hv PMOS header from vdd to the cascode's supply, its gate and enable delays and the hv inverters that decode the pin. Every whole-circuit figure is simulated with both cells extracted. The IP has no logic: hv inverters in mode_driver decode the mode pin, so there is no RTL, reset test in Icarus, OpenROAD flow or logic fault.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). A Verilog-A model of the IP (model/bypass_lna.va, compiled by `make model`) is fitted at each corner from block simulations and compared with the transistors by the `model` bench. The records that are too long for CI are taken on it by `make records` and kept in [doc/records.rst](doc/records.rst).
 
@@ -75,8 +75,9 @@ In bypass, keep the input at or below +15 dBm. Above that the off Q1's reverse b
 You need `signoff`, the project's sign-off command, on your PATH, as well as xschem, ngspice, Magic, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Python packages (numpy, scikit-rf, matplotlib, pytest) are installed into `build/venv` by the Makefile.
 
 ```
-make sim        # every bench once at the typical corner, side by side, with a table of the figures
-make check      # netlists, measurement tests and the whole sign-off of the three configurations
+make sim        # every bench once at the typical corner, with a table of the figures and the rows not met
+make check      # netlists, measurement tests and the whole sign-off of the four configurations
+make release    # the release sign-off (signoff run --release) of every configuration, last lines in build/release
 make crossings  # the short benches at the six crossings of the ranges (signoff/crossings.toml)
 make datasheet  # plots and tables of doc/datasheet.rst from the last sign-off run in build/signoff
 make records  # long sweeps on the model at five corners, into doc/records.rst, outside CI
@@ -104,6 +105,6 @@ The work of a whole sign-off is best compared as ngspice's counts, which do not 
 | spice/ | top level and coil model |
 | benches/ | ngspice testbenches |
 | analysis/ | Python measurements run after the benches, with their tests in tests/ |
-| layout/ | Magic Tcl script of lna_core, KLayout device cells and the layout picture script |
-| signoff/ | configurations of the models (bypass_lna.toml), of the drawn core (lna_core.toml) and of the crossings (crossings.toml), the locked limits and the pending list |
+| layout/ | Magic Tcl scripts of lna_core and mode_driver, KLayout device cells and the layout picture script |
+| signoff/ | configurations of the whole circuit (bypass_lna.toml), of the drawn core (lna_core.toml), of the drawn driver (mode_driver.toml) and of the crossings (crossings.toml), the locked limits and the pending list |
 | doc/ | datasheet with its generator (doc/datasheet.py), records of `make records`, design review and design notes |
