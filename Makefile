@@ -42,12 +42,12 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/lna_core.gds build/layout/mode_driver.gds
 
-build/layout/lna_core.gds: layout/lna_core.tcl layout/devices.py
+build/layout/lna_core.gds: layout/lna_core.tcl layout/drawing.tcl layout/devices.py
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-build/layout/mode_driver.gds: layout/mode_driver.tcl layout/devices.py
+build/layout/mode_driver.gds: layout/mode_driver.tcl layout/drawing.tcl layout/devices.py
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mode_driver.tcl < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }

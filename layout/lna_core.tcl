@@ -38,76 +38,10 @@ set units_q1 8
 set units_q2 8
 
 set build build/layout
-set devices_gds $build/lna_devices.gds
 
-# Build the device cells with KLayout
-file mkdir $build
-set entries {}
-foreach name [lsort [array names size]] {
-    lappend entries "$name $size($name)"
-}
-puts "lna_core: building [llength $entries] device cells"
-exec env KLAYOUT_PATH=$env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-    klayout -zz -rd devices=[join $entries ";"] -rd output=$devices_gds \
-    -r layout/devices.py >@ stdout 2>@ stderr
-
-# Read them, keeping their GDS as drawn
-gds readonly true
-gds rescale false
-gds read $devices_gds
-load lna_core -silent
-cellname filepath lna_core $build
-snap internal
-
-# Drawing helpers
-proc size_of {name key} {
-    foreach word [lrange $::size($name) 1 end] {
-        lassign [split $word =] k v
-        if {$k eq $key} {return [string trimright $v u]}
-    }
-    error "no $key in $name"
-}
-
-proc metal {level} {
-    return [lindex {- metal1 metal2 metal3 metal4 metal5 metal6 metal7} $level]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc grow {layer x1 y1 x2 y2 by} {
-    rect $layer [expr {min($x1, $x2) - $by}] [expr {min($y1, $y2) - $by}] \
-        [expr {max($x1, $x2) + $by}] [expr {max($y1, $y2) + $by}]
-}
-
-# Via stack from metal level bottom to top over a box. Each metal is drawn
-# a little wider than its cuts need, and TopMetal1 must reach 0.42 um past
-# TopVia1, more than the 0.1 um that Magic's via5 gives.
-proc stack {bottom top x1 y1 x2 y2} {
-    for {set level $bottom} {$level <= $top} {incr level} {
-        set by [expr {$level == 6 ? 0.4 : 0.1}]
-        grow [metal $level] $x1 $y1 $x2 $y2 $by
-    }
-    for {set level $bottom} {$level < $top} {incr level} {
-        rect via$level $x1 $y1 $x2 $y2
-    }
-}
-
-proc place {cell name x y} {
-    box values $x $y $x $y
-    getcell $cell child 0 0 parent $x $y
-    identify $name
-}
-
-proc pin {net level x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    label $net c [metal $level]
-    port make
-}
+# Device cells and drawing helpers
+source layout/drawing.tcl
+build_devices lna_core $build/lna_devices.gds
 
 # Substrate tie ring of psd, contacts and metal1 around a box
 proc tie_ring {x1 y1 x2 y2} {
@@ -137,23 +71,7 @@ proc mos_wiring {name x0 y0} {
     set right [expr {$x0 + $ng * $pitch + 0.3}]
     set top [expr {$y0 + $activ}]
 
-    # even strips to the bar below
-    for {set k 0} {$k <= $ng} {incr k 2} {
-        set cx [expr {$x0 + 0.15 + $k * $pitch}]
-        rect metal1 [expr {$cx - 0.08}] [expr {$y0 - 1.1}] [expr {$cx + 0.08}] [expr {$y0 + 0.3}]
-    }
-    set bar [list $x0 [expr {$y0 - 1.9}] $right [expr {$y0 - 1.1}]]
-    rect metal1 {*}$bar
-
-    # odd strips to the bar above
-    set upper [list [expr {$x0 + 0.6}] [expr {$top + 1.2}] [expr {$right - 0.6}] [expr {$top + 2.0}]]
-    rect metal2 {*}$upper
-    for {set k 1} {$k <= $ng} {incr k 2} {
-        set cx [expr {$x0 + 0.15 + $k * $pitch}]
-        rect metal1 [expr {$cx - 0.13}] [expr {$top - 1.0}] [expr {$cx + 0.13}] [expr {$top - 0.1}]
-        rect metal2 [expr {$cx - 0.15}] [expr {$top - 1.0}] [expr {$cx + 0.15}] [expr {$top + 2.0}]
-        rect via1 [expr {$cx - 0.1}] [expr {$top - 0.95}] [expr {$cx + 0.1}] [expr {$top - 0.15}]
-    }
+    lassign [finger_strips $x0 $y0 $top $ng $pitch [expr {$right - 0.6}]] bar upper
 
     # gate strap
     set gate_right [expr {$x0 + 0.79 + ($ng - 1) * $pitch}]
