@@ -1314,10 +1314,53 @@ The rows gain_target and bypass_s11_target of signoff/bypass_lna.toml and the ff
 
 The clean run inside that check simulates every row of signoff/bypass_lna.toml at the five corners and in the mismatch samples, and every row is met in it. Its only failures are the two pending rows above, which it read before they were taken off. It also gives the model against the transistors at every corner: 0.60 dB in gain mode (ff_cold) and 0.34 dB in bypass (ss_hot). The power, modes, junctions and p1db_gain benches at the five corners, and power and modes at the six crossings, hold every row on the same tree. The closest figures are 20.89 mW of gain-mode power (ff_cold), 16.8 uW in bypass (ff_hot), a VCE peak of 1.469 V (ff_wcs_hot crossing), Q1's base-collector forward bias of +0.23 V (ss_cold), gain-mode settling in 0.70 us (ss_cold), a switch junction forward bias of -0.050 V (ss_hot) and a gain-mode input P1dB of -11.56 dBm (ff_cold). Over the 20 mismatch samples at tt the gain-mode power is at most 20.20 mW (sample 4). Noise and p1db_bypass were not run at the crossings.
 
+Drawn set with 25 fF at both ports
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The attenuated range will add about 25 fF of off capacitance at rf_in and at rf_out. As a record, and not as a row, the sp_gain and sp_bypass decks of the clean-clone CI run of cc7d98a (the drawn set with its retuned coils, lna_core and mode_driver extracted) were run again in a scratch copy with an ideal 25 fF capacitor from each port to ground, at the five corners and the six crossings. The worst figures are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - CI run of cc7d98a
+     - With 25 fF at rf_in and rf_out
+   * - gain, least at the corners
+     - 12 dB
+     - 12.31 dB (ss_hot)
+     - 12.07 dB (ss_hot)
+   * - gain, least at the crossings
+     - 12 dB
+     - 12.09 dB (ss_bcs_hot)
+     - 11.82 dB (ss_bcs_hot)
+   * - gain-mode S11, worst
+     - -8 dB
+     - -8.01 dB (ff_cold)
+     - -7.35 dB (ss_bcs_hot), -7.45 dB at the corners (ff_cold)
+   * - gain-mode S22, worst
+     -
+     - -3.35 dB (ff_cold)
+     - -3.17 dB (ff_cold)
+   * - K, least
+     - 1
+     - 1.051 (ff_wcs_cold)
+     - 1.051 (ff_wcs_cold)
+   * - bypass S21, least
+     - -6 dB
+     - -5.99 dB (ss_hot)
+     - -6.21 dB (ss_hot)
+   * - bypass S11, worst
+     - -7 dB
+     - -7.16 dB (ss_bcs_hot)
+     - -6.75 dB (ss_bcs_hot), -6.93 dB at the corners (ss_hot)
+
+Without a retune, the legs' off capacitance breaks four limits of the specification: gain at the ss_bcs_hot crossing, gain-mode S11, bypass loss and bypass S11. K does not move. The attenuated range must therefore retune the matches with the legs in place.
+
 Drawn mode driver
 -----------------
 
-layout/mode_driver.tcl draws mode_driver in the same way as lna_core, from device cells that layout/devices.py builds with KLayout (the SG13_dev PCells for the hv MOS, rhigh and MIM). The cell is 117.1 um by 65.1 um (7,635 um2). The header M_HEADER (1200 um in 120 fingers of 10 um) forms one row, 94 um long, along the top edge. Its source strips drop to a vdd bar below the row and its drain strips rise to a vcc_lna bar above it. Both bars are stacked up to TopMetal1 and carry their port over their whole length, and every strip has Via1 and a Metal2 strap over its whole length. The header's nwell tie lies under the vdd bar. The gate strap leaves at the left end on a Metal2 riser to R_HEADER, which runs up the left edge, and to the bottom plate of C_HEADER, whose top plate joins the vdd bar on TopMetal1. The inverters stand in two rows below the header, the hv NMOS on a vss rail with a substrate tie strip and the hv PMOS on a vdd rail with an nwell tie strip, in six columns from bypass to bias_en. C_DELAY is placed to the right of the rows, and R_DELAY (90 um) is turned along the bottom edge, from gain_en at its left end to enable_delay under C_DELAY.
+layout/mode_driver.tcl draws mode_driver in the same way as lna_core, from device cells that layout/devices.py builds with KLayout (the SG13_dev PCells for the hv MOS, rhigh and MIM). The cell is 117.1 um by 65.2 um (7,635 um2). The header M_HEADER (1200 um in 120 fingers of 10 um) forms one row, 94 um long, along the top edge. Its source strips drop to a vdd bar below the row and its drain strips rise to a vcc_lna bar above it. Both bars are stacked up to TopMetal1 and carry their port over their whole length, and every strip has Via1 and a Metal2 strap over its whole length. The header's nwell tie lies under the vdd bar. The gate strap leaves at the left end on a Metal2 riser to R_HEADER, which runs up the left edge, and to the bottom plate of C_HEADER, whose top plate joins the vdd bar on TopMetal1. The inverters stand in two rows below the header, the hv NMOS on a vss rail with a substrate tie strip and the hv PMOS on a vdd rail with an nwell tie strip, in six columns from bypass to bias_en. C_DELAY is placed to the right of the rows, and R_DELAY (90 um) is turned along the bottom edge, from gain_en at its left end to enable_delay under C_DELAY.
 
 .. figure:: mode_driver_layout.png
 
