@@ -1104,7 +1104,7 @@ The figures for switch_source, sw_out, rf_in and rf_out agree with case Y1 of th
 
 The legs' off capacitance breaks four limits of the specification (gain, gain-mode S11, bypass S21 and bypass S11) before the matches are retuned, with today's values and with the set above. The attenuated range therefore needs its retune on the drawn core with the legs in place, as the plan's margin section says.
 
-The target rows stay in ``signoff/pending``. Their best figures with every limit held are those of the table above. A redraw of the passives, with R_O lighter or left out and M_CC possibly narrower, is the one lever left, and its margin of a few hundredths of a dB must be confirmed on the drawn core before any target can be called met.
+At this point the target rows stayed in ``signoff/pending``, with the best figures of the table above. A redraw of the passives, with R_O lighter or left out and M_CC possibly narrower, is the one lever left, and its margin of a few hundredths of a dB must be confirmed on the drawn core before any target can be called met.
 
 With the drawn mode driver
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1170,7 +1170,7 @@ Both earlier sets still hold every limit, but with the drawn driver they miss th
 
 The search was run again with the bounds, limits, margins and score given above. Differential evolution of 25 generations with seeds 1 and 2 and its Nelder-Mead polish took 2,116 evaluations for each seed. SLSQP then started from that result and from four sets of the earlier search, and it took 61 to 109 evaluations from each. Every start reached the same set, which meets the three targets together by 0.022 dB and 0.0022 of K. Gain at ss_bcs_hot, gain-mode S11 at ss_hot, ff_cold and ss_bcs_hot and bypass S21 at ss_hot are held at the 0.01 dB kept to spare, and R_O is again at the top of its range. The set differs from the earlier one by 0.2 um or less in every capacitor, 0.08 um in R_F and 0.003 nH or less in every coil. Runs of 12 generations with the same seeds reached the same set. Whole scratch decks of the extracted netlist of fe46d36 with this set agree with the models within 0.0017 dB and 0.0003 in K. They give 12.322 dB at ss_hot, bypass S11 of -7.322 dB at ss_hot and K of 1.0519 at ff_wcs_cold, and every limit holds in them, the closest being gain of 12.009 dB at ss_bcs_hot. With the coils alone (792 and 909 evaluations for the two seeds, then SLSQP), the three targets still miss together by 0.074 dB and 0.007 of K. The coils meet the gain and K targets only when bypass S11 is allowed to fall to -7.179 dB (845 evaluations).
 
-The joint set of every passive therefore still meets all three targets in the models with the drawn driver, but only after it is retuned, and with the same few hundredths of a dB as before. None of these sets was drawn, and the target rows stay in ``signoff/pending``.
+The joint set of every passive therefore still meets all three targets in the models with the drawn driver, but only after it is retuned, and with the same few hundredths of a dB as before. None of these sets was drawn at this stage, so the target rows stayed in ``signoff/pending`` until the drawn set below met them.
 
 Drawn
 ~~~~~
@@ -1494,7 +1494,7 @@ The whole sign-off with both blocks extracted (``signoff run -j 2 signoff/bypass
 
 The whole increase is the power deck's trtol of 35. The summed analysis time of the two runs was 4,748 s under ``-j 2`` on this machine, which is not comparable with the 5,641 s of 9ee8a2b on another machine. From the tt runs above, the transient decks that simulate the whole circuit can be expected to take up to three times their former analysis time with the header drawn finger by finger, which a 2-core CI run must allow for.
 
-At the ff_wcs_cold crossing K falls from 1.0485 (sp_gain with the schematic driver, scratch copy of crossings.toml without the [[cell]] key) to 1.0385 with the drawn driver. The limit of 1 is met. In a copy of the extracted deck, taking out the driver's wiring capacitors on gain_en_b (about 20 fF in all, to vdd, vss, gain_en and header_gate) gives 1.050, taking out those on gain_en gives 1.040, and merging the header's fingers changes nothing. gain_en_b holds the gates of M_CC, M_CB and M_PD in gain mode, so its impedance is part of the feedback path from coll to base. The target of 1.05 at that crossing was already pending, and its entry now gives both figures.
+At the ff_wcs_cold crossing K falls from 1.0485 (sp_gain with the schematic driver, scratch copy of crossings.toml without the [[cell]] key) to 1.0385 with the drawn driver. The limit of 1 is met. In a copy of the extracted deck, taking out the driver's wiring capacitors on gain_en_b (about 20 fF in all, to vdd, vss, gain_en and header_gate) gives 1.050, taking out those on gain_en gives 1.040, and merging the header's fingers changes nothing. gain_en_b holds the gates of M_CC, M_CB and M_PD in gain mode, so its impedance is part of the feedback path from coll to base. The target of 1.05 at that crossing was already pending, and its entry then gave both figures. The drawn set of "Third attempt aimed at the targets" later met it (1.0513).
 
 Cost of the transient benches
 -----------------------------
