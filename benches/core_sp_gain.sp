@@ -1,9 +1,9 @@
 * LNA core gain-mode S-parameters
 .include spice/coil.spice
 
-* core with its four coils
+* core with its six coils
 xcore rf_in rf_out sw_out base vb emit coll vcc_lna v12 iref gain_en gain_en_b bias_en 0 mid e1 cb2 switch_drain switch_source lna_core
-xcoils base vb emit coll vcc_lna sw_out rf_out 0 lna_coils
+xcoils base vb emit coll vcc_lna sw_out rf_out rf_in 0 lna_coils
 
 * rails
 vvdd vdd 0 {vdd}

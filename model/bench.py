@@ -21,7 +21,7 @@ FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 GAIN_LEVELS = [-40, -30, -24, -20, -17, -14, -11, -8, -5, -2, 1, 4, 7, 10]
 BYPASS_LEVELS = [-10, 0, 6, 10, 13, 15, 17, 19, 21, 23, 25, 27]
 MODE_LEVEL = {"gain": "0", "bypass": "{vdd}"}
-CIRCUIT_LINE = r"xdut \1 bypass_lna"
+CIRCUIT_LINE = r"xdut \1 bypass_lna\2"
 MODEL_LINE = r"ndut \1 lna_model"
 
 
@@ -58,7 +58,7 @@ def figures_of(command, what):
 def fixture(device):
     """The benches' fixture with the given device line in place of the transistor circuit."""
     text = (ROOT / "benches" / "fixture.spice").read_text()
-    text, count = re.subn(r"(?m)^xdut (.*) bypass_lna$", device, text)
+    text, count = re.subn(r"(?m)^xdut (.*?) bypass_lna((?: \S+=\S+)*)$", device, text)
     if count != 1:
         raise MeasurementError("benches/fixture.spice: no single xdut line of bypass_lna")
     return text

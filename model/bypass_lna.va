@@ -49,7 +49,7 @@ module bypass_lna_model(rf_in, rf_out, bypass, iref, vdd, v12, vss);
     // Nets named as in the schematics
     electrical base, vb, e1, emit, mid, coll, vcc_lna, cb2, fb_mid;
     electrical sw_drain, sw_gate, sw_source, sw_out, bias_mid;
-    electrical lb_mid, le_mid, lo_mid, ls_mid;
+    electrical lb_mid, le_mid, lo_mid, ls_mid, lin_mid, lout_mid;
     electrical q1_bi, q1_ei, q1_x, q2_bi, q2_ei, q2_x;
     electrical m_sw_ds, m_sw_dg, m_sw_gs, m_sw_d0, m_sw_g0, m_sw_s0, m_cb, m_cc, m_clamp;
     electrical m_sw_ds_rc, m_sw_dg_rc, m_sw_gs_rc, m_sw_d0_rc, m_sw_g0_rc, m_sw_s0_rc, m_cb_rc, m_cc_rc, m_clamp_rc;
@@ -69,6 +69,8 @@ module bypass_lna_model(rf_in, rf_out, bypass, iref, vdd, v12, vss);
     parameter real l_e = 0.2n, r_le = 1;
     parameter real l_o = 0.6n, r_lo = 1;
     parameter real l_s = 0.7n, r_ls = 1;
+    parameter real l_in = 1n, r_lin = 1;
+    parameter real l_out = 1n, r_lout = 1;
 
     // Cascode passives
     parameter real c_in = 0.2p, c_out = 0.3p, c_f = 0.6p, r_f = 2k;
@@ -245,6 +247,10 @@ module bypass_lna_model(rf_in, rf_out, bypass, iref, vdd, v12, vss);
 
         // Series coil to the output
         `coil(sw_out, ls_mid, rf_out, l_s, r_ls, "l_s")
+
+        // Shunt coils at the ports
+        `coil(rf_in, lin_mid, vss, l_in, r_lin, "l_in")
+        `coil(rf_out, lout_mid, vss, l_out, r_lout, "l_out")
 
         // Wiring capacitance to ground
         `capacitor(rf_in, vss, cw_rf_in)

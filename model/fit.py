@@ -106,12 +106,13 @@ def read_coils(path):
     coils = {}
     for line in body[1].splitlines():
         words = line.split()
-        if not words or words[0].startswith("*"):
+        if not words or words[0].startswith("*") or words[0] == "+":
             continue
         if len(words) < 4 or words[3] != "coil":
             raise FitError(f"{path}: unexpected line in lna_coils: {line!r}")
+        # The model takes each coil at its drawn value, so a tolerance scale is left out
         values = dict(base, **{key: spice_number(value) for key, value in
-                               (word.split("=") for word in words[4:])})
+                               (word.split("=") for word in words[4:]) if key != "scale"})
         coils[words[0]] = (values["l"], 2 * math.pi * values["f0"] * values["l"] / values["q"])
     return coils
 
@@ -639,7 +640,8 @@ RESISTORS = {"r_f": ("cascode", "XR_F"), "r_e1": ("cascode", "XR_E1"), "r_o": ("
              "r_bias_d": ("bypass_switch", "XR_BIAS_D"), "r_bias_s": ("bypass_switch", "XR_BIAS_S"),
              "r_div_top": ("bypass_switch", "XR_DIV_TOP"), "r_div_bot": ("bypass_switch", "XR_DIV_BOT"),
              "r_eb": ("bias_mirror", "XR_EB_1")}
-COILS = {"l_b": "xlb", "l_e": "xle", "l_o": "xlo", "l_s": "xls"}
+COILS = {"l_b": ("xlb", "r_lb"), "l_e": ("xle", "r_le"), "l_o": ("xlo", "r_lo"), "l_s": ("xls", "r_ls"),
+         "l_in": ("xlin", "r_lin"), "l_out": ("xlout", "r_lout")}
 
 
 def fit_corner(corner, schematic):
@@ -658,10 +660,10 @@ def fit_corner(corner, schematic):
     values["c_vcc"] = sum(measured[f"c_vcc_{k}"] for k in range(1, 5))
     values["c_vb"] = measured["c_vb_1"] + measured["c_vb_2"]
     coils = read_coils(ROOT / "spice" / "coil.spice")
-    for key, name in COILS.items():
+    for key, (name, resistance) in COILS.items():
         if name not in coils:
             raise FitError(f"no coil {name} in lna_coils")
-        values[key], values[f"r_l{key[-1]}"] = coils[name]
+        values[key], values[resistance] = coils[name]
 
     # Mirror output at vb and the supply header, from the operating point
     mirror_units = count_units(circuits, "bias_mirror", "XQB")

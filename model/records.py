@@ -172,7 +172,7 @@ class Run:
     def deck(self, title, mode, ports, control, options=""):
         if self.transistors:
             device = [f".include {self.cells}", f".include {ROOT}/spice/bypass_lna.spice",
-                      fixture(r"xdut \1 bypass_lna")]
+                      fixture(r"xdut \1 bypass_lna\2")]
         else:
             device = [f".include {self.card}", fixture(r"ndut \1 lna_model")]
         return "\n".join([f"* {title}", f".include {self.header}", *device,
