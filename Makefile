@@ -10,6 +10,7 @@ CONFIG := signoff/bypass_lna.toml
 CORE_CONFIG := signoff/lna_core.toml
 CROSSINGS_CONFIG := signoff/crossings.toml
 DRIVER_CONFIG := signoff/mode_driver.toml
+TOLERANCE_CONFIG := signoff/tolerance.toml
 JOBS ?= $(shell nproc)
 BENCHES := sp_gain sp_bypass noise p1db_gain p1db_bypass power modes function junctions model
 CELLS := lna_core mode_driver
@@ -21,7 +22,7 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 XSCHEM := HOME=$(CURDIR)/build/xschem_home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist venv test sim check crossings clean layout picture model datasheet records release
+.PHONY: all netlist venv test sim check crossings tolerance clean layout picture model datasheet records release
 
 all: netlist venv
 
@@ -99,17 +100,18 @@ sim: netlist venv layout model
 	if [ $$status -ne 0 ]; then echo "== signoff sim exited $$status"; fi; \
 	exit $$status
 
-# build, tests and the whole sign-off of the four configurations
+# build, tests and the whole sign-off of the five configurations
 check: netlist venv test layout model
 	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(DRIVER_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CROSSINGS_CONFIG)
+	$(SIGNOFF) run $(TOLERANCE_CONFIG)
 
 # release sign-off of every configuration, core and driver first
 # Every configuration runs even after one fails, so that one pass gives every verdict; make
 # then exits with the first failing status. The last lines of each run stay in build/release.
-RELEASE_CONFIGS := $(CORE_CONFIG) $(DRIVER_CONFIG) $(CONFIG) $(CROSSINGS_CONFIG)
+RELEASE_CONFIGS := $(CORE_CONFIG) $(DRIVER_CONFIG) $(CONFIG) $(CROSSINGS_CONFIG) $(TOLERANCE_CONFIG)
 
 release: netlist venv layout model
 	@mkdir -p build/release
@@ -130,6 +132,10 @@ release: netlist venv layout model
 # short benches at the crossings of the ranges, as signed off in CI
 crossings: netlist venv layout
 	$(SIGNOFF) run $(CROSSINGS_CONFIG)
+
+# S-parameter benches with the coils 3% off and 25 fF at the ports, as signed off in CI
+tolerance: netlist venv layout
+	$(SIGNOFF) run $(TOLERANCE_CONFIG)
 
 # records too long for CI, on the model at five corners and on the transistors at tt
 RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked each case by hand from the kit's model cards. A second review of the plan added one case (S1), which was then run on the switch alone. A third review, of the work that closes the corners, draws lna_core and adds the model, read the sign-off command's help and source and the first cut's runs, and added cases T1 to T5 and the minor cases t1 to t7. A fourth review, of the work that cuts the sign-off's cost and keeps the crossings as rows, read a clean-clone CI run with its run folders and added cases U1 to U4. A fifth review, of the work on the bias and the bypass network, added cases W1 to W5. Case X1 was found while drawing the fifth attempt on gain, bypass loss and K. A sixth review, of the plan for margins and an attenuated range, ran its own decks on copies of the CI's extracted netlists and added cases Y1 to Y5. Y3 and Y4 bear on release 1.0 and are in the table, while Y1, Y2 and Y5 concern the attenuated range, which is not built yet. The table gives each failing case, its severity, the fix taken and the row or test that covers it. Rows named here are rows of ``signoff/bypass_lna.limits.toml`` and are run by ``signoff run`` at every corner unless the row names fewer. Rows named with ``crossings`` are rows of ``signoff/crossings.toml``, run at its six crossings.
+The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked each case by hand from the kit's model cards. A second review of the plan added one case (S1), which was then run on the switch alone. A third review, of the work that closes the corners, draws lna_core and adds the model, read the sign-off command's help and source and the first cut's runs, and added cases T1 to T5 and the minor cases t1 to t7. A fourth review, of the work that cuts the sign-off's cost and keeps the crossings as rows, read a clean-clone CI run with its run folders and added cases U1 to U4. A fifth review, of the work on the bias and the bypass network, added cases W1 to W5. Case X1 was found while drawing the fifth attempt on gain, bypass loss and K. A sixth review, of the plan for margins and an attenuated range, ran its own decks on copies of the CI's extracted netlists and added cases Y1 to Y5. Y3 and Y4 bear on release 1.0 and are in the table, while Y1, Y2 and Y5 concern the attenuated range, which is not built yet. A seventh review, of release 1.0 itself, ran its own decks on copies of that release's CI run and added four cases of its own. They are listed as R1 (1.0) to R4 (1.0), to keep them apart from the first review's R1 to R6. The table gives each failing case, its severity, the fix taken and the row or test that covers it. Rows named here are rows of ``signoff/bypass_lna.limits.toml`` and are run by ``signoff run`` at every corner unless the row names fewer. Rows named with ``crossings`` are rows of ``signoff/crossings.toml``, run at its six crossings.
 
 .. list-table::
    :header-rows: 1
@@ -208,3 +208,23 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - The margin plan no longer promises the targets. The third attempt aimed at the targets searches every lever together on the drawn core's n-port, with the switch's own coupling, L_S at a Q of 10 and the current budget of the worst sample (doc/design_notes.rst, "Third attempt aimed at the targets"). The search found one set of passives and coils that meets the three targets together, with the switch and clamps unchanged and Q1's current as before. It was drawn, and the coils were tuned again on the drawn core, so every target row is met (doc/design_notes.rst, "Drawn").
      - the project's rows gain_target, stability_k_target and bypass_s11_target at every corner, crossings stability_k_target and stability_k_target_ff_wcs_cold, and power_mismatch over the 20 samples; the third attempt's search in doc/design_notes.rst, "Third attempt aimed at the targets"
+   * - R1 (1.0)
+     - The matches held only at their nominal coils, given to 0.1 pH. 1 pH of L_E moves K at ff_wcs_cold by 0.015, so L_E 3% low takes K there from 1.051 to 0.944. With each coil alone or all four 3% off at ss_hot, ff_cold, ss_bcs_hot and ff_wcs_cold, the release's gain falls to 11.60 dB, gain-mode S11 rises to -7.14 dB and K falls to 0.943.
+     - serious
+     - signoff/tolerance.toml runs sp_gain and sp_bypass at those four corners and crossings with each coil alone 3% high and low and all coils together, against the specification's limits. The matches were searched for the least margin over that set, with shunt coils at both ports and a stronger shunt feedback (doc/design_notes.rst, "Room in the matches").
+     - signoff/tolerance.toml: gain, gain_s11, stability_k, stability_delta, bypass_loss and bypass_s11 at its 60 corners
+   * - R2 (1.0)
+     - 25 fF from switch_source or sw_out to vss lowers the least K at ff_cold from 1.221 to 0.788 and 0.761, besides the 0.8 dB of gain of case Y1.
+     - serious
+     - Nothing is added at switch_source or sw_out. The port coils sit at rf_in and rf_out, and the redrawn C_S2 is smaller, so the wiring at sw_out shrinks with it (doc/design_notes.rst, "Room in the matches").
+     - sp_gain at ff_cold (stability_k, stability_k_target) and at the crossing ff_wcs_cold (crossings stability_k_ff_wcs_cold and stability_k_target_ff_wcs_cold)
+   * - R3 (1.0)
+     - Gain-mode S11 had under 1 fF of margin at rf_in. At ss_hot it moves 0.025 dB per fF there, so 25 fF takes it from -8.01 to -7.38 dB, and bypass S11 and loss break as well.
+     - serious
+     - The tolerance set holds 25 fF from each port to vss, through the kit's parasitic capacitor held at 25 fF in every corner. The shunt coils at the ports take up that capacitance in both modes.
+     - signoff/tolerance.toml, its ports corners: gain_s11, bypass_loss and bypass_s11
+   * - R4 (1.0)
+     - The extracted mode_driver, with 142 hv MOS of which 120 are the header's fingers, made every whole-circuit iteration about 1.5 times dearer than the driver's schematic.
+     - minor
+     - The header is drawn in fewer, wider fingers, and the cost of a whole sign-off, the tolerance configuration included, is compared side by side on one machine with release 1.0 (doc/design_notes.rst, "Cost of the room").
+     - the header_drop row of signoff/mode_driver.toml and the cost table of the design notes

@@ -66,6 +66,13 @@ def test_fixture_takes_the_model_line():
     assert "bypass_lna" not in text
 
 
+def test_fixture_keeps_the_coil_scales_of_the_circuit():
+    text = bench.fixture(bench.CIRCUIT_LINE)
+    line = next(line for line in text.splitlines() if line.startswith("xdut "))
+    assert line.startswith("xdut rf_in rf_out bypass iref vdd v12 0 bypass_lna scale_b={coil_scale_b}")
+    assert line.endswith("scale_out={coil_scale_out}")
+
+
 def test_bench_fails_without_its_corner(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment["SIGNOFF_DIR"] = str(tmp_path)

@@ -185,6 +185,24 @@ def test_coils_of_the_project():
     assert set(coils) == {"xlb", "xle", "xlo", "xls", "xlin", "xlout"}
 
 
+def test_coils_take_the_drawn_value_under_a_scale(tmp_path):
+    text = """.subckt coil p n l=1n q=10 f0=10e9 scale=1
+.ends coil
+.subckt lna_coils base vb emit coll vcc_lna sw_out rf_out rf_in vss
++ scale_b=1
+xlb base vb coil l=2n scale={scale_b}
+xle emit vss coil l=0.5n q=5
+.ends lna_coils
+"""
+    path = tmp_path / "coil.spice"
+    path.write_text(text)
+    coils = fit.read_coils(path)
+    assert coils["xlb"][0] == pytest.approx(2e-9)
+    assert coils["xlb"][1] == pytest.approx(2 * math.pi * 10e9 * 2e-9 / 10)
+    assert coils["xle"][1] == pytest.approx(2 * math.pi * 10e9 * 0.5e-9 / 5)
+    assert set(coils) == {"xlb", "xle"}
+
+
 def test_coils_reject_a_garbled_line(tmp_path):
     text = (ROOT / "spice" / "coil.spice").read_text().replace("xle emit vss coil l=0.192n", "xle emit vss l=0.192n")
     path = tmp_path / "coil.spice"
