@@ -1,16 +1,16 @@
 # LNA core layout
 
 # Device sizes, one cell each; units of an array share one size
-set size(c_s1)      {cmim w=46.425u l=46.425u}
-set size(c_s2)      {cmim w=42.845u l=42.845u}
+set size(c_s1)      {cmim w=42.325u l=42.325u}
+set size(c_s2)      {cmim w=40.75u l=40.75u}
 set size(c_mid)     {cmim w=57.7u l=57.7u}
 set size(c_e)       {cmim w=58u l=58u}
 set size(c_vcc)     {cmim w=58u l=58u}
 set size(c_vb)      {cmim w=58u l=58u}
 set size(c_b2)      {cmim w=58u l=58u}
 set size(c_b2b)     {cmim w=24.2u l=24.2u}
-set size(c_in)      {cmim w=11.23u l=11.23u}
-set size(c_out)     {cmim w=13.26u l=13.26u}
+set size(c_in)      {cmim w=11.51u l=11.51u}
+set size(c_out)     {cmim w=12.715u l=12.715u}
 set size(c_f)       {cmim w=7u l=7u}
 set size(m_sw)      {nmosHV w=160u l=0.45u ng=14}
 set size(m_clamp)   {nmosHV w=120u l=0.45u ng=8}
@@ -30,7 +30,7 @@ set size(r_e1)      {rppd w=28u l=2u b=0}
 set size(r_o)       {rppd w=0.5u l=14.0u b=0}
 set size(r_eb)      {rppd w=2u l=2u b=0}
 set size(r_bc)      {rppd w=0.5u l=25u b=0}
-set size(r_f)       {rppd w=0.5u l=7.91u b=0}
+set size(r_f)       {rppd w=0.5u l=2.63u b=0}
 set size(npn)       {npn13G2}
 
 # Units in each row of the cascode

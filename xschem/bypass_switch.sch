@@ -32,17 +32,17 @@ C {lab_pin.sym} -360 -60 0 1 {name=l89 sig_type=std_logic lab=switch_source}
 T {Series path} 0 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 40 -300 0 0 {name=C_S1
 model=cap_cmim
-w=46.425e-6
-l=46.425e-6
+w=42.325e-6
+l=42.325e-6
 m=1
 spiceprefix=X}
 N 40 -330 40 -350 {lab=sw_in}
 C {lab_pin.sym} 40 -350 0 1 {name=l22 sig_type=std_logic lab=sw_in}
 N 40 -270 40 -250 {lab=switch_drain}
 C {lab_pin.sym} 40 -250 0 1 {name=l24 sig_type=std_logic lab=switch_drain}
-T {3.24 and 2.76 pF. With L_S they form the bypass pi
-section; their bottom plates load both ports in gain
-mode, so they are kept as small as the match allows.} 120 -340 0 0 0.2 0.2 {}
+T {2.69 and 2.50 pF, set with L_S and the port coils
+for the bypass match. Their bottom plates load both
+ports in gain mode, so they are kept as small as that allows.} 120 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_rf_nmos.sym} 440 -300 0 0 {name=M_SW
 l=0.45u
 w=160u
@@ -67,8 +67,8 @@ gain mode is the device's own Metal1 strips, about
 at 130 um in 22 fingers.} 520 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 -300 0 0 {name=C_S2
 model=cap_cmim
-w=42.845e-6
-l=42.845e-6
+w=40.75e-6
+l=40.75e-6
 m=1
 spiceprefix=X}
 N 840 -330 840 -350 {lab=switch_source}

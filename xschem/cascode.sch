@@ -17,12 +17,13 @@ C {iopin.sym} -20 -860 0 0 {name=p_e1 lab=e1}
 C {iopin.sym} 100 -860 0 0 {name=p_mid lab=mid}
 C {iopin.sym} 220 -860 0 0 {name=p_cb2 lab=cb2}
 T {input coupling} -40 -840 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -740 0 0 {name=C_in model=cap_cmim w=11.23u l=11.23u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -740 0 0 {name=C_in model=cap_cmim w=11.51u l=11.51u m=1 spiceprefix=X}
 N 0 -770 0 -790 {lab=rf_in}
 C {lab_pin.sym} 0 -790 3 0 {name=l1 sig_type=std_logic lab=rf_in}
 N 0 -710 0 -690 {lab=base}
 C {lab_pin.sym} 0 -690 1 0 {name=l2 sig_type=std_logic lab=base}
-T {C_in 191 fF, sized with L_B for the input match.
+T {C_in 201 fF, set with the coils and the port coils for
+the input match over coil tolerance and 25 fF at the ports.
 In bypass it is the shunt load seen at rf_in, and with
 M_CB it sets the base swing there} 40 -780 0 0 0.25 0.25 {}
 T {gain device, 8 separate units} -40 -640 0 0 0.25 0.25 {}
@@ -231,13 +232,15 @@ C {lab_pin.sym} 0 10 1 0 {name=l78 sig_type=std_logic lab=vcc_lna}
 T {R_O about 7.4 kohm across L_O, a light damping. K holds
 at ff_wcs_cold without more, and each kohm less costs
 gain at ss_hot. 0.5 um wide to fit} 30 -70 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -40 0 0 {name=C_out model=cap_cmim w=13.26u l=13.26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -40 0 0 {name=C_out model=cap_cmim w=12.715u l=12.715u m=1 spiceprefix=X}
 N 400 -70 400 -90 {lab=coll}
 C {lab_pin.sym} 400 -90 3 0 {name=l79 sig_type=std_logic lab=coll}
 N 400 -10 400 10 {lab=rf_out}
 C {lab_pin.sym} 400 10 1 0 {name=l80 sig_type=std_logic lab=rf_out}
-T {C_out 266 fF, output match with L_O. Kept small,
-since in bypass it loads rf_out through the clamp} 440 -70 0 0 0.25 0.25 {}
+T {C_out 245 fF, set with the coils and the port coils
+for the output match over coil tolerance and 25 fF at
+the ports. Kept small, since in bypass it loads rf_out
+through the clamp} 440 -70 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -40 0 0 {name=C_VCC_1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 N 800 -70 800 -90 {lab=vcc_lna}
 C {lab_pin.sym} 800 -90 3 0 {name=l81_1 sig_type=std_logic lab=vcc_lna}
@@ -259,10 +262,10 @@ C {lab_pin.sym} 1040 -90 3 0 {name=l81_4 sig_type=std_logic lab=vcc_lna}
 N 1040 -10 1040 10 {lab=vss}
 C {lab_pin.sym} 1040 10 1 0 {name=l82_4 sig_type=std_logic lab=vss}
 T {shunt feedback} 1200 -140 0 0 0.25 0.25 {}
-T {R_F 4.25 kohm with C_F 75 fF from collector to base. It widens
-both matches a little, so the gain holds to 11.5 GHz at ss_hot;
-more feedback costs gain there. 0.5 um wide to fit} 1420 -70 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1200 -40 0 0 {name=R_F w=0.5u l=7.91u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R_F about 1.5 kohm with C_F 75 fF from collector to base,
+a stronger shunt feedback, which flattens the gain over the band
+and matches the output (S22 under -10 dB). 0.5 um wide to fit} 1420 -70 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1200 -40 0 0 {name=R_F w=0.5u l=2.63u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1200 -70 1200 -90 {lab=coll}
 C {lab_pin.sym} 1200 -90 3 0 {name=l120 sig_type=std_logic lab=coll}
 N 1200 -10 1200 10 {lab=fb_mid}
@@ -295,7 +298,7 @@ N 620 210 620 230 {lab=vss}
 C {lab_pin.sym} 620 230 1 0 {name=l89 sig_type=std_logic lab=vss}
 N 620 180 640 180 {lab=vss}
 C {lab_pin.sym} 640 180 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {About 5 ohm on, well below the 57 ohm of C_out at 10 GHz,
+T {About 5 ohm on, well below the 65 ohm of C_out at 10 GHz,
 so the L_O and C_out resonator is shorted} 640 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 2100 -260 0 0 {name=R_BLEED w=1u l=7u model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 2100 -290 2100 -310 {lab=mid}
