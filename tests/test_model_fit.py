@@ -180,8 +180,8 @@ def test_wiring_caps_reject_an_unknown_net(tmp_path):
 def test_coils_of_the_project():
     coils = fit.read_coils(ROOT / "spice" / "coil.spice")
     inductance, resistance = coils["xlb"]
-    assert inductance == pytest.approx(1.131e-9)
-    assert resistance == pytest.approx(2 * math.pi * 10e9 * 1.131e-9 / 10)
+    assert inductance == pytest.approx(1.128e-9)
+    assert resistance == pytest.approx(2 * math.pi * 10e9 * 1.128e-9 / 10)
     assert set(coils) == {"xlb", "xle", "xlo", "xls", "xlin", "xlout"}
 
 
@@ -204,7 +204,7 @@ xle emit vss coil l=0.5n q=5
 
 
 def test_coils_reject_a_garbled_line(tmp_path):
-    text = (ROOT / "spice" / "coil.spice").read_text().replace("xle emit vss coil l=0.192n", "xle emit vss l=0.192n")
+    text = (ROOT / "spice" / "coil.spice").read_text().replace("xle emit vss coil l=0.193n", "xle emit vss l=0.193n")
     path = tmp_path / "coil.spice"
     path.write_text(text)
     with pytest.raises(fit.FitError, match="unexpected line"):
