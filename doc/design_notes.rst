@@ -1716,6 +1716,346 @@ The clean-clone CI run of 9ee8a2b had the machine nearly to itself (wall time 16
 
 The summed analysis time is 0.66 times that of 3def47d, within the 1.5 times allowed, but the two loads differed, so the counts are the fairer measure. The gain-mode P1dB decks took 17% more iterations in all for 4% more time points; the cause was not looked into. The near-stall of the power run at ff_hot_low seen in the run of 3b3a92c is gone (29,614 iterations for the six crossings). The RF fingers fell from 74 to 58 (M_SW 14, M_CLAMP 8, M_CC 20, M_CB 8, M_PD 8), which should make each iteration cheaper; how much of the time saved comes from the fingers and how much from the lighter load was not measured. The later clean-clone CI run of aec6652, which adds only the target rows, had the same counts and took 7,170 s of summed analysis time (22 min 17 s wall time) under another load.
 
+Room in the matches
+-------------------
+
+Release 1.0 met every row only at its nominal coils and with nothing at its ports. The tolerance configuration, signoff/tolerance.toml, runs sp_gain and sp_bypass with both cells extracted at ss_hot, ff_cold, ss_bcs_hot and ff_wcs_cold, each with one coil 3% high or low, all coils 3% high or low together, or 25 fF from each port to vss. It holds the specification's limits for gain, gain-mode S11, K, delta, bypass loss and bypass S11 at all 60 of these corners. The coil scales and the port load are parameters of benches/fixture.spice (coil_scale_b, coil_scale_e, coil_scale_o, coil_scale_s, coil_scale_in, coil_scale_out and port_cap), which the tolerance corners set and every other configuration leaves at 1 and 0. A coil's scale moves its inductance and its series resistance together, so its Q stays 10. The port load is the kit's parasitic capacitor (cparasitic), which follows the capacitance corner (0.9 times at bcs, 1.1 times at wcs), so the fixture divides port_cap by the kit's corner factor and the load is 25 fF in every corner. The first run took the kit's capacitor as it is, which put 27.5 fF at the wcs corners and 22.5 fF at the bcs ones.
+
+Release 1.0 over the tolerance set
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are from n-port models of the extracted core and driver of 846149f, taken as in the third attempt aimed at the targets (Z matrices at eleven nodes from AC sweeps of the decks that ``signoff sim`` wrote for sp_gain and sp_bypass at the five corners and six crossings). Closed with the release's values they agree with those decks within 0.00002 dB in every figure. The coil cases agree within 0.001 dB with a ``signoff sim`` of the tolerance configuration on the same netlists, whose port cases still had the kit's corner factor on the 25 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst at the five corners
+     - Worst at the crossings
+     - Worst over the tolerance set
+   * - gain
+     - at least 12 dB
+     - 12.314 dB (ss_hot)
+     - 12.090 dB (ss_bcs_hot)
+     - 11.598 dB (ss_bcs_hot, all coils 3% low)
+   * - gain-mode S11
+     - at most -8 dB
+     - -8.010 dB (ff_cold)
+     - -8.016 dB (ss_bcs_hot)
+     - -7.138 dB (ff_cold, L_B 3% low)
+   * - K
+     - at least 1
+     - 1.221 (ff_cold)
+     - 1.051 (ff_wcs_cold)
+     - 0.944 (ff_wcs_cold, L_E 3% low)
+   * - bypass S21
+     - at least -6 dB
+     - -5.990 dB (ss_hot)
+     - -5.356 dB (ss_bcs_hot)
+     - -6.211 dB (ss_hot, 25 fF at both ports)
+   * - bypass S11
+     - at most -7 dB
+     - -7.312 dB (ss_hot)
+     - -7.158 dB (ss_bcs_hot)
+     - -6.752 dB (ss_bcs_hot, 25 fF at both ports)
+   * - gain-mode S22
+     - at most -10 dB (own row)
+     - -3.353 dB (ff_cold)
+     -
+     - -3.023 dB (ff_cold, L_O 3% low)
+
+Every limit but delta breaks somewhere in the set. In the deck run gain-mode S11 missed in 17 of the 43 corners that it simulated and K in two (L_E 3% low and L_S 3% high, both at ff_wcs_cold). That run had lost the last corner, ff_wcs_cold with 25 fF at the ports, when its corner list was written, and the corner was added back.
+
+Search
+~~~~~~
+
+The search held every lever together on those n-port models: the four coils, a shunt coil from each port to vss (a lumped model with a Q of 10, as the others), C_in, C_out, C_S1 and C_S2 (side of the square, 7 to 30 um for C_in and C_out, 20 to 55 um for the DC blocks), and R_F (length of a 0.5 um rppd stripe, 1 to 20 um). Nothing was added at switch_source or sw_out. The clamps and the switch were left as drawn, since the third attempt found that every change of them costs more than it buys (cases Y3 and Y4). Each cut element was simulated alone at each corner, as extracted, and a resized one differs from it by the kit's capacitance per area and perimeter and the Metal5 bottom plate's estimate, or by rppd's resistance per length. A set was judged at the five corners and the six crossings, and at the four tolerance corners in each of the tolerance cases, with the port coils taken 3% off as well. The score was the least margin over gain (12 dB), gain-mode S11 (-8 dB), K (1, its margin counted ten times), delta (1, ten times), bypass S21 (-6 dB) and bypass S11 (-7 dB) over all of these, and over release 1.0's own rows at the nominal point (gain of 12.3 dB, bypass S11 of -7.3 dB and K of 1.10 at the corners, K of 1.05 at the crossings). Where it says so, the score also held gain-mode S22 to -10 dB at the five corners. Differential evolution (scipy, a population of 12 per lever, 25 to 60 generations) was followed by a Nelder-Mead polish.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Levers
+     - Evaluations
+     - Least margin
+     - Worst gain over the set
+     - Worst gain-mode S11
+     - Least K
+     - Worst bypass S21
+     - Worst bypass S11
+     - Gain-mode S22 at the corners
+   * - Release 1.0 as drawn
+     -
+     - -0.862 dB (gain-mode S11)
+     - 11.598 dB
+     - -7.138 dB
+     - 0.944
+     - -6.211 dB
+     - -6.752 dB
+     - -3.35 dB
+   * - The four coils
+     - 1,398
+     - -0.599 dB
+     - 11.423 dB
+     - -7.401 dB
+     - 0.940
+     - -6.208 dB
+     - -6.758 dB
+     - -3.66 dB
+   * - The four coils and the port coils
+     - 2,510
+     - +0.687 dB
+     - 13.724 dB
+     - -8.687 dB
+     - 1.069
+     - -5.313 dB
+     - -11.144 dB
+     - -4.86 dB
+   * - Every lever
+     - 6,012
+     - +1.341 dB
+     - 13.341 dB
+     - -9.342 dB
+     - 1.215
+     - -4.659 dB
+     - -12.304 dB
+     - -5.58 dB
+   * - Every lever, S22 held to -10 dB (seed 1)
+     - 6,012
+     - +0.190 dB
+     - 12.190 dB
+     - -8.192 dB
+     - 1.045
+     - -5.810 dB
+     - -7.190 dB
+     - -10.19 dB
+   * - Every lever, S22 held to -10 dB (seed 2, from the set above)
+     - 8,652
+     - +0.296 dB
+     - 12.366 dB
+     - -8.617 dB
+     - 1.030
+     - -5.704 dB
+     - -7.716 dB
+     - -10.30 dB
+
+The coils alone cannot give the room, because each coil moves one band edge of one match. The port coils are what gives it. In gain mode the shunt coil at rf_in with C_in forms a high-pass section ahead of L_B, which widens the input match, and the one at rf_out with C_out forms an L-section that transforms the 50 ohm load up to the collector. In bypass both coils resonate with C_in and C_out, which the clamps leave as shunt capacitors at the ports, and with the port load, so bypass S11 gains 3 to 5 dB. Without the S22 row the searches keep the output match loose, since a lighter load at the collector raises the gain. Holding S22 to -10 dB takes R_F down to about 1.5 kohm, a stronger shunt feedback that flattens the gain over the band and sets the output resistance, and it costs about 1 dB of the least margin. The last set meets the own S22 row with every other row, so it was drawn. Its least margin is shared by the gain at ss_bcs_hot with L_O 3% low, bypass S21 at ss_hot with 25 fF at the ports, K at ff_cold and S22 at ss_hot.
+
+Drawn
+~~~~~
+
+C_in became 11.51 um (201 fF), C_out 12.715 um (245 fF), C_S1 42.325 um (2.69 pF), C_S2 40.75 um (2.50 pF) and R_F 2.63 um (about 1.5 kohm). Each device keeps its place and shrinks or grows from its lower left corner, and the wiring tied to an edge follows it. DRC has no errors and LVS matches the 58 devices and 19 ports. The extracted wiring at switch_source fell from 32.80 to 31.91 fF and at sw_out from 25.22 to 23.41 fF, because C_S2's top edge moved in.
+
+The n-port models were taken again from the drawn core (``signoff sim`` of sp_gain and sp_bypass on the tree of 587273b). They agree with its decks within 0.00007 dB. With the search's coils rounded to 1 pH the least margin was 0.287 dB (S22 at ff_cold and K at ff_cold). Differential evolution of the six coils alone (seeds 1 and 2, 40 generations, 3,177 evaluations each) reached the same set from both seeds, L_B 1.128, L_E 0.193, L_O 0.716, L_S 0.5935, L_IN 1.8372 and L_OUT 1.1232 nH, with a least margin of 0.305 dB in the models.
+
+``signoff sim`` of sp_gain and sp_bypass on the tree of eadffcc, with both cells extracted, gives these worst figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Five corners
+     - Six crossings
+     - Tolerance set (60 corners)
+   * - gain
+     - at least 12 dB
+     - 13.327 dB (ff_hot)
+     - 12.542 dB (ss_bcs_hot)
+     - 12.305 dB (ss_bcs_hot, L_O 3% low)
+   * - gain-mode S11
+     - at most -8 dB
+     - -9.157 dB (ff_cold)
+     - -9.975 dB (ss_bcs_cold)
+     - -8.654 dB (ff_cold, 25 fF at both ports)
+   * - K
+     - at least 1
+     - 1.131 (ff_cold)
+     - 1.156 (ff_wcs_cold)
+     - 1.053 (ff_wcs_cold, L_E 3% low)
+   * - delta
+     - at most 1
+     - 0.666 (ff_cold)
+     - 0.661 (ff_wcs_cold)
+     - 0.682 (ff_wcs_cold, 25 fF at both ports)
+   * - bypass S21
+     - at least -6 dB
+     - -5.552 dB (ss_hot)
+     - -5.005 dB (ss_bcs_hot)
+     - -5.695 dB (ss_hot, 25 fF at both ports)
+   * - bypass S11
+     - at most -7 dB
+     - -8.333 dB (ss_cold)
+     - -8.326 dB (ss_cold_high)
+     - -7.796 dB (ff_wcs_cold, 25 fF at both ports)
+   * - gain-mode S22 (own row)
+     - at most -10 dB
+     - -10.306 dB (ss_hot)
+     -
+     - -9.62 dB (ff_cold, L_O 3% low), not a row there
+   * - gain target (own row)
+     - at least 12.3 dB
+     - 13.327 dB (ff_hot)
+     -
+     -
+   * - K target (own rows)
+     - at least 1.10, 1.05 at the crossings
+     - 1.131 (ff_cold)
+     - 1.156 (ff_wcs_cold)
+     -
+   * - bypass S11 target (own row)
+     - at most -7.3 dB
+     - -8.333 dB (ss_cold)
+     -
+     -
+
+Every row of the tolerance configuration is met by the first attempt, so none needed a second. The least margins over the tolerance set are 0.305 dB of gain, 0.305 dB of bypass S21, 0.053 of K and 0.65 dB of gain-mode S11. The gain's ripple over the band is 1.78 dB at tt and 2.99 dB at worst (ff_cold), against 2.68 and 3.72 dB in release 1.0, and bypass S22 is -12.5 dB at worst (ff_cold).
+
+Sensitivity
+~~~~~~~~~~~
+
+Change of each row's worst figure over the four tolerance corners, per 1% of each coil (from 3% high to 3% low, halved and divided by 3) and per fF from one port to vss, on the n-port models. The rows are taken where they are worst over those four corners at the nominal point, named under each table.
+
+Release 1.0 (846149f):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Nominal
+     - L_B
+     - L_E
+     - L_O
+     - L_S
+     - rf_in
+     - rf_out
+   * - gain (dB)
+     - 12.090 (ss_bcs_hot)
+     - +0.053
+     - -0.059
+     - +0.078
+     - -0.002
+     - -0.0044
+     - -0.0065
+   * - gain-mode S11 (dB)
+     - -8.010 (ff_cold)
+     - -0.062
+     - -0.026
+     - -0.025
+     - -0.004
+     - +0.0263
+     - +0.0002
+   * - K
+     - 1.051 (ff_wcs_cold)
+     - -0.001
+     - +0.038
+     - +0.002
+     - -0.039
+     - 0.0000
+     - 0.0000
+   * - gain-mode S22 (dB)
+     - -3.353 (ff_cold)
+     - +0.026
+     - +0.010
+     - -0.117
+     - +0.002
+     - -0.0002
+     - +0.0077
+   * - bypass S21 (dB)
+     - -5.990 (ss_hot)
+     - +0.003
+     - 0.000
+     - 0.000
+     - -0.003
+     - -0.0061
+     - -0.0029
+   * - bypass S11 (dB)
+     - -7.158 (ss_bcs_hot)
+     - -0.002
+     - 0.000
+     - 0.000
+     - -0.006
+     - +0.0252
+     - -0.0061
+
+Drawn set with the retuned coils (eadffcc), in the same units, with the two port coils:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Nominal
+     - L_B
+     - L_E
+     - L_O
+     - L_S
+     - L_IN
+     - L_OUT
+     - rf_in
+     - rf_out
+   * - gain (dB)
+     - 12.542 (ss_bcs_hot)
+     - +0.041
+     - -0.038
+     - +0.075
+     - -0.001
+     - -0.002
+     - -0.004
+     - -0.0027
+     - -0.0030
+   * - gain-mode S11 (dB)
+     - -9.157 (ff_cold)
+     - -0.146
+     - +0.010
+     - +0.138
+     - -0.001
+     - +0.052
+     - -0.008
+     - +0.0222
+     - -0.0021
+   * - K
+     - 1.131 (ff_cold)
+     - -0.001
+     - +0.014
+     - -0.001
+     - -0.012
+     - 0.000
+     - 0.000
+     - 0.0000
+     - 0.0000
+   * - gain-mode S22 (dB)
+     - -10.306 (ss_hot)
+     - +0.077
+     - +0.025
+     - -0.029
+     - -0.026
+     - -0.015
+     - +0.025
+     - -0.0031
+     - +0.0254
+   * - bypass S21 (dB)
+     - -5.552 (ss_hot)
+     - +0.004
+     - 0.000
+     - 0.000
+     - -0.002
+     - -0.004
+     - +0.002
+     - -0.0055
+     - -0.0004
+   * - bypass S11 (dB)
+     - -8.411 (ff_wcs_cold)
+     - -0.002
+     - 0.000
+     - 0.000
+     - -0.015
+     - +0.036
+     - -0.009
+     - +0.0311
+     - -0.0067
+
+K's sensitivity to L_E and L_S fell by about two thirds, and gain-mode S11 became more sensitive to L_B and L_O, but from -9.16 dB rather than -8.01 dB. The ports' capacitance moves each row about as much as before. The room comes from the nominal figures, not from less sensitivity.
+
 Bench traps
 -----------
 
