@@ -1,6 +1,6 @@
 # X-band bypass LNA in IHP SG13G2
 
-This IP is the first stage of the X-band receive path of a phased-array radio chip. In gain mode it is a single-stage npn13G2 cascode with inductive emitter degeneration, specified for at least 12 dB from 8.5 to 11.5 GHz. A shunt feedback resistor from the collector to the base widens both matches. The drawn and extracted IP holds at least 12.31 dB across the band at every corner (ss_hot is the least). For strong signals a static pin powers the cascode down and closes a series sg13_hv NMOS switch from rf_in to rf_out. The switch's gate is fed from the 2.4 V rail through a 20 kohm rhigh resistor, so it follows the signal and the switch keeps a constant gate-source voltage at large swing. Its source and drain sit at 0.6 V behind DC blocks of 3.24 and 2.76 pF, so +6 dBm into 50 ohm never forward-biases its junctions.
+This IP is the first stage of the X-band receive path of a phased-array radio chip. In gain mode it is a single-stage npn13G2 cascode with inductive emitter degeneration, specified for at least 12 dB from 8.5 to 11.5 GHz. A shunt feedback resistor from the collector to the base widens both matches. The drawn and extracted IP holds at least 12.31 dB across the band at every corner (ss_hot is the least). For strong signals a static pin powers the cascode down and closes a series sg13_hv NMOS switch from rf_in to rf_out. The switch's gate is fed from the 2.4 V rail through a 20 kohm rhigh resistor, so it follows the signal and the switch keeps a constant gate-source voltage at large swing. Its source and drain sit at 0.6 V behind DC blocks of 2.69 and 2.50 pF, so +6 dBm into 50 ohm never forward-biases its junctions.
 
 ```
  rf_in --+----------- Cs1 -- M_sw (hv nmos, bootstrapped gate) -- Cs2 -- sw_out --[L_S]--+-- rf_out
@@ -10,9 +10,10 @@ This IP is the first stage of the X-band receive path of a phased-array radio ch
                      |  coll --[L_O || R_O]-- vcc_lna --- C_out ---------------------------+
                      emit --[L_E]-- vss         (base and coll clamped to vss in bypass)
  bypass -- mode_driver -- gain_en, gain_en_b, bias_en, hv PMOS header vdd -> vcc_lna
+ rf_in --[L_IN]-- vss and rf_out --[L_OUT]-- vss: shunt coils at both ports, also the ESD path
 ```
 
-The cascode, the switch and the bias mirror form one drawn cell, lna_core, drawn by a Magic Tcl script (layout/lna_core.tcl) and signed off as extracted. The coils L_B, L_E, L_O and L_S are lumped models with a Q of 10 at 10 GHz (spice/coil.spice) and lie outside it. The bias mirror holds Q1's current at 30.5 times the delivered iref at tt, within -5.2% and +6.3% over the corners and crossings (CI run of cc7d98a), with equal emitter drops on one resistor type and a base resistor on its one reference unit that cancels Q1's base current. The mode and supply driver, mode_driver, is a second drawn cell (layout/mode_driver.tcl, 117 um by 65 um) with the 1.2 mm hv PMOS header from vdd to the cascode's supply, its gate and enable delays and the hv inverters that decode the pin. Every whole-circuit figure is simulated with both cells extracted. The IP has no logic: hv inverters in mode_driver decode the mode pin, so there is no RTL, reset test in Icarus, OpenROAD flow or logic fault.
+The cascode, the switch and the bias mirror form one drawn cell, lna_core, drawn by a Magic Tcl script (layout/lna_core.tcl) and signed off as extracted. The coils L_B, L_E, L_O and L_S and the shunt coils L_IN and L_OUT from each port to vss are lumped models with a Q of 10 at 10 GHz (spice/coil.spice) and lie outside it. The bias mirror holds Q1's current at 30.5 times the delivered iref at tt, within -5.2% and +6.3% over the corners and crossings (CI run of cc7d98a), with equal emitter drops on one resistor type and a base resistor on its one reference unit that cancels Q1's base current. The mode and supply driver, mode_driver, is a second drawn cell (layout/mode_driver.tcl, 117 um by 65 um) with the 1.2 mm hv PMOS header from vdd to the cascode's supply, its gate and enable delays and the hv inverters that decode the pin. Every whole-circuit figure is simulated with both cells extracted. The IP has no logic: hv inverters in mode_driver decode the mode pin, so there is no RTL, reset test in Icarus, OpenROAD flow or logic fault.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). A Verilog-A model of the IP (model/bypass_lna.va, compiled by `make model`) is fitted at each corner from block simulations and compared with the transistors by the `model` bench. The records that are too long for CI are taken on it by `make records` and kept in [doc/records.rst](doc/records.rst).
 
