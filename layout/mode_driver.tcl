@@ -1,7 +1,7 @@
 # Mode driver layout
 
 # Device sizes, one cell each
-set size(m_header) {pmosHV w=1200u l=0.4u ng=120}
+set size(m_header) {pmosHV w=1314u l=0.4u ng=36}
 set size(m_p1)     {pmosHV w=16u l=0.4u ng=4}
 set size(m_n1)     {nmosHV w=8u l=0.45u ng=2}
 set size(m_p2)     {pmosHV w=24u l=0.4u ng=4}
@@ -59,14 +59,16 @@ proc res_pins {name x y {turn 0}} {
     return [list $centre [expr {$y - 0.28}] [expr {$y + $l + 0.28}]]
 }
 
-# Floor plan, in um from the lower left corner: the header across the top
-# between its vdd bar and its vcc_lna bar, the inverters in two rows
-# below it between C_HEADER and C_DELAY, and R_DELAY turned along the
-# bottom edge
+# Floor plan, in um from the lower left corner: the inverters in two rows
+# between C_HEADER and C_DELAY, R_DELAY turned along the bottom edge, the
+# header standing in a column right of C_DELAY on its vcc_lna bar, and the
+# vdd bar along the whole top edge, from y 44 to 48.9. The header's fingers
+# end 1.2 um under the vdd bar.
 set row_n 11
 set row_p 31
-set header_x 6
-set header_y 50
+set header_x 121
+set header_top 42.8
+set header_y [expr {round(($header_top - double([size_of m_header w]) / [size_of m_header ng]) * 200) / 200.0}]
 
 # Rails of the inverter rows: vss with a substrate tie strip, vdd with an
 # nwell tie strip
@@ -204,25 +206,30 @@ rect metal4 0.5 [expr {$bottom - 0.25}] 1.5 23.2
 rect metal1 [expr {$centre - 0.2}] [expr {$top - 0.2}] 3.5 [expr {$top + 0.2}]
 rect via1 2.6 [expr {$top - 0.15}] 3.4 [expr {$top + 0.15}]
 
-# header_gate riser on metal2 at the left edge, from R_HEADER to the
-# header's gate strap, with C_HEADER's bottom plate on a Metal5 tab
-set header_top [expr {$header_y + [size_of m_header w] / [size_of m_header ng]}]
+# header_gate riser on metal2 at the left edge, from R_HEADER up to the
+# height of the header's gate strap and along under the vdd rail and bar
+# to the strap, with C_HEADER's bottom plate on a Metal5 tab
 rect metal2 2.5 30 3.5 [expr {$header_top + 0.9}]
+rect metal2 2.5 [expr {$header_top + 0.19}] [expr {$header_x - 0.8}] [expr {$header_top + 0.9}]
 place c_header C_HEADER 6 12
 rect metal5 2.4 30 6 33
 stack 2 5 2.5 30 3.5 33
 
-# C_HEADER top plate up to the header's vdd bar
+# C_HEADER top plate up to the vdd rail
 rect metal6 10 36 27 46
 
 # vdd riser of the inverter rows
 rect metal1 33 26.4 35 48.9
 
-# Header: 120 fingers of 10 um in one row. Source strips drop to the vdd
-# bar below, drain strips rise to the vcc_lna bar above. Every strip
-# carries via1 and a metal2 strap over its whole length, which brings its
-# resistance to about 0.4 of the metal1 alone. The coupling that the
-# straps add sits between two supplies and does not matter.
+# Header: 36 fingers of 36.5 um in one column. Drain strips drop to the
+# vcc_lna bar below, source strips rise past the gate strap to the vdd bar.
+# Every strip carries Metal2, Metal3 and Metal4 straps 0.5 um wide with
+# their vias over its whole length, which brings its resistance to about
+# 0.12 of the Metal1 alone, so that the strips add about 0.6 mV (by hand)
+# to the drop at 8.3 mA. A scratch extraction with wire resistance put
+# the whole wiring at 3.0 mV at ss_hot (2.4 mV for the earlier row of 120
+# fingers of 10 um). The coupling that the straps add sits between two
+# supplies and does not matter.
 puts "mode_driver: header"
 place m_header M_HEADER $header_x $header_y
 set ng [size_of m_header ng]
@@ -231,39 +238,64 @@ set right [expr {$header_x + $ng * $pitch + 0.3}]
 for {set k 0} {$k <= $ng} {incr k} {
     set cx [expr {$header_x + 0.15 + $k * $pitch}]
     if {$k % 2 == 0} {
-        set y1 [expr {$header_y - 1.1}]
+        set y1 [expr {$header_y - 1.6}]
         set y2 [expr {$header_top - 0.1}]
     } else {
         set y1 [expr {$header_y + 0.1}]
-        set y2 [expr {$header_top + 1.2}]
+        set y2 [expr {$header_top + 1.7}]
     }
     rect metal1 [expr {$cx - 0.13}] [expr {max($y1, $header_y + 0.1)}] [expr {$cx + 0.13}] [expr {min($y2, $header_top - 0.1)}]
     rect metal1 [expr {$cx - 0.08}] $y1 [expr {$cx + 0.08}] [expr {min($y2, $header_top - 0.1)}]
-    rect via1 [expr {$cx - 0.1}] [expr {$header_y + 0.15}] [expr {$cx + 0.1}] [expr {$header_top - 0.15}]
-    rect metal2 [expr {$cx - 0.15}] $y1 [expr {$cx + 0.15}] $y2
+    foreach level {1 2 3} {
+        rect via$level [expr {$cx - 0.1}] [expr {$header_y + 0.15}] [expr {$cx + 0.1}] [expr {$header_top - 0.15}]
+        rect [metal [expr {$level + 1}]] [expr {$cx - 0.25}] $y1 [expr {$cx + 0.25}] $y2
+    }
 }
 
-# vdd bar with the header's nwell tie under it, TopMetal1 on top
-rect metal1 $header_x 44 $right 48.9
-rect metal2 $header_x 44 $right 48.9
-stack 1 6 [expr {$header_x + 0.5}] 44.5 [expr {$right - 0.5}] 48.4
+# vdd bar over the header with its nwell tie under it, TopMetal1 on top.
+# Its Metal1 and Metal2 run on along the top edge as the vdd rail of
+# C_HEADER's top plate and the inverters' vdd riser, which carry no DC
+# current; the port covers the header's bar only, so that the supply
+# enters where the header draws it.
+set bar_left [expr {$header_x - 2.8}]
+set bar_right [expr {$right + 1.8}]
+rect metal1 6 44 $bar_right 48.9
+rect metal2 6 44 $bar_right 48.9
+stack 2 6 11 44.5 26 45.5
+stack 1 6 [expr {$bar_left + 0.5}] 44.5 [expr {$bar_right - 0.5}] 48.4
 rect nsd [expr {$header_x + 0.5}] 44.4 [expr {$right - 0.5}] 45.2
 rect nsc [expr {$header_x + 0.72}] 44.62 [expr {$right - 0.72}] 44.98
-rect nwell [expr {$header_x - 1}] 43.4 [expr {$right + 1}] [expr {$header_top + 0.7}]
-pin vdd 6 [expr {$header_x + 0.5}] 44.5 [expr {$right - 0.5}] 48.4
+rect nwell $bar_left [expr {$header_y - 0.7}] [expr {$right + 2.8}] 46.2
+pin vdd 6 [expr {$bar_left + 0.5}] 44.5 [expr {$bar_right - 0.5}] 48.4
 
-# vcc_lna bar
-set drain_y [expr {$header_top + 1.2}]
-rect metal2 [expr {$header_x + 0.6}] $drain_y [expr {$right - 0.6}] [expr {$drain_y + 4.8}]
-stack 2 6 [expr {$header_x + 1.1}] [expr {$drain_y + 0.5}] [expr {$right - 1.1}] [expr {$drain_y + 4.3}]
-pin vcc_lna 6 [expr {$header_x + 1.1}] [expr {$drain_y + 0.5}] [expr {$right - 1.1}] [expr {$drain_y + 4.3}]
+# nwell ties down both sides of the header, which keep every part of its
+# diffusion within 20 um of a tie (LU.a): the right one rises on Metal1
+# into the vdd bar, the left one on Metal3 over the gate strap and the
+# header_gate riser
+foreach x [list [expr {$header_x - 1.8}] [expr {$right + 1}]] {
+    rect nsd $x $header_y [expr {$x + 0.8}] [expr {$header_top - 0.5}]
+    rect nsc [expr {$x + 0.22}] [expr {$header_y + 0.22}] [expr {$x + 0.58}] [expr {$header_top - 0.72}]
+}
+rect metal1 [expr {$right + 1}] $header_y $bar_right 48.9
+rect metal1 [expr {$header_x - 1.8}] $header_y [expr {$header_x - 1}] [expr {$header_top - 0.3}]
+stack 1 3 [expr {$header_x - 1.7}] [expr {$header_top - 1.3}] [expr {$header_x - 1.1}] [expr {$header_top - 0.4}]
+rect metal3 [expr {$header_x - 1.8}] [expr {$header_top - 1.4}] [expr {$header_x - 1}] 44.5
+
+# vcc_lna bar below the header, TopMetal1 on top; it reaches 0.1 um past
+# the outer straps
+set drain_y [expr {$header_y - 6}]
+foreach level {1 2 3 4} {
+    rect [metal $level] [expr {$header_x - 0.1}] $drain_y [expr {$right + 0.1}] [expr {$header_y - 1.1}]
+}
+stack 1 6 [expr {$header_x + 0.5}] [expr {$drain_y + 0.5}] [expr {$right - 0.5}] [expr {$header_y - 1.6}]
+pin vcc_lna 6 [expr {$header_x + 0.5}] [expr {$drain_y + 0.5}] [expr {$right - 0.5}] [expr {$header_y - 1.6}]
 
 # gate strap, out to the header_gate riser on the left
 set gate_right [expr {$header_x + 0.34 + [size_of m_header l] + ($ng - 1) * $pitch}]
 rect poly [expr {$header_x + 0.24}] [expr {$header_top + 0.1}] [expr {$gate_right + 0.1}] [expr {$header_top + 0.5}]
 rect pc [expr {$header_x + 0.34}] [expr {$header_top + 0.19}] $gate_right [expr {$header_top + 0.49}]
-rect metal1 2.5 [expr {$header_top + 0.19}] $gate_right [expr {$header_top + 0.9}]
-rect via1 2.6 [expr {$header_top + 0.25}] 3.4 [expr {$header_top + 0.85}]
+rect metal1 [expr {$header_x - 1.7}] [expr {$header_top + 0.19}] $gate_right [expr {$header_top + 0.9}]
+rect via1 [expr {$header_x - 1.6}] [expr {$header_top + 0.25}] [expr {$header_x - 0.9}] [expr {$header_top + 0.85}]
 
 # Write the GDS
 select top cell

@@ -120,8 +120,8 @@ T {120 kohm and 0.94 pF plus the header gate
 set about 100 ns for the rise of vcc_lna.} 40 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 540 40 0 0 {name=M_HEADER
 l=0.4u
-w=1200u
-ng=120
+w=1314u
+ng=36
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -134,8 +134,12 @@ N 520 40 500 40 {lab=header_gate}
 C {lab_pin.sym} 500 40 0 0 {name=l78 sig_type=std_logic lab=header_gate}
 N 560 40 580 40 {lab=vdd}
 C {lab_pin.sym} 580 40 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {1.2 mm in 10 um fingers keeps the drop
-under 60 mV at 8.5 mA.} 620 80 0 0 0.2 0.2 {}
+T {1314 um in 36 fingers of 36.5 um, one column as
+tall as the cell, since Magic extracts each finger
+as a device. Wide fingers drop a little more: 1.2 mm
+in 36 would drop 59.8 mV at 8.3 mA at ss_hot, 1314 um
+drops 54.7 mV. Its 10% more gate leaves the rise
+of vcc_lna as it was (within 1 ns at tt).} 620 80 0 0 0.2 0.2 {}
 T {Bias enable delay} 0 280 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 40 400 0 0 {name=R_DELAY
 w=0.5e-6
