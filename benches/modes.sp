@@ -8,7 +8,12 @@ vv12 v12 0 pwl(0 0 10n 0 110n {v12})
 vref_rail ref_rail 0 pwl(0 0 10n 0 110n {vdd})
 
 * gain mode, bypass at 1.5 us, gain again at 3 us
-vmode mode_src 0 pwl(0 0 1.5u 0 1.501u {vdd} 3u {vdd} 3.001u 0)
+* The edge back to gain mode stopped at ff_wcs_cold ("timestep too small" on
+* the mirror's idle QB, 0.9 ns into the edge) with one drawn driver, and
+* passed with a header 0.1% narrower: the steps there are at the edge of
+* failing. Corners 0.2 ns apart on that edge restart the step at each one.
+vmode mode_src 0 pwl(0 0 1.5u 0 1.501u {vdd} 3u {vdd} 3.0002u {0.8 * vdd} 3.0004u {0.6 * vdd}
++ 3.0006u {0.4 * vdd} 3.0008u {0.2 * vdd} 3.001u 0)
 
 * quiet 50 ohm ports
 rsrc rf_in 0 50
