@@ -62,8 +62,8 @@ proc res_pins {name x y {turn 0}} {
 # Floor plan, in um from the lower left corner: the inverters in two rows
 # between C_HEADER and C_DELAY, R_DELAY turned along the bottom edge, the
 # header standing in a column right of C_DELAY on its vcc_lna bar, and the
-# vdd bar along the whole top edge, from y 44 to 48.9. The header's fingers
-# end 1.2 um under the vdd bar.
+# vdd rail and bar along the whole top edge, from y 44 to 48.9. The
+# header's fingers end 1.2 um under the vdd bar.
 set row_n 11
 set row_p 31
 set header_x 121
