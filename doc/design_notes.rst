@@ -1426,6 +1426,47 @@ The power bench stalled with the drawn driver ("timestep too small" on a Q2 unit
 
 The bypass power reads higher with the drawn driver: 11.35 uW against 7.73 uW at tt and 16.77 against 12.75 uW at ff_hot. The difference is the bench's 1 Gohm shunts (rshunt), which the extracted driver's many more nodes multiply. With rshunt raised to 1e12 in a copy of the tt deck the drawn driver gives 7.20 uW. The row is still met, with the shunts counted.
 
+Header in 36 fingers
+~~~~~~~~~~~~~~~~~~~~
+
+The header was drawn again in fewer devices, because each of its 120 fingers was a device of its own in every whole-circuit iteration (review case R4 of release 1.0). It is now 36 fingers of 36.5 um (1314 um), in one column to the right of C_DELAY as tall as the rest of the cell, and mode_driver is 151.7 um by 48.6 um (7,372 um2). The extracted driver holds 58 hv MOS (36 of them the header) against 142 before, and 62 devices in all against 146.
+
+The drop row sees only the total width, and wider fingers drop a little more for the same width (1200 um in 36 fingers gives 59.8 mV at ss_hot, in 12 fingers 60.0 mV). The width was therefore raised by 9.5%, and the finger length was set by the wiring's resistance along each finger, which the capacitance-only extraction leaves out and which grows with the square of the length. Note that the kit's parameter table lists 10 um as the largest finger width of the hv PMOS. Neither the PCell nor the DRC deck holds to it (the 120-finger header already passed the table's 100 fingers), so the header's model is used past the width that the kit lists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drop, 120 fingers (mV)
+     - Drop, 36 fingers (mV)
+   * - tt
+     - 49.3
+     - 45.8
+   * - ss_cold
+     - 48.7
+     - 45.2
+   * - ss_hot
+     - 59.0
+     - 54.7
+   * - ff_cold
+     - 40.6
+     - 37.7
+   * - ff_hot
+     - 50.7
+     - 47.1
+
+Both columns are from ``signoff run signoff/mode_driver.toml``, before and after the change. A scratch extraction with the wiring's resistance, not committed, gives 61.3 mV at ss_hot for the 120 fingers and 57.6 mV for the 36. The header's gate area grew by 9.5%, which moves the 50% fall of header_gate at tt from 217 to 226 ns. The 10 to 90% rise of vcc_lna stays at about 78 ns.
+
+Three faults were met on the way:
+
+- The first draw had one nwell tie at the top of the fingers, as the 10 um row did. The kit's latch-up rule LU.a (p+ diffusion in nwell within 20 um of a tie) failed at the fingers' lower end. Nwell ties now run down both sides of the column.
+- The Metal3 and Metal4 straps ended 0.1 um inside the via stack of the vcc_lna bar, which left slivers under the minimum width (M3.a, M4.a) at the two outer strips. Metal1 to Metal4 now cover the whole bar.
+- In the first draw the vdd port covered a 144 um bar along the whole top edge. The resistance extraction showed the supply entering mid-bar, far from the header (59.3 mV at ss_hot). The port now covers only the header's own bar, and the link to C_HEADER and the inverters continues as a Metal1 and Metal2 rail.
+
+The modes bench then stopped at the ff_wcs_cold crossing with "timestep too small" on the mirror's idle QB, 0.9 ns into the edge back to gain mode, while a header 0.1% narrower passed with the same steps up to that point. The mode source now has corners 0.2 ns apart on that 1 ns edge, which restart the step at each one, and the figures at the five corners and six crossings moved by 0.3 ns at most.
+
+The function bench at ss_hot took 33,851 iterations with the 120 fingers and 34,621 with the 36, and about 2.48 and 1.90 ms an iteration, taken from repeated runs side by side on a loaded machine.
+
 Cost with the drawn driver
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
