@@ -13,7 +13,7 @@ This IP is the first stage of the X-band receive path of a phased-array radio ch
  rf_in --[L_IN]-- vss and rf_out --[L_OUT]-- vss: shunt coils at both ports, also the ESD path
 ```
 
-The cascode, the switch and the bias mirror form one drawn cell, lna_core, drawn by a Magic Tcl script (layout/lna_core.tcl) and signed off as extracted. The coils L_B, L_E, L_O and L_S and the shunt coils L_IN and L_OUT from each port to vss are lumped models with a Q of 10 at 10 GHz (spice/coil.spice) and lie outside it. The bias mirror holds Q1's current at 30.5 times the delivered iref at tt, within -5.2% and +6.3% over the corners and crossings (CI run of cc7d98a), with equal emitter drops on one resistor type and a base resistor on its one reference unit that cancels Q1's base current. The mode and supply driver, mode_driver, is a second drawn cell (layout/mode_driver.tcl, 117 um by 65 um) with the 1.2 mm hv PMOS header from vdd to the cascode's supply, its gate and enable delays and the hv inverters that decode the pin. Every whole-circuit figure is simulated with both cells extracted. The IP has no logic: hv inverters in mode_driver decode the mode pin, so there is no RTL, reset test in Icarus, OpenROAD flow or logic fault.
+The cascode, the switch and the bias mirror form one drawn cell, lna_core, drawn by a Magic Tcl script (layout/lna_core.tcl) and signed off as extracted. The coils L_B, L_E, L_O and L_S and the shunt coils L_IN and L_OUT from each port to vss are lumped models with a Q of 10 at 10 GHz (spice/coil.spice) and lie outside it. The bias mirror holds Q1's current at 30.5 times the delivered iref at tt, within -5.2% and +6.3% over the corners and crossings (CI run of cc7d98a), with equal emitter drops on one resistor type and a base resistor on its one reference unit that cancels Q1's base current. The mode and supply driver, mode_driver, is a second drawn cell (layout/mode_driver.tcl, 152 um by 49 um) with the 1.3 mm hv PMOS header from vdd to the cascode's supply, its gate and enable delays and the hv inverters that decode the pin. Every whole-circuit figure is simulated with both cells extracted. The IP has no logic: hv inverters in mode_driver decode the mode pin, so there is no RTL, reset test in Icarus, OpenROAD flow or logic fault.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). A Verilog-A model of the IP (model/bypass_lna.va, compiled by `make model`) is fitted at each corner from block simulations and compared with the transistors by the `model` bench. The records that are too long for CI are taken on it by `make records` and kept in [doc/records.rst](doc/records.rst).
 
@@ -23,7 +23,7 @@ The core is 330 um by 261 um (86,000 um2), with about 38,000 um2 of MIM. DRC has
 
 ![mode_driver layout](doc/mode_driver_layout.png)
 
-mode_driver is 117.1 um by 65.2 um (7,635 um2). The header's 120 fingers form the row along the top, between a vdd bar below and a vcc_lna bar above, both stacked up to TopMetal1 with the port over the whole bar. DRC has no errors and LVS matches (`signoff run signoff/mode_driver.toml`).
+mode_driver is 151.7 um by 48.6 um (7,372 um2). The header's 36 fingers of 36.5 um form the column at the right, between a vdd bar above and a vcc_lna bar below, both stacked up to TopMetal1 with the port over the whole bar. Feed vdd and take vcc_lna along those two bars. DRC has no errors and LVS matches (`signoff run signoff/mode_driver.toml`).
 
 `make layout` writes the GDS and a LEF of both cells into build/layout. Each LEF gives every port on its own metal and puts the rest under obstruction, and signoff's lef check reads it. When Magic writes lna_core's GDS it reports 46 problems. Each is the message "parent and child disagree on CIF" for layer PSD, two for each of the 23 npn13G2 units, where the contact strips that the script draws beside a unit carry a pSD that overlaps the pSD inside the kit's read-only npn cell. The GDS is still correct, since DRC of the written GDS is clean and LVS matches, so the reports are harmless (doc/design_notes.rst, "GDS write reports").
 
