@@ -2100,7 +2100,7 @@ K's sensitivity to L_E and L_S fell by about two thirds, and gain-mode S11 becam
 Q1's reverse VBE and the top bypass P1dB level
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The search did not hold the off Q1's base swing in bypass, as the third attempt had. The drawn set gives 0.970 V of reverse VBE at +15 dBm at ss_hot (q1_vbe_reverse, limit 1.0 V), against 0.70 V in release 1.0. The port coils match rf_in in bypass, so rf_in swings 1.01 to 1.09 times the incident wave at 10 GHz, where release 1.0's mismatch left 0.85 to 0.94. The base's share of rf_in's swing stayed about the same (0.375 against 0.363 at ss_hot), so the swing per incident wave rose from 0.323 to 0.379 at ss_hot on the n-port models. A search of the six coils alone with that swing held to 0.35 at every corner and crossing, which would give about 0.85 V, ended 0.066 dB short of the S22 row and of K's target at ff_cold (0.234 dB short with 0.33). A smaller C_in or a wider base clamp would hold the swing, but each costs gain-mode match and gain (case Y4), and neither was tried. The row is met with 0.03 V to spare, so an input above +15 dBm in bypass must not be applied.
+The search did not hold the off Q1's base swing in bypass, as the third attempt had. The drawn set gives 0.970 V of reverse VBE at +15 dBm at ss_hot (q1_vbe_reverse, limit 1.0 V), against 0.70 V in release 1.0. The port coils match rf_in in bypass, so rf_in swings 1.00 to 1.09 times the incident wave at 10 GHz, where release 1.0's mismatch left 0.85 to 0.94. The base's share of rf_in's swing stayed about the same (0.375 against 0.363 at ss_hot), so the swing per incident wave rose from 0.323 to 0.379 at ss_hot on the n-port models. A search of the six coils alone with that swing held to 0.35 at every corner and crossing, which would give about 0.85 V, ended 0.066 dB short of the S22 row and of K's target at ff_cold (0.234 dB short with 0.33). A smaller C_in or a wider base clamp would hold the swing, but each costs gain-mode match and gain (case Y4), and neither was tried. The row is met with 0.03 V to spare, so an input above +15 dBm in bypass must not be applied.
 
 The first clean-clone CI run of the drawn set (ea1f522) stopped the p1db_bypass run at ss_hot with "timestep too small" on an off Q1 unit at the +17 dBm level, where the reverse VBE reached 1.9 V, far past the rating. A run of that level alone with the step held to 2 ps passed, and so did a run at +16 dBm with the deck's 3 ps. The levels now stop at +16 dBm, which still lies 0.8 dB above the highest 1 dB point (+15.21 dBm at ff_cold).
 
