@@ -41,62 +41,61 @@ mode_driver is 151.7 um by 48.6 um (7,372 um2). The header's 36 fingers of 36.5 
 
 ## Results
 
-The figures are from the clean-clone CI run (`.ci/run`, an empty HOME) of commit cc7d98a on 2026-12-24, which ended at 08:21 UTC with SIGNOFF PASS on all four configurations. lna_core and mode_driver are both extracted from their layouts (Magic, capacitance only), and the coils are the lumped models of spice/coil.spice. "Worst" is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), over the 20 fixed-seed mismatch samples at tt where the row says so, or over the six crossings of signoff/crossings.toml in the crossing rows. The margin is the distance from the worst figure to the limit.
+The figures are from the clean-clone CI run (`.ci/run`, an empty HOME) of commit 381c473 on 2026-12-24, which ended at 17:28 UTC with SIGNOFF PASS on all five configurations. lna_core and mode_driver are both extracted from their layouts (Magic, capacitance only), and the coils are the lumped models of spice/coil.spice. "Worst" is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), over the 20 fixed-seed mismatch samples at tt where the row says so, or over the six crossings of signoff/crossings.toml in the crossing rows. The last column is the worst over the tolerance set of signoff/tolerance.toml: each of the six coils 3% high or low, all of them together 3% high or low, and 25 fF from each port to vss, at ss_hot, ff_cold, ss_bcs_hot and ff_wcs_cold. The margin is the distance from the worst figure to the limit.
 
-| Row | Limit | tt | Worst | Margin |
-|---|---|---|---|---|
-| Gain-mode S21, least over 8.5 to 11.5 GHz | at least 12 dB | 13.89 dB | 12.31 dB (ss_hot) | 0.31 dB |
-| Gain-mode S21 at the crossings | at least 12 dB |  | 12.09 dB (ss_bcs_hot) | 0.09 dB |
-| Gain-mode S11, greatest over the band | at most -8 dB | -9.09 dB | -8.010 dB (ff_cold) | 0.010 dB |
-| Gain-mode S11 at the crossings | at most -8 dB |  | -8.016 dB (ss_bcs_hot) | 0.016 dB |
-| Noise figure at 10 GHz, 290 K source | at most 4 dB | 2.47 dB | 3.08 dB (ss_hot) | 0.92 dB |
-| Gain-mode input P1dB at 10 GHz | at least -18 dBm | -11.21 dBm | -11.56 dBm (ff_cold) | 6.4 dB |
-| Bypass S21 (loss), least over the band | at least -6 dB | -4.55 dB | -5.990 dB (ss_hot) | 0.010 dB |
-| Bypass S21 at the crossings | at least -6 dB |  | -5.36 dB (ss_bcs_hot) | 0.64 dB |
-| Bypass S11, greatest over the band | at most -7 dB | -7.41 dB | -7.31 dB (ss_hot) | 0.31 dB |
-| Bypass S11 at the crossings | at most -7 dB |  | -7.16 dB (ss_bcs_hot) | 0.16 dB |
-| Bypass input P1dB at 10 GHz | at least 3 dBm (stretch 6) | 14.98 dBm | 13.07 dBm (ss_cold) | 10.1 dB |
-| Gain-mode power, both rails and iref | at most 22 mW | 19.39 mW |  | 2.61 mW |
-| Bypass power | at most 20 uW | 11.35 uW |  | 8.65 uW |
-| Rollett K, least over 1 to 30 GHz | at least 1 | 1.267 | 1.221 (ff_cold) | 0.221 |
-| Rollett K at the crossings | at least 1 |  | 1.051 (ff_wcs_cold) | 0.051 |
-| abs(S11 S22 - S12 S21), greatest over 1 to 30 GHz | at most 1 | 0.978 | 0.983 (ss_cold, and ff_wcs_cold) | 0.017 |
-| Start-up in gain mode after a 100 ns supply ramp | at most 5 us | 0.52 us | 0.75 us (ss_cold) | 4.25 us |
-| Start-up in bypass | at most 5 us | 0 us | 0 us | 5 us |
-| Change to gain mode, settled | at most 5 us | 0.47 us | 0.70 us (ss_cold) | 4.30 us |
-| Change to bypass, settled | at most 5 us | 1.5 ns | 1.9 ns (ss_hot) | 5.0 us |
-| Q1 and Q2 VCE over power-up and both changes | at most 1.5 V | 1.29 V | 1.446 V (ff_hot), 1.469 V (ff_wcs_hot crossing) | 0.031 V |
-| Whole circuit at 10 GHz, gain mode (function) | at least 12 dB | 16.51 dB | 15.63 dB (ss_hot) | 3.63 dB |
-| Whole circuit at 10 GHz, bypass after a change (function) | at least -6 dB | -4.20 dB | -5.55 dB (ss_hot) | 0.45 dB |
-| Gain-mode S21 over 20 mismatch samples | at least 12 dB |  | 13.87 dB (sample 2) | 1.87 dB |
-| Gain-mode power over 20 mismatch samples | at most 22 mW |  | 20.20 mW (sample 4) | 1.80 mW |
-| Model against transistors, S21 at 10 GHz, gain mode | at most 1 dB | 0.30 dB | 0.60 dB (ff_cold) | 0.40 dB |
-| Model against transistors, S21 at 10 GHz, bypass | at most 1 dB | 0.30 dB | 0.34 dB (ss_hot) | 0.66 dB |
-| Core alone with its coils, S21 (core_gain, signoff/lna_core.toml) | at least 12 dB |  | 12.23 dB (ss_hot) | 0.23 dB |
+| Row | Limit | tt | Worst | Margin | Worst over the tolerance set (margin) |
+|---|---|---|---|---|---|
+| Gain-mode S21, least over 8.5 to 11.5 GHz | at least 12 dB | 14.40 dB | 13.33 dB (ff_hot) | 1.33 dB | 12.31 dB, ss_bcs_hot with L_O 3% low (0.31 dB) |
+| Gain-mode S21 at the crossings | at least 12 dB |  | 12.55 dB (ss_bcs_hot) | 0.55 dB | |
+| Gain-mode S11, greatest over the band | at most -8 dB | -12.54 dB | -9.15 dB (ff_cold) | 1.15 dB | -8.65 dB, ff_cold with 25 fF at the ports (0.65 dB) |
+| Gain-mode S11 at the crossings | at most -8 dB |  | -9.97 dB (ss_bcs_cold) | 1.97 dB | |
+| Noise figure at 10 GHz, 290 K source | at most 4 dB | 2.60 dB | 3.21 dB (ss_hot) | 0.79 dB | |
+| Gain-mode input P1dB at 10 GHz | at least -18 dBm | -12.26 dBm | -12.26 dBm (tt) | 5.7 dB | |
+| Bypass S21 (loss), least over the band | at least -6 dB | -4.30 dB | -5.55 dB (ss_hot) | 0.45 dB | -5.69 dB, ss_hot with 25 fF at the ports (0.31 dB) |
+| Bypass S21 at the crossings | at least -6 dB |  | -5.01 dB (ss_bcs_hot) | 0.99 dB | |
+| Bypass S11, greatest over the band | at most -7 dB | -8.77 dB | -8.33 dB (ss_cold) | 1.33 dB | -7.80 dB, ff_wcs_cold with 25 fF at the ports (0.80 dB) |
+| Bypass S11 at the crossings | at most -7 dB |  | -8.33 dB (ss_cold_high) | 1.33 dB | |
+| Bypass input P1dB at 10 GHz | at least 3 dBm (stretch 6) | 13.94 dBm | 13.08 dBm (ss_hot) | 10.1 dB | |
+| Gain-mode power, both rails and iref | at most 22 mW | 19.59 mW |  | 2.41 mW | |
+| Bypass power | at most 20 uW | 8.94 uW |  | 11.06 uW | |
+| Rollett K, least over 1 to 30 GHz | at least 1 | 1.233 | 1.131 (ff_cold) | 0.131 | 1.053, ff_wcs_cold with L_E 3% low (0.053) |
+| Rollett K at the crossings | at least 1 |  | 1.156 (ff_wcs_cold) | 0.156 | |
+| abs(S11 S22 - S12 S21), greatest over 1 to 30 GHz | at most 1 | 0.647 | 0.666 (ff_cold), 0.661 (ff_wcs_cold crossing) | 0.334 | 0.682, ff_wcs_cold with 25 fF at the ports (0.318) |
+| Start-up in gain mode after a 100 ns supply ramp | at most 5 us | 0.52 us | 0.75 us (ss_cold) | 4.25 us | |
+| Start-up in bypass | at most 5 us | 0 us | 0 us | 5 us | |
+| Change to gain mode, settled | at most 5 us | 0.47 us | 0.70 us (ss_cold) | 4.30 us | |
+| Change to bypass, settled | at most 5 us | 1.5 ns | 1.9 ns (ss_hot) | 5.0 us | |
+| Q1 and Q2 VCE over power-up and both changes | at most 1.5 V | 1.29 V | 1.446 V (ff_hot), 1.469 V (ff_wcs_hot crossing) | 0.031 V | |
+| Whole circuit at 10 GHz, gain mode (function) | at least 12 dB | 16.11 dB | 15.21 dB (ss_hot) | 3.21 dB | |
+| Whole circuit at 10 GHz, bypass after a change (function) | at least -6 dB | -3.88 dB | -5.08 dB (ss_hot) | 0.92 dB | |
+| Gain-mode S21 over 20 mismatch samples | at least 12 dB |  | 14.27 dB (sample 15) | 2.27 dB | |
+| Gain-mode power over 20 mismatch samples | at most 22 mW |  | 20.45 mW (sample 4) | 1.55 mW | |
+| Model against transistors, S21 at 10 GHz, gain mode | at most 1 dB | 0.18 dB | 0.31 dB (ss_cold) | 0.69 dB | |
+| Model against transistors, S21 at 10 GHz, bypass | at most 1 dB | 0.40 dB | 0.43 dB (ff_hot) | 0.57 dB | |
+| Core alone with its coils, S21 (core_gain, signoff/lna_core.toml) | at least 12 dB |  | 13.23 dB (ff_hot) | 1.23 dB | |
 
-Every row of the specification is met at every corner, sample and crossing, with both blocks extracted. Three margins are thin: gain-mode S11 (0.010 dB at ff_cold), bypass loss (0.010 dB at ss_hot) and delta (0.017). The output match is not a row of the specification. Gain-mode S22 is -3.88 dB at tt and -3.35 dB at worst (ff_cold), and bypass S22 is -10.18 dB at tt and -9.48 dB at worst (ss_hot), so the next stage must tolerate a poor match at rf_out in gain mode. The gain varies by 2.68 dB over the band at tt (3.72 dB at ff_cold).
+Every row of the specification is met at every corner, sample and crossing, with both blocks extracted, and the S-parameter rows are met over the tolerance set too. The output is matched in both modes. Gain-mode S22 is -12.02 dB at tt and -10.31 dB at worst (ss_hot), and -9.64 dB at worst over the tolerance set (ff_cold, L_O 3% low), where it is not a row. Bypass S22 is -13.99 dB at tt and -12.52 dB at worst (ff_cold), and -12.37 dB over the tolerance set. The gain varies by 1.78 dB over the band at tt (2.99 dB at ff_cold).
 
 The project's own rows hold the same run to further limits:
 
 | Own row | Limit | tt | Worst | Margin |
 |---|---|---|---|---|
-| Gain-mode S21, design target | at least 12.3 dB | 13.89 dB | 12.314 dB (ss_hot) | 0.014 dB |
-| Bypass S11, design target | at most -7.3 dB | -7.41 dB | -7.312 dB (ss_hot) | 0.012 dB |
-| Rollett K, design target, corners and samples | at least 1.10 | 1.267 | 1.221 (ff_cold), 1.260 (sample 1) | 0.121 |
-| Rollett K, design target, crossings | at least 1.05 |  | 1.0513 (ff_wcs_cold) | 0.0013 |
-| Q1 and Q2 VCE in gain mode | at most 1.5 V | 0.92 V, 1.24 V | 1.30 V (Q2, ss_cold), 1.33 V (Q2, ss_cold_high crossing) | 0.17 V |
-| Q1 and Q2 base-collector forward bias | at most +0.3 V | -0.04 V, -0.37 V | +0.23 V (Q1, ss_cold) | 0.07 V |
-| Q1 current over delivered iref | 27.0 to 34.3 | 30.46 | 29.44 (ff_hot), 28.89 (ss_bcs_hot crossing), 29.43 to 31.83 (samples) | 1.89 |
-| Switch junction forward bias, +6 dBm burst 100 ns after a change to bypass | at most 0.2 V | -0.086 V | -0.050 V (ss_hot) | 0.25 V |
-| Off Q1 reverse VBE at +15 dBm in bypass | at most 1.0 V | 0.44 V | 0.70 V (ss_hot) | 0.30 V |
-| Model's own gain-mode S21 at 10 GHz | at least 12 dB | 16.87 dB | 15.47 dB (ss_hot) | 3.47 dB |
-| Header drop vdd - vcc_lna at the core's greatest current (signoff/mode_driver.toml) | at most 60 mV | 49.3 mV | 59.0 mV (ss_hot) | 1.0 mV |
+| Gain-mode S22, greatest over the band | at most -10 dB | -12.02 dB | -10.31 dB (ss_hot) | 0.31 dB |
+| Gain-mode S21, design target | at least 12.3 dB | 14.40 dB | 13.33 dB (ff_hot) | 1.03 dB |
+| Bypass S11, design target | at most -7.3 dB | -8.77 dB | -8.33 dB (ss_cold) | 1.03 dB |
+| Rollett K, design target, corners and samples | at least 1.10 | 1.233 | 1.131 (ff_cold), 1.227 (sample 4) | 0.031 |
+| Rollett K, design target, crossings | at least 1.05 |  | 1.156 (ff_wcs_cold) | 0.106 |
+| Q1 and Q2 VCE in gain mode | at most 1.5 V | 0.92 V, 1.24 V | 1.29 V (Q2, ss_cold), 1.33 V (Q2, ss_cold_high crossing) | 0.17 V |
+| Q1 and Q2 base-collector forward bias | at most +0.3 V | -0.04 V, -0.36 V | +0.22 V (Q1, ss_cold) | 0.08 V |
+| Q1 current over delivered iref | 27.0 to 34.3 | 30.80 | 29.80 to 31.46 (corners), 29.18 to 32.78 (crossings), 29.73 to 32.19 (samples) | 1.52 |
+| Switch junction forward bias, +6 dBm burst 100 ns after a change to bypass | at most 0.2 V | +0.037 V | +0.063 V (ss_hot) | 0.14 V |
+| Off Q1 reverse VBE at +15 dBm in bypass | at most 1.0 V | 0.53 V | 0.97 V (ss_hot) | 0.03 V |
+| Model's own gain-mode S21 at 10 GHz | at least 12 dB | 16.32 dB | 15.41 dB (ss_hot) | 3.41 dB |
+| Header drop vdd - vcc_lna at the core's greatest current (signoff/mode_driver.toml) | at most 60 mV | 45.8 mV | 54.7 mV (ss_hot) | 5.3 mV |
 
-The mode-change, whole-circuit and P1dB rows use the solver options of the bench-trap note in doc/design_notes.rst, with the steps and levels of the cost notes there, and the bypass P1dB levels stop at +17 dBm. The bypass power includes the current of the 1 Gohm shunts that the power deck sets on every node. With the extracted mode_driver those nodes are many more, so the figure rose from 7.73 to 11.35 uW at tt without any change in the circuit (doc/design_notes.rst, "Drawn mode driver"). The header's drop is taken with an rppd load that draws 8.3 mA at ss_hot, above the core's 7.8 mA there, and with capacitance only in the extraction, so the wiring's resistance of the vdd and vcc_lna bars is not in it. Feed vdd and take vcc_lna along the whole of both bars.
+The mode-change, whole-circuit and P1dB rows use the solver options of the bench-trap note in doc/design_notes.rst, with the steps and levels of the cost notes there, and the bypass P1dB levels stop at +16 dBm. The bypass power includes the current of the 1 Gohm shunts that the power deck sets on every node, so it fell from 11.35 to 8.94 uW at tt when the header was drawn in fewer fingers, without any change in the bypass circuit. The header's drop is taken with an rppd load that draws 8.3 mA at ss_hot, above the core's 7.8 mA there, and with capacitance only in the extraction, so the wiring's resistance of the vdd and vcc_lna bars is not in it.
 
-The target rows were met by the third attempt aimed at them, which drew a set of passives and coils found on n-port models of the extracted core (doc/design_notes.rst, "Third attempt aimed at the targets"). It gains 0.13 dB at ss_hot and 0.11 dB of bypass S11, and takes margin from the gain at the ss_bcs_hot crossing (12.26 to 12.09 dB) and from gain-mode S11 (-8.20 to -8.01 dB), both figures before from `signoff sim` of fe46d36. 25 fF at the base moves the least gain at ss_hot by 0.79 dB and gain-mode S11 by 2.2 dB, so these margins hold only as long as the layout around the core is the one extracted here.
-
-In bypass, keep the input at or below +15 dBm. Above that the off Q1's reverse base-emitter voltage passes 1.0 V. The own row q1_vbe_reverse holds it at +15 dBm after the first nanosecond (0.70 V at ss_hot in the CI run of cc7d98a), and the p1db_bypass log gives it at every level, which stops at +17 dBm, where it reaches 1.48 V at ss_hot.
+The room over the tolerance set comes from a joint search of the matches on n-port models of the extracted core, which added a shunt coil from each port to vss, redrew C_in, C_out, C_S1, C_S2 and R_F, and retuned the coils on the drawn core (doc/design_notes.rst, "Room in the matches"). The same design matches the output to the own S22 row. It costs margin in one place. The port coils match rf_in in bypass, so more of an incident wave appears on the off Q1's base, and its reverse VBE at +15 dBm rose from 0.70 to 0.97 V at ss_hot. In bypass, keep the input at or below +15 dBm. The own row q1_vbe_reverse holds it at +15 dBm after the first nanosecond, and the p1db_bypass log gives it at every level, which stops at +16 dBm, where it reaches 1.42 V at ss_hot.
 
 ## Release 1.0
 
