@@ -2097,6 +2097,11 @@ Drawn set with the retuned coils (eadffcc), in the same units, with the two port
 
 K's sensitivity to L_E and L_S fell by about two thirds, and gain-mode S11 became more sensitive to L_B and L_O, but from -9.16 dB rather than -8.01 dB. The ports' capacitance moves each row about as much as before. The room comes from the nominal figures, not from less sensitivity.
 
+Cost of the room
+~~~~~~~~~~~~~~~~
+
+The clean-clone CI runs of release 1.0 (846149f, the circuit of cc7d98a) and of 381c473 were started together on the 8-core machine and shared it until both ended, each with an empty HOME. Summed over every ngspice run of every configuration, 381c473 took 8,850 s of analysis time, the tolerance configuration's 229 s included, against 10,268 s for release 1.0 (0.86 times). The transient benches took 1,866,298 Newton iterations against 1,913,639 (0.975 times). The header in 36 fingers makes each whole-circuit iteration cheaper (p1db_gain took 12% fewer iterations and 32% less time). The junctions bench took 20% more iterations (118,885 against 99,253), which was not looked into. The README gives the figures by bench.
+
 Q1's reverse VBE and the top bypass P1dB level
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -1,5 +1,23 @@
 # Changelog
 
+## 1.1 (2026-12-24)
+
+Release 1.1 gives the two-mode IP room in its matches. Every row of the specification now holds with each coil 3% off its value, alone or all together, and with 25 fF from each port to vss, and gain-mode S22 is at most -10 dB.
+
+RELEASE_BLOCK
+
+- A shunt coil from each port to vss (L_IN 1.8372 nH at rf_in, L_OUT 1.1232 nH at rf_out, lumped with a Q of 10 like the others) widens both matches, takes up the port capacitance in both modes and gives each port a DC path to vss. rf_in and rf_out are now at DC ground, so the stages around the IP must be AC-coupled.
+- lna_core's C_in (11.51 um), C_out (12.715 um), C_S1 (42.325 um), C_S2 (40.75 um) and R_F (2.63 um, about 1.5 kohm) were redrawn, and the coils retuned on the drawn core (L_B 1.128, L_E 0.193, L_O 0.716, L_S 0.5935 nH), from a joint search on n-port models of the extracted core for the least margin over the tolerance set.
+- signoff/tolerance.toml runs sp_gain and sp_bypass with the coils 3% off and the ports loaded at ss_hot, ff_cold, ss_bcs_hot and ff_wcs_cold, 60 cases in all, against the specification's limits. benches/fixture.spice carries the coil scales and the port load as parameters, at 1 and 0 in every other configuration.
+- A new own row, output_match, holds gain-mode S22 to at most -10 dB at the five corners (-10.31 dB at ss_hot).
+- mode_driver's header is drawn as 36 fingers of 36.5 um (1314 um), so the extracted driver holds 58 hv MOS instead of 142. The header's drop is 54.7 mV at ss_hot against 60 mV.
+- The bypass P1dB levels stop at +16 dBm, since the off Q1's 1.9 V of reverse VBE at +17 dBm stalled the run at ss_hot. The modes bench has corners 0.2 ns apart on the edge back to gain mode.
+- The Verilog-A model holds the two port coils.
+
+Every row of the specification and of the project is met in the clean-clone CI run of 381c473 (SIGNOFF PASS on lna_core, mode_driver, bypass_lna, crossings and tolerance). The least margins over the tolerance set are 0.31 dB of gain (ss_bcs_hot with L_O 3% low), 0.31 dB of bypass loss (ss_hot with 25 fF at the ports) and 0.053 of K (ff_wcs_cold with L_E 3% low). The thinnest margin of all is the off Q1's reverse VBE at +15 dBm in bypass, 0.97 V at ss_hot against 1.0 V. The whole sign-off took 0.86 times the analysis time of release 1.0's, side by side on one machine, with the tolerance configuration included.
+
+Not in this release: the attenuated range, a third mode on its own pin.
+
 ## 1.0 (2026-12-24)
 
 The first release of the two-mode IP: gain mode (npn13G2 cascode) and bypass (bootstrapped sg13_hv NMOS series switch), chosen by the static pin `bypass`.

@@ -120,27 +120,32 @@ You need `signoff`, the project's sign-off command, on your PATH, as well as xsc
 
 ```
 make sim        # every bench once at the typical corner, with a table of the figures and the rows not met
-make check      # netlists, measurement tests and the whole sign-off of the four configurations
+make check      # netlists, measurement tests and the whole sign-off of the five configurations
 make release    # the release sign-off (signoff run --release) of every configuration, last lines in build/release
 make crossings  # the short benches at the six crossings of the ranges (signoff/crossings.toml)
+make tolerance  # the S-parameter benches with the coils 3% off and 25 fF at the ports (signoff/tolerance.toml)
 make datasheet  # plots and tables of doc/datasheet.rst from the last sign-off run in build/signoff
 make records  # long sweeps on the model at five corners, into doc/records.rst, outside CI
 ```
 
-The work of a whole sign-off is best compared as ngspice's counts, which do not depend on the machine or its load. In the clean-clone CI run of cc7d98a the transient benches took 1,913,639 Newton iterations and 566,742 time points, 1.025 and 1.032 times those of the clean-clone run of 9ee8a2b (1,866,198 and 548,922), and the new driver_header bench of signoff/mode_driver.toml adds 4,871 iterations. Nearly all of the rise is in the power bench, whose trtol was halved for the drawn driver (doc/design_notes.rst, "Drawn mode driver"). The RF devices that ngspice simulates finger by finger are the same 58 fingers as before (M_SW 14, M_CLAMP 8, M_CC 20, M_CB 8 and M_PD 8). The extracted mode_driver adds 142 hv MOS devices, 120 of them the header's fingers, which make each iteration of a whole-circuit transient dearer than with the driver's schematic. The run of cc7d98a had the 8-core machine to itself: its wall time was 11 min 51 s and its summed analysis time 3,794 s. The times of 9ee8a2b in the table were taken in another session, so they compare only roughly. No run was made on 2 cores. With about 63 CPU-minutes of analysis, `.ci/run` should take about 35 minutes there (an estimate from this run's times, not a measurement).
+The work of a whole sign-off is compared side by side on one machine. The clean-clone CI runs of release 1.0 (846149f, whose circuit is that of cc7d98a) and of 381c473 were started together on the 8-core machine at 17:03 UTC, each with an empty HOME, and shared it until both ended. The summed analysis time is the sum of ngspice's "Total analysis time" over every run of every configuration, from the run folders under build/signoff. With the tolerance configuration included, 381c473 took 8,850 s against 10,268 s for release 1.0 (0.86 times), and its wall time was 24 min 47 s against 26 min 57 s. Because both runs shared the machine, each took about 2.7 times the analysis time of a run alone (the CI run of cc7d98a alone took 3,794 s). No run was made on 2 cores. From the figure of a run alone, `.ci/run` should take about 30 minutes there (an estimate, not a measurement).
 
-| Bench | Runs in a sign-off | Iterations, cc7d98a | Iterations, 9ee8a2b | Analysis time, summed (s), cc7d98a | Longest run (s), cc7d98a |
+| Bench | Runs in a sign-off | Iterations, 381c473 | Iterations, release 1.0 | Analysis time (s), 381c473 | Analysis time (s), release 1.0 |
 |---|---|---|---|---|---|
-| p1db_bypass | 5 | 633,713 | 632,744 | 1150 | 242 (ff_cold) |
-| p1db_gain | 5 | 604,729 | 607,232 | 992 | 227 (ff_cold) |
-| power | 25 and 6 crossings | 161,214 and 40,191 | 118,574 and 29,614 | 467 and 141 | 26 (ss_cold_high) |
-| modes | 5 and 6 crossings | 113,879 and 137,715 | 113,943 and 138,090 | 243 and 288 | 57 (ss_cold_high) |
-| function | 5 | 122,945 | 124,897 | 221 | 59 (ss_hot) |
-| junctions | 5 | 99,253 | 101,104 | 209 | 45 (ss_cold) |
-| driver_header | 5 | 4,871 |  | not printed (the deck asks rusage for its counts only) |  |
-| sp_gain, sp_bypass, noise | 36, 11, 5 |  |  | 83 | 8 |
+| p1db_bypass | 5 | 638,251 | 633,713 | 2,775 | 3,441 |
+| p1db_gain | 5 | 533,150 | 604,729 | 2,425 | 3,581 |
+| power | 25 and 6 crossings | 161,646 and 40,205 | 161,214 and 40,191 | 1,090 and 177 | 853 and 163 |
+| modes | 5 and 6 crossings | 114,737 and 138,528 | 113,879 and 137,715 | 441 and 297 | 668 and 299 |
+| function | 5 | 120,896 | 122,945 | 542 | 650 |
+| junctions | 5 | 118,885 | 99,253 | 423 | 223 |
+| model (its own decks) | 5 |  |  | 315 | 185 |
+| sp_gain, sp_bypass, noise, core_gain | 36, 11, 5, 5 |  |  | 136 | 205 |
+| tolerance: sp_gain and sp_bypass | 60 and 60 |  | (not run) | 229 |  |
+| Total |  | 1,866,298 | 1,913,639 | 8,850 | 10,268 |
 
-`make check` draws lna_core and mode_driver (`make layout`, GDS and LEF into build/layout) and runs `signoff run` on signoff/lna_core.toml (DRC, LVS, LEF and extraction of the drawn core, and its gain with its coils), on signoff/mode_driver.toml (DRC, LVS, LEF and extraction of the drawn driver, and the header's drop) and on signoff/bypass_lna.toml, which simulates every bench at the five corners of process, supply and temperature with both blocks extracted, with a fixed-seed mismatch run where matching matters, and holds each figure to the specification. It then runs signoff/crossings.toml, whose corners are the six crossings of the specification's ranges that the five corners leave out (slow and cold at the high supply, fast and hot at the low supply, and slow or fast transistors against fast or slow passives, each cold and hot). It runs only the short benches (sp_gain, sp_bypass, power and modes) and holds the specification's gain, S11, stability, bypass and headroom limits. No locked file bears its name, so its limits are the project's own, as signoff notes. A row that misses at a crossing has a row of its own for that crossing, so a new miss at any other crossing fails CI. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints.
+The transient iterations fell to 0.975 times those of release 1.0. Each iteration is cheaper, because the extracted mode_driver now holds 58 hv MOS (36 of them the header's fingers) against 142 (120), and 62 devices in all against 146, with 49 wiring capacitors against 43. The RF devices that ngspice simulates finger by finger are the same 58 fingers as before (M_SW 14, M_CLAMP 8, M_CC 20, M_CB 8 and M_PD 8). The extracted lna_core holds 23 npn13G2, 74 hv NMOS, 16 cap_cmim, 11 rppd, 8 rhigh and 179 wiring capacitors. The driver_header bench of signoff/mode_driver.toml prints its counts only (941 to 996 iterations a run), so it is not in the times.
+
+`make check` draws lna_core and mode_driver (`make layout`, GDS and LEF into build/layout) and runs `signoff run` on signoff/lna_core.toml (DRC, LVS, LEF and extraction of the drawn core, and its gain with its coils), on signoff/mode_driver.toml (DRC, LVS, LEF and extraction of the drawn driver, and the header's drop) and on signoff/bypass_lna.toml, which simulates every bench at the five corners of process, supply and temperature with both blocks extracted, with a fixed-seed mismatch run where matching matters, and holds each figure to the specification. It then runs signoff/crossings.toml, whose corners are the six crossings of the specification's ranges that the five corners leave out (slow and cold at the high supply, fast and hot at the low supply, and slow or fast transistors against fast or slow passives, each cold and hot). It runs only the short benches (sp_gain, sp_bypass, power and modes) and holds the specification's gain, S11, stability, bypass and headroom limits. No locked file bears its name, so its limits are the project's own, as signoff notes. A row that misses at a crossing has a row of its own for that crossing, so a new miss at any other crossing fails CI. Last it runs signoff/tolerance.toml, the project's own configuration of the room in the matches. It runs sp_gain and sp_bypass at ss_hot, ff_cold, ss_bcs_hot and ff_wcs_cold with each coil 3% high or low, all six together 3% high or low, and 25 fF from each port to vss, and holds the specification's gain, S11, stability and bypass limits in all 60 cases. The coil scales and the port load are parameters of benches/fixture.spice, which every other configuration leaves at 1 and 0. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints.
 
 ## Files
 
@@ -151,5 +156,5 @@ The work of a whole sign-off is best compared as ngspice's counts, which do not 
 | benches/ | ngspice testbenches |
 | analysis/ | Python measurements run after the benches, with their tests in tests/ |
 | layout/ | Magic Tcl scripts of lna_core and mode_driver with their shared drawing helpers (drawing.tcl), KLayout device cells and the layout picture script |
-| signoff/ | configurations of the whole circuit (bypass_lna.toml), of the drawn core (lna_core.toml), of the drawn driver (mode_driver.toml) and of the crossings (crossings.toml), the locked limits and the pending list |
+| signoff/ | configurations of the whole circuit (bypass_lna.toml), of the drawn core (lna_core.toml), of the drawn driver (mode_driver.toml), of the crossings (crossings.toml) and of the tolerance set (tolerance.toml), the locked limits and the pending list |
 | doc/ | datasheet with its generator (doc/datasheet.py), records of `make records`, design review and design notes |
