@@ -4,7 +4,20 @@
 
 Release 1.1 gives the two-mode IP room in its matches. Every row of the specification now holds with each coil 3% off its value, alone or all together, and with 25 fF from each port to vss, and gain-mode S22 is at most -10 dB.
 
-RELEASE_BLOCK
+Release sign-off: `make release` on a clean clone of commit 381c473 with an empty HOME, beside the project's shared lock, on 2026-12-24 (started 17:33 UTC, ended 17:47 UTC, 14 min 1 s on the 8-core machine). It runs `signoff run --release` on each configuration, which admits no open item and compares the locked limits. Its last lines:
+
+```
+SIGNOFF PASS lna_core: 7 passed; not applicable: rebuilt, goals
+SIGNOFF PASS mode_driver: 7 passed; not applicable: rebuilt, goals
+SIGNOFF PASS bypass_lna: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS crossings: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+SIGNOFF PASS tolerance: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+signoff run --release signoff/lna_core.toml exited 0
+signoff run --release signoff/mode_driver.toml exited 0
+signoff run --release signoff/bypass_lna.toml exited 0
+signoff run --release signoff/crossings.toml exited 0
+signoff run --release signoff/tolerance.toml exited 0
+```
 
 - A shunt coil from each port to vss (L_IN 1.8372 nH at rf_in, L_OUT 1.1232 nH at rf_out, lumped with a Q of 10 like the others) widens both matches, takes up the port capacitance in both modes and gives each port a DC path to vss. rf_in and rf_out are now at DC ground, so the stages around the IP must be AC-coupled.
 - lna_core's C_in (11.51 um), C_out (12.715 um), C_S1 (42.325 um), C_S2 (40.75 um) and R_F (2.63 um, about 1.5 kohm) were redrawn, and the coils retuned on the drawn core (L_B 1.128, L_E 0.193, L_O 0.716, L_S 0.5935 nH), from a joint search on n-port models of the extracted core for the least margin over the tolerance set.

@@ -13,9 +13,9 @@ This IP is the first stage of the X-band receive path of a phased-array radio ch
  rf_in --[L_IN]-- vss and rf_out --[L_OUT]-- vss: shunt coils at both ports, also the ESD path
 ```
 
-The cascode, the switch and the bias mirror form one drawn cell, lna_core, drawn by a Magic Tcl script (layout/lna_core.tcl) and signed off as extracted. The coils L_B, L_E, L_O and L_S and the shunt coils L_IN and L_OUT from each port to vss are lumped models with a Q of 10 at 10 GHz (spice/coil.spice) and lie outside it. The bias mirror holds Q1's current at 30.5 times the delivered iref at tt, within -5.2% and +6.3% over the corners and crossings (CI run of cc7d98a), with equal emitter drops on one resistor type and a base resistor on its one reference unit that cancels Q1's base current. The mode and supply driver, mode_driver, is a second drawn cell (layout/mode_driver.tcl, 152 um by 49 um) with the 1.3 mm hv PMOS header from vdd to the cascode's supply, its gate and enable delays and the hv inverters that decode the pin. Every whole-circuit figure is simulated with both cells extracted. The IP has no logic: hv inverters in mode_driver decode the mode pin, so there is no RTL, reset test in Icarus, OpenROAD flow or logic fault.
+The cascode, the switch and the bias mirror form one drawn cell, lna_core, drawn by a Magic Tcl script (layout/lna_core.tcl) and signed off as extracted. The coils L_B, L_E, L_O and L_S and the shunt coils L_IN and L_OUT from each port to vss are lumped models with a Q of 10 at 10 GHz (spice/coil.spice) and lie outside it. The bias mirror holds Q1's current at 30.8 times the delivered iref at tt, within -5.3% and +6.4% over the corners and crossings (CI run of 381c473), with equal emitter drops on one resistor type and a base resistor on its one reference unit that cancels Q1's base current. The mode and supply driver, mode_driver, is a second drawn cell (layout/mode_driver.tcl, 152 um by 49 um) with the 1.3 mm hv PMOS header from vdd to the cascode's supply, its gate and enable delays and the hv inverters that decode the pin. Every whole-circuit figure is simulated with both cells extracted. The IP has no logic: hv inverters in mode_driver decode the mode pin, so there is no RTL, reset test in Icarus, OpenROAD flow or logic fault.
 
-The datasheet is [doc/datasheet.rst](doc/datasheet.rst). A Verilog-A model of the IP (model/bypass_lna.va, compiled by `make model`) is fitted at each corner from block simulations and compared with the transistors by the `model` bench. The records that are too long for CI are taken on it by `make records` and kept in [doc/records.rst](doc/records.rst).
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst). A Verilog-A model of the IP (model/bypass_lna.va, compiled by `make model`) is fitted at each corner from block simulations and compared with the transistors by the `model` bench. The records that are too long for CI are taken on it by `make records` and kept in [doc/records.rst](doc/records.rst). They were taken on the model of release 1.0 and were not made again for the port coils and the redrawn matches.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
@@ -97,22 +97,24 @@ The mode-change, whole-circuit and P1dB rows use the solver options of the bench
 
 The room over the tolerance set comes from a joint search of the matches on n-port models of the extracted core, which added a shunt coil from each port to vss, redrew C_in, C_out, C_S1, C_S2 and R_F, and retuned the coils on the drawn core (doc/design_notes.rst, "Room in the matches"). The same design matches the output to the own S22 row. It costs margin in one place. The port coils match rf_in in bypass, so more of an incident wave appears on the off Q1's base, and its reverse VBE at +15 dBm rose from 0.70 to 0.97 V at ss_hot. In bypass, keep the input at or below +15 dBm. The own row q1_vbe_reverse holds it at +15 dBm after the first nanosecond, and the p1db_bypass log gives it at every level, which stops at +16 dBm, where it reaches 1.42 V at ss_hot.
 
-## Release 1.0
+## Release 1.1
 
-Release 1.0, the two-mode IP, was signed off on commit cc7d98a. The commits after it change the documents made from its runs (this README, CHANGELOG.md, the datasheet, the records and the design notes) and move the drawing helpers that both layout scripts share into layout/drawing.tcl. The GDS of both cells that `make layout` writes after that move is the same as before it, compared shape by shape with KLayout's LayoutDiff. `make release` ran on a clean clone of that commit with an empty HOME on 2026-12-24, beside the project's shared lock, and ended at 08:41 UTC with status 0 after 14 min 22 s. Each configuration's run with `--release`, which admits no open item and compares the locked limits, ended as follows:
+Release 1.1, the two-mode IP with room in its matches, was signed off on commit 381c473. The commits after it change only the documents made from its runs (this README, CHANGELOG.md, the datasheet and the design notes). `make release` ran on a clean clone of commit 381c473 with an empty HOME, beside the project's shared lock, on 2026-12-24 (started 17:33 UTC, ended 17:47 UTC, 14 min 1 s on the 8-core machine). It runs `signoff run --release` on each configuration, which admits no open item and compares the locked limits. Its last lines:
 
 ```
 SIGNOFF PASS lna_core: 7 passed; not applicable: rebuilt, goals
 SIGNOFF PASS mode_driver: 7 passed; not applicable: rebuilt, goals
 SIGNOFF PASS bypass_lna: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 SIGNOFF PASS crossings: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+SIGNOFF PASS tolerance: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 signoff run --release signoff/lna_core.toml exited 0
 signoff run --release signoff/mode_driver.toml exited 0
 signoff run --release signoff/bypass_lna.toml exited 0
 signoff run --release signoff/crossings.toml exited 0
+signoff run --release signoff/tolerance.toml exited 0
 ```
 
-The changes since the earlier work are listed in [CHANGELOG.md](CHANGELOG.md). CI runs `signoff run` without `--release`.
+Release 1.0 was signed off on commit cc7d98a in the same way, with four configurations. The changes are listed in [CHANGELOG.md](CHANGELOG.md). CI runs `signoff run` without `--release`.
 
 ## Using it
 
