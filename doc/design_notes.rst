@@ -1765,7 +1765,7 @@ Release 1.0 met every row only at its nominal coils and with nothing at its port
 Release 1.0 over the tolerance set
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below are from n-port models of the extracted core and driver of 846149f, taken as in the third attempt aimed at the targets (Z matrices at eleven nodes from AC sweeps of the decks that ``signoff sim`` wrote for sp_gain and sp_bypass at the five corners and six crossings). Closed with the release's values they agree with those decks within 0.00002 dB in every figure. The coil cases agree within 0.001 dB with a ``signoff sim`` of the tolerance configuration on the same netlists, whose port cases still had the kit's corner factor on the 25 fF.
+The figures below are from n-port models of the extracted core and driver of 846149f, taken as in the third attempt aimed at the targets (Z matrices at eleven nodes from AC sweeps of the decks that ``signoff sim`` wrote for sp_gain and sp_bypass at the five corners and six crossings). Closed with the release's values they agree with those decks within 0.00002 dB in every figure. The coil cases that were compared (the worst gain, gain-mode S11 and K) agree within 0.001 dB with a ``signoff sim`` of the tolerance configuration on the same netlists, whose port cases still had the kit's corner factor on the 25 fF.
 
 .. list-table::
    :header-rows: 1
