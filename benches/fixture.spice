@@ -6,15 +6,16 @@
 .param port_cap=0
 
 * device under test
-xdut rf_in rf_out bypass iref vdd v12 0 bypass_lna scale_b={coil_scale_b} scale_e={coil_scale_e} scale_o={coil_scale_o} scale_s={coil_scale_s} scale_in={coil_scale_in} scale_out={coil_scale_out}
+xdut rf_in rf_out bypass atten iref vdd v12 0 bypass_lna scale_b={coil_scale_b} scale_e={coil_scale_e} scale_o={coil_scale_o} scale_s={coil_scale_s} scale_in={coil_scale_in} scale_out={coil_scale_out}
 
 * pad and route at each port, the kit's wire load, held at port_cap in every
 * corner of the kit's parasitic capacitance
 xcport_in rf_in 0 cparasitic c={port_cap/cap_cpara}
 xcport_out rf_out 0 cparasitic c={port_cap/cap_cpara}
 
-* mode pin through 1 kohm
+* mode pins through 1 kohm
 xrmode mode_src bypass 0 rppd w=1u l=3.6u b=0
+xratten atten_src atten 0 rppd w=1u l=3.6u b=0
 
 * reference current from an hv PMOS mirror on its own rail
 iref_set ref_gate 0 0.25m

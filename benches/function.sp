@@ -10,6 +10,7 @@ vvdd vdd 0 {vdd}
 vv12 v12 0 {v12}
 vref_rail ref_rail 0 {vdd}
 vmode mode_src 0 pwl(0 0 3n 0 4n {vdd} 2.999u {vdd} 3.000u {vdd})
+vatten atten_src 0 dc 0
 
 * -30 dBm bursts, 1 to 3 ns in gain mode and 3.000 to 3.003 us in bypass
 * Each burst is a sine and its negative started a whole number of cycles later, so the

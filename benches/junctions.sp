@@ -9,6 +9,7 @@ vvdd vdd 0 {vdd}
 vv12 v12 0 {v12}
 vref_rail ref_rail 0 {vdd}
 vmode mode_src 0 pwl(0 0 1n 0 2n {vdd} 100.9n {vdd} 101n {vdd})
+vatten atten_src 0 dc 0
 
 * +6 dBm available at 10 GHz from 101 to 111 ns, 100 ns after the change
 .param amplitude = {sqrt(8 * 50 * 1e-3 * 10^(6 / 10))}

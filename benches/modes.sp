@@ -14,6 +14,7 @@ vref_rail ref_rail 0 pwl(0 0 10n 0 110n {vdd})
 * failing. Corners 0.2 ns apart on that edge restart the step at each one.
 vmode mode_src 0 pwl(0 0 1.5u 0 1.501u {vdd} 3u {vdd} 3.0002u {0.8 * vdd} 3.0004u {0.6 * vdd}
 + 3.0006u {0.4 * vdd} 3.0008u {0.2 * vdd} 3.001u 0)
+vatten atten_src 0 dc 0
 
 * quiet 50 ohm ports
 rsrc rf_in 0 50

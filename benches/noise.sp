@@ -7,6 +7,7 @@ vvdd vdd 0 {vdd}
 vv12 v12 0 {v12}
 vref_rail ref_rail 0 {vdd}
 vmode mode_src 0 dc 0
+vatten atten_src 0 dc 0
 
 * 50 ohm source and a noiseless 50 ohm load
 vin src 0 dc 0 ac 1

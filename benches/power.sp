@@ -7,6 +7,7 @@ vvdd vdd 0 {vdd}
 vv12 v12 0 {v12}
 vref_rail ref_rail 0 {vdd}
 vmode mode_src 0 pwl(0 0 2u 0 2.001u {vdd})
+vatten atten_src 0 dc 0
 
 * quiet 50 ohm ports
 rsrc rf_in 0 50

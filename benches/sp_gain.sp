@@ -7,6 +7,7 @@ vvdd vdd 0 {vdd}
 vv12 v12 0 {v12}
 vref_rail ref_rail 0 {vdd}
 vmode mode_src 0 dc 0
+vatten atten_src 0 dc 0
 
 * 50 ohm ports
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50

@@ -29,6 +29,15 @@ C {lab_pin.sym} -360 -100 0 1 {name=l87 sig_type=std_logic lab=switch_drain}
 C {iopin.sym} -400 -60 0 0 {name=p88 lab=switch_source}
 N -400 -60 -360 -60 {lab=switch_source}
 C {lab_pin.sym} -360 -60 0 1 {name=l89 sig_type=std_logic lab=switch_source}
+C {ipin.sym} -400 -20 0 0 {name=p90 lab=switch_b_en}
+N -400 -20 -360 -20 {lab=switch_b_en}
+C {lab_pin.sym} -360 -20 0 1 {name=l91 sig_type=std_logic lab=switch_b_en}
+C {ipin.sym} -400 20 0 0 {name=p92 lab=switch_b_en_b}
+N -400 20 -360 20 {lab=switch_b_en_b}
+C {lab_pin.sym} -360 20 0 1 {name=l93 sig_type=std_logic lab=switch_b_en_b}
+C {iopin.sym} -400 60 0 0 {name=p94 lab=bias_mid}
+N -400 60 -360 60 {lab=bias_mid}
+C {lab_pin.sym} -360 60 0 1 {name=l95 sig_type=std_logic lab=bias_mid}
 T {Series path} 0 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 40 -300 0 0 {name=C_S1
 model=cap_cmim
@@ -43,10 +52,10 @@ C {lab_pin.sym} 40 -250 0 1 {name=l24 sig_type=std_logic lab=switch_drain}
 T {2.69 and 2.50 pF, set with L_S and the port coils
 for the bypass match. Their bottom plates load both
 ports in gain mode, so they are kept as small as that allows.} 120 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_rf_nmos.sym} 440 -300 0 0 {name=M_SW
+C {sg13g2_pr/sg13_hv_rf_nmos.sym} 440 -300 0 0 {name=M_SW_A
 l=0.45u
-w=160u
-ng=14
+w=34.28u
+ng=3
 m=1
 model=sg13_hv_nmos
 rfmode=1
@@ -60,11 +69,30 @@ N 420 -300 400 -300 {lab=switch_gate}
 C {lab_pin.sym} 400 -300 0 0 {name=l32 sig_type=std_logic lab=switch_gate}
 N 460 -300 480 -300 {lab=vss}
 C {lab_pin.sym} 480 -300 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {160 um in 14 fingers of 11.4 um: about 16 ohm
-on at tt. The drain-source coupling that sets K in
-gain mode is the device's own Metal1 strips, about
-0.051 fF/um: 8.4 fF extracted here, against 7.1 fF
-at 130 um in 22 fingers.} 520 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_rf_nmos.sym} 640 -300 0 0 {name=M_SW_B
+l=0.45u
+w=125.72u
+ng=11
+m=1
+model=sg13_hv_nmos
+rfmode=1
+spiceprefix=X
+}
+N 660 -330 660 -350 {lab=switch_drain}
+C {lab_pin.sym} 660 -350 0 1 {name=l96 sig_type=std_logic lab=switch_drain}
+N 660 -270 660 -250 {lab=switch_source}
+C {lab_pin.sym} 660 -250 0 1 {name=l97 sig_type=std_logic lab=switch_source}
+N 620 -300 600 -300 {lab=switch_b_gate}
+C {lab_pin.sym} 600 -300 0 0 {name=l98 sig_type=std_logic lab=switch_b_gate}
+N 660 -300 680 -300 {lab=vss}
+C {lab_pin.sym} 680 -300 0 1 {name=l99 sig_type=std_logic lab=vss}
+T {160 um in 14 fingers of 11.4 um, as one strip
+of fingers with one drain and one source bar: about
+16 ohm on at tt. M_SW_A keeps 3 fingers on in the
+attenuated range, where M_SW_B's 11 are off, so the
+series arm of the attenuator is about 75 ohm.
+The drain-source coupling that sets K in gain mode is
+the device's own Metal1 strips, about 0.051 fF/um.} 440 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 -300 0 0 {name=C_S2
 model=cap_cmim
 w=40.75e-6
@@ -110,6 +138,39 @@ C {lab_pin.sym} 480 20 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {120 um holds the off gate at AC ground.
 With the gate floating the ports would
 couple through 16 to 20 fF.} 520 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 840 20 0 0 {name=R_G_B
+w=0.5e-6
+l=6.08e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 840 -10 840 -30 {lab=switch_b_en}
+C {lab_pin.sym} 840 -30 0 1 {name=l100 sig_type=std_logic lab=switch_b_en}
+N 840 50 840 70 {lab=switch_b_gate}
+C {lab_pin.sym} 840 70 0 1 {name=l101 sig_type=std_logic lab=switch_b_gate}
+C {sg13g2_pr/sg13_hv_rf_nmos.sym} 1040 20 0 0 {name=M_CLAMP_B
+l=0.45u
+w=96u
+ng=8
+m=1
+model=sg13_hv_nmos
+rfmode=1
+spiceprefix=X
+}
+N 1060 -10 1060 -30 {lab=switch_b_gate}
+C {lab_pin.sym} 1060 -30 0 1 {name=l102 sig_type=std_logic lab=switch_b_gate}
+N 1060 50 1060 70 {lab=vss}
+C {lab_pin.sym} 1060 70 0 1 {name=l103 sig_type=std_logic lab=vss}
+N 1020 20 1000 20 {lab=switch_b_en_b}
+C {lab_pin.sym} 1000 20 0 0 {name=l104 sig_type=std_logic lab=switch_b_en_b}
+N 1060 20 1080 20 {lab=vss}
+C {lab_pin.sym} 1080 20 0 1 {name=l105 sig_type=std_logic lab=vss}
+T {M_SW_B has its own feed and clamp, from the
+mode driver's switch_b_en, since it is off in the
+attenuated range. The clamp is scaled to its 11 of
+the 14 fingers.} 1120 -40 0 0 0.2 0.2 {}
 T {Source and drain bias at 0.6 V} 0 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 40 320 0 0 {name=R_DIV_TOP
 w=0.5e-6

@@ -28,13 +28,25 @@ C {iopin.sym} -600 -110 0 0 {name=p16 lab=e1}
 C {iopin.sym} -600 -80 0 0 {name=p17 lab=cb2}
 C {iopin.sym} -600 -50 0 0 {name=p18 lab=switch_drain}
 C {iopin.sym} -600 -20 0 0 {name=p19 lab=switch_source}
+C {ipin.sym} -600 10 0 0 {name=p20 lab=atten_en}
+C {ipin.sym} -600 40 0 0 {name=p21 lab=switch_b_en}
+C {ipin.sym} -600 70 0 0 {name=p22 lab=switch_b_en_b}
+C {lab_pin.sym} -120 -430 0 1 {name=l30 sig_type=std_logic lab=switch_b_en}
+C {lab_pin.sym} -120 -270 0 1 {name=l31 sig_type=std_logic lab=switch_b_en_b}
+C {lab_pin.sym} 120 -270 0 0 {name=l32 sig_type=std_logic lab=bias_mid}
+C {atten_legs.sym} 400 -350 0 0 {name=xlegs}
+C {lab_pin.sym} 280 -390 0 1 {name=l33 sig_type=std_logic lab=rf_in}
+C {lab_pin.sym} 520 -390 0 0 {name=l34 sig_type=std_logic lab=rf_out}
+C {lab_pin.sym} 280 -350 0 1 {name=l35 sig_type=std_logic lab=atten_en}
+C {lab_pin.sym} 520 -350 0 0 {name=l36 sig_type=std_logic lab=bias_mid}
+C {lab_pin.sym} 400 -250 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {bypass_switch.sym} 0 -350 0 0 {name=xswitch}
 C {lab_pin.sym} -120 -390 0 1 {name=l1 sig_type=std_logic lab=rf_in}
 C {lab_pin.sym} 120 -390 0 0 {name=l2 sig_type=std_logic lab=sw_out}
 C {lab_pin.sym} -120 -350 0 1 {name=l3 sig_type=std_logic lab=gain_en}
 C {lab_pin.sym} -120 -310 0 1 {name=l4 sig_type=std_logic lab=gain_en_b}
-C {lab_pin.sym} 0 -450 0 1 {name=l5 sig_type=std_logic lab=v12}
-C {lab_pin.sym} 0 -250 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 -470 0 1 {name=l5 sig_type=std_logic lab=v12}
+C {lab_pin.sym} 0 -230 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 -350 0 0 {name=l23 sig_type=std_logic lab=switch_drain}
 C {lab_pin.sym} 120 -310 0 0 {name=l24 sig_type=std_logic lab=switch_source}
 C {cascode.sym} 0 0 0 0 {name=xcascode}
