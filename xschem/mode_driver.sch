@@ -23,6 +23,18 @@ C {lab_pin.sym} -240 -220 0 0 {name=l15 sig_type=std_logic lab=gain_en_b}
 C {opin.sym} -200 -180 0 0 {name=p16 lab=bias_en}
 N -240 -180 -200 -180 {lab=bias_en}
 C {lab_pin.sym} -240 -180 0 0 {name=l18 sig_type=std_logic lab=bias_en}
+C {ipin.sym} -400 -320 0 0 {name=p22 lab=atten}
+N -400 -320 -360 -320 {lab=atten}
+C {lab_pin.sym} -360 -320 0 1 {name=l23 sig_type=std_logic lab=atten}
+C {opin.sym} -200 -140 0 0 {name=p24 lab=atten_en}
+N -240 -140 -200 -140 {lab=atten_en}
+C {lab_pin.sym} -240 -140 0 0 {name=l26 sig_type=std_logic lab=atten_en}
+C {opin.sym} -200 -100 0 0 {name=p28 lab=switch_b_en}
+N -240 -100 -200 -100 {lab=switch_b_en}
+C {lab_pin.sym} -240 -100 0 0 {name=l30 sig_type=std_logic lab=switch_b_en}
+C {opin.sym} -200 -60 0 0 {name=p32 lab=switch_b_en_b}
+N -240 -60 -200 -60 {lab=switch_b_en_b}
+C {lab_pin.sym} -240 -60 0 0 {name=l33 sig_type=std_logic lab=switch_b_en_b}
 C {iopin.sym} -400 -120 0 0 {name=p19 lab=vss}
 N -400 -120 -360 -120 {lab=vss}
 C {lab_pin.sym} -360 -120 0 1 {name=l21 sig_type=std_logic lab=vss}
@@ -284,3 +296,211 @@ C {lab_pin.sym} 1440 560 0 1 {name=l158 sig_type=std_logic lab=vss}
 T {A NOR with gain_en_b drops bias_en
 one gate after the switch drive,
 without waiting for C_DELAY to empty.} 1240 300 0 0 0.2 0.2 {}
+T {Range decode} 1700 -460 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1740 -360 0 0 {name=M_P5
+l=0.4u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 1760 -390 1760 -410 {lab=vdd}
+C {lab_pin.sym} 1760 -410 0 1 {name=l161 sig_type=std_logic lab=vdd}
+N 1760 -330 1760 -310 {lab=atten_b}
+C {lab_pin.sym} 1760 -310 0 1 {name=l162 sig_type=std_logic lab=atten_b}
+N 1720 -360 1700 -360 {lab=atten}
+C {lab_pin.sym} 1700 -360 0 0 {name=l163 sig_type=std_logic lab=atten}
+N 1760 -360 1780 -360 {lab=vdd}
+C {lab_pin.sym} 1780 -360 0 1 {name=l164 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1740 -200 0 0 {name=M_N5
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1760 -230 1760 -250 {lab=atten_b}
+C {lab_pin.sym} 1760 -250 0 1 {name=l165 sig_type=std_logic lab=atten_b}
+N 1760 -170 1760 -150 {lab=vss}
+C {lab_pin.sym} 1760 -150 0 1 {name=l166 sig_type=std_logic lab=vss}
+N 1720 -200 1700 -200 {lab=atten}
+C {lab_pin.sym} 1700 -200 0 0 {name=l167 sig_type=std_logic lab=atten}
+N 1760 -200 1780 -200 {lab=vss}
+C {lab_pin.sym} 1780 -200 0 1 {name=l168 sig_type=std_logic lab=vss}
+T {Only the gates of M_P6B and M_N6B
+load atten_b, so one finger each.} 1700 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -360 0 0 {name=M_P6A
+l=0.4u
+w=16u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 2120 -390 2120 -410 {lab=vdd}
+C {lab_pin.sym} 2120 -410 0 1 {name=l169 sig_type=std_logic lab=vdd}
+N 2120 -330 2120 -310 {lab=atten_mid}
+C {lab_pin.sym} 2120 -310 0 1 {name=l170 sig_type=std_logic lab=atten_mid}
+N 2080 -360 2060 -360 {lab=gain_en}
+C {lab_pin.sym} 2060 -360 0 0 {name=l171 sig_type=std_logic lab=gain_en}
+N 2120 -360 2140 -360 {lab=vdd}
+C {lab_pin.sym} 2140 -360 0 1 {name=l172 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -200 0 0 {name=M_P6B
+l=0.4u
+w=16u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 2120 -230 2120 -250 {lab=atten_mid}
+C {lab_pin.sym} 2120 -250 0 1 {name=l173 sig_type=std_logic lab=atten_mid}
+N 2120 -170 2120 -150 {lab=atten_en}
+C {lab_pin.sym} 2120 -150 0 1 {name=l174 sig_type=std_logic lab=atten_en}
+N 2080 -200 2060 -200 {lab=atten_b}
+C {lab_pin.sym} 2060 -200 0 0 {name=l175 sig_type=std_logic lab=atten_b}
+N 2120 -200 2140 -200 {lab=vdd}
+C {lab_pin.sym} 2140 -200 0 1 {name=l176 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -40 0 0 {name=M_N6A
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2120 -70 2120 -90 {lab=atten_en}
+C {lab_pin.sym} 2120 -90 0 1 {name=l177 sig_type=std_logic lab=atten_en}
+N 2120 -10 2120 10 {lab=vss}
+C {lab_pin.sym} 2120 10 0 1 {name=l178 sig_type=std_logic lab=vss}
+N 2080 -40 2060 -40 {lab=gain_en}
+C {lab_pin.sym} 2060 -40 0 0 {name=l179 sig_type=std_logic lab=gain_en}
+N 2120 -40 2140 -40 {lab=vss}
+C {lab_pin.sym} 2140 -40 0 1 {name=l180 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2360 -40 0 0 {name=M_N6B
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2380 -70 2380 -90 {lab=atten_en}
+C {lab_pin.sym} 2380 -90 0 1 {name=l181 sig_type=std_logic lab=atten_en}
+N 2380 -10 2380 10 {lab=vss}
+C {lab_pin.sym} 2380 10 0 1 {name=l182 sig_type=std_logic lab=vss}
+N 2340 -40 2320 -40 {lab=atten_b}
+C {lab_pin.sym} 2320 -40 0 0 {name=l183 sig_type=std_logic lab=atten_b}
+N 2380 -40 2400 -40 {lab=vss}
+C {lab_pin.sym} 2400 -40 0 1 {name=l184 sig_type=std_logic lab=vss}
+T {Sized as the bias_en gate, which drives
+the same 0.3 pF of gate. atten_en switches
+in 1.3 ns (10 to 90%) at ss_hot.} 2200 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 240 0 0 {name=M_P7A
+l=0.4u
+w=32u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 2120 210 2120 190 {lab=vdd}
+C {lab_pin.sym} 2120 190 0 1 {name=l185 sig_type=std_logic lab=vdd}
+N 2120 270 2120 290 {lab=switch_mid}
+C {lab_pin.sym} 2120 290 0 1 {name=l186 sig_type=std_logic lab=switch_mid}
+N 2080 240 2060 240 {lab=gain_en}
+C {lab_pin.sym} 2060 240 0 0 {name=l187 sig_type=std_logic lab=gain_en}
+N 2120 240 2140 240 {lab=vdd}
+C {lab_pin.sym} 2140 240 0 1 {name=l188 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 400 0 0 {name=M_P7B
+l=0.4u
+w=32u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 2120 370 2120 350 {lab=switch_mid}
+C {lab_pin.sym} 2120 350 0 1 {name=l189 sig_type=std_logic lab=switch_mid}
+N 2120 430 2120 450 {lab=switch_b_en}
+C {lab_pin.sym} 2120 450 0 1 {name=l190 sig_type=std_logic lab=switch_b_en}
+N 2080 400 2060 400 {lab=atten}
+C {lab_pin.sym} 2060 400 0 0 {name=l191 sig_type=std_logic lab=atten}
+N 2120 400 2140 400 {lab=vdd}
+C {lab_pin.sym} 2140 400 0 1 {name=l192 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 560 0 0 {name=M_N7A
+l=0.45u
+w=8u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2120 530 2120 510 {lab=switch_b_en}
+C {lab_pin.sym} 2120 510 0 1 {name=l193 sig_type=std_logic lab=switch_b_en}
+N 2120 590 2120 610 {lab=vss}
+C {lab_pin.sym} 2120 610 0 1 {name=l194 sig_type=std_logic lab=vss}
+N 2080 560 2060 560 {lab=gain_en}
+C {lab_pin.sym} 2060 560 0 0 {name=l195 sig_type=std_logic lab=gain_en}
+N 2120 560 2140 560 {lab=vss}
+C {lab_pin.sym} 2140 560 0 1 {name=l196 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2360 560 0 0 {name=M_N7B
+l=0.45u
+w=8u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2380 530 2380 510 {lab=switch_b_en}
+C {lab_pin.sym} 2380 510 0 1 {name=l197 sig_type=std_logic lab=switch_b_en}
+N 2380 590 2380 610 {lab=vss}
+C {lab_pin.sym} 2380 610 0 1 {name=l198 sig_type=std_logic lab=vss}
+N 2340 560 2320 560 {lab=atten}
+C {lab_pin.sym} 2320 560 0 0 {name=l199 sig_type=std_logic lab=atten}
+N 2380 560 2400 560 {lab=vss}
+C {lab_pin.sym} 2400 560 0 1 {name=l200 sig_type=std_logic lab=vss}
+T {Twice the atten_en gate, for the 0.9 pF
+of M_SW_B behind R_G. switch_b_en switches
+in 1.9 ns (10 to 90%) at ss_hot.} 2200 270 0 0 0.2 0.2 {}
+T {gain_en sits on the vdd side of both
+NORs, so in bypass the middle node
+stays at vdd and a change of atten
+moves the output side alone.} 2200 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 240 0 0 {name=M_P8
+l=0.4u
+w=6u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 2720 210 2720 190 {lab=vdd}
+C {lab_pin.sym} 2720 190 0 1 {name=l201 sig_type=std_logic lab=vdd}
+N 2720 270 2720 290 {lab=switch_b_en_b}
+C {lab_pin.sym} 2720 290 0 1 {name=l202 sig_type=std_logic lab=switch_b_en_b}
+N 2680 240 2660 240 {lab=switch_b_en}
+C {lab_pin.sym} 2660 240 0 0 {name=l203 sig_type=std_logic lab=switch_b_en}
+N 2720 240 2740 240 {lab=vdd}
+C {lab_pin.sym} 2740 240 0 1 {name=l204 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 400 0 0 {name=M_N8
+l=0.45u
+w=3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2720 370 2720 350 {lab=switch_b_en_b}
+C {lab_pin.sym} 2720 350 0 1 {name=l205 sig_type=std_logic lab=switch_b_en_b}
+N 2720 430 2720 450 {lab=vss}
+C {lab_pin.sym} 2720 450 0 1 {name=l206 sig_type=std_logic lab=vss}
+N 2680 400 2660 400 {lab=switch_b_en}
+C {lab_pin.sym} 2660 400 0 0 {name=l207 sig_type=std_logic lab=switch_b_en}
+N 2720 400 2740 400 {lab=vss}
+C {lab_pin.sym} 2740 400 0 1 {name=l208 sig_type=std_logic lab=vss}
+T {Drives 0.2 pF of clamp gate in 1.3 ns
+at ss_hot and adds little to the load
+of switch_b_en.} 2800 270 0 0 0.2 0.2 {}
