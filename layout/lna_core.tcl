@@ -12,8 +12,12 @@ set size(c_b2b)     {cmim w=24.2u l=24.2u}
 set size(c_in)      {cmim w=11.51u l=11.51u}
 set size(c_out)     {cmim w=12.715u l=12.715u}
 set size(c_f)       {cmim w=7u l=7u}
+set size(c_leg)     {cmim w=36.5u l=36.5u}
 set size(m_sw)      {nmosHV w=160u l=0.45u ng=14}
 set size(m_clamp)   {nmosHV w=120u l=0.45u ng=8}
+set size(m_clamp_b) {nmosHV w=96u l=0.45u ng=8}
+set size(m_leg_in)  {nmosHV w=30u l=0.45u ng=3}
+set size(m_leg_out) {nmosHV w=50u l=0.45u ng=5}
 set size(m_cb)      {nmosHV w=80u l=0.45u ng=8}
 set size(m_cc)      {nmosHV w=400u l=0.45u ng=20}
 set size(m_en)      {nmosHV w=128u l=0.45u ng=16}
@@ -23,6 +27,7 @@ set size(r_div_top) {rhigh w=0.5u l=30.78u b=0}
 set size(r_div_bot) {rhigh w=0.5u l=30.78u b=0}
 set size(r_bias_d)  {rhigh w=0.5u l=2.99u b=0}
 set size(r_bias_s)  {rhigh w=0.5u l=2.99u b=0}
+set size(r_leg_bias) {rhigh w=0.5u l=20u b=0}
 set size(r_b2t)     {rhigh w=1u l=2.1u b=0}
 set size(r_b2b)     {rhigh w=1u l=12u b=0}
 set size(r_bleed)   {rhigh w=1u l=7u b=0}
@@ -71,7 +76,9 @@ proc mos_wiring {name x0 y0} {
     set right [expr {$x0 + $ng * $pitch + 0.3}]
     set top [expr {$y0 + $activ}]
 
-    lassign [finger_strips $x0 $y0 $top $ng $pitch [expr {$right - 0.6}]] bar upper
+    # with an odd count the last strip rises, so the upper bar runs to the end
+    set upper_right [expr {$ng % 2 ? $right : $right - 0.6}]
+    lassign [finger_strips $x0 $y0 $top $ng $pitch $upper_right] bar upper
 
     # gate strap
     set gate_right [expr {$x0 + 0.79 + ($ng - 1) * $pitch}]
@@ -80,6 +87,26 @@ proc mos_wiring {name x0 y0} {
     rect metal1 {*}$gate
     rect pc [expr {$x0 + 0.34}] [expr {$top + 0.19}] $gate_right [expr {$top + 0.49}]
     return [list $bar $upper $gate]
+}
+
+# Gate straps of a PCell whose fingers are split in two groups at finger
+# first, each with its own poly strap and metal1 bar. Returns both bars.
+proc split_gates {name x0 y0 first} {
+    set ng [size_of $name ng]
+    set activ [expr {floor(double([size_of $name w]) / $ng * 200 + 1e-6) / 200.0}]
+    set pitch 0.83
+    set top [expr {$y0 + $activ}]
+    set gates {}
+    foreach {from to} [list 0 [expr {$first - 1}] $first [expr {$ng - 1}]] {
+        set left [expr {$x0 + 0.34 + $from * $pitch}]
+        set right [expr {$x0 + 0.79 + $to * $pitch}]
+        rect poly $left [expr {$top + 0.1}] $right [expr {$top + 0.5}]
+        rect pc [expr {$left + 0.07}] [expr {$top + 0.19}] [expr {$right - 0.07}] [expr {$top + 0.49}]
+        set bar [list $left [expr {$top + 0.19}] $right [expr {$top + 0.9}]]
+        rect metal1 {*}$bar
+        lappend gates $bar
+    }
+    return $gates
 }
 
 # Resistor pin centres: the PCells put both contacts 0.28 um outside the body
@@ -247,16 +274,16 @@ pin mid 1 209 [expr {$row_q1 + 4.2}] 211 [expr {$row_q1 + 5.0}]
 pin cb2 1 212 [expr {$row_q2 - 5.0}] 214 [expr {$row_q2 - 4.2}]
 
 # vss spine on metal4 between the rows of capacitors
-rect metal4 2 130.5 300 133.5
+rect metal4 -52 130.5 386 133.5
 pin vss 4 20 130.5 24 133.5
 
 # Input: rf_in on TopMetal1 to C_S1 and C_in, C_in bottom plate to the base bar
 puts "lna_core: input, clamp and emitter"
 place c_in C_in 100 168
-rect metal6 0 193.5 110 197.5
+rect metal6 -52 193.5 110 197.5
 rect metal6 70 193.5 80 203
 rect metal6 103 179 109 197.5
-pin rf_in 6 0 193.5 3 197.5
+pin rf_in 6 -52 193.5 -49 197.5
 rect metal5 105.25 146.5 106.75 168
 stack 1 5 104.5 146.5 107.5 148.5
 pin base 5 105.25 155 106.75 158
@@ -381,7 +408,13 @@ puts "lna_core: bypass switch"
 tie_ring 133 200 197 260
 set switch_x [expr {$centre_x - 9.28}]
 place m_sw M_SW $switch_x 222
-lassign [mos_wiring m_sw $switch_x 222] bar upper gate
+set ng [size_of m_sw ng]
+set top [expr {222 + floor(double([size_of m_sw w]) / $ng * 200 + 1e-6) / 200.0}]
+lassign [finger_strips $switch_x 222 $top $ng 0.83 [expr {$switch_x + $ng * 0.83 - 0.3}]] bar upper
+
+# M_SW_B is the first 11 fingers, M_SW_A the last 3, under one drain and
+# one source bar
+lassign [split_gates m_sw $switch_x 222 11] gate_b gate
 # the gate street runs above the switch's upper bar
 set street [expr {[lindex $upper 3] + 1.1}]
 
@@ -432,7 +465,7 @@ rect metal1 140 $top 140.5 259.5
 
 # gate: M_SW gate bar, R_G, M_CLAMP lower bar
 lassign $gate gate_x1 gate_y1 gate_x2 gate_y2
-rect metal1 165 $gate_y1 166 [expr {$street + 1}]
+rect metal1 165.6 $gate_y1 166.6 [expr {$street + 1}]
 rect metal1 160 $street 189 [expr {$street + 1}]
 place r_g R_G 160 [expr {$street + 2}]
 lassign [res_pins r_g 160 [expr {$street + 2}]] centre bottom top
@@ -447,6 +480,28 @@ rect metal1 188 $street 189 [lindex $bar 3]
 rect metal2 [lindex $upper 2] [lindex $upper 1] 196.8 [lindex $upper 3]
 rect via1 196.4 [expr {[lindex $upper 1] + 0.1}] 196.8 [expr {[lindex $upper 3] - 0.1}]
 pin gain_en 1 {*}$gate
+
+# M_SW_B gate: its own street to R_G_B and M_CLAMP_B, left of R_G
+lassign $gate_b gate_x1 gate_y1 gate_x2 gate_y2
+rect metal1 157 $gate_y1 158 [expr {$street + 1}]
+rect metal1 145 $street 158 [expr {$street + 1}]
+place r_g R_G_B 145 [expr {$street + 2}]
+lassign [res_pins r_g 145 [expr {$street + 2}]] centre bottom top
+rect metal1 145 $street 145.5 $bottom
+rect metal1 145 $top 145.5 [expr {$top + 1}]
+rect via1 145.05 [expr {$top + 0.3}] 145.45 [expr {$top + 0.9}]
+rect metal2 145 [expr {$top + 0.2}] 146 264
+pin switch_b_en 2 145 262 146 264
+
+place m_clamp_b M_CLAMP_B 148 [expr {$street + 4.5}]
+lassign [mos_wiring m_clamp_b 148 [expr {$street + 4.5}]] bar upper gate
+rect metal1 150 $street 151 [lindex $bar 3]
+rect metal2 149 [lindex $upper 1] 150 259.9
+rect via1 149.3 259.4 149.7 259.8
+rect metal1 [lindex $gate 2] [lindex $gate 1] 156.5 [lindex $gate 3]
+rect via1 155.7 [expr {[lindex $gate 1] + 0.1}] 156.3 [expr {[lindex $gate 3] - 0.1}]
+rect metal2 155.5 [lindex $gate 1] 156.5 264
+pin switch_b_en_b 2 155.5 262 156.5 264
 
 # ring to the spine
 stack 1 4 133 200 135 202
@@ -484,7 +539,8 @@ rect metal6 235.6 168.1 241 175
 rect metal5 248 178 327 182
 stack 5 7 325 177 329 183
 rect metal7 325 177 330 183
-pin rf_out 7 328 177 330 183
+rect metal7 330 177 386 183
+pin rf_out 7 383 177 386 183
 
 # Shunt feedback: R_F at the left end of the collector bar, C_F left of
 # the base riser, fb_mid between them on TopMetal2 below C_in
@@ -562,6 +618,93 @@ stack 4 5 236 131 240 133.5
 # sw_out: C_S2 bottom plate to the top edge
 rect metal5 225 [expr {202 + [size_of c_s2 w] - 1}] 235 264
 pin sw_out 5 225 262 235 264
+
+# Attenuator legs in a column outside each port: C_P from the port line
+# down to the leg's drain, C_Q under the leg to vss, M_P in a tie ring
+# between them. Bottom plates face the legs, so the ports see only the top
+# plates of C_P.
+puts "lna_core: attenuator legs"
+proc leg {side x_cap x_mos mos name_suffix} {
+    set sign [expr {$side eq "left" ? -1 : 1}]
+    place c_leg C_P$name_suffix $x_cap 140
+    place c_leg C_Q$name_suffix $x_cap 60
+
+    # M_P and its gate resistor in a tie ring
+    tie_ring [expr {$x_mos - 5}] 99 [expr {$x_mos + 12}] 129
+    place $mos M_P$name_suffix $x_mos 110
+    lassign [mos_wiring $mos $x_mos 110] bar upper gate
+    rect metal1 [expr {$x_mos + 7}] 128.3 [expr {$x_mos + 9}] 132
+    stack 1 4 [expr {$x_mos + 7}] 130.5 [expr {$x_mos + 9}] 133
+
+    # drain: upper bar up to the bottom plate of C_P
+    set x1 [lindex $upper 0]
+    rect metal2 $x1 [lindex $upper 1] [expr {$x1 + 1.6}] 126
+    stack 2 5 $x1 124 [expr {$x1 + 1.6}] 126
+    rect metal5 [expr {$x1 - 0.1}] 123.9 [expr {$x1 + 1.7}] 141
+
+    # source: lower bar down to the top plate of C_Q
+    rect metal1 $x_mos 103.4 [expr {$x_mos + 2.8}] [lindex $bar 3]
+    stack 1 6 $x_mos 103.5 [expr {$x_mos + 2.8}] 106
+    rect metal6 [expr {$x_mos - 0.4}] 96 [expr {$x_mos + 3.2}] 106.4
+
+    # gate resistor, fed by atten_en on metal2 from the bottom edge
+    set rx [expr {$x_mos + 6}]
+    place r_g R_PG$name_suffix $rx 112
+    lassign [res_pins r_g $rx 112] centre bottom top
+    rect metal1 [lindex $gate 2] [lindex $gate 1] [expr {$rx + 0.5}] [lindex $gate 3]
+    rect metal1 $rx $top [expr {$rx + 0.5}] [lindex $gate 3]
+    rect metal1 $rx 101 [expr {$rx + 0.5}] $bottom
+    rect metal1 [expr {$rx - 0.25}] 101 [expr {$rx + 0.75}] 102
+    rect via1 [expr {$rx - 0.05}] 101.2 [expr {$rx + 0.55}] 101.8
+    rect metal2 [expr {$rx - 0.25}] 1 [expr {$rx + 0.75}] 102
+
+    # C_Q bottom plate to the spine
+    set sx [expr {$side eq "left" ? $x_cap + 31 : $x_cap}]
+    rect metal5 $sx 96 [expr {$sx + 3.5}] 133.5
+    stack 4 5 $sx 130.5 [expr {$sx + 3.5}] 133.5
+}
+
+# left leg at rf_in, 30 um
+leg left -45 -24 m_leg_in 1
+rect metal6 -30 176 -20 193.5
+
+# right leg at rf_out, 50 um
+leg right 342 350 m_leg_out 2
+rect metal6 354.6 171 365.4 181.4
+stack 6 7 355 178 365 181
+
+# atten_en along the bottom edge
+rect metal2 -52 1 386 2.5
+pin atten_en 2 -52 1 -49 2.5
+
+# Bias resistors of the legs: bias_mid at one end, the leg's node at the
+# other. bias_mid comes from the switch's divider on metal3, down the left
+# edge and along the bottom to the right edge.
+rect metal3 -48 189.5 65.5 190.5
+rect metal3 -48 5 -47 190.5
+rect metal3 -48 5 383.5 6
+rect metal3 382.5 5 383.5 125
+foreach {x_top x_bottom riser} {-44 -38 -47.5 378 372 383} {
+    # R_PB: bias_mid at the bottom, the drain node at the top
+    place r_leg_bias R_PB_$x_top $x_top 104
+    lassign [res_pins r_leg_bias $x_top 104] centre bottom top
+    rect metal1 [expr {min($x_top, $riser)}] [expr {$bottom - 0.15}] [expr {max($x_top + 0.5, $riser)}] [expr {$bottom + 0.15}]
+    stack 1 3 [expr {$riser - 0.5}] [expr {$bottom - 0.5}] [expr {$riser + 0.5}] [expr {$bottom + 0.5}]
+    rect metal1 $x_top $top [expr {$x_top + 0.5}] 128
+    stack 1 5 [expr {$x_top - 0.5}] 127 [expr {$x_top + 1}] 129.5
+    rect metal5 [expr {$x_top - 0.6}] 127 [expr {$x_top + 1.1}] 141
+
+    # R_QB: bias_mid at the top, the source node at the bottom
+    place r_leg_bias R_QB_$x_bottom $x_bottom 104
+    lassign [res_pins r_leg_bias $x_bottom 104] centre bottom top
+    rect metal1 $x_bottom [expr {$top - 0.3}] [expr {$x_bottom + 0.5}] [expr {$top + 0.3}]
+    rect via1 [expr {$x_bottom + 0.05}] [expr {$top - 0.2}] [expr {$x_bottom + 0.45}] [expr {$top + 0.2}]
+    rect metal2 [expr {min($x_bottom, $riser)}] [expr {$top - 0.25}] [expr {max($x_bottom + 0.5, $riser)}] [expr {$top + 0.25}]
+    stack 2 3 [expr {$riser - 0.5}] [expr {$top - 0.5}] [expr {$riser + 0.5}] [expr {$top + 0.5}]
+    rect metal1 $x_bottom 99 [expr {$x_bottom + 0.5}] $bottom
+    stack 1 6 [expr {$x_bottom - 0.5}] 98.5 [expr {$x_bottom + 1}] 101
+    rect metal6 [expr {$x_bottom - 0.9}] 96 [expr {$x_bottom + 1.4}] 101.4
+}
 
 # Write the GDS
 select top cell
