@@ -18,6 +18,6 @@ xls sw_out rf_out coil l=0.5935n scale={scale_s}
 
 * Shunt coils at the ports, which also carry ESD to vss. They widen both
 * matches in gain mode and take up the port capacitance in both modes.
-xlin rf_in vss coil l=1.299n scale={scale_in}
-xlout rf_out vss coil l=0.865n scale={scale_out}
+xlin rf_in vss coil l=1.08n scale={scale_in}
+xlout rf_out vss coil l=0.855n scale={scale_out}
 .ends lna_coils
