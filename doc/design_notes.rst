@@ -2109,6 +2109,200 @@ The search did not hold the off Q1's base swing in bypass, as the third attempt 
 
 The first clean-clone CI run of the drawn set (ea1f522) stopped the p1db_bypass run at ss_hot with "timestep too small" on an off Q1 unit at the +17 dBm level, where the reverse VBE reached 1.9 V, far past the rating. A run of that level alone with the step held to 2 ps passed, and so did a run at +16 dBm with the deck's 3 ps. The levels now stop at +16 dBm, which still lies 0.8 dB above the highest 1 dB point (+15.21 dBm at ff_cold).
 
+Attenuated range
+----------------
+
+The attenuated range keeps the low-pass section of C_in, L_S and C_out and attenuates at its ends. A shunt leg at each port (xschem/atten_legs.sch) is on only in this range, and the series switch is split into M_SW_A (3 fingers, on in bypass and in the attenuated range) and M_SW_B (11 fingers, on in bypass only). Together they form a pi attenuator whose arms are the legs and the 3 fingers, about 75 ohm in series at tt. Each leg is a 2 pF block C_P from the port, an hv NMOS, and a 2 pF block C_Q to vss. Both inner nodes sit at 0.6 V from the switch's divider (bias_mid) through 65 kohm, so no leg carries DC and its junctions are reverse-biased like the switch's. Its gate is fed from atten_en through 20 kohm. The bottom plates of C_P face the leg, so the ports see only the top plates.
+
+Search on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizes were found before the legs were drawn, on two-ports of the extracted core and driver of 1a07c61 (release 1.1). ``signoff sim`` of sp_gain and sp_bypass gave them at the five corners, the six crossings and the 60 tolerance cases. The legs were simulated alone at each corner with the kit's devices (cap_cmim blocks, the hv NMOS with rfmode=1, rhigh bias and gate resistors, and 20 fF for the bottom plate of C_P), on and off, from 1 to 30 GHz. For the attenuated range the decks of sp_bypass were run again with 14 - k of the extracted switch fingers moved to a gate of their own, held at vss through 40 ohm in place of M_CLAMP_B, for k from 2 to 8. A leg and a port coil are shunt elements at a port, so adding them to the two-port's Y matrix is exact. The port coils L_IN and L_OUT were the only retuned elements. Nothing was added at switch_source or sw_out.
+
+The off legs add at 10 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Added capacitance, ss_hot
+     - ff_cold
+   * - rf_in, 30 um leg
+     - 34.6 fF
+     - 33.5 fF
+   * - rf_out, 50 um leg
+     - 40.3 fF
+     - 39.0 fF
+   * - switch_drain, switch_source, sw_out
+     - none
+     - none
+
+Their cost, as least margins over the five corners and six crossings, and over the tolerance set as well:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Gain >= 12 dB
+     - Gain S11 <= -8 dB
+     - Bypass loss >= -6 dB
+     - Bypass S11 <= -7 dB
+     - Gain S22 <= -10 dB (own)
+   * - Release 1.1, no legs
+     - 0.547 / 0.311 dB
+     - 1.148 / 0.645 dB
+     - 0.448 / 0.305 dB
+     - 1.326 / 0.796 dB
+     - 0.307 dB
+   * - Leg at rf_in only, coils of 1.1
+     - 0.420 / 0.189 dB
+     - 0.467 / -0.040 dB
+     - 0.227 / 0.076 dB
+     - 0.334 / -0.082 dB
+     - 0.418 dB
+   * - Leg at rf_out only, coils of 1.1
+     - 0.374 / 0.125 dB
+     - 1.215 / 0.701 dB
+     - 0.375 / 0.220 dB
+     - 1.631 / 1.125 dB
+     - -0.563 dB
+   * - Both legs, coils of 1.1
+     - 0.250 / 0.005 dB
+     - 0.536 / 0.017 dB
+     - 0.163 / -0.001 dB
+     - 0.606 / 0.222 dB
+     - -0.490 dB
+   * - Both legs, L_IN 1.299 nH, L_OUT 0.865 nH
+     - 0.398 / 0.167 dB
+     - 2.485 / 1.990 dB
+     - 0.299 / 0.167 dB
+     - 1.775 / 1.187 dB
+     - 0.240 dB
+
+The leg at rf_in costs 0.13 dB of gain and 0.68 dB of gain-mode S11, and the one at rf_out 0.17 dB of gain and 0.87 dB of S22. A smaller L_IN and L_OUT take both legs' capacitance up. K and delta kept at least 0.13 and 0.31 of margin in every case.
+
+The search first swept both legs from 30 to 60 um at C_P = C_Q of 1, 2 and 3 pF and k from 2 to 5, with L_IN and L_OUT fitted for each, on the least margin over every row of the five corners and six crossings. The K rows were counted at ten times their margin, so that 0.01 of K weighs as 0.1 dB. 1 pF blocks added up to 16 ohm of reactance to the legs and no set met the attenuated range's S11. k of 2 left the window above -12 dB with legs over 35 um. Legs over 50 um took the attenuated range's S11 above -7 dB. The best sets had k = 3 or 4, C_P of 2 or 3 pF and a leg of 30 to 40 um at rf_in. They were then fitted over the tolerance set too, at k = 3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - C_P, C_Q
+     - Leg at rf_in
+     - Leg at rf_out
+     - L_IN, L_OUT
+     - Least margin, tolerance set
+     - Attenuated S21, 11 corners
+     - Attenuated S11 margin
+   * - 2 pF
+     - 30 um
+     - 40 um
+     - 1.295, 0.876 nH
+     - 0.191 dB (gain)
+     - -14.37 to -12.21 dB
+     - 1.76 dB
+   * - 2 pF
+     - 30 um
+     - 50 um
+     - 1.298, 0.865 nH
+     - 0.168 dB (gain)
+     - -14.80 to -12.60 dB
+     - 1.83 dB
+   * - 2 pF
+     - 35 um
+     - 50 um
+     - 1.282, 0.869 nH
+     - 0.161 dB (gain)
+     - -15.05 to -12.93 dB
+     - 1.23 dB
+   * - 3 pF
+     - 30 um
+     - 50 um
+     - 1.242, 0.845 nH
+     - 0.135 dB (gain)
+     - -14.87 to -13.17 dB
+     - 2.08 dB
+
+The second set was taken, since it holds the window nearest its middle. Its least margins over the tolerance set are in the last row of the cost table. With the legs' bias resistors at 10 kohm instead of 65 kohm the least gain fell another 0.06 dB, so they are 20 um of rhigh. K's target at ff_cold (1.1) kept 0.055 and the noise figure was not on the two-ports.
+
+From these figures the attenuated range's rows were set before the range entered the configuration: S21 from 8.5 to 11.5 GHz between -15.7 and -11.7 dB at every corner and crossing (a window of 4 dB around the search's -14.80 to -12.60 dB, 0.9 dB from each edge), and S11 at most -7 dB. The plan's first window, -16 to -12 dB, would have left 0.6 dB at the top.
+
+Drawn
+~~~~~
+
+layout/lna_core.tcl places each leg in a column outside its port: C_P under the port line, the hv NMOS and its gate resistor in a tie ring, and C_Q below. The bias resistors stand beside the ring. atten_en runs along the bottom edge on Metal2 and bias_mid on Metal3 down the left edge and along the bottom, clear of every RF node. M_SW keeps its one strip of 14 fingers under one drain and one source bar, and only its poly gate strap is cut in two, so M_SW_B's 11 fingers and M_SW_A's 3 share the switch's nodes as before (case R2). M_SW_B's gate street, R_G_B and M_CLAMP_B sit left of R_G in the switch's tie ring. The core is now 438 um by 263 um (115,000 um2). DRC gives no error and LVS matches.
+
+Extracted wiring capacitance of the core alone (``signoff extract``), before and after the legs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Release 1.1
+     - With the legs
+   * - switch_drain
+     - 42.65 fF
+     - 42.65 fF
+   * - switch_source
+     - 31.91 fF
+     - 31.96 fF
+   * - sw_out
+     - 23.41 fF
+     - 23.41 fF
+   * - rf_in
+     - 24.76 fF
+     - 41.07 fF
+   * - rf_out
+     - 15.02 fF
+     - 28.65 fF
+
+The port lines to the legs and the fringe of the top plates of C_P added 16 fF at rf_in and 14 fF at rf_out beyond the search's leg models. With the search's coils the drawn core met every row, but bypass loss kept only 0.024 dB over the tolerance set (ss_hot with 25 fF at the ports). The port coils were fitted again on the drawn core's two-ports in the same way, to L_IN 1.08 nH and L_OUT 0.855 nH. ``signoff sim`` of sp_gain, sp_bypass, sp_atten and noise at the five corners, of the crossings and of the tolerance configuration on 4a4cbd9 then gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Five corners
+     - Crossings
+     - Tolerance set
+   * - gain >= 12 dB
+     - 13.18 dB (ff_hot)
+     - 12.39 dB (ss_bcs_hot)
+     - 12.15 dB (ss_bcs_hot, L_O -3%)
+   * - gain S11 <= -8 dB
+     - -11.52 dB (ff_cold)
+     - -12.49 dB (ss_bcs_cold)
+     - -11.02 dB (ff_cold, L_O +3%)
+   * - K >= 1
+     - 1.156 (ff_cold)
+     - 1.223 (ff_hot_low)
+     - 1.150 (ff_cold, L_E -3%)
+   * - bypass loss >= -6 dB
+     - -5.72 dB (ss_hot)
+     - -5.19 dB (ss_bcs_hot)
+     - -5.85 dB (ss_hot, ports)
+   * - bypass S11 <= -7 dB
+     - -8.89 dB (ss_cold)
+     - -8.87 dB (ss_cold_high)
+     - -8.26 dB (ff_wcs_cold, ports)
+   * - gain S22 <= -10 dB (own)
+     - -10.16 dB (ss_hot)
+     -
+     -
+   * - noise figure <= 4 dB
+     - 3.32 dB (ss_hot)
+     -
+     -
+   * - attenuated S21, -15.7 to -11.7 dB
+     - -14.85 to -12.62 dB
+     - -14.17 to -12.82 dB
+     -
+   * - attenuated S11 <= -7 dB
+     - -9.43 dB (ss_cold)
+     - -8.84 dB (ff_wcs_cold)
+     -
+
+These agree with the two-port fit within 0.001 dB. The noise figure at ss_hot rose from 3.21 to 3.32 dB.
+
 Bench traps
 -----------
 
