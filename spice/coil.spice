@@ -17,7 +17,7 @@ xlo coll vcc_lna coil l=0.716n scale={scale_o}
 xls sw_out rf_out coil l=0.5935n scale={scale_s}
 
 * Shunt coils at the ports, which also carry ESD to vss. They widen both
-* matches in gain mode and take up the port capacitance in both modes.
+* matches in gain mode and take up the port capacitance and the off legs in both modes.
 xlin rf_in vss coil l=1.08n scale={scale_in}
 xlout rf_out vss coil l=0.855n scale={scale_out}
 .ends lna_coils

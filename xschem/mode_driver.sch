@@ -104,7 +104,8 @@ C {lab_pin.sym} 260 -200 0 0 {name=l56 sig_type=std_logic lab=gain_en}
 N 320 -200 340 -200 {lab=vss}
 C {lab_pin.sym} 340 -200 0 1 {name=l58 sig_type=std_logic lab=vss}
 T {Sized for a few hundred fF of gate load,
-so gain_en_b rises within 1 ns of the pin.} 400 -300 0 0 0.2 0.2 {}
+so gain_en_b crosses half of vdd 1.4 ns after
+the pin at tt (2.0 ns at ss_hot, extracted).} 400 -300 0 0 0.2 0.2 {}
 T {Supply header} 0 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 40 40 0 0 {name=R_HEADER
 w=0.5e-6
