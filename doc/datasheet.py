@@ -52,6 +52,8 @@ BAND_FIGURES = [
     ("sp_gain", "s21_ripple_db", "Gain-mode S21 ripple (greatest less least)"),
     ("sp_bypass", "s22_max_db", "Bypass S22, greatest"),
     ("sp_bypass", "s21_ripple_db", "Bypass S21 ripple (greatest less least)"),
+    ("sp_atten", "s22_max_db", "Attenuated-range S22, greatest"),
+    ("sp_atten", "s21_ripple_db", "Attenuated-range S21 ripple (greatest less least)"),
 ]
 
 # Absolute maximum bypass input, set by the off Q1's reverse VBE
@@ -400,10 +402,12 @@ def draw_limit(axis, level):
 
 
 def plot_sparams(run, corners, rows, band, credit):
-    figure, axes = new_figure(2)
-    panels = [("sp_gain", "Gain mode", "gain", "gain_s11", (-30, 20)),
-              ("sp_bypass", "Bypass", "bypass_loss", "bypass_s11", (-30, 0))]
-    for axis, (bench, title, s21_row, s11_row, limits) in zip(axes, panels):
+    figure, axes = new_figure(3)
+    panels = [("sp_gain", "Gain mode", [("gain", "min"), ("gain_s11", "max")], (-30, 20)),
+              ("sp_bypass", "Bypass", [("bypass_loss", "min"), ("bypass_s11", "max")], (-30, 0)),
+              ("sp_atten", "Attenuated", [("atten_s21_least", "min"), ("atten_s21_greatest", "max"),
+                                          ("atten_s11", "max")], (-30, 0))]
+    for axis, (bench, title, limit_rows, limits) in zip(axes, panels):
         for corner in corners:
             path = bench_folder(run, bench, corner) / f"{bench}.s2p"
             frequency, s = read_two_port(str(path))
@@ -416,15 +420,16 @@ def plot_sparams(run, corners, rows, band, credit):
 
         # Mark the band and the limits
         axis.axvspan(band[0] / 1e9, band[1] / 1e9, color="0.92", zorder=0)
-        draw_limit(axis, limit_of(rows, s21_row, "min"))
-        draw_limit(axis, limit_of(rows, s11_row, "max"))
+        for name, key in limit_rows:
+            draw_limit(axis, limit_of(rows, name, key))
         axis.set_ylim(*limits)
-        axis.set_title(f"{title}, {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz")
+        axis.set_title(f"{title}, {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz",
+                       fontsize="medium")
         axis.set_xlabel("Frequency (GHz)")
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("dB (S21 solid, S11 dashed, S22 dash-dot)")
     handles = [plt.Line2D([], [], color=COLOURS.get(corner)) for corner in corners]
-    axes[1].legend(handles, corners, loc="lower left")
+    axes[2].legend(handles, corners, loc="lower left", fontsize="small")
     figure.suptitle("S21, S11 and S22 at every corner (band shaded, limits dotted)")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     finish(figure, DOC / "datasheet_sparams.png", credit)

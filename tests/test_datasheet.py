@@ -171,6 +171,7 @@ def test_model_figures_have_model_source(datasheet):
 BAND_BENCHES = {
     "sp_gain": {"name": "sp_gain", "post": "python3 analysis/sparams.py x.s2p --band 8.5e9 11.5e9"},
     "sp_bypass": {"name": "sp_bypass", "post": "python3 analysis/sparams.py x.s2p --band 8.5e9 11.5e9"},
+    "sp_atten": {"name": "sp_atten", "post": "python3 analysis/sparams.py x.s2p --band 8.5e9 11.5e9"},
 }
 BAND_ROWS = [dict(row("gain", min=12, unit="dB"), bench="sp_gain"),
              dict(row("bypass_loss", min=-6, unit="dB"), bench="sp_bypass")]
@@ -255,18 +256,21 @@ def test_band_figure_without_its_run_folder(datasheet, tmp_path):
 
 def test_sparams_plot_draws_s22(datasheet, tmp_path, monkeypatch):
     for bench, case in (("sp_gain", "two_port_match_first.s2p"),
-                        ("sp_bypass", "two_port_match_last.s2p")):
+                        ("sp_bypass", "two_port_match_last.s2p"),
+                        ("sp_atten", "two_port_match_first.s2p")):
         folder = tmp_path / "spec" / bench / "tt"
         folder.mkdir(parents=True)
         (folder / f"{bench}.s2p").write_text((CASES / case).read_text())
     drawn = []
     monkeypatch.setattr(datasheet, "finish", lambda figure, path, credit: drawn.append(figure))
     rows = [row("gain", min=12), row("gain_s11", max=-8), row("bypass_loss", min=-6),
-            row("bypass_s11", max=-7)]
+            row("bypass_s11", max=-7), row("atten_s21_least", min=-15.7),
+            row("atten_s21_greatest", max=-11.7), row("atten_s11", max=-7)]
     datasheet.plot_sparams(tmp_path, ["tt"], rows, (8.5e9, 11.5e9), "test")
 
-    # |S22| at 8.5 GHz is 0.6 in the first case and 0.1 in the second
-    for axis, expected in zip(drawn[0].axes, (0.6, 0.1)):
+    # |S22| at 8.5 GHz is 0.6 in the first and third case and 0.1 in the second
+    assert len(drawn[0].axes) == 3
+    for axis, expected in zip(drawn[0].axes, (0.6, 0.1, 0.6)):
         curves = [line for line in axis.get_lines() if line.get_linestyle() == "-."]
         assert len(curves) == 1
         print(f"S22 curve of {axis.get_title()}: {curves[0].get_ydata()}")
