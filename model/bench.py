@@ -20,7 +20,7 @@ FREQ = 10e9
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 GAIN_LEVELS = [-40, -30, -24, -20, -17, -14, -11, -8, -5, -2, 1, 4, 7, 10]
 BYPASS_LEVELS = [-10, 0, 6, 10, 13, 15, 17, 19, 21, 23, 25, 27]
-MODE_LEVEL = {"gain": "0", "bypass": "{vdd}"}
+MODES = ["gain", "bypass", "atten"]
 CIRCUIT_LINE = r"xdut \1 bypass_lna\2"
 MODEL_LINE = r"ndut \1 lna_model"
 
@@ -65,10 +65,14 @@ def fixture(device):
 
 
 def rails(mode):
+    if mode not in fit.MODE_PINS:
+        raise MeasurementError(f"unknown mode {mode}")
+    bypass_level, atten_level = fit.MODE_PINS[mode]
     return f"""vvdd vdd 0 {{vdd}}
 vv12 v12 0 {{v12}}
 vref_rail ref_rail 0 {{vdd}}
-vmode mode_src 0 dc {MODE_LEVEL[mode]}
+vmode mode_src 0 dc {bypass_level}
+vatten atten_src 0 dc {atten_level}
 """
 
 
@@ -172,7 +176,7 @@ def main():
     # Whole circuit and model, small signal
     figures = {}
     python = sys.executable
-    for mode in ["gain", "bypass"]:
+    for mode in MODES:
         circuit = circuit_sp(corner, mode)
         model = model_sp(corner, card, mode)
         error, model_db, circuit_db = agreement_db(model, circuit)
@@ -181,7 +185,8 @@ def main():
         figures[f"circuit_{mode}_s21_db"] = circuit_db
         figures[f"model_{mode}_s21_db"] = model_db
 
-        # The model's own noise figure and compression
+    # The model's own noise figure and compression
+    for mode in ["gain", "bypass"]:
         noise = model_noise(corner, card, mode)
         nf = figures_of([python, str(ROOT / "analysis" / "noise_figure.py"), str(noise), "--freq", str(FREQ),
                          "--rsource", "50", "--temp-c", environment["SIGNOFF_TEMP"]], f"{mode} noise")

@@ -2,26 +2,42 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// Element between two nodes whose value follows the mode
-`define element(a, b, g_gain, c_gain, g_bypass, c_bypass) \
-    I(a, b) <+ (gain * g_gain + bypass_mode * g_bypass) * V(a, b); \
-    I(a, b) <+ ddt((gain * c_gain + bypass_mode * c_bypass) * V(a, b));
+// Element between two nodes at its off value while on is 0 and its on value while on is 1
+`define switched(a, b, on, g_off, c_off, g_on, c_on) \
+    I(a, b) <+ ((1 - on) * g_off + on * g_on) * V(a, b); \
+    I(a, b) <+ ddt(((1 - on) * c_off + on * c_on) * V(a, b));
 
-// The same with the conductance's thermal noise
-`define lossy_element(a, b, g_gain, c_gain, g_bypass, c_bypass) \
-    `element(a, b, g_gain, c_gain, g_bypass, c_bypass) \
-    I(a, b) <+ white_noise(4 * `P_K * $temperature * max(gain * g_gain + bypass_mode * g_bypass, 0.0));
+// Cascode element whose value follows the mode
+`define element(a, b, g_gain, c_gain, g_bypass, c_bypass) \
+    `switched(a, b, bypass_mode, g_gain, c_gain, g_bypass, c_bypass)
 
 // hv NMOS terminal pair: a part that conducts at DC, a lossy capacitance as series R and C, and a
 // loss that the pair shows only at RF, held off DC by c_block
-`define mos_element(a, b, mid, series, g_gain, c_gain, g_bypass, c_bypass, ga_gain, ga_bypass, rs_gain, cs_gain, rs_bypass, cs_bypass) \
-    `lossy_element(a, b, g_gain, c_gain, g_bypass, c_bypass) \
+`define mos_pair(a, b, mid, series, on, g_off, c_off, g_on, c_on, ga_off, ga_on, rs_off, cs_off, rs_on, cs_on) \
+    `switched(a, b, on, g_off, c_off, g_on, c_on) \
+    I(a, b) <+ white_noise(4 * `P_K * $temperature * max((1 - on) * g_off + on * g_on, 0.0)); \
     I(a, mid) <+ ddt(c_block * V(a, mid)); \
-    I(mid, b) <+ (gain * ga_gain + bypass_mode * ga_bypass + g_floor) * V(mid, b); \
-    I(mid, b) <+ white_noise(4 * `P_K * $temperature * max(gain * ga_gain + bypass_mode * ga_bypass, 0.0)); \
-    I(a, series) <+ V(a, series) / (gain * rs_gain + bypass_mode * rs_bypass); \
-    I(a, series) <+ white_noise(4 * `P_K * $temperature / (gain * rs_gain + bypass_mode * rs_bypass)); \
-    I(series, b) <+ ddt((gain * cs_gain + bypass_mode * cs_bypass) * V(series, b));
+    I(mid, b) <+ ((1 - on) * ga_off + on * ga_on + g_floor) * V(mid, b); \
+    I(mid, b) <+ white_noise(4 * `P_K * $temperature * max((1 - on) * ga_off + on * ga_on, 0.0)); \
+    I(a, series) <+ V(a, series) / ((1 - on) * rs_off + on * rs_on); \
+    I(a, series) <+ white_noise(4 * `P_K * $temperature / ((1 - on) * rs_off + on * rs_on)); \
+    I(series, b) <+ ddt(((1 - on) * cs_off + on * cs_on) * V(series, b));
+
+// Overdrive at one end of a channel, rounded over channel_soft
+`define overdrive(g, x, vth) (channel_soft * ln(1 + limexp((V(g, vss) - vth - V(x, vss)) / channel_soft)))
+
+// Channel in triode, i = k ((vg - vth - vs)^2 - (vg - vth - vd)^2), whose overdrive falls as the
+// drain and source rise towards the gate. The inductance l between its source end x and the source
+// stands for the negative drain-source capacitance that the device shows on, which a transient
+// cannot take.
+`define channel(d, g, s, x, k, vth, l, name) \
+    I(d, x) <+ k * (`overdrive(g, x, vth) * `overdrive(g, x, vth) - `overdrive(g, d, vth) * `overdrive(g, d, vth)); \
+    I(d, x) <+ white_noise(4 * `P_K * $temperature * k * (`overdrive(g, x, vth) + `overdrive(g, d, vth)), name); \
+    V(x, s) <+ ddt(l * I(x, s));
+
+// Junction to the substrate, which clips a large negative swing of its node
+`define junction(x, js, jn) \
+    I(vss, x) <+ js * (limexp(V(vss, x) / (jn * $vt)) - 1);
 
 // Thermal noise of a conductance
 `define thermal(a, b, g, name) \
@@ -38,21 +54,41 @@
     I(a, b) <+ V(a, b) / r; \
     `thermal(a, b, 1 / r, name)
 
+// Gate fed through a resistor from a driver output at level times vdd
+`define gate_feed(g, level, r, name) \
+    I(g, vss) <+ (V(g, vss) - level * V(vdd, vss)) / r; \
+    `thermal(g, vss, 1 / r, name)
+
 // Capacitor. Keep the value inside ddt, because c * ddt(V) compiles and then carries no current.
 `define capacitor(a, b, c) \
     I(a, b) <+ ddt(c * V(a, b));
 
-module bypass_lna_model(rf_in, rf_out, bypass, iref, vdd, v12, vss);
-    inout rf_in, rf_out, bypass, iref, vdd, v12, vss;
-    electrical rf_in, rf_out, bypass, iref, vdd, v12, vss;
+module bypass_lna_model(rf_in, rf_out, bypass, atten, iref, vdd, v12, vss);
+    inout rf_in, rf_out, bypass, atten, iref, vdd, v12, vss;
+    electrical rf_in, rf_out, bypass, atten, iref, vdd, v12, vss;
 
     // Nets named as in the schematics
     electrical base, vb, e1, emit, mid, coll, vcc_lna, cb2, fb_mid;
-    electrical sw_drain, sw_gate, sw_source, sw_out, bias_mid;
+    electrical sw_drain, sw_gate, sw_b_gate, sw_source, sw_out, bias_mid, gain_en_b;
+    electrical leg1_top, leg1_gate, leg1_bottom, leg2_top, leg2_gate, leg2_bottom;
     electrical lb_mid, le_mid, lo_mid, ls_mid, lin_mid, lout_mid;
     electrical q1_bi, q1_ei, q1_x, q2_bi, q2_ei, q2_x;
-    electrical m_sw_ds, m_sw_dg, m_sw_gs, m_sw_d0, m_sw_g0, m_sw_s0, m_cb, m_cc, m_clamp;
-    electrical m_sw_ds_rc, m_sw_dg_rc, m_sw_gs_rc, m_sw_d0_rc, m_sw_g0_rc, m_sw_s0_rc, m_cb_rc, m_cc_rc, m_clamp_rc;
+
+    // Inner nodes of the hv NMOS pairs
+    electrical m_sw_a_ds, m_sw_a_dg, m_sw_a_gs, m_sw_a_d0, m_sw_a_g0, m_sw_a_s0;
+    electrical m_sw_a_ds_rc, m_sw_a_dg_rc, m_sw_a_gs_rc, m_sw_a_d0_rc, m_sw_a_g0_rc, m_sw_a_s0_rc;
+    electrical m_sw_b_ds, m_sw_b_dg, m_sw_b_gs, m_sw_b_d0, m_sw_b_g0, m_sw_b_s0;
+    electrical m_sw_b_ds_rc, m_sw_b_dg_rc, m_sw_b_gs_rc, m_sw_b_d0_rc, m_sw_b_g0_rc, m_sw_b_s0_rc;
+    electrical m_p1_ds, m_p1_dg, m_p1_gs, m_p1_d0, m_p1_g0, m_p1_s0;
+    electrical m_p1_ds_rc, m_p1_dg_rc, m_p1_gs_rc, m_p1_d0_rc, m_p1_g0_rc, m_p1_s0_rc;
+    electrical m_p2_ds, m_p2_dg, m_p2_gs, m_p2_d0, m_p2_g0, m_p2_s0;
+    electrical m_p2_ds_rc, m_p2_dg_rc, m_p2_gs_rc, m_p2_d0_rc, m_p2_g0_rc, m_p2_s0_rc;
+    electrical m_cb_ds, m_cb_dg, m_cb_gs, m_cc_ds, m_cc_dg, m_cc_gs, m_pd_ds, m_pd_dg, m_pd_gs;
+    electrical m_cb_ds_rc, m_cb_dg_rc, m_cb_gs_rc, m_cc_ds_rc, m_cc_dg_rc, m_cc_gs_rc, m_pd_ds_rc, m_pd_dg_rc, m_pd_gs_rc;
+    electrical m_clamp_ds, m_clamp_b_ds, m_clamp_ds_rc, m_clamp_b_ds_rc;
+
+    // Source ends of the channels
+    electrical m_sw_a_x, m_sw_b_x, m_p1_x, m_p2_x;
 
     // DC block of the capacitive losses, a short at 10 GHz
     parameter real c_block = 100p;
@@ -83,9 +119,13 @@ module bypass_lna_model(rf_in, rf_out, bypass, iref, vdd, v12, vss);
     parameter real r_header_off = 1M;
 
     // Switch passives
-    parameter real c_s1 = 2.4p, c_s2 = 2.4p, r_g = 20k;
+    parameter real c_s1 = 2.4p, c_s2 = 2.4p, r_g = 20k, r_g_b = 20k;
     parameter real r_bias_d = 10k, r_bias_s = 10k;
     parameter real r_div_top = 100k, r_div_bot = 100k, c_mid = 5p;
+
+    // Attenuator legs' passives
+    parameter real c_p1 = 2p, c_q1 = 2p, r_pb1 = 65k, r_qb1 = 65k, r_pg1 = 20k;
+    parameter real c_p2 = 2p, c_q2 = 2p, r_pb2 = 65k, r_qb2 = 65k, r_pg2 = 20k;
 
     // Q1, the eight common-emitter units as one
     parameter real q1_gm = 0.3, q1_gpi = 1m, q1_cpi = 0.2p, q1_cmu = 40f;
@@ -99,43 +139,111 @@ module bypass_lna_model(rf_in, rf_out, bypass, iref, vdd, v12, vss);
     parameter real q2_tau = 0.2p, q2_ilim = 10m, q2_ib = 20u, q2_ic = 8m;
     parameter real q2_cpi_off = 0.1p, q2_cmu_off = 30f, q2_ccs_off = 40f;
 
-    // M_SW between its drain (d), gate (g), source (s) and vss (0)
-    parameter real m_sw_ds_g_gain = 0, m_sw_ds_c_gain = 0, m_sw_ds_g_bypass = 0.04, m_sw_ds_c_bypass = 0;
-    parameter real m_sw_dg_g_gain = 0, m_sw_dg_c_gain = 0, m_sw_dg_g_bypass = 0, m_sw_dg_c_bypass = 0;
-    parameter real m_sw_gs_g_gain = 0, m_sw_gs_c_gain = 0, m_sw_gs_g_bypass = 0, m_sw_gs_c_bypass = 0;
-    parameter real m_sw_d0_g_gain = 0, m_sw_d0_c_gain = 0, m_sw_d0_g_bypass = 0, m_sw_d0_c_bypass = 0;
-    parameter real m_sw_g0_g_gain = 0, m_sw_g0_c_gain = 0, m_sw_g0_g_bypass = 0, m_sw_g0_c_bypass = 0;
-    parameter real m_sw_s0_g_gain = 0, m_sw_s0_c_gain = 0, m_sw_s0_g_bypass = 0, m_sw_s0_c_bypass = 0;
-
-    // M_SW channel in triode, i = k ((vg - vth - vs)^2 - (vg - vth - vd)^2), with its overdrive
-    // rounded over m_sw_soft, which is chosen and not fitted
-    parameter real m_sw_k = 0.01, m_sw_vth = 0.7, m_sw_soft = 0.05;
+    // M_SW_A and M_SW_B between drain (d), gate (g), source (s) and vss (0), off and on
+    parameter real m_sw_a_ds_g_off = 0, m_sw_a_ds_c_off = 0, m_sw_a_ds_g_on = 0, m_sw_a_ds_c_on = 0;
+    parameter real m_sw_a_dg_g_off = 0, m_sw_a_dg_c_off = 0, m_sw_a_dg_g_on = 0, m_sw_a_dg_c_on = 0;
+    parameter real m_sw_a_gs_g_off = 0, m_sw_a_gs_c_off = 0, m_sw_a_gs_g_on = 0, m_sw_a_gs_c_on = 0;
+    parameter real m_sw_a_d0_g_off = 0, m_sw_a_d0_c_off = 0, m_sw_a_d0_g_on = 0, m_sw_a_d0_c_on = 0;
+    parameter real m_sw_a_g0_g_off = 0, m_sw_a_g0_c_off = 0, m_sw_a_g0_g_on = 0, m_sw_a_g0_c_on = 0;
+    parameter real m_sw_a_s0_g_off = 0, m_sw_a_s0_c_off = 0, m_sw_a_s0_g_on = 0, m_sw_a_s0_c_on = 0;
+    parameter real m_sw_b_ds_g_off = 0, m_sw_b_ds_c_off = 0, m_sw_b_ds_g_on = 0, m_sw_b_ds_c_on = 0;
+    parameter real m_sw_b_dg_g_off = 0, m_sw_b_dg_c_off = 0, m_sw_b_dg_g_on = 0, m_sw_b_dg_c_on = 0;
+    parameter real m_sw_b_gs_g_off = 0, m_sw_b_gs_c_off = 0, m_sw_b_gs_g_on = 0, m_sw_b_gs_c_on = 0;
+    parameter real m_sw_b_d0_g_off = 0, m_sw_b_d0_c_off = 0, m_sw_b_d0_g_on = 0, m_sw_b_d0_c_on = 0;
+    parameter real m_sw_b_g0_g_off = 0, m_sw_b_g0_c_off = 0, m_sw_b_g0_g_on = 0, m_sw_b_g0_c_on = 0;
+    parameter real m_sw_b_s0_g_off = 0, m_sw_b_s0_c_off = 0, m_sw_b_s0_g_on = 0, m_sw_b_s0_c_on = 0;
 
     // Losses of the same pairs, which carry no DC
-    parameter real m_sw_ds_ga_gain = 0, m_sw_ds_ga_bypass = 0, m_sw_ds_rs_gain = 1, m_sw_ds_cs_gain = 0, m_sw_ds_rs_bypass = 1, m_sw_ds_cs_bypass = 0;
-    parameter real m_sw_dg_ga_gain = 0, m_sw_dg_ga_bypass = 0, m_sw_dg_rs_gain = 1, m_sw_dg_cs_gain = 0, m_sw_dg_rs_bypass = 1, m_sw_dg_cs_bypass = 0;
-    parameter real m_sw_gs_ga_gain = 0, m_sw_gs_ga_bypass = 0, m_sw_gs_rs_gain = 1, m_sw_gs_cs_gain = 0, m_sw_gs_rs_bypass = 1, m_sw_gs_cs_bypass = 0;
-    parameter real m_sw_d0_ga_gain = 0, m_sw_d0_ga_bypass = 0, m_sw_d0_rs_gain = 1, m_sw_d0_cs_gain = 0, m_sw_d0_rs_bypass = 1, m_sw_d0_cs_bypass = 0;
-    parameter real m_sw_g0_ga_gain = 0, m_sw_g0_ga_bypass = 0, m_sw_g0_rs_gain = 1, m_sw_g0_cs_gain = 0, m_sw_g0_rs_bypass = 1, m_sw_g0_cs_bypass = 0;
-    parameter real m_sw_s0_ga_gain = 0, m_sw_s0_ga_bypass = 0, m_sw_s0_rs_gain = 1, m_sw_s0_cs_gain = 0, m_sw_s0_rs_bypass = 1, m_sw_s0_cs_bypass = 0;
+    parameter real m_sw_a_ds_ga_off = 0, m_sw_a_ds_ga_on = 0, m_sw_a_ds_rs_off = 1, m_sw_a_ds_cs_off = 0, m_sw_a_ds_rs_on = 1, m_sw_a_ds_cs_on = 0;
+    parameter real m_sw_a_dg_ga_off = 0, m_sw_a_dg_ga_on = 0, m_sw_a_dg_rs_off = 1, m_sw_a_dg_cs_off = 0, m_sw_a_dg_rs_on = 1, m_sw_a_dg_cs_on = 0;
+    parameter real m_sw_a_gs_ga_off = 0, m_sw_a_gs_ga_on = 0, m_sw_a_gs_rs_off = 1, m_sw_a_gs_cs_off = 0, m_sw_a_gs_rs_on = 1, m_sw_a_gs_cs_on = 0;
+    parameter real m_sw_a_d0_ga_off = 0, m_sw_a_d0_ga_on = 0, m_sw_a_d0_rs_off = 1, m_sw_a_d0_cs_off = 0, m_sw_a_d0_rs_on = 1, m_sw_a_d0_cs_on = 0;
+    parameter real m_sw_a_g0_ga_off = 0, m_sw_a_g0_ga_on = 0, m_sw_a_g0_rs_off = 1, m_sw_a_g0_cs_off = 0, m_sw_a_g0_rs_on = 1, m_sw_a_g0_cs_on = 0;
+    parameter real m_sw_a_s0_ga_off = 0, m_sw_a_s0_ga_on = 0, m_sw_a_s0_rs_off = 1, m_sw_a_s0_cs_off = 0, m_sw_a_s0_rs_on = 1, m_sw_a_s0_cs_on = 0;
+    parameter real m_sw_b_ds_ga_off = 0, m_sw_b_ds_ga_on = 0, m_sw_b_ds_rs_off = 1, m_sw_b_ds_cs_off = 0, m_sw_b_ds_rs_on = 1, m_sw_b_ds_cs_on = 0;
+    parameter real m_sw_b_dg_ga_off = 0, m_sw_b_dg_ga_on = 0, m_sw_b_dg_rs_off = 1, m_sw_b_dg_cs_off = 0, m_sw_b_dg_rs_on = 1, m_sw_b_dg_cs_on = 0;
+    parameter real m_sw_b_gs_ga_off = 0, m_sw_b_gs_ga_on = 0, m_sw_b_gs_rs_off = 1, m_sw_b_gs_cs_off = 0, m_sw_b_gs_rs_on = 1, m_sw_b_gs_cs_on = 0;
+    parameter real m_sw_b_d0_ga_off = 0, m_sw_b_d0_ga_on = 0, m_sw_b_d0_rs_off = 1, m_sw_b_d0_cs_off = 0, m_sw_b_d0_rs_on = 1, m_sw_b_d0_cs_on = 0;
+    parameter real m_sw_b_g0_ga_off = 0, m_sw_b_g0_ga_on = 0, m_sw_b_g0_rs_off = 1, m_sw_b_g0_cs_off = 0, m_sw_b_g0_rs_on = 1, m_sw_b_g0_cs_on = 0;
+    parameter real m_sw_b_s0_ga_off = 0, m_sw_b_s0_ga_on = 0, m_sw_b_s0_rs_off = 1, m_sw_b_s0_cs_off = 0, m_sw_b_s0_rs_on = 1, m_sw_b_s0_cs_on = 0;
 
-    // Drain and source junctions of M_SW to the substrate
+    // M_P1 and M_P2, off and on
+    parameter real m_p1_ds_g_off = 0, m_p1_ds_c_off = 0, m_p1_ds_g_on = 0, m_p1_ds_c_on = 0;
+    parameter real m_p1_dg_g_off = 0, m_p1_dg_c_off = 0, m_p1_dg_g_on = 0, m_p1_dg_c_on = 0;
+    parameter real m_p1_gs_g_off = 0, m_p1_gs_c_off = 0, m_p1_gs_g_on = 0, m_p1_gs_c_on = 0;
+    parameter real m_p1_d0_g_off = 0, m_p1_d0_c_off = 0, m_p1_d0_g_on = 0, m_p1_d0_c_on = 0;
+    parameter real m_p1_g0_g_off = 0, m_p1_g0_c_off = 0, m_p1_g0_g_on = 0, m_p1_g0_c_on = 0;
+    parameter real m_p1_s0_g_off = 0, m_p1_s0_c_off = 0, m_p1_s0_g_on = 0, m_p1_s0_c_on = 0;
+    parameter real m_p2_ds_g_off = 0, m_p2_ds_c_off = 0, m_p2_ds_g_on = 0, m_p2_ds_c_on = 0;
+    parameter real m_p2_dg_g_off = 0, m_p2_dg_c_off = 0, m_p2_dg_g_on = 0, m_p2_dg_c_on = 0;
+    parameter real m_p2_gs_g_off = 0, m_p2_gs_c_off = 0, m_p2_gs_g_on = 0, m_p2_gs_c_on = 0;
+    parameter real m_p2_d0_g_off = 0, m_p2_d0_c_off = 0, m_p2_d0_g_on = 0, m_p2_d0_c_on = 0;
+    parameter real m_p2_g0_g_off = 0, m_p2_g0_c_off = 0, m_p2_g0_g_on = 0, m_p2_g0_c_on = 0;
+    parameter real m_p2_s0_g_off = 0, m_p2_s0_c_off = 0, m_p2_s0_g_on = 0, m_p2_s0_c_on = 0;
+
+    // Losses of the same pairs, which carry no DC
+    parameter real m_p1_ds_ga_off = 0, m_p1_ds_ga_on = 0, m_p1_ds_rs_off = 1, m_p1_ds_cs_off = 0, m_p1_ds_rs_on = 1, m_p1_ds_cs_on = 0;
+    parameter real m_p1_dg_ga_off = 0, m_p1_dg_ga_on = 0, m_p1_dg_rs_off = 1, m_p1_dg_cs_off = 0, m_p1_dg_rs_on = 1, m_p1_dg_cs_on = 0;
+    parameter real m_p1_gs_ga_off = 0, m_p1_gs_ga_on = 0, m_p1_gs_rs_off = 1, m_p1_gs_cs_off = 0, m_p1_gs_rs_on = 1, m_p1_gs_cs_on = 0;
+    parameter real m_p1_d0_ga_off = 0, m_p1_d0_ga_on = 0, m_p1_d0_rs_off = 1, m_p1_d0_cs_off = 0, m_p1_d0_rs_on = 1, m_p1_d0_cs_on = 0;
+    parameter real m_p1_g0_ga_off = 0, m_p1_g0_ga_on = 0, m_p1_g0_rs_off = 1, m_p1_g0_cs_off = 0, m_p1_g0_rs_on = 1, m_p1_g0_cs_on = 0;
+    parameter real m_p1_s0_ga_off = 0, m_p1_s0_ga_on = 0, m_p1_s0_rs_off = 1, m_p1_s0_cs_off = 0, m_p1_s0_rs_on = 1, m_p1_s0_cs_on = 0;
+    parameter real m_p2_ds_ga_off = 0, m_p2_ds_ga_on = 0, m_p2_ds_rs_off = 1, m_p2_ds_cs_off = 0, m_p2_ds_rs_on = 1, m_p2_ds_cs_on = 0;
+    parameter real m_p2_dg_ga_off = 0, m_p2_dg_ga_on = 0, m_p2_dg_rs_off = 1, m_p2_dg_cs_off = 0, m_p2_dg_rs_on = 1, m_p2_dg_cs_on = 0;
+    parameter real m_p2_gs_ga_off = 0, m_p2_gs_ga_on = 0, m_p2_gs_rs_off = 1, m_p2_gs_cs_off = 0, m_p2_gs_rs_on = 1, m_p2_gs_cs_on = 0;
+    parameter real m_p2_d0_ga_off = 0, m_p2_d0_ga_on = 0, m_p2_d0_rs_off = 1, m_p2_d0_cs_off = 0, m_p2_d0_rs_on = 1, m_p2_d0_cs_on = 0;
+    parameter real m_p2_g0_ga_off = 0, m_p2_g0_ga_on = 0, m_p2_g0_rs_off = 1, m_p2_g0_cs_off = 0, m_p2_g0_rs_on = 1, m_p2_g0_cs_on = 0;
+    parameter real m_p2_s0_ga_off = 0, m_p2_s0_ga_on = 0, m_p2_s0_rs_off = 1, m_p2_s0_cs_off = 0, m_p2_s0_rs_on = 1, m_p2_s0_cs_on = 0;
+
+    // Channels of M_SW_A, M_SW_B, M_P1 and M_P2 in triode with their series inductance, and their
+    // overdrive rounded over channel_soft, which is chosen and not fitted
+    parameter real m_sw_a_k = 0.003, m_sw_a_vth = 0.7, m_sw_a_l = 0, m_sw_b_k = 0.01, m_sw_b_vth = 0.7, m_sw_b_l = 0;
+    parameter real m_p1_k = 0.002, m_p1_vth = 0.7, m_p1_l = 0, m_p2_k = 0.003, m_p2_vth = 0.7, m_p2_l = 0;
+    parameter real channel_soft = 0.05;
+
+    // Drain and source junctions to the substrate, of M_SW_A and M_SW_B together and of each leg
     parameter real m_sw_js = 1f, m_sw_jn = 1;
+    parameter real m_p1_js = 0.2f, m_p1_jn = 1, m_p2_js = 0.3f, m_p2_jn = 1;
 
-    // Clamps, each from its drain to vss
-    parameter real m_cb_g_gain = 0, m_cb_c_gain = 0, m_cb_g_bypass = 0.01, m_cb_c_bypass = 0;
-    parameter real m_cc_g_gain = 0, m_cc_c_gain = 0, m_cc_g_bypass = 0.01, m_cc_c_bypass = 0;
-    parameter real m_clamp_g_gain = 0.01, m_clamp_c_gain = 0, m_clamp_g_bypass = 0, m_clamp_c_bypass = 0;
+    // M_CB, M_CC and the mirror's M_PD between drain (d), gate (g) and vss (s), off and on
+    parameter real m_cb_ds_g_off = 0, m_cb_ds_c_off = 0, m_cb_ds_g_on = 0, m_cb_ds_c_on = 0;
+    parameter real m_cb_dg_g_off = 0, m_cb_dg_c_off = 0, m_cb_dg_g_on = 0, m_cb_dg_c_on = 0;
+    parameter real m_cb_gs_g_off = 0, m_cb_gs_c_off = 0, m_cb_gs_g_on = 0, m_cb_gs_c_on = 0;
+    parameter real m_cc_ds_g_off = 0, m_cc_ds_c_off = 0, m_cc_ds_g_on = 0, m_cc_ds_c_on = 0;
+    parameter real m_cc_dg_g_off = 0, m_cc_dg_c_off = 0, m_cc_dg_g_on = 0, m_cc_dg_c_on = 0;
+    parameter real m_cc_gs_g_off = 0, m_cc_gs_c_off = 0, m_cc_gs_g_on = 0, m_cc_gs_c_on = 0;
+    parameter real m_pd_ds_g_off = 0, m_pd_ds_c_off = 0, m_pd_ds_g_on = 0, m_pd_ds_c_on = 0;
+    parameter real m_pd_dg_g_off = 0, m_pd_dg_c_off = 0, m_pd_dg_g_on = 0, m_pd_dg_c_on = 0;
+    parameter real m_pd_gs_g_off = 0, m_pd_gs_c_off = 0, m_pd_gs_g_on = 0, m_pd_gs_c_on = 0;
 
-    // Losses of the clamps, which carry no DC
-    parameter real m_cb_ga_gain = 0, m_cb_ga_bypass = 0, m_cb_rs_gain = 1, m_cb_cs_gain = 0, m_cb_rs_bypass = 1, m_cb_cs_bypass = 0;
-    parameter real m_cc_ga_gain = 0, m_cc_ga_bypass = 0, m_cc_rs_gain = 1, m_cc_cs_gain = 0, m_cc_rs_bypass = 1, m_cc_cs_bypass = 0;
-    parameter real m_clamp_ga_gain = 0, m_clamp_ga_bypass = 0, m_clamp_rs_gain = 1, m_clamp_cs_gain = 0, m_clamp_rs_bypass = 1, m_clamp_cs_bypass = 0;
+    // Losses of the same pairs, which carry no DC
+    parameter real m_cb_ds_ga_off = 0, m_cb_ds_ga_on = 0, m_cb_ds_rs_off = 1, m_cb_ds_cs_off = 0, m_cb_ds_rs_on = 1, m_cb_ds_cs_on = 0;
+    parameter real m_cb_dg_ga_off = 0, m_cb_dg_ga_on = 0, m_cb_dg_rs_off = 1, m_cb_dg_cs_off = 0, m_cb_dg_rs_on = 1, m_cb_dg_cs_on = 0;
+    parameter real m_cb_gs_ga_off = 0, m_cb_gs_ga_on = 0, m_cb_gs_rs_off = 1, m_cb_gs_cs_off = 0, m_cb_gs_rs_on = 1, m_cb_gs_cs_on = 0;
+    parameter real m_cc_ds_ga_off = 0, m_cc_ds_ga_on = 0, m_cc_ds_rs_off = 1, m_cc_ds_cs_off = 0, m_cc_ds_rs_on = 1, m_cc_ds_cs_on = 0;
+    parameter real m_cc_dg_ga_off = 0, m_cc_dg_ga_on = 0, m_cc_dg_rs_off = 1, m_cc_dg_cs_off = 0, m_cc_dg_rs_on = 1, m_cc_dg_cs_on = 0;
+    parameter real m_cc_gs_ga_off = 0, m_cc_gs_ga_on = 0, m_cc_gs_rs_off = 1, m_cc_gs_cs_off = 0, m_cc_gs_rs_on = 1, m_cc_gs_cs_on = 0;
+    parameter real m_pd_ds_ga_off = 0, m_pd_ds_ga_on = 0, m_pd_ds_rs_off = 1, m_pd_ds_cs_off = 0, m_pd_ds_rs_on = 1, m_pd_ds_cs_on = 0;
+    parameter real m_pd_dg_ga_off = 0, m_pd_dg_ga_on = 0, m_pd_dg_rs_off = 1, m_pd_dg_cs_off = 0, m_pd_dg_rs_on = 1, m_pd_dg_cs_on = 0;
+    parameter real m_pd_gs_ga_off = 0, m_pd_gs_ga_on = 0, m_pd_gs_rs_off = 1, m_pd_gs_cs_off = 0, m_pd_gs_rs_on = 1, m_pd_gs_cs_on = 0;
+
+    // Switch gate clamps from drain to vss, with their gates held by the driver, off and on
+    parameter real m_clamp_ds_g_off = 0, m_clamp_ds_c_off = 0, m_clamp_ds_g_on = 0, m_clamp_ds_c_on = 0;
+    parameter real m_clamp_b_ds_g_off = 0, m_clamp_b_ds_c_off = 0, m_clamp_b_ds_g_on = 0, m_clamp_b_ds_c_on = 0;
+
+    // Losses of the switch gate clamps, which carry no DC
+    parameter real m_clamp_ds_ga_off = 0, m_clamp_ds_ga_on = 0, m_clamp_ds_rs_off = 1, m_clamp_ds_cs_off = 0, m_clamp_ds_rs_on = 1, m_clamp_ds_cs_on = 0;
+    parameter real m_clamp_b_ds_ga_off = 0, m_clamp_b_ds_ga_on = 0, m_clamp_b_ds_rs_off = 1, m_clamp_b_ds_cs_off = 0, m_clamp_b_ds_rs_on = 1, m_clamp_b_ds_cs_on = 0;
+
+    // mode_driver's output at gain_en_b, in gain mode and in bypass
+    parameter real g_gain_en_b_gain = 10m, c_gain_en_b_gain = 0, g_gain_en_b_bypass = 10m, c_gain_en_b_bypass = 0;
 
     // Wiring capacitance to ground
     parameter real cw_rf_in = 0, cw_rf_out = 0, cw_base = 0, cw_vb = 0, cw_e1 = 0, cw_emit = 0;
     parameter real cw_mid = 0, cw_coll = 0, cw_vcc_lna = 0, cw_cb2 = 0, cw_fb_mid = 0;
-    parameter real cw_sw_drain = 0, cw_sw_gate = 0, cw_sw_source = 0, cw_sw_out = 0, cw_bias_mid = 0;
+    parameter real cw_sw_drain = 0, cw_sw_gate = 0, cw_sw_b_gate = 0, cw_sw_source = 0, cw_sw_out = 0;
+    parameter real cw_bias_mid = 0, cw_leg1_top = 0, cw_leg1_gate = 0, cw_leg1_bottom = 0;
+    parameter real cw_leg2_top = 0, cw_leg2_gate = 0, cw_leg2_bottom = 0, cw_gain_en_b = 0;
 
     // Wiring capacitance between nets
     parameter real cw_e1_emit = 0, cw_sw_drain_sw_source = 0, cw_cb2_vcc_lna = 0;
@@ -144,17 +252,29 @@ module bypass_lna_model(rf_in, rf_out, bypass, iref, vdd, v12, vss);
     parameter real cw_base_e1 = 0, cw_cb2_rf_out = 0, cw_e1_mid = 0, cw_coll_mid = 0;
     parameter real cw_coll_rf_out = 0, cw_base_fb_mid = 0, cw_base_rf_in = 0, cw_base_vb = 0;
     parameter real cw_rf_out_vcc_lna = 0, cw_rf_in_fb_mid = 0, cw_cb2_coll = 0, cw_base_mid = 0;
+    parameter real cw_sw_drain_sw_b_gate = 0, cw_sw_b_gate_sw_source = 0;
+    parameter real cw_rf_in_leg1_top = 0, cw_leg1_top_leg1_gate = 0, cw_leg1_top_leg1_bottom = 0;
+    parameter real cw_leg1_gate_leg1_bottom = 0, cw_bias_mid_leg1_top = 0;
+    parameter real cw_rf_out_leg2_top = 0, cw_leg2_top_leg2_gate = 0, cw_leg2_top_leg2_bottom = 0;
+    parameter real cw_leg2_gate_leg2_bottom = 0;
+    parameter real cw_coll_gain_en_b = 0, cw_base_gain_en_b = 0, cw_gain_en_b_vb = 0, cw_bias_mid_gain_en_b = 0;
 
     // Supply and reference currents
-    parameter real i_vdd_gain = 8m, i_vdd_bypass = 0;
+    parameter real i_vdd_gain = 8m, i_vdd_bypass = 0, i_vdd_atten = 0;
     parameter real g_iref_gain = 0.25m, g_iref_bypass = 1n;
 
-    real bypass_mode, gain, overdrive_d, overdrive_s;
+    real bypass_mode, gain, atten_level, atten_en, switch_b_en, switch_b_en_b;
 
     analog begin
-        // Mode from the pin, smooth so that the solver sees no step
+        // Modes from the pins, smooth so that the solver sees no step
         bypass_mode = 0.5 * (1 + tanh((V(bypass, vss) - mode_level * V(vdd, vss)) / (2 * mode_width)));
+        atten_level = 0.5 * (1 + tanh((V(atten, vss) - mode_level * V(vdd, vss)) / (2 * mode_width)));
         gain = 1 - bypass_mode;
+
+        // Decode as in mode_driver. The cascode takes its bypass values in the attenuated range too.
+        atten_en = bypass_mode * atten_level;
+        switch_b_en = bypass_mode * (1 - atten_level);
+        switch_b_en_b = 1 - switch_b_en;
 
         // Input match and bias feed
         `capacitor(rf_in, base, c_in)
@@ -206,37 +326,60 @@ module bypass_lna_model(rf_in, rf_out, bypass, iref, vdd, v12, vss);
         `capacitor(coll, rf_out, c_out)
         `capacitor(vcc_lna, vss, c_vcc)
 
+        // gain_en_b from mode_driver, low in gain mode and at vdd otherwise
+        I(gain_en_b, vss) <+ (gain * g_gain_en_b_gain + bypass_mode * g_gain_en_b_bypass) * (V(gain_en_b, vss) - bypass_mode * V(vdd, vss));
+        I(gain_en_b, vss) <+ ddt((gain * c_gain_en_b_gain + bypass_mode * c_gain_en_b_bypass) * V(gain_en_b, vss));
+        `thermal(gain_en_b, vss, gain * g_gain_en_b_gain + bypass_mode * g_gain_en_b_bypass, "gain_en_b")
+
+        // Mirror pull-down, on with gain_en_b
+        `mos_pair(vb, vss, m_pd_ds, m_pd_ds_rc, bypass_mode, m_pd_ds_g_off, m_pd_ds_c_off, m_pd_ds_g_on, m_pd_ds_c_on, m_pd_ds_ga_off, m_pd_ds_ga_on, m_pd_ds_rs_off, m_pd_ds_cs_off, m_pd_ds_rs_on, m_pd_ds_cs_on)
+        `mos_pair(vb, gain_en_b, m_pd_dg, m_pd_dg_rc, bypass_mode, m_pd_dg_g_off, m_pd_dg_c_off, m_pd_dg_g_on, m_pd_dg_c_on, m_pd_dg_ga_off, m_pd_dg_ga_on, m_pd_dg_rs_off, m_pd_dg_cs_off, m_pd_dg_rs_on, m_pd_dg_cs_on)
+        `mos_pair(gain_en_b, vss, m_pd_gs, m_pd_gs_rc, bypass_mode, m_pd_gs_g_off, m_pd_gs_c_off, m_pd_gs_g_on, m_pd_gs_c_on, m_pd_gs_ga_off, m_pd_gs_ga_on, m_pd_gs_rs_off, m_pd_gs_cs_off, m_pd_gs_rs_on, m_pd_gs_cs_on)
+
         // Supply header, on in gain mode only
         I(vdd, vcc_lna) <+ V(vdd, vcc_lna) * (gain / r_header + bypass_mode / r_header_off);
 
-        // Clamps
-        `mos_element(base, vss, m_cb, m_cb_rc, m_cb_g_gain, m_cb_c_gain, m_cb_g_bypass, m_cb_c_bypass, m_cb_ga_gain, m_cb_ga_bypass, m_cb_rs_gain, m_cb_cs_gain, m_cb_rs_bypass, m_cb_cs_bypass)
-        `mos_element(coll, vss, m_cc, m_cc_rc, m_cc_g_gain, m_cc_c_gain, m_cc_g_bypass, m_cc_c_bypass, m_cc_ga_gain, m_cc_ga_bypass, m_cc_rs_gain, m_cc_cs_gain, m_cc_rs_bypass, m_cc_cs_bypass)
+        // Cascode clamps, on with gain_en_b
+        `mos_pair(base, vss, m_cb_ds, m_cb_ds_rc, bypass_mode, m_cb_ds_g_off, m_cb_ds_c_off, m_cb_ds_g_on, m_cb_ds_c_on, m_cb_ds_ga_off, m_cb_ds_ga_on, m_cb_ds_rs_off, m_cb_ds_cs_off, m_cb_ds_rs_on, m_cb_ds_cs_on)
+        `mos_pair(base, gain_en_b, m_cb_dg, m_cb_dg_rc, bypass_mode, m_cb_dg_g_off, m_cb_dg_c_off, m_cb_dg_g_on, m_cb_dg_c_on, m_cb_dg_ga_off, m_cb_dg_ga_on, m_cb_dg_rs_off, m_cb_dg_cs_off, m_cb_dg_rs_on, m_cb_dg_cs_on)
+        `mos_pair(gain_en_b, vss, m_cb_gs, m_cb_gs_rc, bypass_mode, m_cb_gs_g_off, m_cb_gs_c_off, m_cb_gs_g_on, m_cb_gs_c_on, m_cb_gs_ga_off, m_cb_gs_ga_on, m_cb_gs_rs_off, m_cb_gs_cs_off, m_cb_gs_rs_on, m_cb_gs_cs_on)
+        `mos_pair(coll, vss, m_cc_ds, m_cc_ds_rc, bypass_mode, m_cc_ds_g_off, m_cc_ds_c_off, m_cc_ds_g_on, m_cc_ds_c_on, m_cc_ds_ga_off, m_cc_ds_ga_on, m_cc_ds_rs_off, m_cc_ds_cs_off, m_cc_ds_rs_on, m_cc_ds_cs_on)
+        `mos_pair(coll, gain_en_b, m_cc_dg, m_cc_dg_rc, bypass_mode, m_cc_dg_g_off, m_cc_dg_c_off, m_cc_dg_g_on, m_cc_dg_c_on, m_cc_dg_ga_off, m_cc_dg_ga_on, m_cc_dg_rs_off, m_cc_dg_cs_off, m_cc_dg_rs_on, m_cc_dg_cs_on)
+        `mos_pair(gain_en_b, vss, m_cc_gs, m_cc_gs_rc, bypass_mode, m_cc_gs_g_off, m_cc_gs_c_off, m_cc_gs_g_on, m_cc_gs_c_on, m_cc_gs_ga_off, m_cc_gs_ga_on, m_cc_gs_rs_off, m_cc_gs_cs_off, m_cc_gs_rs_on, m_cc_gs_cs_on)
 
-        // Bypass switch between its DC blocks
+        // Switch between its DC blocks
         `capacitor(rf_in, sw_drain, c_s1)
         `capacitor(sw_source, sw_out, c_s2)
-        `mos_element(sw_drain, sw_source, m_sw_ds, m_sw_ds_rc, m_sw_ds_g_gain, m_sw_ds_c_gain, m_sw_ds_g_bypass, m_sw_ds_c_bypass, m_sw_ds_ga_gain, m_sw_ds_ga_bypass, m_sw_ds_rs_gain, m_sw_ds_cs_gain, m_sw_ds_rs_bypass, m_sw_ds_cs_bypass)
-        `mos_element(sw_drain, sw_gate, m_sw_dg, m_sw_dg_rc, m_sw_dg_g_gain, m_sw_dg_c_gain, m_sw_dg_g_bypass, m_sw_dg_c_bypass, m_sw_dg_ga_gain, m_sw_dg_ga_bypass, m_sw_dg_rs_gain, m_sw_dg_cs_gain, m_sw_dg_rs_bypass, m_sw_dg_cs_bypass)
-        `mos_element(sw_gate, sw_source, m_sw_gs, m_sw_gs_rc, m_sw_gs_g_gain, m_sw_gs_c_gain, m_sw_gs_g_bypass, m_sw_gs_c_bypass, m_sw_gs_ga_gain, m_sw_gs_ga_bypass, m_sw_gs_rs_gain, m_sw_gs_cs_gain, m_sw_gs_rs_bypass, m_sw_gs_cs_bypass)
-        `mos_element(sw_drain, vss, m_sw_d0, m_sw_d0_rc, m_sw_d0_g_gain, m_sw_d0_c_gain, m_sw_d0_g_bypass, m_sw_d0_c_bypass, m_sw_d0_ga_gain, m_sw_d0_ga_bypass, m_sw_d0_rs_gain, m_sw_d0_cs_gain, m_sw_d0_rs_bypass, m_sw_d0_cs_bypass)
-        `mos_element(sw_gate, vss, m_sw_g0, m_sw_g0_rc, m_sw_g0_g_gain, m_sw_g0_c_gain, m_sw_g0_g_bypass, m_sw_g0_c_bypass, m_sw_g0_ga_gain, m_sw_g0_ga_bypass, m_sw_g0_rs_gain, m_sw_g0_cs_gain, m_sw_g0_rs_bypass, m_sw_g0_cs_bypass)
-        `mos_element(sw_source, vss, m_sw_s0, m_sw_s0_rc, m_sw_s0_g_gain, m_sw_s0_c_gain, m_sw_s0_g_bypass, m_sw_s0_c_bypass, m_sw_s0_ga_gain, m_sw_s0_ga_bypass, m_sw_s0_rs_gain, m_sw_s0_cs_gain, m_sw_s0_rs_bypass, m_sw_s0_cs_bypass)
 
-        // Channel, whose overdrive falls as the drain and source rise towards the gate
-        overdrive_d = m_sw_soft * ln(1 + limexp((V(sw_gate, vss) - m_sw_vth - V(sw_drain, vss)) / m_sw_soft));
-        overdrive_s = m_sw_soft * ln(1 + limexp((V(sw_gate, vss) - m_sw_vth - V(sw_source, vss)) / m_sw_soft));
-        I(sw_drain, sw_source) <+ m_sw_k * (overdrive_s * overdrive_s - overdrive_d * overdrive_d);
-        I(sw_drain, sw_source) <+ white_noise(4 * `P_K * $temperature * m_sw_k * (overdrive_s + overdrive_d), "m_sw");
+        // M_SW_A, on with gain_en_b in bypass and in the attenuated range
+        `mos_pair(sw_drain, sw_source, m_sw_a_ds, m_sw_a_ds_rc, bypass_mode, m_sw_a_ds_g_off, m_sw_a_ds_c_off, m_sw_a_ds_g_on, m_sw_a_ds_c_on, m_sw_a_ds_ga_off, m_sw_a_ds_ga_on, m_sw_a_ds_rs_off, m_sw_a_ds_cs_off, m_sw_a_ds_rs_on, m_sw_a_ds_cs_on)
+        `mos_pair(sw_drain, sw_gate, m_sw_a_dg, m_sw_a_dg_rc, bypass_mode, m_sw_a_dg_g_off, m_sw_a_dg_c_off, m_sw_a_dg_g_on, m_sw_a_dg_c_on, m_sw_a_dg_ga_off, m_sw_a_dg_ga_on, m_sw_a_dg_rs_off, m_sw_a_dg_cs_off, m_sw_a_dg_rs_on, m_sw_a_dg_cs_on)
+        `mos_pair(sw_gate, sw_source, m_sw_a_gs, m_sw_a_gs_rc, bypass_mode, m_sw_a_gs_g_off, m_sw_a_gs_c_off, m_sw_a_gs_g_on, m_sw_a_gs_c_on, m_sw_a_gs_ga_off, m_sw_a_gs_ga_on, m_sw_a_gs_rs_off, m_sw_a_gs_cs_off, m_sw_a_gs_rs_on, m_sw_a_gs_cs_on)
+        `mos_pair(sw_drain, vss, m_sw_a_d0, m_sw_a_d0_rc, bypass_mode, m_sw_a_d0_g_off, m_sw_a_d0_c_off, m_sw_a_d0_g_on, m_sw_a_d0_c_on, m_sw_a_d0_ga_off, m_sw_a_d0_ga_on, m_sw_a_d0_rs_off, m_sw_a_d0_cs_off, m_sw_a_d0_rs_on, m_sw_a_d0_cs_on)
+        `mos_pair(sw_gate, vss, m_sw_a_g0, m_sw_a_g0_rc, bypass_mode, m_sw_a_g0_g_off, m_sw_a_g0_c_off, m_sw_a_g0_g_on, m_sw_a_g0_c_on, m_sw_a_g0_ga_off, m_sw_a_g0_ga_on, m_sw_a_g0_rs_off, m_sw_a_g0_cs_off, m_sw_a_g0_rs_on, m_sw_a_g0_cs_on)
+        `mos_pair(sw_source, vss, m_sw_a_s0, m_sw_a_s0_rc, bypass_mode, m_sw_a_s0_g_off, m_sw_a_s0_c_off, m_sw_a_s0_g_on, m_sw_a_s0_c_on, m_sw_a_s0_ga_off, m_sw_a_s0_ga_on, m_sw_a_s0_rs_off, m_sw_a_s0_cs_off, m_sw_a_s0_rs_on, m_sw_a_s0_cs_on)
+        `channel(sw_drain, sw_gate, sw_source, m_sw_a_x, m_sw_a_k, m_sw_a_vth, m_sw_a_l, "m_sw_a")
 
-        // Junctions that clip a large negative swing of the switch nodes
-        I(vss, sw_drain) <+ m_sw_js * (limexp(V(vss, sw_drain) / (m_sw_jn * $vt)) - 1);
-        I(vss, sw_source) <+ m_sw_js * (limexp(V(vss, sw_source) / (m_sw_jn * $vt)) - 1);
+        // M_SW_B, on with switch_b_en in bypass only
+        `mos_pair(sw_drain, sw_source, m_sw_b_ds, m_sw_b_ds_rc, switch_b_en, m_sw_b_ds_g_off, m_sw_b_ds_c_off, m_sw_b_ds_g_on, m_sw_b_ds_c_on, m_sw_b_ds_ga_off, m_sw_b_ds_ga_on, m_sw_b_ds_rs_off, m_sw_b_ds_cs_off, m_sw_b_ds_rs_on, m_sw_b_ds_cs_on)
+        `mos_pair(sw_drain, sw_b_gate, m_sw_b_dg, m_sw_b_dg_rc, switch_b_en, m_sw_b_dg_g_off, m_sw_b_dg_c_off, m_sw_b_dg_g_on, m_sw_b_dg_c_on, m_sw_b_dg_ga_off, m_sw_b_dg_ga_on, m_sw_b_dg_rs_off, m_sw_b_dg_cs_off, m_sw_b_dg_rs_on, m_sw_b_dg_cs_on)
+        `mos_pair(sw_b_gate, sw_source, m_sw_b_gs, m_sw_b_gs_rc, switch_b_en, m_sw_b_gs_g_off, m_sw_b_gs_c_off, m_sw_b_gs_g_on, m_sw_b_gs_c_on, m_sw_b_gs_ga_off, m_sw_b_gs_ga_on, m_sw_b_gs_rs_off, m_sw_b_gs_cs_off, m_sw_b_gs_rs_on, m_sw_b_gs_cs_on)
+        `mos_pair(sw_drain, vss, m_sw_b_d0, m_sw_b_d0_rc, switch_b_en, m_sw_b_d0_g_off, m_sw_b_d0_c_off, m_sw_b_d0_g_on, m_sw_b_d0_c_on, m_sw_b_d0_ga_off, m_sw_b_d0_ga_on, m_sw_b_d0_rs_off, m_sw_b_d0_cs_off, m_sw_b_d0_rs_on, m_sw_b_d0_cs_on)
+        `mos_pair(sw_b_gate, vss, m_sw_b_g0, m_sw_b_g0_rc, switch_b_en, m_sw_b_g0_g_off, m_sw_b_g0_c_off, m_sw_b_g0_g_on, m_sw_b_g0_c_on, m_sw_b_g0_ga_off, m_sw_b_g0_ga_on, m_sw_b_g0_rs_off, m_sw_b_g0_cs_off, m_sw_b_g0_rs_on, m_sw_b_g0_cs_on)
+        `mos_pair(sw_source, vss, m_sw_b_s0, m_sw_b_s0_rc, switch_b_en, m_sw_b_s0_g_off, m_sw_b_s0_c_off, m_sw_b_s0_g_on, m_sw_b_s0_c_on, m_sw_b_s0_ga_off, m_sw_b_s0_ga_on, m_sw_b_s0_rs_off, m_sw_b_s0_cs_off, m_sw_b_s0_rs_on, m_sw_b_s0_cs_on)
+        `channel(sw_drain, sw_b_gate, sw_source, m_sw_b_x, m_sw_b_k, m_sw_b_vth, m_sw_b_l, "m_sw_b")
 
-        // Switch gate fed from gain_en_b, which is vdd in bypass, and its clamp
-        I(sw_gate, vss) <+ (V(sw_gate, vss) - bypass_mode * V(vdd, vss)) / r_g;
-        `thermal(sw_gate, vss, 1 / r_g, "r_g")
-        `mos_element(sw_gate, vss, m_clamp, m_clamp_rc, m_clamp_g_gain, m_clamp_c_gain, m_clamp_g_bypass, m_clamp_c_bypass, m_clamp_ga_gain, m_clamp_ga_bypass, m_clamp_rs_gain, m_clamp_cs_gain, m_clamp_rs_bypass, m_clamp_cs_bypass)
+        // Switch junctions
+        `junction(sw_drain, m_sw_js, m_sw_jn)
+        `junction(sw_source, m_sw_js, m_sw_jn)
+
+        // M_SW_A's gate fed from gain_en_b, with its clamp on in gain mode
+        `resistor(sw_gate, gain_en_b, r_g, "r_g")
+        `mos_pair(sw_gate, vss, m_clamp_ds, m_clamp_ds_rc, gain, m_clamp_ds_g_off, m_clamp_ds_c_off, m_clamp_ds_g_on, m_clamp_ds_c_on, m_clamp_ds_ga_off, m_clamp_ds_ga_on, m_clamp_ds_rs_off, m_clamp_ds_cs_off, m_clamp_ds_rs_on, m_clamp_ds_cs_on)
+
+        // M_SW_B's gate fed from switch_b_en, with its clamp on with switch_b_en_b
+        `gate_feed(sw_b_gate, switch_b_en, r_g_b, "r_g_b")
+        `mos_pair(sw_b_gate, vss, m_clamp_b_ds, m_clamp_b_ds_rc, switch_b_en_b, m_clamp_b_ds_g_off, m_clamp_b_ds_c_off, m_clamp_b_ds_g_on, m_clamp_b_ds_c_on, m_clamp_b_ds_ga_off, m_clamp_b_ds_ga_on, m_clamp_b_ds_rs_off, m_clamp_b_ds_cs_off, m_clamp_b_ds_rs_on, m_clamp_b_ds_cs_on)
 
         // Switch bias at half of v12
         `resistor(sw_drain, bias_mid, r_bias_d, "r_bias_d")
@@ -247,6 +390,38 @@ module bypass_lna_model(rf_in, rf_out, bypass, iref, vdd, v12, vss);
 
         // Series coil to the output
         `coil(sw_out, ls_mid, rf_out, l_s, r_ls, "l_s")
+
+        // Attenuator leg at rf_in, on with atten_en
+        `capacitor(rf_in, leg1_top, c_p1)
+        `mos_pair(leg1_top, leg1_bottom, m_p1_ds, m_p1_ds_rc, atten_en, m_p1_ds_g_off, m_p1_ds_c_off, m_p1_ds_g_on, m_p1_ds_c_on, m_p1_ds_ga_off, m_p1_ds_ga_on, m_p1_ds_rs_off, m_p1_ds_cs_off, m_p1_ds_rs_on, m_p1_ds_cs_on)
+        `mos_pair(leg1_top, leg1_gate, m_p1_dg, m_p1_dg_rc, atten_en, m_p1_dg_g_off, m_p1_dg_c_off, m_p1_dg_g_on, m_p1_dg_c_on, m_p1_dg_ga_off, m_p1_dg_ga_on, m_p1_dg_rs_off, m_p1_dg_cs_off, m_p1_dg_rs_on, m_p1_dg_cs_on)
+        `mos_pair(leg1_gate, leg1_bottom, m_p1_gs, m_p1_gs_rc, atten_en, m_p1_gs_g_off, m_p1_gs_c_off, m_p1_gs_g_on, m_p1_gs_c_on, m_p1_gs_ga_off, m_p1_gs_ga_on, m_p1_gs_rs_off, m_p1_gs_cs_off, m_p1_gs_rs_on, m_p1_gs_cs_on)
+        `mos_pair(leg1_top, vss, m_p1_d0, m_p1_d0_rc, atten_en, m_p1_d0_g_off, m_p1_d0_c_off, m_p1_d0_g_on, m_p1_d0_c_on, m_p1_d0_ga_off, m_p1_d0_ga_on, m_p1_d0_rs_off, m_p1_d0_cs_off, m_p1_d0_rs_on, m_p1_d0_cs_on)
+        `mos_pair(leg1_gate, vss, m_p1_g0, m_p1_g0_rc, atten_en, m_p1_g0_g_off, m_p1_g0_c_off, m_p1_g0_g_on, m_p1_g0_c_on, m_p1_g0_ga_off, m_p1_g0_ga_on, m_p1_g0_rs_off, m_p1_g0_cs_off, m_p1_g0_rs_on, m_p1_g0_cs_on)
+        `mos_pair(leg1_bottom, vss, m_p1_s0, m_p1_s0_rc, atten_en, m_p1_s0_g_off, m_p1_s0_c_off, m_p1_s0_g_on, m_p1_s0_c_on, m_p1_s0_ga_off, m_p1_s0_ga_on, m_p1_s0_rs_off, m_p1_s0_cs_off, m_p1_s0_rs_on, m_p1_s0_cs_on)
+        `channel(leg1_top, leg1_gate, leg1_bottom, m_p1_x, m_p1_k, m_p1_vth, m_p1_l, "m_p1")
+        `junction(leg1_top, m_p1_js, m_p1_jn)
+        `junction(leg1_bottom, m_p1_js, m_p1_jn)
+        `capacitor(leg1_bottom, vss, c_q1)
+        `resistor(leg1_top, bias_mid, r_pb1, "r_pb1")
+        `resistor(leg1_bottom, bias_mid, r_qb1, "r_qb1")
+        `gate_feed(leg1_gate, atten_en, r_pg1, "r_pg1")
+
+        // Attenuator leg at rf_out, on with atten_en
+        `capacitor(rf_out, leg2_top, c_p2)
+        `mos_pair(leg2_top, leg2_bottom, m_p2_ds, m_p2_ds_rc, atten_en, m_p2_ds_g_off, m_p2_ds_c_off, m_p2_ds_g_on, m_p2_ds_c_on, m_p2_ds_ga_off, m_p2_ds_ga_on, m_p2_ds_rs_off, m_p2_ds_cs_off, m_p2_ds_rs_on, m_p2_ds_cs_on)
+        `mos_pair(leg2_top, leg2_gate, m_p2_dg, m_p2_dg_rc, atten_en, m_p2_dg_g_off, m_p2_dg_c_off, m_p2_dg_g_on, m_p2_dg_c_on, m_p2_dg_ga_off, m_p2_dg_ga_on, m_p2_dg_rs_off, m_p2_dg_cs_off, m_p2_dg_rs_on, m_p2_dg_cs_on)
+        `mos_pair(leg2_gate, leg2_bottom, m_p2_gs, m_p2_gs_rc, atten_en, m_p2_gs_g_off, m_p2_gs_c_off, m_p2_gs_g_on, m_p2_gs_c_on, m_p2_gs_ga_off, m_p2_gs_ga_on, m_p2_gs_rs_off, m_p2_gs_cs_off, m_p2_gs_rs_on, m_p2_gs_cs_on)
+        `mos_pair(leg2_top, vss, m_p2_d0, m_p2_d0_rc, atten_en, m_p2_d0_g_off, m_p2_d0_c_off, m_p2_d0_g_on, m_p2_d0_c_on, m_p2_d0_ga_off, m_p2_d0_ga_on, m_p2_d0_rs_off, m_p2_d0_cs_off, m_p2_d0_rs_on, m_p2_d0_cs_on)
+        `mos_pair(leg2_gate, vss, m_p2_g0, m_p2_g0_rc, atten_en, m_p2_g0_g_off, m_p2_g0_c_off, m_p2_g0_g_on, m_p2_g0_c_on, m_p2_g0_ga_off, m_p2_g0_ga_on, m_p2_g0_rs_off, m_p2_g0_cs_off, m_p2_g0_rs_on, m_p2_g0_cs_on)
+        `mos_pair(leg2_bottom, vss, m_p2_s0, m_p2_s0_rc, atten_en, m_p2_s0_g_off, m_p2_s0_c_off, m_p2_s0_g_on, m_p2_s0_c_on, m_p2_s0_ga_off, m_p2_s0_ga_on, m_p2_s0_rs_off, m_p2_s0_cs_off, m_p2_s0_rs_on, m_p2_s0_cs_on)
+        `channel(leg2_top, leg2_gate, leg2_bottom, m_p2_x, m_p2_k, m_p2_vth, m_p2_l, "m_p2")
+        `junction(leg2_top, m_p2_js, m_p2_jn)
+        `junction(leg2_bottom, m_p2_js, m_p2_jn)
+        `capacitor(leg2_bottom, vss, c_q2)
+        `resistor(leg2_top, bias_mid, r_pb2, "r_pb2")
+        `resistor(leg2_bottom, bias_mid, r_qb2, "r_qb2")
+        `gate_feed(leg2_gate, atten_en, r_pg2, "r_pg2")
 
         // Shunt coils at the ports
         `coil(rf_in, lin_mid, vss, l_in, r_lin, "l_in")
@@ -266,9 +441,17 @@ module bypass_lna_model(rf_in, rf_out, bypass, iref, vdd, v12, vss);
         `capacitor(fb_mid, vss, cw_fb_mid)
         `capacitor(sw_drain, vss, cw_sw_drain)
         `capacitor(sw_gate, vss, cw_sw_gate)
+        `capacitor(sw_b_gate, vss, cw_sw_b_gate)
         `capacitor(sw_source, vss, cw_sw_source)
         `capacitor(sw_out, vss, cw_sw_out)
         `capacitor(bias_mid, vss, cw_bias_mid)
+        `capacitor(leg1_top, vss, cw_leg1_top)
+        `capacitor(leg1_gate, vss, cw_leg1_gate)
+        `capacitor(leg1_bottom, vss, cw_leg1_bottom)
+        `capacitor(leg2_top, vss, cw_leg2_top)
+        `capacitor(leg2_gate, vss, cw_leg2_gate)
+        `capacitor(leg2_bottom, vss, cw_leg2_bottom)
+        `capacitor(gain_en_b, vss, cw_gain_en_b)
 
         // Wiring capacitance between nets
         `capacitor(e1, emit, cw_e1_emit)
@@ -292,9 +475,24 @@ module bypass_lna_model(rf_in, rf_out, bypass, iref, vdd, v12, vss);
         `capacitor(rf_in, fb_mid, cw_rf_in_fb_mid)
         `capacitor(cb2, coll, cw_cb2_coll)
         `capacitor(base, mid, cw_base_mid)
+        `capacitor(sw_drain, sw_b_gate, cw_sw_drain_sw_b_gate)
+        `capacitor(sw_b_gate, sw_source, cw_sw_b_gate_sw_source)
+        `capacitor(rf_in, leg1_top, cw_rf_in_leg1_top)
+        `capacitor(leg1_top, leg1_gate, cw_leg1_top_leg1_gate)
+        `capacitor(leg1_top, leg1_bottom, cw_leg1_top_leg1_bottom)
+        `capacitor(leg1_gate, leg1_bottom, cw_leg1_gate_leg1_bottom)
+        `capacitor(bias_mid, leg1_top, cw_bias_mid_leg1_top)
+        `capacitor(rf_out, leg2_top, cw_rf_out_leg2_top)
+        `capacitor(leg2_top, leg2_gate, cw_leg2_top_leg2_gate)
+        `capacitor(leg2_top, leg2_bottom, cw_leg2_top_leg2_bottom)
+        `capacitor(leg2_gate, leg2_bottom, cw_leg2_gate_leg2_bottom)
+        `capacitor(coll, gain_en_b, cw_coll_gain_en_b)
+        `capacitor(base, gain_en_b, cw_base_gain_en_b)
+        `capacitor(gain_en_b, vb, cw_gain_en_b_vb)
+        `capacitor(bias_mid, gain_en_b, cw_bias_mid_gain_en_b)
 
         // Supply and reference currents
-        I(vdd, vss) <+ gain * i_vdd_gain + bypass_mode * i_vdd_bypass;
+        I(vdd, vss) <+ gain * i_vdd_gain + switch_b_en * i_vdd_bypass + atten_en * i_vdd_atten;
         I(iref, vss) <+ (gain * g_iref_gain + bypass_mode * g_iref_bypass) * V(iref, vss);
     end
 endmodule

@@ -27,16 +27,24 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
           "f": 1e-15}
 
 # Nets of the drawn core that are AC grounds or floating pieces, for the wiring capacitance
-GROUND_NETS = re.compile(r"^(vss|gain_en|gain_en_b|bias_en|iref|v12|emitter_*|net_.*|xmirror_.*)$")
+GROUND_NETS = re.compile(r"^(vss|gain_en|bias_en|atten_en|switch_b_en|switch_b_en_b|iref|v12|"
+                         r"emitter_*|net_.*|xmirror_.*)$")
 NET_NAMES = {"switch_drain": "sw_drain", "xswitch_switch_gate": "sw_gate",
-             "switch_source": "sw_source", "xswitch_bias_mid": "bias_mid",
-             "xcascode_fb_mid": "fb_mid"}
+             "xswitch_switch_b_gate": "sw_b_gate", "switch_source": "sw_source", "xcascode_fb_mid": "fb_mid",
+             **{f"xlegs_leg{leg}_{end}": f"leg{leg}_{end}" for leg in (1, 2) for end in ("top", "gate", "bottom")}}
+DRAWN_NETS = {model: drawn for drawn, model in NET_NAMES.items()}
 MODEL_NETS = ["rf_in", "rf_out", "base", "vb", "e1", "emit", "mid", "coll", "vcc_lna", "cb2",
-              "fb_mid", "sw_drain", "sw_gate", "sw_source", "sw_out", "bias_mid"]
+              "fb_mid", "sw_drain", "sw_gate", "sw_b_gate", "sw_source", "sw_out", "bias_mid",
+              "leg1_top", "leg1_gate", "leg1_bottom", "leg2_top", "leg2_gate", "leg2_bottom", "gain_en_b"]
 MODEL_PAIRS = ["e1_emit", "sw_drain_sw_source", "cb2_vcc_lna", "sw_gate_sw_source", "cb2_mid",
                "rf_in_sw_drain", "sw_out_sw_source", "sw_drain_sw_gate", "rf_in_bias_mid", "base_e1",
                "cb2_rf_out", "e1_mid", "coll_mid", "coll_rf_out", "base_fb_mid", "base_rf_in",
-               "base_vb", "rf_out_vcc_lna", "rf_in_fb_mid", "cb2_coll", "base_mid"]
+               "base_vb", "rf_out_vcc_lna", "rf_in_fb_mid", "cb2_coll", "base_mid",
+               "sw_drain_sw_b_gate", "sw_b_gate_sw_source",
+               "rf_in_leg1_top", "leg1_top_leg1_gate", "leg1_top_leg1_bottom", "leg1_gate_leg1_bottom",
+               "bias_mid_leg1_top",
+               "rf_out_leg2_top", "leg2_top_leg2_gate", "leg2_top_leg2_bottom", "leg2_gate_leg2_bottom",
+               "coll_gain_en_b", "base_gain_en_b", "gain_en_b_vb", "bias_mid_gain_en_b"]
 
 
 class FitError(MeasurementError):
@@ -354,23 +362,107 @@ def split_pair(conductance, capacitance, form):
     return parts
 
 
-def pair_form(tag, mode):
-    """Form of each terminal pair's element in each mode.
+def grounded_pairs(y):
+    """Conductance and capacitance at FREQ from drain to vss, and from drain to gate and gate to vss
+    where y holds the gate too, of a device whose source is vss."""
+    omega = 2 * np.pi * FREQ
+    y = np.atleast_2d(np.asarray(y))
+    y = (y + y.T) / 2
+    pairs = {"ds": (y[0].sum().real, y[0].sum().imag / omega)}
+    if len(y) == 2:
+        pairs["dg"] = (-y[0, 1].real, -y[0, 1].imag / omega)
+        pairs["gs"] = (y[1].sum().real, y[1].sum().imag / omega)
+    elif len(y) != 1:
+        raise FitError(f"no pairs for a {len(y)}-port")
+    return pairs
 
-    The off switch keeps the parallel form for all of its pairs: its distributed gate gives the
-    drain-source pair a negative conductance at 10 GHz, which is passive only beside the other
-    pairs' conductances at the same frequency. In bypass its gate follows the signal, and a DC block
+
+def channel_inductance(conductance, capacitance, channel):
+    """Series inductance of a channel and the conductance beside it that give an on pair's admittance at FREQ.
+
+    A positive capacitance stays in the pair, and the channel takes no inductance.
+    """
+    if not channel > 0:
+        raise FitError(f"channel conductance {channel:g} S is not positive")
+    if capacitance >= 0:
+        return 0.0, conductance - channel
+    omega = 2 * np.pi * FREQ
+
+    # G / (1 + j x) with x = omega L G has the pair's susceptance where x / (1 + x^2) = ratio
+    ratio = -omega * capacitance / channel
+    if not ratio < 0.5:
+        raise FitError(f"susceptance {omega * capacitance:g} S is too large for a channel of {channel:g} S")
+    x = 2 * ratio / (1 + math.sqrt(1 - 4 * ratio**2))
+    return x / (omega * channel), conductance - channel / (1 + x**2)
+
+
+def pair_form(tag, pair, state):
+    """Form of a device's terminal pair in its off or on state; a clamp is its drain-source pair.
+
+    An off switch or leg keeps the parallel form for all of its pairs: its distributed gate gives
+    the drain-source pair a negative conductance at 10 GHz, which is passive only beside the other
+    pairs' conductances at the same frequency. On, its gate follows the signal, and a DC block
     there would pump the gate's mean with the drain's, so its lossy capacitances are series R and C.
     """
-    if (tag, mode) in CONDUCTING:
+    if state not in ("off", "on"):
+        raise FitError(f"unknown state {state}")
+    if state == "on" and pair == "ds":
         return "conducting"
-    if tag.startswith("m_sw_") and mode == "gain":
+    if state == "off" and tag in SWITCHES:
         return "parallel"
     return "series"
 
 
-# Terminal pairs that conduct at DC in each mode
-CONDUCTING = {("m_sw_ds", "bypass"), ("m_cb", "bypass"), ("m_cc", "bypass"), ("m_clamp", "gain")}
+# Three-terminal hv NMOS of the RF path: block, instance, the model's drain, gate and source nets,
+# and the modes at which the device is off and on
+SWITCHES = {"m_sw_a": ("bypass_switch", "XM_SW_A", "sw_drain", "sw_gate", "sw_source", "gain", "bypass"),
+            "m_sw_b": ("bypass_switch", "XM_SW_B", "sw_drain", "sw_b_gate", "sw_source", "gain", "bypass"),
+            "m_p1": ("atten_legs", "XM_P1", "leg1_top", "leg1_gate", "leg1_bottom", "gain", "atten"),
+            "m_p2": ("atten_legs", "XM_P2", "leg2_top", "leg2_gate", "leg2_bottom", "gain", "atten")}
+PAIRS = ["ds", "dg", "gs", "d0", "g0", "s0"]
+
+# Junctions of the model, each the drain and source junctions of its devices together
+JUNCTIONS = {"m_sw": ["m_sw_a", "m_sw_b"], "m_p1": ["m_p1"], "m_p2": ["m_p2"]}
+
+# Clamps with the source at vss: block, instance, drain and gate nets, and the modes at which each is off
+# and on. A clamp whose gate is a net of the model has pairs to it; the other gates are held by the driver.
+CLAMPS = {"m_cb": ("cascode", "XM_CB", "base", "gain_en_b", "gain", "bypass"),
+          "m_cc": ("cascode", "XM_CC", "coll", "gain_en_b", "gain", "bypass"),
+          "m_pd": ("bias_mirror", "XM_PD", "vb", "gain_en_b", "gain", "bypass"),
+          "m_clamp": ("bypass_switch", "XM_CLAMP", "sw_gate", "gain_en", "bypass", "gain"),
+          "m_clamp_b": ("bypass_switch", "XM_CLAMP_B", "sw_b_gate", "switch_b_en_b", "bypass", "gain")}
+
+
+# Devices as simulated
+
+def device_units(corner, circuits, block, name, nets):
+    """One schematic device as the corner simulates it, each instance with its pins named by the
+    device's terminal that they join (d, g, s, b).
+
+    In an extracted core the device is its fingers, found by the gate net and the two channel nets
+    (nets, as the model names them). A finger drawn the other way round keeps its pins and junction
+    areas, and its first pin joins the device's source. The fingers are simulated one by one, because
+    the kit's RF model of one instance of many fingers does not give the admittance of the same
+    fingers apart (off, M_SW_B's 11 fingers as one instance show five times their loss).
+    """
+    device = instance(circuits, block, name)
+    if not corner.extracted:
+        return [(["d", "g", "s", "b"], device[1], device[2])]
+    drain, gate, source = (DRAWN_NETS.get(net, net) for net in nets)
+    units = []
+    for nodes, model, params in corner.cells().get("lna_core", {}).values():
+        if model != device[1] or len(nodes) != 4 or nodes[1] != gate:
+            continue
+        if (nodes[0], nodes[2]) == (drain, source):
+            units.append((["d", "g", "s", "b"], model, params))
+        elif (nodes[0], nodes[2]) == (source, drain):
+            units.append((["s", "g", "d", "b"], model, params))
+    drawn = sum(spice_number(params.get("w", "0")) for _, _, params in units)
+    width = spice_number(device[2]["w"])
+    if abs(drawn / width - 1) > 0.01:
+        raise FitError(f"{block}.{name}: the extracted core has {drawn * 1e6:.3f} um between {drain}, {gate} and "
+                       f"{source} ({len(units)} found), against {width * 1e6:.3f} um drawn")
+    return units
 
 
 # Simulations
@@ -384,27 +476,43 @@ class Corner:
             if not path.is_file():
                 raise FitError(f"{path}: no such file")
         self.extracted = "xswitch_switch_gate" in self.netlist.read_text()
+        self.circuits = None
         temperature = re.search(r"^\.temp\s+(\S+)", self.header.read_text(), re.M)
         if not temperature:
             raise FitError(f"{self.header}: no .temp line")
         self.kelvin = spice_number(temperature[1]) + 273.15
         self.thermal_volts = 1.380649e-23 * self.kelvin / 1.602176634e-19
 
-    def internal(self, net):
-        """Probe name of a net inside the switch, as the core's netlist spells it."""
+    def cells(self):
+        """Instances of the netlist as simulated, read once."""
+        if self.circuits is None:
+            self.circuits = read_subckts(self.netlist)
+        return self.circuits
+
+    def internal(self, block, net):
+        """Probe name of a net inside lna_core, or inside one of its blocks, as the core's netlist spells it."""
+        if block is None:
+            return f"xdut.xcore.{net}"
         if self.extracted:
-            return f"xdut.xcore.xswitch_{net}"
-        return f"xdut.xcore.xswitch.{net}"
+            return f"xdut.xcore.{block}_{net}"
+        return f"xdut.xcore.{block}.{net}"
 
 
-PORT_NETS = ["base", "vb", "e1", "emit", "mid", "coll", "cb2", "vcc_lna", "gain_en", "gain_en_b"]
+PORT_NETS = ["base", "vb", "e1", "emit", "mid", "coll", "cb2", "vcc_lna", "gain_en", "gain_en_b", "atten_en",
+             "switch_b_en", "switch_b_en_b"]
+INNER_NETS = {"sw_gate": ("xswitch", "switch_gate"), "sw_b_gate": ("xswitch", "switch_b_gate"),
+              "bias_mid": (None, "bias_mid"),
+              **{f"leg{leg}_{end}": ("xlegs", f"leg{leg}_{end}") for leg in (1, 2) for end in ("top", "gate", "bottom")}}
+MODE_PINS = {"gain": ("0", "0"), "bypass": ("{vdd}", "0"), "atten": ("{vdd}", "{vdd}")}
 
 
 def operating_point(corner, mode):
     """Node voltages and currents of the whole circuit on transistors in one mode."""
-    level = "{vdd}" if mode == "bypass" else "0"
-    probes = [f"v(xdut.{net})" for net in PORT_NETS]
-    probes += ["v(xdut.switch_drain)", f"v({corner.internal('switch_gate')})", "v(xdut.switch_source)"]
+    bypass_level, atten_level = MODE_PINS[mode]
+    nets = {net: f"v(xdut.{net})" for net in PORT_NETS}
+    nets["sw_drain"] = "v(xdut.switch_drain)"
+    nets["sw_source"] = "v(xdut.switch_source)"
+    nets.update({net: f"v({corner.internal(*where)})" for net, where in INNER_NETS.items()})
     body = f"""
 .include {corner.netlist}
 .include {ROOT}/spice/bypass_lna.spice
@@ -412,22 +520,23 @@ def operating_point(corner, mode):
 vvdd vdd 0 {{vdd}}
 vv12 v12 0 {{v12}}
 vref_rail ref_rail 0 {{vdd}}
-vmode mode_src 0 dc {level}
+vmode mode_src 0 dc {bypass_level}
+vatten atten_src 0 dc {atten_level}
 rsource rf_in 0 50
 rload rf_out 0 50
 .control
 op
-{chr(10).join(f'let {name} = {probe}' for name, probe in zip(PORT_NETS + ['sw_drain', 'sw_gate', 'sw_source'], probes))}
+{chr(10).join(f'let {name} = {probe}' for name, probe in nets.items())}
 let i_vdd = -i(vvdd)
 let i_v12 = -i(vv12)
 let i_ref = i(vmeas_iref)
 let v_iref = v(iref)
 let v_vdd = v(vdd)
-print {' '.join(PORT_NETS)} sw_drain sw_gate sw_source i_vdd i_v12 i_ref v_iref v_vdd
+print {' '.join(nets)} i_vdd i_v12 i_ref v_iref v_vdd
 .endc
 """
     printed = simulate(f"op_{mode}", body, corner.folder, corner.header)
-    names = PORT_NETS + ["sw_drain", "sw_gate", "sw_source", "i_vdd", "i_v12", "i_ref", "v_iref", "v_vdd"]
+    names = [*nets, "i_vdd", "i_v12", "i_ref", "v_iref", "v_vdd"]
     point = {name: printed_value(printed, name, f"op_{mode}") for name in names}
     progress(f"{mode} mode: base {point['base']:.3f} V, mid {point['mid']:.3f} V, coll {point['coll']:.3f} V, "
              f"supply {point['i_vdd'] * 1e3:.3f} mA")
@@ -513,14 +622,15 @@ rusage time traniter tranpoints
     return VBE_LEVELS, currents
 
 
-def mos_y(corner, name, unit, volts, ports):
-    """Y at FREQ between the listed terminals of an hv NMOS; the others stay at their DC voltage."""
-    nodes, model, params = unit
+def mos_y(corner, name, units, volts, ports):
+    """Y at FREQ between the listed terminals of hv NMOS side by side; the others stay at their DC voltage."""
     terminals = ["d", "g", "s"]
     lines, prints = [], []
     for drive in ports:
         names = {t: f"{t}_{drive}" for t in terminals}
-        lines.append(instance_line(f"xm_{drive}", [names["d"], names["g"], names["s"], "0"], model, params))
+        for number, (pins, model, params) in enumerate(units):
+            lines.append(instance_line(f"xm_{drive}_{number}", [names[pin] for pin in pins[:3]] + ["0"], model,
+                                       params))
         for t in terminals:
             ac = " ac 1" if t == drive else ""
             lines.append(f"v{t}_{drive} {names[t]} 0 dc {volts[t]}{ac}")
@@ -542,14 +652,14 @@ print {' '.join(keys)}
     return y
 
 
-def mos_channel(corner, unit, point, step=0.4, vds=0.01):
-    """Triode k and threshold of an hv NMOS from its drain-source conductance at two gate voltages."""
-    nodes, model, params = unit
-    source = point["sw_source"]
-    gates = [point["sw_gate"], point["sw_gate"] - step]
+def mos_channel(corner, name, units, gate, source, step=0.4, vds=0.01):
+    """Triode k and threshold of hv NMOS side by side from their drain-source conductance at two gate voltages."""
+    gates = [gate, gate - step]
     lines = []
     for index, gate in enumerate(gates):
-        lines.append(instance_line(f"xm_{index}", [f"d_{index}", f"g_{index}", f"s_{index}", "0"], model, params))
+        for number, (pins, model, params) in enumerate(units):
+            lines.append(instance_line(f"xm_{index}_{number}", [f"{pin}_{index}" for pin in pins[:3]] + ["0"],
+                                       model, params))
         lines.append(f"vd_{index} d_{index} 0 dc {source + vds / 2}")
         lines.append(f"vs_{index} s_{index} 0 dc {source - vds / 2}")
         lines.append(f"vg_{index} g_{index} 0 dc {gate}")
@@ -560,9 +670,8 @@ op
 print g_0 g_1
 .endc
 """
-    printed = simulate("m_sw_channel", body, corner.folder, corner.header)
-    return triode_fit(gates, [printed_value(printed, f"g_{index}", "m_sw_channel") for index in range(2)],
-                      source)
+    printed = simulate(name, body, corner.folder, corner.header)
+    return triode_fit(gates, [printed_value(printed, f"g_{index}", name) for index in range(2)], source)
 
 
 def triode_fit(gates, conductances, source):
@@ -577,12 +686,12 @@ def triode_fit(gates, conductances, source):
     return k, threshold
 
 
-def mos_junction(corner, unit):
-    """Drain and source junction current of an hv NMOS at each forward bias."""
-    nodes, model, params = unit
+def mos_junction(corner, name, units):
+    """Drain and source junction current of hv NMOS devices side by side at each forward bias."""
     lines, prints = [], []
     for index, volts in enumerate(JUNCTION_VOLTS):
-        lines.append(instance_line(f"xm_{index}", [f"j_{index}"] * 3 + ["0"], model, params))
+        for number, (pins, model, params) in enumerate(units):
+            lines.append(instance_line(f"xm_{index}_{number}", [f"j_{index}"] * 3 + ["0"], model, params))
         lines.append(f"vj_{index} j_{index} 0 dc {volts}")
         prints.append(f"let i_{index} = -i(vj_{index})")
     body = "\n".join(lines) + f"""
@@ -592,8 +701,30 @@ op
 print {' '.join(f'i_{index}' for index in range(len(JUNCTION_VOLTS)))}
 .endc
 """
-    printed = simulate("m_sw_junction", body, corner.folder, corner.header)
-    return [printed_value(printed, f"i_{index}", "m_sw_junction") for index in range(len(JUNCTION_VOLTS))]
+    printed = simulate(name, body, corner.folder, corner.header)
+    return [printed_value(printed, f"i_{index}", name) for index in range(len(JUNCTION_VOLTS))]
+
+
+def driver_output(corner, name, point, mode, net):
+    """Admittance at FREQ into one output of mode_driver as simulated, with its pins at a mode's levels."""
+    bypass_level, atten_level = MODE_PINS[mode]
+    body = f"""
+.include {corner.netlist}
+xdriver bypass atten vdd vcc_lna gain_en gain_en_b bias_en atten_en switch_b_en switch_b_en_b 0 mode_driver
+vvdd vdd 0 {{vdd}}
+vbypass bypass 0 dc {bypass_level}
+vatten atten 0 dc {atten_level}
+vvcc vcc_lna 0 dc {point['vcc_lna']}
+vout {net} 0 dc {point[net]} ac 1
+.control
+ac lin 1 {FREQ} {FREQ}
+let y_r = real(-i(vout))
+let y_i = imag(-i(vout))
+print y_r y_i
+.endc
+"""
+    printed = simulate(name, body, corner.folder, corner.header)
+    return printed_value(printed, "y_r", name) + 1j * printed_value(printed, "y_i", name)
 
 
 def passives(corner, circuits, names):
@@ -633,13 +764,17 @@ CAPACITORS = {"c_in": ("cascode", "XC_in"), "c_out": ("cascode", "XC_out"), "c_f
               "c_vcc_2": ("cascode", "XC_VCC_2"), "c_vcc_3": ("cascode", "XC_VCC_3"),
               "c_vcc_4": ("cascode", "XC_VCC_4"), "c_vb_1": ("bias_mirror", "XC_VB_1"),
               "c_vb_2": ("bias_mirror", "XC_VB_2"), "c_s1": ("bypass_switch", "XC_S1"),
-              "c_s2": ("bypass_switch", "XC_S2"), "c_mid": ("bypass_switch", "XC_MID")}
+              "c_s2": ("bypass_switch", "XC_S2"), "c_mid": ("bypass_switch", "XC_MID"),
+              "c_p1": ("atten_legs", "XC_P1"), "c_q1": ("atten_legs", "XC_Q1"),
+              "c_p2": ("atten_legs", "XC_P2"), "c_q2": ("atten_legs", "XC_Q2")}
 RESISTORS = {"r_f": ("cascode", "XR_F"), "r_e1": ("cascode", "XR_E1"), "r_o": ("cascode", "XR_O"),
              "r_bleed": ("cascode", "XR_BLEED"), "r_b2t": ("cascode", "XR_B2T"),
              "r_b2b": ("cascode", "XR_B2B"), "r_g": ("bypass_switch", "XR_G"),
              "r_bias_d": ("bypass_switch", "XR_BIAS_D"), "r_bias_s": ("bypass_switch", "XR_BIAS_S"),
              "r_div_top": ("bypass_switch", "XR_DIV_TOP"), "r_div_bot": ("bypass_switch", "XR_DIV_BOT"),
-             "r_eb": ("bias_mirror", "XR_EB_1")}
+             "r_g_b": ("bypass_switch", "XR_G_B"), "r_eb": ("bias_mirror", "XR_EB_1"),
+             "r_pb1": ("atten_legs", "XR_PB1"), "r_qb1": ("atten_legs", "XR_QB1"), "r_pg1": ("atten_legs", "XR_PG1"),
+             "r_pb2": ("atten_legs", "XR_PB2"), "r_qb2": ("atten_legs", "XR_QB2"), "r_pg2": ("atten_legs", "XR_PG2")}
 COILS = {"l_b": ("xlb", "r_lb"), "l_e": ("xle", "r_le"), "l_o": ("xlo", "r_lo"), "l_s": ("xls", "r_ls"),
          "l_in": ("xlin", "r_lin"), "l_out": ("xlout", "r_lout")}
 
@@ -649,13 +784,14 @@ def fit_corner(corner, schematic):
     values = {}
 
     # Operating point of the whole circuit in each mode
-    gain_point = operating_point(corner, "gain")
-    bypass_point = operating_point(corner, "bypass")
+    points = {mode: operating_point(corner, mode) for mode in MODE_PINS}
+    gain_point, bypass_point = points["gain"], points["bypass"]
 
     # Passives and coils
     measured = passives(corner, circuits, {**CAPACITORS, **RESISTORS})
     values.update({key: measured[key] for key in ["c_in", "c_out", "c_f", "c_b2", "c_b2b", "c_s1", "c_s2",
-                                                   "c_mid", *RESISTORS] if key != "r_eb"})
+                                                   "c_mid", "c_p1", "c_q1", "c_p2", "c_q2", *RESISTORS]
+                   if key != "r_eb"})
     values["c_e"] = measured["c_e_1"] + measured["c_e_2"]
     values["c_vcc"] = sum(measured[f"c_vcc_{k}"] for k in range(1, 5))
     values["c_vb"] = measured["c_vb_1"] + measured["c_vb_2"]
@@ -674,6 +810,7 @@ def fit_corner(corner, schematic):
     values["r_header"] = max((gain_point["v_vdd"] - gain_point["vcc_lna"]) / gain_point["i_vdd"], 1e-3)
     values["i_vdd_gain"] = gain_point["i_vdd"] - gain_point["vcc_lna"] / divider
     values["i_vdd_bypass"] = bypass_point["i_vdd"]
+    values["i_vdd_atten"] = points["atten"]["i_vdd"]
     values["g_iref_gain"] = gain_point["i_ref"] / gain_point["v_iref"]
     values["g_iref_bypass"] = max(bypass_point["i_ref"] / max(bypass_point["v_iref"], 1e-3), 1e-12)
 
@@ -706,43 +843,75 @@ def fit_corner(corner, schematic):
         for name in ["cpi", "cmu", "ccs"]:
             values[f"{tag}_{name}_off"] = off[name] * units
 
-    # M_SW in both modes, as a three-terminal admittance
-    switch = instance(circuits, "bypass_switch", "XM_SW")
-    for mode, p in [("gain", gain_point), ("bypass", bypass_point)]:
-        volts = {"d": p["sw_drain"], "g": p["sw_gate"], "s": p["sw_source"]}
-        pairs = admittance_pair(mos_y(corner, f"m_sw_{mode}", switch, volts, ["d", "g", "s"]))
-        for pair in ["ds", "dg", "gs", "d0", "g0", "s0"]:
-            tag = f"m_sw_{pair}"
-            parts = split_pair(pairs[f"{pair}_g"], pairs[f"{pair}_c"], pair_form(tag, mode))
-            values.update({f"{tag}_{part}_{mode}": value for part, value in parts.items()})
-    on = values["m_sw_ds_g_bypass"]
-    k, threshold = mos_channel(corner, switch, bypass_point)
-    channel = 2 * k * (bypass_point["sw_gate"] - threshold - bypass_point["sw_source"])
-    values["m_sw_k"] = k
-    values["m_sw_vth"] = threshold
-    values["m_sw_ds_g_bypass"] = on - channel
-    progress(f"m_sw on {1 / on:.2f} ohm at 10 GHz, channel {1 / channel:.2f} ohm at DC "
-             f"(k {k * 1e3:.3f} mA/V2, threshold {threshold:.3f} V)")
-    currents = mos_junction(corner, switch)
-    saturation, ideality = fit_junction(JUNCTION_VOLTS, currents, corner.kelvin)
-    values["m_sw_js"] = saturation / 2
-    values["m_sw_jn"] = ideality
+    # Switch fingers and legs off and on, each as a three-terminal admittance
+    for tag, (block, name, drain, gate, source, off_mode, on_mode) in SWITCHES.items():
+        units = device_units(corner, circuits, block, name, [drain, gate, source])
+        check_gate(tag, points[off_mode][gate], points[on_mode][gate])
+        for state, mode in [("off", off_mode), ("on", on_mode)]:
+            p = points[mode]
+            volts = {"d": p[drain], "g": p[gate], "s": p[source]}
+            pairs = admittance_pair(mos_y(corner, f"{tag}_{state}", units, volts, ["d", "g", "s"]))
+            for pair in PAIRS:
+                parts = split_pair(pairs[f"{pair}_g"], pairs[f"{pair}_c"], pair_form(tag, pair, state))
+                values.update({f"{tag}_{pair}_{part}_{state}": value for part, value in parts.items()})
 
-    # Clamps as one-ports from drain to vss
-    clamps = {"m_cb": ("cascode", "XM_CB", "base", "gain_en_b"),
-              "m_cc": ("cascode", "XM_CC", "coll", "gain_en_b"),
-              "m_clamp": ("bypass_switch", "XM_CLAMP", "sw_gate", "gain_en")}
-    for tag, (subckt, name, drain, gate) in clamps.items():
-        device = instance(circuits, subckt, name)
-        for mode, p in [("gain", gain_point), ("bypass", bypass_point)]:
+        # Channel at DC, and the rest of the on admittance at 10 GHz
+        p = points[on_mode]
+        on = values[f"{tag}_ds_g_on"]
+        k, threshold = mos_channel(corner, f"{tag}_channel", units, p[gate], p[source])
+        channel = 2 * k * (p[gate] - threshold - p[source])
+        inductance, rest = channel_inductance(on, values[f"{tag}_ds_c_on"], channel)
+        values[f"{tag}_k"] = k
+        values[f"{tag}_vth"] = threshold
+        values[f"{tag}_l"] = inductance
+        values[f"{tag}_ds_g_on"] = rest
+        if inductance:
+            values[f"{tag}_ds_c_on"] = 0.0
+        progress(f"{tag} on {1 / on:.2f} ohm at 10 GHz, channel {1 / channel:.2f} ohm at DC "
+                 f"(k {k * 1e3:.3f} mA/V2, threshold {threshold:.3f} V)")
+
+    # Junctions of the two switch devices together, and of each leg
+    for tag, devices in JUNCTIONS.items():
+        units = [unit for device in devices
+                 for unit in device_units(corner, circuits, *SWITCHES[device][:2], SWITCHES[device][2:5])]
+        currents = mos_junction(corner, f"{tag}_junction", units)
+        saturation, ideality = fit_junction(JUNCTION_VOLTS, currents, corner.kelvin)
+        values[f"{tag}_js"] = saturation / 2
+        values[f"{tag}_jn"] = ideality
+
+    # Clamps from drain to vss, and to their gate where the model has it
+    for tag, (block, name, drain, gate, off_mode, on_mode) in CLAMPS.items():
+        units = device_units(corner, circuits, block, name, [drain, gate, "vss"])
+        check_gate(tag, points[off_mode][gate], points[on_mode][gate])
+        ports = ["d", "g"] if gate in MODEL_NETS else ["d"]
+        for state, mode in [("off", off_mode), ("on", on_mode)]:
+            p = points[mode]
             volts = {"d": p[drain], "g": p[gate], "s": 0.0}
-            y = mos_y(corner, f"{tag}_{mode}", device, volts, ["d"])[0, 0]
-            parts = split_pair(y.real, y.imag / (2 * np.pi * FREQ), pair_form(tag, mode))
-            values.update({f"{tag}_{part}_{mode}": value for part, value in parts.items()})
+            pairs = grounded_pairs(mos_y(corner, f"{tag}_{state}", units, volts, ports))
+            for pair, (conductance, capacitance) in pairs.items():
+                parts = split_pair(conductance, capacitance, pair_form(tag, pair, state))
+                values.update({f"{tag}_{pair}_{part}_{state}": value for part, value in parts.items()})
+
+    # mode_driver's output at gain_en_b
+    for mode in ["gain", "bypass"]:
+        y = driver_output(corner, f"driver_{mode}", points[mode], mode, "gain_en_b")
+        if not y.real > 0:
+            raise FitError(f"mode_driver's gain_en_b in {mode} mode has a conductance of {y.real:g} S")
+        values[f"g_gain_en_b_{mode}"] = y.real
+        values[f"c_gain_en_b_{mode}"] = y.imag / (2 * np.pi * FREQ)
+        progress(f"gain_en_b in {mode} mode: {1 / y.real:.1f} ohm and {values[f'c_gain_en_b_{mode}'] * 1e15:.1f} fF "
+                 "from mode_driver")
 
     # Wiring capacitance of the core as simulated
     values.update(wiring_caps(corner.netlist))
     return values
+
+
+def check_gate(tag, off_volts, on_volts):
+    """A device's gate must sit near vss where the table says off and well above it where it says on."""
+    if not (off_volts < 0.3 and on_volts > off_volts + 1.0):
+        raise FitError(f"{tag}: gate at {off_volts:.3f} V off and {on_volts:.3f} V on, "
+                       "which does not match its modes")
 
 
 def write_model(values, path, name="lna_model"):

@@ -23,8 +23,8 @@ from rfmeas import (ZERO_CELSIUS, MeasurementError, Parser, available_power_dbm,
                     check_scale, fundamental, progress, read_columns, read_two_port, run, to_db)
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-MODES = ["gain", "bypass"]
-MODE_LEVEL = {"gain": "0", "bypass": "{vdd}"}
+MODES = ["gain", "bypass", "atten"]
+MODE_PINS = {"gain": ("0", "0"), "bypass": ("{vdd}", "0"), "atten": ("{vdd}", "{vdd}")}
 FREQ = 10e9
 BAND = (8.5e9, 11.5e9)
 SWEEP = "lin 291 1e9 30e9"
@@ -44,7 +44,10 @@ TONE_LEVELS = {"gain": [-40, -35, -30], "bypass": [-5, 0, 5]}
 LIMIT_ROWS = {("gain", "s21_min_db"): "gain", ("gain", "s11_max_db"): "gain_s11",
               ("gain", "nf_db"): "noise_figure", ("gain", "ip1db_dbm"): "gain_p1db",
               ("bypass", "s21_min_db"): "bypass_loss", ("bypass", "s11_max_db"): "bypass_s11",
-              ("bypass", "ip1db_dbm"): "bypass_p1db"}
+              ("bypass", "ip1db_dbm"): "bypass_p1db",
+              ("atten", "s21_min_db"): "atten_s21_least", ("atten", "s21_max_db"): "atten_s21_greatest",
+              ("atten", "s11_max_db"): "atten_s11"}
+LIMIT_FILES = ["signoff/bypass_lna.limits.toml", "signoff/bypass_lna.toml"]
 
 SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|"
                          r"no such command|Unable to (open|find)|^Undefined parameter|"
@@ -75,7 +78,7 @@ def band_mask(frequency, low, high, what):
 
 
 def two_port_record(path, band=BAND, freq=FREQ):
-    """|S21| and |S11| in dB at freq, least S21 and greatest S11 over the band, and the curves."""
+    """|S21| and |S11| in dB at freq, least and greatest S21 and greatest S11 over the band, and the curves."""
     frequency, s = read_two_port(str(path))
     s21 = np.abs(s[:, 1, 0])
     s11 = np.abs(s[:, 0, 0])
@@ -87,6 +90,7 @@ def two_port_record(path, band=BAND, freq=FREQ):
     inside = band_mask(frequency, *band, path)
     return {"s21_db": float(np.interp(freq, frequency, s21_db)),
             "s21_min_db": float(s21_db[inside].min()),
+            "s21_max_db": float(s21_db[inside].max()),
             "s11_db": float(np.interp(freq, frequency, s11_db)),
             "s11_max_db": float(s11_db[inside].max()),
             "curve": (frequency, s21_db, s11_db)}
@@ -128,13 +132,16 @@ def compression_reached(curve):
     return bool(np.any(curve[:, 2] <= curve[0, 2] - 1.0))
 
 
-def read_limits(path):
-    with open(path, "rb") as handle:
-        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+def read_limits(paths):
+    """Limits of LIMIT_ROWS from the rows of the given configurations together."""
+    rows = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            rows |= {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
     limits = {}
     for key, name in LIMIT_ROWS.items():
         if name not in rows:
-            raise MeasurementError(f"{path}: no row {name}")
+            raise MeasurementError(f"{', '.join(map(str, paths))}: no row {name}")
         limits[key] = {bound: rows[name][bound] for bound in ("min", "max") if bound in rows[name]}
         limits[key] |= {"about": rows[name].get("about", name), "unit": rows[name].get("unit", "")}
     return limits
@@ -177,7 +184,8 @@ class Run:
             device = [f".include {self.card}", fixture(r"ndut \1 lna_model")]
         return "\n".join([f"* {title}", f".include {self.header}", *device,
                           "vvdd vdd 0 {vdd}", "vv12 v12 0 {v12}", "vref_rail ref_rail 0 {vdd}",
-                          f"vmode mode_src 0 dc {MODE_LEVEL[mode]}", ports, options,
+                          f"vmode mode_src 0 dc {MODE_PINS[mode][0]}", f"vatten atten_src 0 dc {MODE_PINS[mode][1]}",
+                          ports, options,
                           ".control", "set wr_singlescale", "set wr_vecnames", control, "rusage time traniter tranpoints",
                           ".endc", ".end", ""])
 
@@ -327,6 +335,10 @@ def record_two_tone(run_, mode, paths):
 RECORDS = {"sp": record_sp, "noise": record_noise, "compression": record_compression,
            "two_tone": record_two_tone}
 
+# Records of each mode; the attenuated range has small-signal ones only
+KINDS = {"gain": ["compression", "two_tone", "sp", "noise"], "bypass": ["compression", "two_tone", "sp", "noise"],
+         "atten": ["sp"]}
+
 
 # Document
 
@@ -381,8 +393,9 @@ def write_document(path, results, limits, context):
         "and mode_driver, from the kit models and cells.spice of that corner's run "
         "folder. Every deck feeds rf_in from a 50 ohm source and loads rf_out with 50 ohm through "
         "benches/fixture.spice.", ""]
-    lines += ["A figure that misses a limit of the specification is marked (miss) and kept. The limits are "
-              "those of signoff/bypass_lna.limits.toml:", ""]
+    lines += ["A figure that misses a limit is marked (miss) and kept. The limits are those of the "
+              "specification in signoff/bypass_lna.limits.toml, and for the attenuated range the project's "
+              "own rows in signoff/bypass_lna.toml:", ""]
     lines += list_table(["Row", "Limit"], [
         [limit["about"], f"{'at least' if 'min' in limit else 'at most'} "
                          f"{limit.get('min', limit.get('max')):g} {limit['unit']}".strip()]
@@ -405,6 +418,8 @@ def write_document(path, results, limits, context):
               "the least, S11 and NF the greatest.", ""]
     rows = []
     for run_, mode, record in results.rows():
+        if mode == "atten":
+            continue
         sp, noise = record.get("sp"), record.get("noise")
         rows.append([run_.corner, mode, source_label(run_),
                      shown(sp["s21_db"]), shown(sp["s21_min_db"], limits.get((mode, "s21_min_db"))),
@@ -412,6 +427,22 @@ def write_document(path, results, limits, context):
                      shown(noise["nf_db"], limits.get((mode, "nf_db"))), shown(noise["nf_max_db"])])
     lines += list_table(["Corner", "Mode", "From", "S21 at 10 GHz (dB)", "S21 in band (dB)",
                          "S11 in band (dB)", "NF at 10 GHz (dB)", "NF in band (dB)"], rows)
+
+    # Attenuated range
+    lines += ["Attenuated range", "----------------", ""]
+    lines += ["The attenuated range (bypass and atten at vdd) is swept as above. Its S21 must stay inside a "
+              "window over the band, so the table gives both its least and its greatest value there.", ""]
+    rows = []
+    for run_, mode, record in results.rows():
+        if mode != "atten":
+            continue
+        sp = record["sp"]
+        rows.append([run_.corner, source_label(run_), shown(sp["s21_db"]),
+                     shown(sp["s21_min_db"], limits.get((mode, "s21_min_db"))),
+                     shown(sp["s21_max_db"], limits.get((mode, "s21_max_db"))),
+                     shown(sp["s11_max_db"], limits.get((mode, "s11_max_db")))])
+    lines += list_table(["Corner", "From", "S21 at 10 GHz (dB)", "S21 least in band (dB)",
+                         "S21 greatest in band (dB)", "S11 in band (dB)"], rows)
 
     # Large signal
     lines += ["Compression and intercept", "-------------------------", ""]
@@ -459,8 +490,8 @@ def write_document(path, results, limits, context):
     lines += ["Model against the transistors", "-----------------------------", ""]
     lines += ["The model bench checks the model against the extracted core at 10 GHz only. The table "
               "compares the band figures as well, against the S-parameters of the extracted core that "
-              "the same bench writes at each corner (circuit_gain.s2p and circuit_bypass.s2p in its run "
-              "folder). Each entry is the model's figure less the transistors'.", ""]
+              "the same bench writes at each corner (circuit_gain.s2p, circuit_bypass.s2p and "
+              "circuit_atten.s2p in its run folder). Each entry is the model's figure less the transistors'.", ""]
     rows = []
     for run_, mode, record in results.rows():
         if run_.transistors or "sp" not in record:
@@ -472,7 +503,7 @@ def write_document(path, results, limits, context):
 
     # Mode changes
     lines += ["Mode changes", "------------", ""]
-    lines += ["The model changes mode at once, as a smooth function of the bypass pin, so it has no "
+    lines += ["The model changes mode at once, as a smooth function of the bypass and atten pins, so it has no "
               "supply ramp, bias delay or switch gate time constant. Mode-change and start-up timing "
               "come from the modes bench on the transistors only.", ""]
 
@@ -519,7 +550,7 @@ def plot(results, folder, commit):
     pictures = []
 
     # Draw the responses
-    figure, axes = plt.subplots(3, 1, figsize=(7, 7.5), sharex=True)
+    figure, axes = plt.subplots(4, 1, figsize=(7, 9.5), sharex=True)
     for run_, mode, record in results.rows():
         style = {"linestyle": "--" if run_.transistors else "-", "lw": 1,
                  "color": colours.get(run_.corner, "grey"),
@@ -529,14 +560,15 @@ def plot(results, folder, commit):
             axes[MODES.index(mode)].plot(frequency / 1e9, s21, **style)
         if "noise" in record and mode == "gain":
             frequency, nf = record["noise"]["curve"]
-            axes[2].plot(frequency / 1e9, nf, **style)
-    for axis, name in zip(axes, ["gain-mode S21 (dB)", "bypass S21 (dB)", "gain-mode NF (dB)"]):
+            axes[3].plot(frequency / 1e9, nf, **style)
+    for axis, name in zip(axes, ["gain-mode S21 (dB)", "bypass S21 (dB)", "attenuated S21 (dB)",
+                                 "gain-mode NF (dB)"]):
         axis.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9")
         axis.set_ylabel(name)
         axis.grid(True, lw=0.3)
     axes[0].legend(fontsize=6, ncol=3)
-    axes[2].set_ylim(0, 10)
-    axes[2].set_xlabel("frequency (GHz)")
+    axes[3].set_ylim(0, 10)
+    axes[3].set_xlabel("frequency (GHz)")
     figure.suptitle("Model at each corner (solid), extracted lna_core and mode_driver (dashed)",
                     fontsize=9)
     figure.text(0.01, 0.005, note, fontsize=6)
@@ -544,7 +576,7 @@ def plot(results, folder, commit):
     path = folder / PICTURES[0]
     figure.savefig(path, dpi=80, metadata={"Software": "model/records.py"})
     plt.close(figure)
-    pictures.append((path, "S21 in both modes and gain-mode NF from 1 to 30 GHz"))
+    pictures.append((path, "S21 in the three modes and gain-mode NF from 1 to 30 GHz"))
 
     # Draw the compression curves
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.6))
@@ -611,7 +643,8 @@ def main():
     parser.add_argument("--since", type=float, help="epoch second at which make records started")
     parser.add_argument("--work", default=str(ROOT / "build" / "records"), help="folder for the decks")
     parser.add_argument("--out", default=str(ROOT / "doc" / "records.rst"), help="document to write")
-    parser.add_argument("--limits", default=str(ROOT / "signoff" / "bypass_lna.limits.toml"))
+    parser.add_argument("--limits", nargs="+", default=[str(ROOT / path) for path in LIMIT_FILES],
+                        help="configurations whose rows give the limits")
     args = parser.parse_args()
     started = time.time()
     out = Path(args.out).resolve()
@@ -630,12 +663,11 @@ def main():
         run_ = Run(args.runs, corner, True, args.work)
         jobs.append((run_, "gain", "two_tone", run_.two_tone("gain"), 20))
         for mode in MODES:
-            jobs += [(run_, mode, "sp", run_.sp(mode), 10), (run_, mode, "noise", run_.noise(mode), 10)]
+            jobs += [(run_, mode, kind, getattr(run_, kind)(mode), 10) for kind in ["sp", "noise"] if kind in KINDS[mode]]
     for corner in corners:
         run_ = Run(args.runs, corner, False, args.work)
         for mode in MODES:
-            jobs += [(run_, mode, kind, getattr(run_, kind)(mode), 10)
-                     for kind in ["compression", "two_tone", "sp", "noise"]]
+            jobs += [(run_, mode, kind, getattr(run_, kind)(mode), 10) for kind in KINDS[mode]]
 
     # Run them two at a time, since the machine is shared, and drop the queue on the first failure
     pool = ThreadPoolExecutor(2)

@@ -1,6 +1,7 @@
 # Model bench: agreement at 10 GHz
 
 import os
+import re
 import subprocess
 import sys
 
@@ -62,15 +63,39 @@ def test_agreement_rejects_missing_and_garbled_files(pair, tmp_path):
 
 def test_fixture_takes_the_model_line():
     text = bench.fixture(bench.MODEL_LINE)
-    assert "ndut rf_in rf_out bypass iref vdd v12 0 lna_model" in text
+    assert "ndut rf_in rf_out bypass atten iref vdd v12 0 lna_model" in text
     assert "bypass_lna" not in text
 
 
 def test_fixture_keeps_the_coil_scales_of_the_circuit():
     text = bench.fixture(bench.CIRCUIT_LINE)
     line = next(line for line in text.splitlines() if line.startswith("xdut "))
-    assert line.startswith("xdut rf_in rf_out bypass iref vdd v12 0 bypass_lna scale_b={coil_scale_b}")
+    assert line.startswith("xdut rf_in rf_out bypass atten iref vdd v12 0 bypass_lna scale_b={coil_scale_b}")
     assert line.endswith("scale_out={coil_scale_out}")
+
+
+def test_model_pins_follow_the_top_level():
+    module = re.search(r"^module bypass_lna_model\((.*?)\);", (ROOT / "model" / "bypass_lna.va").read_text(), re.M)
+    subckt = re.search(r"^\.subckt bypass_lna (.*)$", (ROOT / "spice" / "bypass_lna.spice").read_text(), re.M)
+    assert module and subckt
+    pins = [pin.strip() for pin in module[1].split(",")]
+    print(f"model pins {pins}")
+    assert pins == subckt[1].split()
+    assert pins.index("atten") == pins.index("bypass") + 1
+
+
+@pytest.mark.parametrize("mode, bypass_level, atten_level", [("gain", "0", "0"), ("bypass", "{vdd}", "0"),
+                                                             ("atten", "{vdd}", "{vdd}")])
+def test_rails_set_both_mode_pins(mode, bypass_level, atten_level):
+    lines = bench.rails(mode).splitlines()
+    assert f"vmode mode_src 0 dc {bypass_level}" in lines
+    assert f"vatten atten_src 0 dc {atten_level}" in lines
+    assert bench.MODES == ["gain", "bypass", "atten"]
+
+
+def test_rails_reject_an_unknown_mode():
+    with pytest.raises(MeasurementError, match="unknown mode"):
+        bench.rails("attenuated")
 
 
 def test_bench_fails_without_its_corner(tmp_path):

@@ -146,14 +146,60 @@ def test_pairs_of_a_known_network():
     assert fit.split_pair(2e-3, 100e-15, "parallel")["cs"] == 0
     with pytest.raises(fit.FitError):
         fit.split_pair(2e-3, 100e-15, "sideways")
-    assert fit.pair_form("m_sw_ds", "gain") == "parallel"
-    assert fit.pair_form("m_sw_dg", "bypass") == "series"
-    assert fit.pair_form("m_sw_ds", "bypass") == "conducting"
+
+
+def test_pair_forms_of_switches_legs_and_clamps():
+    assert fit.pair_form("m_sw_a", "ds", "off") == "parallel"
+    assert fit.pair_form("m_sw_b", "dg", "on") == "series"
+    assert fit.pair_form("m_sw_b", "ds", "on") == "conducting"
+    assert fit.pair_form("m_p1", "gs", "off") == "parallel"
+    assert fit.pair_form("m_p2", "ds", "on") == "conducting"
+    assert fit.pair_form("m_cc", "ds", "on") == "conducting"
+    assert fit.pair_form("m_cc", "dg", "off") == "series"
+    assert fit.pair_form("m_clamp_b", "ds", "off") == "series"
+    with pytest.raises(fit.FitError):
+        fit.pair_form("m_sw_a", "ds", "bypass")
+
+
+def test_grounded_pairs_of_a_known_clamp():
+    # Drain to vss 40 mS and 30 fF, drain to gate 70 fF with 0.3 mS, gate to vss 260 fF
+    omega = 2 * math.pi * fit.FREQ
+    ds = 0.04 + 1j * omega * 30e-15
+    dg = 3e-4 + 1j * omega * 70e-15
+    gs = 1j * omega * 260e-15
+    pairs = fit.grounded_pairs(np.array([[ds + dg, -dg], [-dg, dg + gs]]))
+    assert pairs["ds"] == pytest.approx((0.04, 30e-15), rel=1e-9)
+    assert pairs["dg"] == pytest.approx((3e-4, 70e-15), rel=1e-9)
+    assert pairs["gs"][0] == pytest.approx(0.0, abs=1e-12)
+    assert pairs["gs"][1] == pytest.approx(260e-15, rel=1e-9)
+    assert set(fit.grounded_pairs(np.array([[ds]]))) == {"ds"}
+    with pytest.raises(fit.FitError):
+        fit.grounded_pairs(np.eye(3))
+
+
+@pytest.mark.parametrize("inductance, rest", [(20e-12, 1e-3), (60e-12, -2e-4)])
+def test_channel_inductance_comes_back(inductance, rest):
+    # A channel of 40 mS behind its inductance, with a conductance beside it
+    omega = 2 * math.pi * fit.FREQ
+    admittance = rest + 1 / (1 / 0.04 + 1j * omega * inductance)
+    found, beside = fit.channel_inductance(admittance.real, admittance.imag / omega, 0.04)
+    print(f"inductance {found:.4e} H, beside {beside:.4e} S")
+    assert found == pytest.approx(inductance, rel=1e-9)
+    assert beside == pytest.approx(rest, rel=1e-9)
+
+
+def test_channel_inductance_keeps_a_positive_capacitance():
+    assert fit.channel_inductance(0.05, 3e-15, 0.04) == pytest.approx((0.0, 0.01))
+    with pytest.raises(fit.FitError, match="too large"):
+        fit.channel_inductance(0.05, -2e-12, 0.04)
+    with pytest.raises(fit.FitError):
+        fit.channel_inductance(0.05, -3e-15, 0.0)
 
 
 def test_wiring_caps_of_a_core():
     values = fit.wiring_caps(CASES / "wiring_core.spice")
-    assert values["cw_base"] == pytest.approx(30e-15 + 4e-15 + 0.5e-15)
+    assert values["cw_base"] == pytest.approx(30e-15 + 0.5e-15)
+    assert values["cw_base_gain_en_b"] == pytest.approx(4e-15)
     assert values["cw_coll_rf_out"] == pytest.approx(1.5e-15)
     assert values["cw_base_rf_in"] == pytest.approx(1.1e-15)
     assert values["cw_sw_drain_sw_source"] == pytest.approx(7e-15)
@@ -162,6 +208,17 @@ def test_wiring_caps_of_a_core():
     # A pair that the model does not join goes to ground at both ends
     assert values["cw_emit"] == pytest.approx(0.2e-15 + 20e-15)
     assert values["cw_vb"] == pytest.approx(0.2e-15 + 0.4e-15)
+
+
+def test_wiring_caps_of_the_legs_and_the_split_switch():
+    values = fit.wiring_caps(CASES / "switch_fingers.spice")
+    assert values["cw_rf_in_leg1_top"] == pytest.approx(3.5e-15)
+    assert values["cw_leg1_top_leg1_bottom"] == pytest.approx(2e-15)
+    assert values["cw_coll_gain_en_b"] == pytest.approx(7e-15)
+
+    # atten_en is driven, so its share goes to ground
+    assert values["cw_sw_b_gate"] == pytest.approx(1e-15)
+    assert values["cw_leg1_top"] == 0
 
 
 def test_wiring_caps_reject_an_unknown_net(tmp_path):
@@ -231,3 +288,55 @@ def test_y_file_must_be_whole(write_wrdata):
     assert y[0, 0, 1] == pytest.approx(5.0 + 6.0j)
     with pytest.raises(MeasurementError):
         fit.read_y(write_wrdata("short.dat", names[:-1], columns[:-1]))
+
+
+class ExtractedCorner:
+    """A corner whose netlist is the cut-down extracted core of the test cases."""
+    extracted = True
+
+    def __init__(self, path):
+        self.path = path
+
+    def cells(self):
+        return fit.read_subckts(self.path)
+
+
+def test_fingers_of_the_split_switch_and_a_leg():
+    corner = ExtractedCorner(CASES / "switch_fingers.spice")
+    circuits = fit.read_subckts(CASES / "switch_schematic.spice")
+    units = fit.device_units(corner, circuits, "bypass_switch", "XM_SW_A", ["sw_drain", "sw_gate", "sw_source"])
+    assert len(units) == 3
+
+    # A finger drawn the other way round joins its first pin and its drain area to the switch's source
+    pins = {params["as"]: pins for pins, _, params in units}
+    assert pins == {"2.17p": ["d", "g", "s", "b"], "3.88p": ["s", "g", "d", "b"]}
+    units = fit.device_units(corner, circuits, "atten_legs", "XM_P1", ["leg1_top", "leg1_gate", "leg1_bottom"])
+    assert [pins for pins, _, _ in units] == [["s", "g", "d", "b"]]
+    assert units[0][2]["ad"] == "1.9p"
+    units = fit.device_units(corner, circuits, "bypass_switch", "XM_CLAMP", ["sw_gate", "gain_en", "vss"])
+    assert sorted(pins[0] for pins, _, _ in units) == ["d", "s"]
+
+
+def test_fingers_must_add_up_to_the_drawn_width():
+    corner = ExtractedCorner(CASES / "switch_fingers.spice")
+    circuits = fit.read_subckts(CASES / "switch_schematic.spice")
+    with pytest.raises(fit.FitError, match="1 found"):
+        fit.device_units(corner, circuits, "bypass_switch", "XM_SW_B", ["sw_drain", "sw_b_gate", "sw_source"])
+    with pytest.raises(fit.FitError, match="0 found"):
+        fit.device_units(corner, circuits, "bypass_switch", "XM_SW_A", ["sw_drain", "sw_b_gate", "sw_gate"])
+
+
+def test_schematic_device_stands_alone():
+    corner = ExtractedCorner(CASES / "switch_fingers.spice")
+    corner.extracted = False
+    circuits = fit.read_subckts(CASES / "switch_schematic.spice")
+    units = fit.device_units(corner, circuits, "bypass_switch", "XM_SW_B", ["sw_drain", "sw_b_gate", "sw_source"])
+    assert len(units) == 1 and units[0][0] == ["d", "g", "s", "b"] and units[0][2]["ng"] == "11"
+
+
+def test_gates_must_match_their_modes():
+    fit.check_gate("m_p1", 0.0, 2.28)
+    with pytest.raises(fit.FitError, match="m_p1"):
+        fit.check_gate("m_p1", 2.28, 0.0)
+    with pytest.raises(fit.FitError):
+        fit.check_gate("m_sw_b", 0.0, 0.6)

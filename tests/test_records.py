@@ -153,6 +153,16 @@ def test_band_worst_in_either_order(case):
     assert record["s11_max_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-4)
 
 
+@pytest.mark.parametrize("case", ["two_port_peak_first.s2p", "two_port_peak_last.s2p"])
+def test_band_window_in_either_order(case):
+    # The 5.0 outside the band must not count
+    record = records.two_port_record(CASES / case)
+    print(f"{case}: {record['s21_min_db']:.4f} to {record['s21_max_db']:.4f} dB")
+    assert record["s21_db"] == pytest.approx(20 * math.log10(3.0), abs=1e-4)
+    assert record["s21_max_db"] == pytest.approx(20 * math.log10(4.0), abs=1e-4)
+    assert record["s21_min_db"] == pytest.approx(20 * math.log10(2.0), abs=1e-4)
+
+
 def test_band_outside_the_sweep():
     with pytest.raises(MeasurementError, match="band needs"):
         records.two_port_record(CASES / "two_port_worst_first.s2p", band=(6e9, 11e9))
@@ -230,14 +240,21 @@ def test_compression_garbled_level_fails(tone_levels):
 # Limits and inputs
 
 def test_limits_and_misses():
-    limits = records.read_limits(ROOT / "signoff" / "bypass_lna.limits.toml")
+    limits = records.read_limits([ROOT / path for path in records.LIMIT_FILES])
     assert limits[("gain", "s21_min_db")]["min"] == 12
     assert limits[("gain", "nf_db")]["max"] == 4.0
     assert "max" not in limits[("bypass", "ip1db_dbm")]
+    assert limits[("atten", "s21_min_db")]["min"] < limits[("atten", "s21_max_db")]["max"]
+    assert "min" not in limits[("atten", "s11_max_db")]
     assert records.misses(11.9, {"min": 12}) and not records.misses(12.1, {"min": 12})
     assert records.misses(4.1, {"max": 4}) and not records.misses(3.9, {"max": 4})
     assert records.shown(-6.2, {"min": -6}) == "-6.20 (miss)"
     assert records.shown(-5.8, {"min": -6}) == "-5.80"
+
+
+def test_limits_need_the_attenuated_rows():
+    with pytest.raises(MeasurementError, match="no row atten_s21_least"):
+        records.read_limits([ROOT / "signoff" / "bypass_lna.limits.toml"])
 
 
 def test_missing_card(tmp_path):
