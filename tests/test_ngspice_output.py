@@ -13,6 +13,8 @@ def test_ngspice_is_installed():
     assert shutil.which("ngspice") is not None, "ngspice is not on PATH"
 
 WRDATA = "set num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+NET_COLUMNS = ["switch_b_gate", "switch_drain", "switch_source", "leg1_gate", "leg1_top",
+               "leg1_bottom", "leg2_gate", "leg2_top", "leg2_bottom"]
 
 
 def simulate(folder, name, deck):
@@ -109,29 +111,50 @@ wrdata noise.dat inoise_spectrum
 
 
 def test_mode_columns(run_script, tmp_path):
-    # The RC node settles with a 50 ns time constant after each 1 ns supply edge
-    for name, supply in [("gain", "pwl(0 0 100n 0 101n 1 2u 1 2.001u 0 3u 0 3.001u 1)"),
-                         ("bypass", "dc 0")]:
-        simulate(tmp_path, name, f"""supply steps into an RC node
+    # RC nodes settle with a 50 ns time constant after each 1 ns step of their sources.
+    # The current's source steps with the cascode, the nets' source at every change.
+    nets = " ".join(NET_COLUMNS)
+    copies = "".join(f"let {name} = v(y)\n" for name in NET_COLUMNS)
+    runs = [("chain",
+             "pwl(0 0 100n 0 101n 1 2u 1 2.001u 0 4u 0 4.001u 1 5u 1 5.001u 0 7u 0 7.001u 1)",
+             "pwl(0 0 100n 0 101n 1 2u 1 2.001u 2 3u 2 3.001u 1 4u 1 4.001u 2 5u 2 5.001u 1"
+             " 6u 1 6.001u 2 7u 2 7.001u 1)", nets),
+            ("bypass", "dc 0", "dc 0", ""),
+            ("atten", "dc 0", "pwl(0 0 100n 0 101n 1)", nets)]
+    for name, supply, steps, columns in runs:
+        simulate(tmp_path, name, f"""supply steps into RC nodes
 vdd vdd 0 {supply}
 r1 vdd x 1k
 r2 x 0 1k
 c1 x 0 100p
+vn n 0 {steps}
+r3 n y 1k
+r4 y 0 1k
+c2 y 0 100p
 .control
-{WRDATA}tran 1n 5.5u
+{WRDATA}tran 1n 9.5u
 let i_lna = v(x) / 1k
 let vce1 = v(vdd)
 let vce2 = v(x)
-wrdata {name}.dat i_lna vce1 vce2
+{copies}wrdata {name}.dat i_lna vce1 vce2 {columns}
 .endc
 .end
 """)
-    result = run_script("modes", "--gain-run", tmp_path / "gain.dat",
+    result = run_script("modes", "--chain-run", tmp_path / "chain.dat",
                         "--bypass-run", tmp_path / "bypass.dat",
-                        "--edges", "2e-6", "3e-6", "--ramp", "100e-9")
+                        "--atten-run", tmp_path / "atten.dat",
+                        "--edges", "2e-6", "3e-6", "4e-6", "5e-6", "6e-6", "7e-6",
+                        "--ramp", "100e-9")
     assert result.returncode == 0
-    settle = 50e-9 * math.log(100) * 1e6
-    for name in ("gain_startup_us", "bypass_settle_us", "gain_settle_us"):
-        assert result.figures[name] == pytest.approx(settle, abs=0.003), name
+
+    # The current settles to 1% of its step, the nets' 0.5 V steps to 1% of 1 V
+    current = 50e-9 * math.log(100) * 1e6
+    nets_only = 50e-9 * math.log(50) * 1e6
+    expected = {"gain_startup_us": current, "bypass_settle_us": current,
+                "gain_settle_us": current, "bypass_atten_settle_us": nets_only,
+                "atten_gain_settle_us": current, "gain_atten_settle_us": current,
+                "atten_bypass_settle_us": nets_only, "atten_startup_us": current}
+    for name, value in expected.items():
+        assert result.figures[name] == pytest.approx(value, abs=0.003), name
     assert result.figures["bypass_startup_us"] == 0.0
     assert result.figures["vce_max_v"] == pytest.approx(1.0, abs=1e-6)
