@@ -8,9 +8,10 @@ vv12 v12 0 pwl(0 0 10n 0 110n {v12})
 vref_rail ref_rail 0 pwl(0 0 10n 0 110n {vdd})
 
 * gain mode, then every change among the three modes
-* The switch and leg bias on bias_mid takes up to 8 us to come within 1% after
-* power-up (ss_cold), and each change shifts it by a few mV that decay as slowly.
-* The first change therefore waits until 12 us, when the bias is within 0.3 mV.
+* The switch and leg bias on bias_mid took up to 8 us to come within 1% after
+* power-up (ss_cold) with the divider at 2 x 100 kohm, and 4.2 us at 2 x 50 kohm.
+* Each change shifts it by a few mV that decay as slowly. The first change waits
+* until 12 us, which leaves the bias well settled at every corner.
 * Then bypass at 12 us, attenuated range at 16 us, gain at 20 us, attenuated range
 * at 26 us, bypass at 32 us and gain at 36 us. The changes between gain mode and
 * the attenuated range shift the bias most, so those two stretches last 6 us, and

@@ -23,8 +23,8 @@ set size(m_cc)      {nmosHV w=400u l=0.45u ng=20}
 set size(m_en)      {nmosHV w=128u l=0.45u ng=16}
 set size(m_pd)      {nmosHV w=40u l=0.45u ng=8}
 set size(r_g)       {rhigh w=0.5u l=6.08u b=0}
-set size(r_div_top) {rhigh w=0.5u l=30.78u b=0}
-set size(r_div_bot) {rhigh w=0.5u l=30.78u b=0}
+set size(r_div_top) {rhigh w=0.5u l=15.39u b=0}
+set size(r_div_bot) {rhigh w=0.5u l=15.39u b=0}
 set size(r_bias_d)  {rhigh w=0.5u l=2.99u b=0}
 set size(r_bias_s)  {rhigh w=0.5u l=2.99u b=0}
 set size(r_leg_bias) {rhigh w=0.5u l=20u b=0}

@@ -174,7 +174,7 @@ the 14 fingers.} 1120 -40 0 0 0.2 0.2 {}
 T {Source and drain bias at 0.6 V} 0 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 40 320 0 0 {name=R_DIV_TOP
 w=0.5e-6
-l=30.78e-6
+l=15.39e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -186,7 +186,7 @@ N 40 350 40 370 {lab=bias_mid}
 C {lab_pin.sym} 40 370 0 1 {name=l63 sig_type=std_logic lab=bias_mid}
 C {sg13g2_pr/rhigh.sym} 40 480 0 0 {name=R_DIV_BOT
 w=0.5e-6
-l=30.78e-6
+l=15.39e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -196,7 +196,9 @@ N 40 450 40 430 {lab=bias_mid}
 C {lab_pin.sym} 40 430 0 1 {name=l66 sig_type=std_logic lab=bias_mid}
 N 40 510 40 530 {lab=vss}
 C {lab_pin.sym} 40 530 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {2 x 100 kohm, 6 uA from v12.} 120 400 0 0 0.2 0.2 {}
+T {2 x 50 kohm, 12 uA from v12. With 100 kohm the legs' and
+switch's bias (about 18 pF on bias_mid) took 7.6 us to
+settle after power-up at ss_cold.} 120 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 440 400 0 0 {name=C_MID
 model=cap_cmim
 w=57.7e-6
