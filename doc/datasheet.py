@@ -528,32 +528,39 @@ def plot_compression(run, corners, benches, values, credit):
 
 
 def plot_modes(run, bench, credit):
-    to_bypass, to_gain = post_option(bench, "--edges", 2)
+    edges = post_option(bench, "--edges", 6)
     ramp = post_option(bench, "--ramp", 1)[0]
-    path = bench_folder(run, "modes", TYPICAL) / "modes_gain.dat"
-    columns = read_columns(str(path), ["time", "i_lna", "vce1", "vce2"])
+    path = bench_folder(run, "modes", TYPICAL) / "modes_chain.dat"
+    nets = ["leg1_gate", "leg2_gate", "switch_b_gate"]
+    columns = read_columns(str(path), ["time", "i_lna", "vce1", "vce2"] + nets)
     check_scale(columns["time"], str(path))
     time = columns["time"]
-    if time[-1] < to_gain + 1.5e-6:
+    if time[-1] < edges[2] + 1.5e-6:
         raise DatasheetError(f"{path}: run ends at {time[-1]:g} s, before the last window")
 
-    # Show each event in its own window
-    windows = [("Power-up, gain mode", ramp, 1.5e-6), ("Change to bypass", to_bypass, 0.05e-6),
-               ("Change to gain mode", to_gain, 1.5e-6)]
-    figure, axes = new_figure(3, 2, sharex="col")
+    # Show each event in its own window: power-up, then gain to bypass to
+    # attenuated range to gain
+    windows = [("Power-up, gain mode", ramp, 1.5e-6), ("Gain to bypass", edges[0], 0.05e-6),
+               ("Bypass to attenuated", edges[1], 0.05e-6),
+               ("Attenuated to gain", edges[2], 1.5e-6)]
+    figure, axes = new_figure(4, 3, sharex="col")
     for column, (title, event, length) in enumerate(windows):
         inside = (time >= event - 0.1 * length) & (time <= event + length)
         shown = (time[inside] - event) * 1e6
         axes[0, column].plot(shown, columns["i_lna"][inside] * 1e3, color="black")
         axes[1, column].plot(shown, columns["vce1"][inside], label="Q1")
         axes[1, column].plot(shown, columns["vce2"][inside], label="Q2")
-        axes[0, column].set_title(title)
-        axes[1, column].set_xlabel("Time from the edge (us)")
+        for net, label in zip(nets, ["leg at rf_in", "leg at rf_out", "M_SW_B"]):
+            axes[2, column].plot(shown, columns[net][inside], label=label)
+        axes[0, column].set_title(title, fontsize="medium")
+        axes[2, column].set_xlabel("Time from the edge (us)")
         for axis in axes[:, column]:
             axis.grid(True, linewidth=0.3)
     axes[0, 0].set_ylabel("Q1 emitter current (mA)")
     axes[1, 0].set_ylabel("VCE (V)")
-    axes[1, 0].legend()
+    axes[2, 0].set_ylabel("Gate (V)")
+    axes[1, 0].legend(fontsize="small")
+    axes[2, 2].legend(fontsize="small")
     figure.suptitle(f"Power-up and mode changes at {TYPICAL}")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     finish(figure, DOC / "datasheet_modes.png", credit)

@@ -308,3 +308,42 @@ def test_unknown_netlist_fails(datasheet, tmp_path):
     write_netlist(tmp_path / "netlists", "mode_driver.spice", "* mode_driver")
     with pytest.raises(datasheet.DatasheetError, match="neither"):
         datasheet.netlist_kind(tmp_path)
+
+
+def test_modes_plot_shows_each_change(datasheet, tmp_path, monkeypatch):
+    folder = tmp_path / "spec" / "modes" / "tt"
+    folder.mkdir(parents=True)
+    time = np.linspace(0, 40e-6, 4001)
+    current = np.where(time < 12e-6, 8e-3, 0.0)
+    names = ["time", "i_lna", "vce1", "vce2", "leg1_gate", "leg2_gate", "switch_b_gate"]
+    data = np.column_stack([time, current, 0.9 + 0 * time, 1.2 + 0 * time,
+                            np.where((time > 16e-6) & (time < 20e-6), 2.4, 0.0), 0 * time, 0 * time])
+    np.savetxt(folder / "modes_chain.dat", data, header=" ".join(names), comments="")
+    bench = {"name": "modes", "post": "python3 analysis/modes.py --edges 12e-6 16e-6 20e-6 26e-6 "
+                                      "32e-6 36e-6 --ramp 10e-9"}
+    drawn = []
+    monkeypatch.setattr(datasheet, "finish", lambda figure, path, credit: drawn.append(figure))
+    datasheet.plot_modes(tmp_path, bench, "test")
+    axes = drawn[0].axes
+    print(f"modes plot: {len(axes)} panels, titles {[axis.get_title() for axis in axes[:4]]}")
+    assert len(axes) == 12
+    assert [axis.get_title() for axis in axes[:4]] == [
+        "Power-up, gain mode", "Gain to bypass", "Bypass to attenuated", "Attenuated to gain"]
+
+    # 8 mA in gain mode, shown in mA before the change to bypass
+    current_line = axes[0].get_lines()[0]
+    assert current_line.get_ydata()[-1] == pytest.approx(8.0)
+
+
+def test_modes_plot_fails_on_a_short_run(datasheet, tmp_path, monkeypatch):
+    folder = tmp_path / "spec" / "modes" / "tt"
+    folder.mkdir(parents=True)
+    time = np.linspace(0, 15e-6, 101)
+    names = ["time", "i_lna", "vce1", "vce2", "leg1_gate", "leg2_gate", "switch_b_gate"]
+    np.savetxt(folder / "modes_chain.dat", np.column_stack([time] + [0 * time] * 6),
+               header=" ".join(names), comments="")
+    bench = {"name": "modes", "post": "python3 analysis/modes.py --edges 12e-6 16e-6 20e-6 26e-6 "
+                                      "32e-6 36e-6 --ramp 10e-9"}
+    monkeypatch.setattr(datasheet, "finish", lambda figure, path, credit: None)
+    with pytest.raises(datasheet.DatasheetError, match="before the last window"):
+        datasheet.plot_modes(tmp_path, bench, "test")
