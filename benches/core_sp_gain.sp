@@ -2,7 +2,7 @@
 .include spice/coil.spice
 
 * core with its six coils
-xcore rf_in rf_out sw_out base vb emit coll vcc_lna v12 iref gain_en gain_en_b bias_en 0 mid e1 cb2 switch_drain switch_source lna_core
+xcore rf_in rf_out sw_out base vb emit coll vcc_lna v12 iref gain_en gain_en_b bias_en 0 mid e1 cb2 switch_drain switch_source atten_en switch_b_en switch_b_en_b lna_core
 xcoils base vb emit coll vcc_lna sw_out rf_out rf_in 0 lna_coils
 
 * rails
@@ -18,6 +18,9 @@ vdisable disable_src 0 dc 0 pwl(0 {vdd} 1n 0)
 xrgain enable_src gain_en 0 rppd w=1u l=3.6u b=0
 xrbias enable_src bias_en 0 rppd w=1u l=3.6u b=0
 xrgainb disable_src gain_en_b 0 rppd w=1u l=3.6u b=0
+xratten disable_src atten_en 0 rppd w=1u l=3.6u b=0
+xrswitchb disable_src switch_b_en 0 rppd w=1u l=3.6u b=0
+xrswitchbb enable_src switch_b_en_b 0 rppd w=1u l=3.6u b=0
 
 * reference current from an hv PMOS mirror on its own rail
 vref_rail ref_rail 0 {vdd}
