@@ -12,7 +12,7 @@ CROSSINGS_CONFIG := signoff/crossings.toml
 DRIVER_CONFIG := signoff/mode_driver.toml
 TOLERANCE_CONFIG := signoff/tolerance.toml
 JOBS ?= $(shell nproc)
-BENCHES := sp_gain sp_bypass sp_atten noise p1db_gain p1db_bypass power modes function junctions model
+BENCHES := sp_gain sp_bypass sp_atten noise p1db_gain p1db_bypass p1db_atten power modes function junctions model
 CELLS := lna_core mode_driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)

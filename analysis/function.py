@@ -8,6 +8,13 @@ from rfmeas import (MeasurementError, Parser, check_scale, fundamental, progress
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
+def check_name(name, taken, what):
+    if not NAME.fullmatch(name):
+        raise MeasurementError(f"{what} name {name!r} is not a plain identifier")
+    if name in taken:
+        raise MeasurementError(f"{what} {name} is given twice")
+
+
 def main():
     parser = Parser(description="Transducer gain at one frequency in named time windows.")
     parser.add_argument("file", help="wrdata file of the transient run")
@@ -16,19 +23,29 @@ def main():
     parser.add_argument("--output", required=True, help="column of the load voltage")
     parser.add_argument("--window", nargs=3, action="append", required=True,
                         metavar=("NAME", "T0", "T1"), help="named window (s)")
+    parser.add_argument("--difference", nargs=3, action="append", default=[],
+                        metavar=("NAME", "FIRST", "SECOND"),
+                        help="absolute difference of two windows' gains (dB)")
     args = parser.parse_args()
 
-    # Check the windows before reading
+    # Check the windows and differences before reading
     windows = []
     for name, start, stop in args.window:
-        if not NAME.fullmatch(name):
-            raise MeasurementError(f"window name {name!r} is not a plain identifier")
-        if name in (known for known, _, _ in windows):
-            raise MeasurementError(f"window {name} is given twice")
+        check_name(name, [known for known, _, _ in windows], "window")
         try:
             windows.append((name, float(start), float(stop)))
         except ValueError:
             raise MeasurementError(f"window {name}: times {start} {stop} are not numbers") from None
+    window_names = [name for name, _, _ in windows]
+    differences = []
+    for name, first, second in args.difference:
+        check_name(name, window_names + [known for known, _, _ in differences], "difference")
+        for operand in (first, second):
+            if operand not in window_names:
+                raise MeasurementError(f"difference {name}: no window {operand}")
+        if first == second:
+            raise MeasurementError(f"difference {name}: window {first} against itself")
+        differences.append((name, first, second))
 
     # Read the run
     progress(f"reading {args.file}")
@@ -47,6 +64,11 @@ def main():
         output, _ = fundamental(time, columns[args.output], args.freq, start, stop, what)
         progress(f"window {name}: {cycles} cycles from {start:g} s")
         results[name] = transducer_gain_db(source, output, what)
+
+    # Differences between windows
+    for name, first, second in differences:
+        progress(f"difference {name}: {first} against {second}")
+        results[name] = abs(results[first] - results[second])
 
     report(results)
 

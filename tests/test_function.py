@@ -10,13 +10,14 @@ BYPASS_DB = -2.5
 
 @pytest.fixture
 def mode_run(write_wrdata, uneven_time):
-    def make(name="run.dat", finest=0.3e-12, coarsest=2e-12, names=("time", "vs", "v(out)")):
+    def make(name="run.dat", finest=0.3e-12, coarsest=2e-12, names=("time", "vs", "v(out)"),
+             later_db=BYPASS_DB):
         time = uneven_time(6e-9, finest, coarsest)
         phase = 2 * np.pi * FREQ * time
         source = 0.05 * np.sin(phase)
 
         # Switch from gain to bypass at 3 ns, with a DC step and some second harmonic
-        gain = np.where(time < 3e-9, 10 ** (GAIN_DB / 20), 10 ** (BYPASS_DB / 20))
+        gain = np.where(time < 3e-9, 10 ** (GAIN_DB / 20), 10 ** (later_db / 20))
         shift = np.where(time < 3e-9, 0.0, 0.7)
         output = 0.5 * gain * 0.05 * np.sin(phase - shift) + 0.02 * np.cos(2 * phase)
         output += np.where(time < 3e-9, 1.1, 0.2)
@@ -87,3 +88,43 @@ def test_missing_column(expect_failure, mode_run):
     path = mode_run(names=("time", "vs", "v(load)"))
     expect_failure("function", *arguments(path, ("gain_db", 0.5e-9, 2.5e-9)),
                    reason="no column v(out)")
+
+
+def test_difference_in_both_orders(run_script, mode_run):
+    path = mode_run(later_db=GAIN_DB + 0.06)
+    windows = [("gain_db", 0.5e-9, 2.87e-9), ("later_db", 3.33e-9, 5.98e-9)]
+    for first, second in (("gain_db", "later_db"), ("later_db", "gain_db")):
+        result = run_script("function", *arguments(path, *windows),
+                            "--difference", "delta_db", first, second)
+        assert result.returncode == 0
+        assert result.figures["later_db"] - result.figures["gain_db"] == pytest.approx(0.06, abs=0.005)
+        assert result.figures["delta_db"] == pytest.approx(0.06, abs=0.005)
+
+
+def test_difference_of_two_modes(run_script, mode_run):
+    result = run_script("function", *arguments(mode_run(), ("gain_db", 0.5e-9, 2.87e-9),
+                                               ("bypass_db", 3.33e-9, 5.98e-9)),
+                        "--difference", "delta_db", "bypass_db", "gain_db")
+    assert result.returncode == 0
+    assert result.figures["delta_db"] == pytest.approx(GAIN_DB - BYPASS_DB, abs=0.01)
+
+
+def test_difference_of_unknown_window(expect_failure, mode_run):
+    expect_failure("function", *arguments(mode_run(), ("gain_db", 0.5e-9, 2.5e-9)),
+                   "--difference", "delta_db", "gain_db", "atten_db", reason="no window atten_db")
+
+
+def test_difference_of_one_window(expect_failure, mode_run):
+    expect_failure("function", *arguments(mode_run(), ("gain_db", 0.5e-9, 2.5e-9)),
+                   "--difference", "delta_db", "gain_db", "gain_db", reason="against itself")
+
+
+def test_difference_named_as_window(expect_failure, mode_run):
+    expect_failure("function", *arguments(mode_run(), ("gain_db", 0.5e-9, 1.5e-9),
+                                          ("bypass_db", 3.5e-9, 5e-9)),
+                   "--difference", "gain_db", "gain_db", "bypass_db", reason="twice")
+
+
+def test_difference_with_missing_operand(expect_failure, mode_run):
+    expect_failure("function", *arguments(mode_run(), ("gain_db", 0.5e-9, 2.5e-9)),
+                   "--difference", "delta_db", "gain_db", reason="expected 3 arguments")
