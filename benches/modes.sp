@@ -23,9 +23,13 @@ vref_rail ref_rail 0 pwl(0 0 10n 0 110n {vdd})
 * passed with a header 0.1% narrower: the steps there are at the edge of
 * failing. Corners 0.2 ns apart on each edge into gain restart the step at each
 * one. The fall of atten into bypass stopped the same way at tt, 0.5 ns into the
-* edge, and gets the same corners.
+* edge, and gets the same corners. With the switch's divider at 2 x 50 kohm the
+* edge from the attenuated range into gain mode stopped at ff_cold 0.9 ns into
+* the edge, on QB, with corners 0.2 ns apart past it too. That edge now takes
+* 2 ns in ten steps, which passed.
 vmode mode_src 0 pwl(0 0 12u 0 12.001u {vdd}
-+ 20u {vdd} 20.0002u {0.8 * vdd} 20.0004u {0.6 * vdd} 20.0006u {0.4 * vdd} 20.0008u {0.2 * vdd} 20.001u 0
++ 20u {vdd} 20.0002u {0.9 * vdd} 20.0004u {0.8 * vdd} 20.0006u {0.7 * vdd} 20.0008u {0.6 * vdd} 20.0010u {0.5 * vdd} 20.0012u {0.4 * vdd} 20.0014u {0.3 * vdd} 20.0016u {0.2 * vdd} 20.0018u {0.1 * vdd} 20.002u 0
++ 20.0025u 0 20.003u 0
 + 26u 0 26.001u {vdd}
 + 36u {vdd} 36.0002u {0.8 * vdd} 36.0004u {0.6 * vdd} 36.0006u {0.4 * vdd} 36.0008u {0.2 * vdd} 36.001u 0)
 vatten atten_src 0 pwl(0 0 16u 0 16.001u {vdd}

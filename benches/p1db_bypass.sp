@@ -29,11 +29,13 @@ setplot const
 let q1_vbe_reverse_v = -1e9
 
 * step the available power, one transient a level
-* +10 to +16 dBm bracket the 1 dB point at every corner. From +13 dBm the step
-* is held to 3 ps, because at 4 ps the off Q2 stalled the step at ss_cold.
-* The top level is +16 dBm, because at +17 dBm the off Q1's reverse VBE of
-* 1.9 V stalled the step at ss_hot.
-foreach level -10 6 10 13 15 16
+* +10 to +15 dBm bracket the 1 dB point at every corner (at most +14.97 dBm,
+* ff_cold). From +13 dBm the step is held to 3 ps, because at 4 ps the off Q2
+* stalled the step at ss_cold. The top level is the rated +15 dBm: with the
+* attenuator legs in place the +16 dBm level stalled at ff_cold 0.37 ns into
+* its run, on the mirror's emitter node, and +17 dBm stalled at ss_hot on the
+* off Q1's reverse VBE of 1.9 V.
+foreach level -10 6 10 13 15
   let amplitude = sqrt(8 * 50 * 1e-3 * 10^($level / 10))
   alter @vin[sin] = [ 0 $&amplitude 10e9 ]
   if $level < 13

@@ -2303,6 +2303,32 @@ The port lines to the legs and the fringe of the top plates of C_P added 16 fF a
 
 These agree with the two-port fit within 0.001 dB. The noise figure at ss_hot rose from 3.21 to 3.32 dB.
 
+Mode changes, power and junctions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The modes bench powers up in gain mode and then makes every change among the three modes in one transient: bypass at 12 us, the attenuated range at 16 us, gain at 20 us, the attenuated range at 26 us, bypass at 32 us and gain at 36 us, each change moving one pin. Two shorter runs power up in bypass and in the attenuated range. A change that leaves the cascode off is judged on the legs' gate, drain and source nodes, M_SW_B's gate and the switch's drain and source, which must come within 1% of their settled level (at least 1 mV), and on Q1's current wherever the change moves it. The analysis fails if a watched net still moves at the end of its stretch.
+
+The leg and switch bias sits on bias_mid behind the divider, with about 18 pF on it (C_MID, and the DC blocks of the switch and the legs through their bias resistors). With the divider at 2 x 100 kohm the attenuated power-up took 4.77 us at tt and 7.55 us at ss_cold against 5 us, since bias_mid rose with a time constant of 1.0 us at tt and 1.6 us at ss_cold. Even a 5% band took 4.95 us at ss_cold, so the divider was halved to 2 x 50 kohm, which doubles its 6 uA from v12. The power-up then took 4.17 us at ss_cold (``signoff sim`` of modes at ss_cold on the tree of 1eab242), and bypass and the attenuated range draw 16.5 uW at tt against 20 uW. With that divider the edge from the attenuated range into gain mode stopped at ff_cold with "timestep too small" on QB, 0.9 ns into the edge, and passed once the edge took 2 ns in ten steps 0.2 ns apart.
+
+The power bench changes to the attenuated range after bypass and prints its power (atten_uw). The junctions bench runs its +6 dBm burst a second time 100 ns after a change from gain mode to the attenuated range, with the legs' drains and sources watched beside the switch's, and prints atten_junction_forward_v. With the divider at 2 x 100 kohm this was at most 0.083 V (ss_hot).
+
+Compression and reverse VBE in the attenuated range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+p1db_atten takes the input P1dB at 10 GHz from single-tone transients at -10, +6, +8, +10, +12 and +15 dBm, each from the operating point over 10 to 20 ns. A first sweep from -20 to +15 dBm put the 1 dB point at 7.33 dBm (ss_hot), 7.75 dBm (ss_cold), 10.17 dBm (tt), 11.98 dBm (ff_hot) and 13.25 dBm (ff_cold). The kept levels bracket it at every corner, and the level at +12 dBm makes the row's verdict independent of the interpolation. Each level takes about 23,000 iterations, against about 100,000 for a bypass level. Levels of +16 to +18 dBm stopped on their time step at tt, so the top level is the rated +15 dBm, where the off Q1's reverse VBE is taken.
+
+The own row atten_p1db (at least +12 dBm, the plan's figure) is not met, as case y1 foresaw. The loss grows gradually from below +6 dBm, where it is already 0.74 dB higher at ss_hot. At +12 dBm at ss_hot switch_drain and the leg's drain swing from about -0.6 to +2.0 V around their 0.57 V bias, while the gates of M_SW_A and M_P1 behind 20 kohm follow only about 0.3 and 0.4 of that swing. The on fingers then lose their overdrive at the crest, and their junctions to vss are forward-biased at the trough. The reverse VBE of the off Q1 at +15 dBm is 1.02 V at ss_hot, against 1.0 V (0.97 V in bypass in release 1.1). Both rows are in signoff/pending with their figures. No attempt on them has been made yet. A higher bias of the legs' and switch's nodes, gates that follow more of the swing, or fewer ohms in the legs' channels with more in resistors would each be a starting point, and each moves the gain-mode and bypass margins of the search above.
+
+Whole circuit
+~~~~~~~~~~~~~
+
+The function bench now starts in gain mode with atten at vdd (burst at 1 to 3 ns), drops atten at 3 ns (burst at 5 to 7 ns), changes to bypass at 7 ns (burst 3 us later) and raises atten at 3.008 us (burst 2 us later). A probe at ss_cold showed the legs settled within 0.003 dB 1 us after the edge. The gain with atten at vdd differs from that with atten at vss by at most 0.002 dB. The bursts in bypass and in the attenuated range are at -20 dBm, over 20 dB below their 1 dB points, because with the looser charge tolerance below their steps at -30 dBm exceeded the 5 ps that the measurement accepts. The previous deck no longer finished at ss_hot within signoff's 30 minutes, since its step stayed below 0.1 ns after the change to bypass, so the charge tolerance is now 1e-12 instead of 1e-13. The looser tolerance lets gear damp every figure by about 0.05 dB more at tt (15.871 against 15.921 dB of gain).
+
+Behavioural model
+~~~~~~~~~~~~~~~~~
+
+The model has the atten pin, decoded as mode_driver does, so atten has no effect in gain mode. M_SW_A and M_SW_B are separate devices with their own gates, and each leg is C_P, its hv NMOS and C_Q, biased from bias_mid and gated from atten_en. Every hv NMOS is now fitted from its extracted fingers. The kit's RF model of one instance of many fingers does not give the admittance of the same fingers apart (off, M_SW_B as one 11-finger instance shows five times their loss), and that difference had left the model 0.3 to 0.5 dB low in bypass. An on device shows a negative drain-source capacitance, which a transient cannot take, so it is a small inductance in series with the channel (16 to 69 pH), exact at 10 GHz. gain_en_b is a node of the model with mode_driver's output admittance (138 ohm and 70 fF in gain mode at tt), because that output swings about 12% of coll through M_CC's gate. The model bench compares S21 at 10 GHz in all three modes. Its decks have about 70 more nodes, so the bench takes about 1.5 minutes a corner, against 47 s before. doc/records.rst was not made again.
+
 Bench traps
 -----------
 

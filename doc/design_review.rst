@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked each case by hand from the kit's model cards. A second review of the plan added one case (S1), which was then run on the switch alone. A third review, of the work that closes the corners, draws lna_core and adds the model, read the sign-off command's help and source and the first cut's runs, and added cases T1 to T5 and the minor cases t1 to t7. A fourth review, of the work that cuts the sign-off's cost and keeps the crossings as rows, read a clean-clone CI run with its run folders and added cases U1 to U4. A fifth review, of the work on the bias and the bypass network, added cases W1 to W5. Case X1 was found while drawing the fifth attempt on gain, bypass loss and K. A sixth review, of the plan for margins and an attenuated range, ran its own decks on copies of the CI's extracted netlists and added cases Y1 to Y5. Y3 and Y4 bear on release 1.0 and are in the table, while Y1, Y2 and Y5 concern the attenuated range, which is not built yet. A seventh review, of release 1.0 itself, ran its own decks on copies of that release's CI run and added four cases of its own. They are listed as R1 (1.0) to R4 (1.0), to keep them apart from the first review's R1 to R6. The table gives each failing case, its severity, the fix taken and the row or test that covers it. Rows named here are rows of ``signoff/bypass_lna.limits.toml`` and are run by ``signoff run`` at every corner unless the row names fewer. Rows named with ``crossings`` are rows of ``signoff/crossings.toml``, run at its six crossings.
+The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked each case by hand from the kit's model cards. A second review of the plan added one case (S1), which was then run on the switch alone. A third review, of the work that closes the corners, draws lna_core and adds the model, read the sign-off command's help and source and the first cut's runs, and added cases T1 to T5 and the minor cases t1 to t7. A fourth review, of the work that cuts the sign-off's cost and keeps the crossings as rows, read a clean-clone CI run with its run folders and added cases U1 to U4. A fifth review, of the work on the bias and the bypass network, added cases W1 to W5. Case X1 was found while drawing the fifth attempt on gain, bypass loss and K. A sixth review, of the plan for margins and an attenuated range, ran its own decks on copies of the CI's extracted netlists and added cases Y1 to Y5. Y3 and Y4 bore on release 1.0, and Y1, Y2 and Y5, with the minor cases y1 to y4, on the attenuated range that the IP now holds. A seventh review, of release 1.0 itself, ran its own decks on copies of that release's CI run and added four cases of its own. They are listed as R1 (1.0) to R4 (1.0), to keep them apart from the first review's R1 to R6. The table gives each failing case, its severity, the fix taken and the row or test that covers it. Rows named here are rows of ``signoff/bypass_lna.limits.toml`` and are run by ``signoff run`` at every corner unless the row names fewer. Rows named with ``crossings`` are rows of ``signoff/crossings.toml``, run at its six crossings.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +208,41 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - The margin plan no longer promises the targets. The third attempt aimed at the targets searches every lever together on the drawn core's n-port, with the switch's own coupling, L_S at a Q of 10 and the current budget of the worst sample (doc/design_notes.rst, "Third attempt aimed at the targets"). The search found one set of passives and coils that meets the three targets together, with the switch and clamps unchanged and Q1's current as before. It was drawn, and the coils were tuned again on the drawn core, so every target row is met (doc/design_notes.rst, "Drawn").
      - the project's rows gain_target, stability_k_target and bypass_s11_target at every corner, crossings stability_k_target and stability_k_target_ff_wcs_cold, and power_mismatch over the 20 samples; the third attempt's search in doc/design_notes.rst, "Third attempt aimed at the targets"
+   * - Y1
+     - Any capacitance at switch_source or sw_out costs gain mode its gain, because with L_S it forms a series trap from rf_out to vss whose reactance is part of the output match. 25 fF at switch_source lowers the least gain at ss_hot from 12.18 to 11.37 dB, and the planned 200 um off leg there broke gain, bypass S11 and bypass loss. Elsewhere 25 fF costs 0.11 to 0.14 dB of gain and up to 0.6 dB of gain-mode S11.
+     - serious
+     - Nothing of the attenuated range touches switch_source or sw_out. The legs sit at the ports, their off capacitance was budgeted per node on two-ports of the extracted core (34.6 fF at rf_in and 40.3 fF at rf_out at ss_hot), and the port coils were retuned with the legs in place, first on the search's legs and again on the drawn ones (L_IN 1.08 nH, L_OUT 0.855 nH). The split switch keeps one drain and one source bar, and the extracted capacitance at switch_drain, switch_source and sw_out is within 0.05 fF of release 1.1's (doc/design_notes.rst, "Attenuated range").
+     - sp_gain and sp_bypass at every corner, crossing and tolerance case with the legs drawn and extracted (gain, gain_s11, stability_k, stability_delta, bypass_loss, bypass_s11 and the project's output_match and target rows)
+   * - Y2
+     - A shunt leg behind the series switch cannot hold the attenuated range's S11, since rf_in sees the switch's 16 to 25 ohm into a low shunt. Its loss was -13.4 to -11.2 dB at 200 um with S11 of -6.3 to -4.0 dB.
+     - serious
+     - A shunt leg at each port, AC-coupled by 2 pF blocks and biased at 0.6 V, and the switch split into M_SW_A (3 fingers) and M_SW_B (11 fingers), so that the legs and M_SW_A form a pi attenuator inside the low-pass section of C_in, L_S and C_out. The sizes came from the search on the extracted core at every corner and crossing, which also set the rows: S21 between -15.7 and -11.7 dB over the band and S11 at most -7 dB.
+     - the project's rows atten_s21_least, atten_s21_greatest and atten_s11 of sp_atten at the five corners, the six crossings and the 60 tolerance cases, and function_atten_least and function_atten_greatest of the whole-circuit bench
+   * - Y5
+     - The attenuated range's CPU cost was planned in iterations alone, while each added RF finger raises the cost of every iteration. Six attenuated P1dB levels and a modes deck with three power-ups and six changes would add about 1.6 times the iterations.
+     - serious
+     - The cost is held as summed analysis time side by side on one machine against release 1.0's CI run, with the iterations and the RF fingers counted. p1db_atten runs six levels, each about a sixth of a bypass level's iterations, and every change among the three modes is chained in one modes run.
+     - the cost table of README.md and doc/design_notes.rst, "Cost of the attenuated range"
+   * - y1
+     - At the width that the old window needed, the attenuated input P1dB was about +11.9 dBm, under the planned +12.
+     - minor
+     - p1db_atten takes the attenuated P1dB from single-tone transients at levels that bracket it at every corner. The drawn set gives 7.4 dBm at ss_hot and 13.4 dBm at ff_cold, so the row is not met. The switch's and the legs' gates follow only a third of the swing through their 20 kohm, and their junctions to vss forward-bias at the trough. The row is in signoff/pending with its figures.
+     - the project's row atten_p1db (pending)
+   * - y2
+     - A 3 pF DC block is 6.2 ohm at 8.5 GHz.
+     - minor
+     - The legs' 2 pF blocks, 9.4 ohm each at 8.5 GHz, are part of each leg's impedance in the search, simulated with the kit's cap_cmim, and 1 pF blocks were dropped because no set with them met the attenuated range's S11.
+     - sp_atten at every corner and crossing
+   * - y3
+     - A leg's capacitors on bias_mid lengthen its power-up, and the start-up rows watch only Q1's current.
+     - minor
+     - The modes bench's attenuated power-up and every change that leaves the cascode off are judged on the legs' gate, drain and source nodes, M_SW_B's gate and the switch's drain and source, within 1% of their final level. With the divider at 2 x 100 kohm that power-up took 7.6 us at ss_cold, so the divider is now 2 x 50 kohm (16.5 uW in bypass and in the attenuated range at tt, against 20 uW). function_atten bursts 2 us after the change from bypass.
+     - the project's rows startup_atten and the four settle rows of the attenuated range in both configurations, atten_power, and function_atten_least and function_atten_greatest
+   * - y4
+     - The plan's layout section still expected 250 by 250 um, where the drawn core was 86,000 um2.
+     - minor
+     - The core with its legs is 438 by 263 um (115,000 um2), and the datasheet gives the drawn size.
+     - drc and lvs of signoff/lna_core.toml
    * - R1 (1.0)
      - The matches held only at their nominal coils, given to 0.1 pH. 1 pH of L_E moves K at ff_wcs_cold by 0.015, so L_E 3% low takes K there from 1.051 to 0.944. With each coil alone or all four 3% off at ss_hot, ff_cold, ss_bcs_hot and ff_wcs_cold, the release's gain falls to 11.60 dB, gain-mode S11 rises to -7.14 dB and K falls to 0.943.
      - serious

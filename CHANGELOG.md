@@ -1,5 +1,18 @@
 # Changelog
 
+## Unreleased (the attenuated range, meant as 1.2)
+
+The IP gains a third mode, the attenuated range, selected by a second static pin, atten, while bypass is at vdd. It passes about 14 dB of loss with the input matched. atten is ignored in gain mode, so tying it to vss keeps the two-mode IP. Release 1.2 is not signed off, because two of the attenuated range's rows are not met and stand in signoff/pending (see the README).
+
+- A shunt leg at each port (xschem/atten_legs.sch): a 2 pF block, an hv NMOS (30 um at rf_in, 50 um at rf_out) and a 2 pF block to vss, with its nodes biased at 0.6 V from the switch's divider through 65 kohm and its gate fed from atten_en through 20 kohm.
+- The series switch is split into M_SW_A (3 fingers, on in bypass and in the attenuated range) and M_SW_B (11 fingers, on in bypass only), with M_SW_B's own 20 kohm feed and a 96 um clamp. One strip of 14 fingers keeps one drain and one source bar, and only its gate strap is cut.
+- mode_driver decodes atten into atten_en, switch_b_en and switch_b_en_b, in four more hv gates.
+- The port coils were retuned on the drawn core with the legs in place, to L_IN 1.08 nH and L_OUT 0.855 nH.
+- The switch's divider is now 2 x 50 kohm (12 uA from v12), so the legs' bias settles within 5 us of power-up at the slow corners. Bypass and the attenuated range draw 16.5 uW at tt.
+- New benches and rows: sp_atten (S21 between -15.7 and -11.7 dB over the band, S11 at most -7 dB, at every corner, crossing and tolerance case), p1db_atten (input P1dB and Q1's reverse VBE at +15 dBm), the attenuated range in function, power, junctions and the modes chain, which makes every change among the three modes in one run. driver_decode checks mode_driver's levels and edges.
+- The behavioural model has the atten pin and the attenuated range, with every hv NMOS fitted from its extracted fingers, and the model_atten row.
+- New planted fault legs_gate_on_gain_en_b. The clamp fault of M_SW_A is now caught in the attenuated range.
+
 ## 1.1 (2026-12-24)
 
 Release 1.1 gives the two-mode IP room in its matches. Every row of the specification now holds with each coil 3% off its value, alone or all together, and with 25 fF from each port to vss, and gain-mode S22 is at most -10 dB.
