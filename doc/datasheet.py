@@ -490,9 +490,10 @@ def compression_levels(folder, freq, start, complete):
 
 
 def plot_compression(run, corners, benches, values, credit):
-    figure, axes = new_figure(2)
-    for axis, bench, row, title in zip(axes, ("p1db_gain", "p1db_bypass"),
-                                       ("gain_p1db", "bypass_p1db"), ("Gain mode", "Bypass")):
+    figure, axes = new_figure(3)
+    for axis, bench, row, title in zip(axes, ("p1db_gain", "p1db_bypass", "p1db_atten"),
+                                       ("gain_p1db", "bypass_p1db", "atten_p1db"),
+                                       ("Gain mode", "Bypass", "Attenuated")):
         freq = post_option(benches[bench], "--freq", 1)[0]
         start = post_option(benches[bench], "--from", 1)[0]
         ran = []
@@ -514,13 +515,13 @@ def plot_compression(run, corners, benches, values, credit):
                           color=COLOURS.get(corner))
         if not ran:
             raise DatasheetError(f"{bench}: no corner has level files")
-        if bench == "p1db_bypass":
+        if bench in ("p1db_bypass", "p1db_atten"):
             axis.axvline(BYPASS_INPUT_MAX_DBM, color="0.4", linestyle=":", linewidth=0.8,
                          label="absolute maximum")
-        axis.set_title(f"{title} at {freq / 1e9:g} GHz")
+        axis.set_title(f"{title} at {freq / 1e9:g} GHz", fontsize="medium")
         axis.set_xlabel("Available input power (dBm)")
         axis.grid(True, linewidth=0.3)
-        axis.legend()
+        axis.legend(fontsize="small")
     axes[0].set_ylabel("Transducer gain (dB), circle at P1dB")
     figure.suptitle("Compression")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
