@@ -1,6 +1,6 @@
 # X-band bypass LNA in IHP SG13G2
 
-This IP is the first stage of the X-band receive path of a phased-array radio chip. In gain mode it is a single-stage npn13G2 cascode with inductive emitter degeneration, specified for at least 12 dB from 8.5 to 11.5 GHz. A shunt feedback resistor from the collector to the base widens both matches. The drawn and extracted IP holds at least 12.31 dB across the band at every corner (ss_hot is the least). For strong signals a static pin powers the cascode down and closes a series sg13_hv NMOS switch from rf_in to rf_out. The switch's gate is fed from the 2.4 V rail through a 20 kohm rhigh resistor, so it follows the signal and the switch keeps a constant gate-source voltage at large swing. Its source and drain sit at 0.6 V behind DC blocks of 2.69 and 2.50 pF, so +6 dBm into 50 ohm never forward-biases its junctions.
+This IP is the first stage of the X-band receive path of a phased-array radio chip. In gain mode it is a single-stage npn13G2 cascode with inductive emitter degeneration, specified for at least 12 dB from 8.5 to 11.5 GHz. A shunt feedback resistor from the collector to the base widens both matches. The drawn and extracted IP holds at least 12.31 dB across the band at every corner (ss_hot is the least). For strong signals a static pin powers the cascode down and closes a series sg13_hv NMOS switch from rf_in to rf_out. The switch's gate is fed from the 2.4 V rail through a 20 kohm rhigh resistor, so it follows the signal and the switch keeps a constant gate-source voltage at large swing. Its source and drain sit at 0.6 V behind DC blocks of 2.69 and 2.50 pF, so +6 dBm into 50 ohm never forward-biases its junctions. A second static pin, atten, selects an attenuated range while bypass is high: a shunt leg at each port turns on and only 3 of the switch's 14 fingers stay on, so that the path passes about 14 dB of loss with the input matched. atten is ignored in gain mode, so tying it to vss keeps the two-mode IP.
 
 ```
  rf_in --+----------- Cs1 -- M_sw (hv nmos, bootstrapped gate) -- Cs2 -- sw_out --[L_S]--+-- rf_out
@@ -9,21 +9,23 @@ This IP is the first stage of the X-band receive path of a phased-array radio ch
                      |  Q2 (base 0.85 of vcc_lna)        R_F + C_F from coll to base      |
                      |  coll --[L_O || R_O]-- vcc_lna --- C_out ---------------------------+
                      emit --[L_E]-- vss         (base and coll clamped to vss in bypass)
- bypass -- mode_driver -- gain_en, gain_en_b, bias_en, hv PMOS header vdd -> vcc_lna
+ bypass, atten -- mode_driver -- gain_en, gain_en_b, bias_en, atten_en, switch_b_en(_b), hv PMOS header
+ rf_in and rf_out each --[2 pF]-- hv nmos (gate from atten_en) --[2 pF]-- vss: the attenuator legs
+ M_sw = M_sw_a (3 fingers, on in bypass and the attenuated range) + M_sw_b (11 fingers, bypass only)
  rf_in --[L_IN]-- vss and rf_out --[L_OUT]-- vss: shunt coils at both ports, also the ESD path
 ```
 
-The cascode, the switch and the bias mirror form one drawn cell, lna_core, drawn by a Magic Tcl script (layout/lna_core.tcl) and signed off as extracted. The coils L_B, L_E, L_O and L_S and the shunt coils L_IN and L_OUT from each port to vss are lumped models with a Q of 10 at 10 GHz (spice/coil.spice) and lie outside it. The bias mirror holds Q1's current at 30.8 times the delivered iref at tt, within -5.3% and +6.4% over the corners and crossings (CI run of 381c473), with equal emitter drops on one resistor type and a base resistor on its one reference unit that cancels Q1's base current. The mode and supply driver, mode_driver, is a second drawn cell (layout/mode_driver.tcl, 152 um by 49 um) with the 1.3 mm hv PMOS header from vdd to the cascode's supply, its gate and enable delays and the hv inverters that decode the pin. Every whole-circuit figure is simulated with both cells extracted. The IP has no logic: hv inverters in mode_driver decode the mode pin, so there is no RTL, reset test in Icarus, OpenROAD flow or logic fault.
+The cascode, the switch and the bias mirror form one drawn cell, lna_core, drawn by a Magic Tcl script (layout/lna_core.tcl) and signed off as extracted. The coils L_B, L_E, L_O and L_S and the shunt coils L_IN and L_OUT from each port to vss are lumped models with a Q of 10 at 10 GHz (spice/coil.spice) and lie outside it. The bias mirror holds Q1's current at 30.8 times the delivered iref at tt, within -5.3% and +6.4% over the corners and crossings (CI run of 381c473), with equal emitter drops on one resistor type and a base resistor on its one reference unit that cancels Q1's base current. The mode and supply driver, mode_driver, is a second drawn cell (layout/mode_driver.tcl, 192 um by 49 um) with the 1.3 mm hv PMOS header from vdd to the cascode's supply, its gate and enable delays and the hv gates that decode the two pins. Every whole-circuit figure is simulated with both cells extracted. The IP has no logic: hv inverters in mode_driver decode the mode pin, so there is no RTL, reset test in Icarus, OpenROAD flow or logic fault.
 
-The datasheet is [doc/datasheet.rst](doc/datasheet.rst). A Verilog-A model of the IP (model/bypass_lna.va, compiled by `make model`) is fitted at each corner from block simulations and compared with the transistors by the `model` bench. The records that are too long for CI are taken on it by `make records` and kept in [doc/records.rst](doc/records.rst). They were taken on the model of release 1.0 and were not made again for the port coils and the redrawn matches.
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst). A Verilog-A model of the IP (model/bypass_lna.va, compiled by `make model`) is fitted at each corner from block simulations and compared with the transistors by the `model` bench. The records that are too long for CI are taken on it by `make records` and kept in [doc/records.rst](doc/records.rst). They were taken on the model of release 1.0 and were not made again for the port coils, the redrawn matches or the attenuated range, which the model now holds.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-The core is 330 um by 261 um (86,000 um2), with about 38,000 um2 of MIM. DRC has no errors and LVS matches (`signoff run signoff/lna_core.toml`). The picture is generated by `make picture`.
+The core is 438 um by 263 um (115,000 um2), with a column for each attenuator leg outside its port. DRC has no errors and LVS matches (`signoff run signoff/lna_core.toml`). The picture is generated by `make picture`.
 
 ![mode_driver layout](doc/mode_driver_layout.png)
 
-mode_driver is 151.7 um by 48.6 um (7,372 um2). The header's 36 fingers of 36.5 um form the column at the right, between a vdd bar above and a vcc_lna bar below, both stacked up to TopMetal1 with the port over the whole bar. Feed vdd and take vcc_lna along those two bars. DRC has no errors and LVS matches (`signoff run signoff/mode_driver.toml`).
+mode_driver is 191.7 um by 48.6 um (9,316 um2). The header's 36 fingers of 36.5 um form the column at the right, between a vdd bar above and a vcc_lna bar below, both stacked up to TopMetal1 with the port over the whole bar. Feed vdd and take vcc_lna along those two bars. DRC has no errors and LVS matches (`signoff run signoff/mode_driver.toml`).
 
 `make layout` writes the GDS and a LEF of both cells into build/layout. Each LEF gives every port on its own metal and puts the rest under obstruction, and signoff's lef check reads it. When Magic writes lna_core's GDS it reports 46 problems. Each is the message "parent and child disagree on CIF" for layer PSD, two for each of the 23 npn13G2 units, where the contact strips that the script draws beside a unit carry a pSD that overlaps the pSD inside the kit's read-only npn cell. The GDS is still correct, since DRC of the written GDS is clean and LVS matches, so the reports are harmless (doc/design_notes.rst, "GDS write reports").
 
@@ -33,7 +35,8 @@ mode_driver is 151.7 um by 48.6 um (7,372 um2). The header's 36 fingers of 36.5 
 |---|---|---|
 | rf_in | input | RF input, 50 ohm, AC-coupled |
 | rf_out | output | RF output, 50 ohm, AC-coupled |
-| bypass | input | static mode pin: 0 V for gain mode, vdd for bypass |
+| bypass | input | static mode pin: 0 V for gain mode, vdd for bypass or the attenuated range |
+| atten | input | static range pin: vdd selects the attenuated range while bypass is at vdd, ignored in gain mode |
 | iref | input | bias reference current, 0.25 mA into the pin, which sits at up to 1.16 V in gain mode |
 | vdd | supply | 2.4 V, plus or minus 5% |
 | v12 | supply | 1.2 V, plus or minus 5%, bias of the switch's source and drain |
