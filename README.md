@@ -44,61 +44,68 @@ mode_driver is 191.7 um by 48.6 um (9,316 um2). The header's 36 fingers of 36.5 
 
 ## Results
 
-The figures are from the clean-clone CI run (`.ci/run`, an empty HOME) of commit 381c473 on 2026-12-24, which ended at 17:28 UTC with SIGNOFF PASS on all five configurations. lna_core and mode_driver are both extracted from their layouts (Magic, capacitance only), and the coils are the lumped models of spice/coil.spice. "Worst" is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), over the 20 fixed-seed mismatch samples at tt where the row says so, or over the six crossings of signoff/crossings.toml in the crossing rows. The last column is the worst over the tolerance set of signoff/tolerance.toml: each of the six coils 3% high or low, all of them together 3% high or low, and 25 fF from each port to vss, at ss_hot, ff_cold, ss_bcs_hot and ff_wcs_cold. The margin is the distance from the worst figure to the limit.
+The figures are from the clean-clone CI run (`.ci/run`, an empty HOME) of commit fd6ec41 on 2026-12-25, whose bypass_lna configuration ended at 05:59 UTC. lna_core and mode_driver both passed (SIGNOFF PASS), and bypass_lna failed on three rows: atten_p1db, q1_vbe_reverse_atten_ss_hot and q1_vbe_reverse. The first two were in signoff/pending. q1_vbe_reverse was not, so make stopped there and crossings and tolerance did not run in that run. All three rows and the cost now stand in signoff/pending (commit 74c3c1e), and a clean-clone CI run of that commit was started at 06:00 UTC. lna_core and mode_driver are extracted from their layouts (Magic, capacitance only), and the coils are the lumped models of spice/coil.spice. "Worst" is over the five corners, or over the 20 fixed-seed mismatch samples at tt where the row says so. The crossings and the tolerance set were last run with ``signoff sim`` on commit 4a4cbd9, whose S-parameter circuit is the same apart from the switch's divider (doc/design_notes.rst, "Attenuated range").
 
-| Row | Limit | tt | Worst | Margin | Worst over the tolerance set (margin) |
-|---|---|---|---|---|---|
-| Gain-mode S21, least over 8.5 to 11.5 GHz | at least 12 dB | 14.40 dB | 13.33 dB (ff_hot) | 1.33 dB | 12.31 dB, ss_bcs_hot with L_O 3% low (0.31 dB) |
-| Gain-mode S21 at the crossings | at least 12 dB |  | 12.55 dB (ss_bcs_hot) | 0.55 dB | |
-| Gain-mode S11, greatest over the band | at most -8 dB | -12.54 dB | -9.15 dB (ff_cold) | 1.15 dB | -8.65 dB, ff_cold with 25 fF at the ports (0.65 dB) |
-| Gain-mode S11 at the crossings | at most -8 dB |  | -9.97 dB (ss_bcs_cold) | 1.97 dB | |
-| Noise figure at 10 GHz, 290 K source | at most 4 dB | 2.60 dB | 3.21 dB (ss_hot) | 0.79 dB | |
-| Gain-mode input P1dB at 10 GHz | at least -18 dBm | -12.26 dBm | -12.26 dBm (tt) | 5.7 dB | |
-| Bypass S21 (loss), least over the band | at least -6 dB | -4.30 dB | -5.55 dB (ss_hot) | 0.45 dB | -5.69 dB, ss_hot with 25 fF at the ports (0.31 dB) |
-| Bypass S21 at the crossings | at least -6 dB |  | -5.01 dB (ss_bcs_hot) | 0.99 dB | |
-| Bypass S11, greatest over the band | at most -7 dB | -8.77 dB | -8.33 dB (ss_cold) | 1.33 dB | -7.80 dB, ff_wcs_cold with 25 fF at the ports (0.80 dB) |
-| Bypass S11 at the crossings | at most -7 dB |  | -8.33 dB (ss_cold_high) | 1.33 dB | |
-| Bypass input P1dB at 10 GHz | at least 3 dBm (stretch 6) | 13.94 dBm | 13.08 dBm (ss_hot) | 10.1 dB | |
-| Gain-mode power, both rails and iref | at most 22 mW | 19.59 mW |  | 2.41 mW | |
-| Bypass power | at most 20 uW | 8.94 uW |  | 11.06 uW | |
-| Rollett K, least over 1 to 30 GHz | at least 1 | 1.233 | 1.131 (ff_cold) | 0.131 | 1.053, ff_wcs_cold with L_E 3% low (0.053) |
-| Rollett K at the crossings | at least 1 |  | 1.156 (ff_wcs_cold) | 0.156 | |
-| abs(S11 S22 - S12 S21), greatest over 1 to 30 GHz | at most 1 | 0.647 | 0.666 (ff_cold), 0.661 (ff_wcs_cold crossing) | 0.334 | 0.682, ff_wcs_cold with 25 fF at the ports (0.318) |
-| Start-up in gain mode after a 100 ns supply ramp | at most 5 us | 0.52 us | 0.75 us (ss_cold) | 4.25 us | |
-| Start-up in bypass | at most 5 us | 0 us | 0 us | 5 us | |
-| Change to gain mode, settled | at most 5 us | 0.47 us | 0.70 us (ss_cold) | 4.30 us | |
-| Change to bypass, settled | at most 5 us | 1.5 ns | 1.9 ns (ss_hot) | 5.0 us | |
-| Q1 and Q2 VCE over power-up and both changes | at most 1.5 V | 1.29 V | 1.446 V (ff_hot), 1.469 V (ff_wcs_hot crossing) | 0.031 V | |
-| Whole circuit at 10 GHz, gain mode (function) | at least 12 dB | 16.11 dB | 15.21 dB (ss_hot) | 3.21 dB | |
-| Whole circuit at 10 GHz, bypass after a change (function) | at least -6 dB | -3.88 dB | -5.08 dB (ss_hot) | 0.92 dB | |
-| Gain-mode S21 over 20 mismatch samples | at least 12 dB |  | 14.27 dB (sample 15) | 2.27 dB | |
-| Gain-mode power over 20 mismatch samples | at most 22 mW |  | 20.45 mW (sample 4) | 1.55 mW | |
-| Model against transistors, S21 at 10 GHz, gain mode | at most 1 dB | 0.18 dB | 0.31 dB (ss_cold) | 0.69 dB | |
-| Model against transistors, S21 at 10 GHz, bypass | at most 1 dB | 0.40 dB | 0.43 dB (ff_hot) | 0.57 dB | |
-| Core alone with its coils, S21 (core_gain, signoff/lna_core.toml) | at least 12 dB |  | 13.23 dB (ff_hot) | 1.23 dB | |
+| Row | Limit | tt | Worst | Margin |
+|---|---|---|---|---|
+| Gain-mode S21, least over 8.5 to 11.5 GHz | at least 12 dB | 14.30 dB | 13.18 dB (ff_hot) | 1.18 dB |
+| Gain-mode S11, greatest over the band | at most -8 dB | -17.09 dB | -11.52 dB (ff_cold) | 3.53 dB |
+| Noise figure at 10 GHz | at most 4 dB | 2.68 dB | 3.32 dB (ss_hot) | 0.68 dB |
+| Gain-mode input P1dB at 10 GHz | at least -18 dBm | -12.30 dBm | -12.29 dBm | 5.7 dB |
+| Bypass S21 (loss), least over the band | at least -6 dB | -4.47 dB | -5.72 dB (ss_hot) | 0.28 dB |
+| Bypass S11, greatest over the band | at most -7 dB | -9.41 dB | -8.89 dB (ss_cold) | 1.89 dB |
+| Bypass input P1dB at 10 GHz | at least 3 dBm (stretch 6) | 13.67 dBm | 12.64 dBm (ss_hot) | 9.6 dB |
+| Gain-mode power | at most 22 mW | 19.60 mW | | 2.40 mW |
+| Bypass power | at most 20 uW | 16.52 uW | | 3.48 uW |
+| Rollett K, least over 1 to 30 GHz | at least 1 | 1.283 | 1.156 (ff_cold) | 0.156 |
+| abs(delta), greatest over 1 to 30 GHz | at most 1 | 0.661 | 0.669 (ff_cold) | 0.331 |
+| Start-up in gain mode | at most 5 us | 0.52 us | 0.75 us (ss_cold) | 4.25 us |
+| Change to gain mode, settled | at most 5 us | 0.47 us | 0.70 us (ss_cold) | 4.30 us |
+| Change to bypass, settled | at most 5 us | 1.6 ns | 2.0 ns (ss_hot) | 5.0 us |
+| Q1 and Q2 VCE over power-up and every change | at most 1.5 V | 1.29 V | 1.446 V (ff_hot) | 0.054 V |
+| Whole circuit, gain mode | at least 12 dB | 15.83 dB | 14.74 dB (ss_hot) | 2.74 dB |
+| Whole circuit, bypass after a change | at least -6 dB | -4.09 dB | -5.28 dB (ss_hot) | 0.72 dB |
+| Gain-mode S21 over 20 mismatch samples | at least 12 dB | | 14.21 dB (sample 17) | 2.21 dB |
+| Gain-mode power over 20 mismatch samples | at most 22 mW | | 20.13 mW (sample 3) | 1.87 mW |
+| Model against transistors, gain, bypass | at most 1 dB | 0.04, 0.02 dB | 0.06 dB (ss_cold), 0.03 dB (ss_cold) | 0.94 dB |
 
-Every row of the specification is met at every corner, sample and crossing, with both blocks extracted, and the S-parameter rows are met over the tolerance set too. The output is matched in both modes. Gain-mode S22 is -12.02 dB at tt and -10.31 dB at worst (ss_hot), and -9.64 dB at worst over the tolerance set (ff_cold, L_O 3% low), where it is not a row. Bypass S22 is -13.99 dB at tt and -12.52 dB at worst (ff_cold), and -12.37 dB over the tolerance set. The gain varies by 1.78 dB over the band at tt (2.99 dB at ff_cold).
-
-The project's own rows hold the same run to further limits:
+The attenuated range, the project's own rows:
 
 | Own row | Limit | tt | Worst | Margin |
 |---|---|---|---|---|
-| Gain-mode S22, greatest over the band | at most -10 dB | -12.02 dB | -10.31 dB (ss_hot) | 0.31 dB |
-| Gain-mode S21, design target | at least 12.3 dB | 14.40 dB | 13.33 dB (ff_hot) | 1.03 dB |
-| Bypass S11, design target | at most -7.3 dB | -8.77 dB | -8.33 dB (ss_cold) | 1.03 dB |
-| Rollett K, design target, corners and samples | at least 1.10 | 1.233 | 1.131 (ff_cold), 1.227 (sample 4) | 0.031 |
-| Rollett K, design target, crossings | at least 1.05 |  | 1.156 (ff_wcs_cold) | 0.106 |
-| Q1 and Q2 VCE in gain mode | at most 1.5 V | 0.92 V, 1.24 V | 1.29 V (Q2, ss_cold), 1.33 V (Q2, ss_cold_high crossing) | 0.17 V |
-| Q1 and Q2 base-collector forward bias | at most +0.3 V | -0.04 V, -0.36 V | +0.22 V (Q1, ss_cold) | 0.08 V |
-| Q1 current over delivered iref | 27.0 to 34.3 | 30.80 | 29.80 to 31.46 (corners), 29.18 to 32.78 (crossings), 29.73 to 32.19 (samples) | 1.52 |
-| Switch junction forward bias, +6 dBm burst 100 ns after a change to bypass | at most 0.2 V | +0.037 V | +0.063 V (ss_hot) | 0.14 V |
-| Off Q1 reverse VBE at +15 dBm in bypass | at most 1.0 V | 0.53 V | 0.97 V (ss_hot) | 0.03 V |
-| Model's own gain-mode S21 at 10 GHz | at least 12 dB | 16.32 dB | 15.41 dB (ss_hot) | 3.41 dB |
-| Header drop vdd - vcc_lna at the core's greatest current (signoff/mode_driver.toml) | at most 60 mV | 45.8 mV | 54.7 mV (ss_hot) | 5.3 mV |
+| S21 over the band, least | at least -15.7 dB | -13.73 dB | -14.85 dB (ss_hot) | 0.85 dB |
+| S21 over the band, greatest | at most -11.7 dB | -13.13 dB | -12.62 dB (ff_cold) | 0.92 dB |
+| S11, greatest over the band | at most -7 dB | -10.08 dB | -9.43 dB (ss_cold) | 2.43 dB |
+| Whole circuit after a change from bypass | -15.7 to -11.7 dB | -13.43 dB | -14.47 dB (ss_hot), -13.05 dB (ff_cold) | 1.24 dB |
+| Gain with atten at vdd against atten at vss | at most 0.1 dB | 0.0001 dB | 0.0013 dB (ss_hot) | 0.099 dB |
+| Power | at most 20 uW | 16.53 uW | | 3.47 uW |
+| Start-up with both pins at vdd | at most 5 us | 2.64 us | 4.17 us (ss_cold) | 0.83 us |
+| Changes among the three modes, settled | at most 5 us | 0.18 to 0.71 us | 0.96 us (gain to attenuated, ss_cold) | 4.04 us |
+| Junction forward bias, +6 dBm 100 ns after the change | at most 0.2 V | 0.001 V | 0.081 V (ss_hot) | 0.12 V |
+| Model against transistors | at most 1 dB | 0.01 dB | 0.02 dB (ss_hot) | 0.98 dB |
+| Input P1dB at 10 GHz (pending) | at least +12 dBm | 10.15 dBm | 7.36 dBm (ss_hot) | missed by 4.6 dB |
+| Off Q1 reverse VBE at +15 dBm (pending at ss_hot) | at most 1.0 V | 0.56 V | 1.059 V (ss_hot) | missed by 0.059 V |
 
-The mode-change, whole-circuit and P1dB rows use the solver options of the bench-trap note in doc/design_notes.rst, with the steps and levels of the cost notes there, and the bypass P1dB levels stop at +16 dBm. The bypass power includes the current of the 1 Gohm shunts that the power deck sets on every node, so it fell from 11.35 to 8.94 uW at tt when the header was drawn in fewer fingers, without any change in the bypass circuit. The header's drop is taken with an rppd load that draws 8.3 mA at ss_hot, above the core's 7.8 mA there, and with capacitance only in the extraction, so the wiring's resistance of the vdd and vcc_lna bars is not in it.
+Other own rows: gain-mode S22 at most -10 dB is met at -10.16 dB (ss_hot), the gain target of 12.3 dB with 0.88 dB, K's target of 1.1 with 0.056 (ff_cold), and the switch's junction forward bias with 0.149 V. The off Q1's reverse VBE at +15 dBm in bypass (own row q1_vbe_reverse) reads 1.0035 V at ss_hot against 1.0 V and is pending, so in bypass and in the attenuated range the input must stay below +15 dBm at the slow, hot corner. The retuned port coil L_IN matches rf_in more closely, so the off Q1's base takes more of the incident wave than in release 1.1 (0.97 V there).
 
-The room over the tolerance set comes from a joint search of the matches on n-port models of the extracted core, which added a shunt coil from each port to vss, redrew C_in, C_out, C_S1, C_S2 and R_F, and retuned the coils on the drawn core (doc/design_notes.rst, "Room in the matches"). The same design matches the output to the own S22 row. It costs margin in one place. The port coils match rf_in in bypass, so more of an incident wave appears on the off Q1's base, and its reverse VBE at +15 dBm rose from 0.70 to 0.97 V at ss_hot. In bypass, keep the input at or below +15 dBm. The own row q1_vbe_reverse holds it at +15 dBm after the first nanosecond, and the p1db_bypass log gives it at every level, which stops at +16 dBm, where it reaches 1.42 V at ss_hot.
+## Release 1.2
+
+The attenuated range is meant as release 1.2, and it is not released. `make release` runs `signoff run --release`, which admits no open item, and four items stand in signoff/pending: the attenuated range's input P1dB (7.36 dBm at ss_hot against +12 dBm), the off Q1's reverse VBE at +15 dBm in the attenuated range (1.059 V at ss_hot) and in bypass (1.0035 V at ss_hot), both against 1.0 V, and the cost of the sign-off (below). `make release` was not run for 1.2.
+
+The work of the sign-off was compared side by side on one machine: the clean-clone CI runs of release 1.0 (846149f) and of fd6ec41 were started together at 05:15 UTC on the 8-core machine, each with an empty HOME. Over bypass_lna and lna_core, fd6ec41 took 16,308 s of summed ngspice analysis time against 11,092 s (1.47 times, against the 1.4 times allowed) and 3.13 million transient iterations of the transistor benches against 1.74 million. The release-1.0 run ended 20 minutes earlier, so the rest of fd6ec41's run had the machine more to itself, which favours it. ngspice now simulates 74 RF fingers against 58 (the legs' 3 and 5 and M_CLAMP_B's 8).
+
+| Bench | Runs | Analysis time (s), fd6ec41 | Release 1.0 | Iterations, fd6ec41 | Release 1.0 |
+|---|---|---|---|---|---|
+| p1db_bypass | 5 | 3,463 | 3,771 | 562,210 | 633,713 |
+| p1db_gain | 5 | 3,405 | 3,302 | 532,081 | 604,729 |
+| p1db_atten | 5 | 1,630 | | 692,337 | |
+| power | 25 | 2,576 | 1,495 | 382,874 | 161,214 |
+| modes | 5 | 2,115 | 676 | 370,998 | 113,879 |
+| function | 5 | 1,171 | 740 | 225,227 | 122,945 |
+| junctions | 5 | 982 | 508 | 364,002 | 99,253 |
+| model and its fault | 5 and 5 | 731 | 454 | | |
+| S-parameters, noise, core and other faults | | 235 | 146 | | |
+| Total | | 16,308 | 11,092 | 3,129,729 | 1,735,733 |
 
 ## Release 1.1
 
