@@ -2329,6 +2329,11 @@ Behavioural model
 
 The model has the atten pin, decoded as mode_driver does, so atten has no effect in gain mode. M_SW_A and M_SW_B are separate devices with their own gates, and each leg is C_P, its hv NMOS and C_Q, biased from bias_mid and gated from atten_en. Every hv NMOS is now fitted from its extracted fingers. The kit's RF model of one instance of many fingers does not give the admittance of the same fingers apart (off, M_SW_B as one 11-finger instance shows five times their loss), and that difference had left the model 0.3 to 0.5 dB low in bypass. An on device shows a negative drain-source capacitance, which a transient cannot take, so it is a small inductance in series with the channel (16 to 69 pH), exact at 10 GHz. gain_en_b is a node of the model with mode_driver's output admittance (138 ohm and 70 fF in gain mode at tt), because that output swings about 12% of coll through M_CC's gate. The model bench compares S21 at 10 GHz in all three modes. Its decks have about 70 more nodes, so the bench takes about 1.5 minutes a corner, against 47 s before. doc/records.rst was not made again.
 
+Cost of the attenuated range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI runs of release 1.0 (846149f) and of fd6ec41 were started together at 05:15 UTC on the 8-core machine, each with an empty HOME. Over bypass_lna and lna_core, fd6ec41 took 16,308 s of summed ngspice analysis time against 11,092 s (1.47 times) and 3.13 million transient iterations of the transistor benches against 1.74 million (1.80 times). The release-1.0 run ended 20 minutes before, so the rest of fd6ec41's run shared the machine less, which favours it. The modes chain took 3.1 times release 1.0's modes time, since each of its six edges costs 1,000 to 1,600 time points in its first 10 ns, against two edges before. junctions took 1.9 times (a second burst), power 1.7 times (a third stretch in every sample), function 1.6 times (two more bursts and the looser charge tolerance that it needs), and p1db_atten is new (1,630 s, about 23,000 iterations a level). ngspice simulates 74 RF fingers, against 58. The limit of 1.4 times is missed, and the item stands in signoff/pending. No attempt on the cost has been made yet. The modes chain's quiet stretches cost only about 100 time points a microsecond, so shortening them saves little, and the edges themselves would have to be cheaper.
+
 Bench traps
 -----------
 
