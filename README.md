@@ -44,7 +44,7 @@ mode_driver is 191.7 um by 48.6 um (9,316 um2). The header's 36 fingers of 36.5 
 
 ## Results
 
-The figures are from the clean-clone CI run (`.ci/run`, an empty HOME) of commit fd6ec41 on 2026-12-25, whose bypass_lna configuration ended at 05:59 UTC. lna_core and mode_driver both passed (SIGNOFF PASS), and bypass_lna failed on three rows: atten_p1db, q1_vbe_reverse_atten_ss_hot and q1_vbe_reverse. The first two were in signoff/pending. q1_vbe_reverse was not, so make stopped there and crossings and tolerance did not run in that run. All three rows and the cost now stand in signoff/pending (commit 74c3c1e), and a clean-clone CI run of that commit was started at 06:00 UTC. lna_core and mode_driver are extracted from their layouts (Magic, capacitance only), and the coils are the lumped models of spice/coil.spice. "Worst" is over the five corners, or over the 20 fixed-seed mismatch samples at tt where the row says so. The crossings and the tolerance set were last run with ``signoff sim`` on commit 4a4cbd9, whose S-parameter circuit is the same apart from the switch's divider (doc/design_notes.rst, "Attenuated range").
+The figures are from the clean-clone CI run (`.ci/run`, an empty HOME) of commit fd6ec41 on 2026-12-25, whose bypass_lna configuration ended at 05:59 UTC. lna_core and mode_driver both passed (SIGNOFF PASS), and bypass_lna failed on three rows: atten_p1db, q1_vbe_reverse_atten_ss_hot and q1_vbe_reverse. The first two were in signoff/pending. q1_vbe_reverse was not, so make stopped there and crossings and tolerance did not run in that run. All three rows and the cost now stand in signoff/pending (commit 74c3c1e), and the clean-clone CI run of that commit, with an empty HOME, returned 0 in 30 min 9 s: SIGNOFF PASS on lna_core, mode_driver, crossings and tolerance, and SIGNOFF OPEN on bypass_lna, where only the pending rows fail. That run is the attenuated range's sign-off at the six crossings and over the tolerance set. lna_core and mode_driver are extracted from their layouts (Magic, capacitance only), and the coils are the lumped models of spice/coil.spice. "Worst" is over the five corners, or over the 20 fixed-seed mismatch samples at tt where the row says so. The crossings and the tolerance set were last run with ``signoff sim`` on commit 4a4cbd9, whose S-parameter circuit is the same apart from the switch's divider (doc/design_notes.rst, "Attenuated range").
 
 | Row | Limit | tt | Worst | Margin |
 |---|---|---|---|---|
