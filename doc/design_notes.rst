@@ -2334,6 +2334,17 @@ Cost of the attenuated range
 
 The clean-clone CI runs of release 1.0 (846149f) and of fd6ec41 were started together at 05:15 UTC on the 8-core machine, each with an empty HOME. Over bypass_lna and lna_core, fd6ec41 took 16,308 s of summed ngspice analysis time against 11,092 s (1.47 times) and 3.13 million transient iterations of the transistor benches against 1.74 million (1.80 times). The release-1.0 run ended 20 minutes before, so the rest of fd6ec41's run shared the machine less, which favours it. The modes chain took 3.1 times release 1.0's modes time, since each of its six edges costs 1,000 to 1,600 time points in its first 10 ns, against two edges before. junctions took 1.9 times (a second burst), power 1.7 times (a third stretch in every sample), function 1.6 times (two more bursts and the looser charge tolerance that it needs), and p1db_atten is new (1,630 s, about 23,000 iterations a level). ngspice simulates 74 RF fingers, against 58. The limit of 1.4 times is missed, and the item stands in signoff/pending. No attempt on the cost has been made yet. The modes chain's quiet stretches cost only about 100 time points a microsecond, so shortening them saves little, and the edges themselves would have to be cheaper.
 
+Failures met with the attenuated range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The legs' odd finger counts (3 and 5) left the last source strip off the upper bar, so LVS split each leg. mos_wiring now runs the upper bar to the end of an odd-count device.
+- The split gate straps first drew their contacts to the ends of the poly, against the 0.07 um enclosure rule, and the strap of the rf_out leg left a TopMetal1 notch. Both were redrawn.
+- The core bench instantiated lna_core without the three new enables and stopped. It now holds them off in gain mode.
+- With 2 x 100 kohm on the switch's divider the attenuated power-up took 7.55 us at ss_cold. The divider is now 2 x 50 kohm (see "Mode changes, power and junctions").
+- With that divider the modes chain stopped at ff_cold on the edge from the attenuated range into gain mode, and the p1db_bypass level at +16 dBm stopped at ff_cold on the mirror's emitter node. The edge now takes 2 ns in ten steps, and the bypass levels stop at +15 dBm, above the highest 1 dB point (+14.97 dBm, ff_cold).
+- The old function deck did not finish at ss_hot within 30 minutes once the legs were in. Its charge tolerance is now 1e-12 (see "Whole circuit").
+- The off Q1's reverse VBE at +15 dBm in bypass rose from 0.97 to 1.0035 V at ss_hot with the legs and the retuned L_IN, past the own row's 1.0 V. It is in signoff/pending with the attenuated range's P1dB and reverse VBE, and no attempt has been made yet.
+
 Bench traps
 -----------
 
