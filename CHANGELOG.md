@@ -12,6 +12,7 @@ The IP gains a third mode, the attenuated range, selected by a second static pin
 - New benches and rows: sp_atten (S21 between -15.7 and -11.7 dB over the band, S11 at most -7 dB, at every corner, crossing and tolerance case), p1db_atten (input P1dB and Q1's reverse VBE at +15 dBm), the attenuated range in function, power, junctions and the modes chain, which makes every change among the three modes in one run. driver_decode checks mode_driver's levels and edges.
 - The behavioural model has the atten pin and the attenuated range, with every hv NMOS fitted from its extracted fingers, and the model_atten row.
 - New planted fault legs_gate_on_gain_en_b. The clamp fault of M_SW_A is now caught in the attenuated range.
+- The datasheet and README say that the +15 dBm bypass rating covers the off Q1 alone, with the switch and the off legs stressed below it, and that the change to bypass in 1.6 ns is the cascode current's, followed by a supply surge of a few hundred ns.
 
 ## 1.1 (2026-12-24)
 

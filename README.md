@@ -61,10 +61,10 @@ The figures are from the clean-clone CI run (`.ci/run`, an empty HOME) of commit
 | abs(delta), greatest over 1 to 30 GHz | at most 1 | 0.661 | 0.669 (ff_cold) | 0.331 |
 | Start-up in gain mode | at most 5 us | 0.52 us | 0.75 us (ss_cold) | 4.25 us |
 | Change to gain mode, settled | at most 5 us | 0.47 us | 0.70 us (ss_cold) | 4.30 us |
-| Change to bypass, settled | at most 5 us | 1.6 ns | 2.0 ns (ss_hot) | 5.0 us |
+| Change to bypass, cascode current off | at most 5 us | 1.6 ns | 2.0 ns (ss_hot) | 5.0 us |
 | Q1 and Q2 VCE over power-up and every change | at most 1.5 V | 1.29 V | 1.446 V (ff_hot) | 0.054 V |
 | Whole circuit, gain mode | at least 12 dB | 15.83 dB | 14.74 dB (ss_hot) | 2.74 dB |
-| Whole circuit, bypass after a change | at least -6 dB | -4.09 dB | -5.28 dB (ss_hot) | 0.72 dB |
+| Whole circuit, bypass 3 us after a change | at least -6 dB | -4.09 dB | -5.28 dB (ss_hot) | 0.72 dB |
 | Gain-mode S21 over 20 mismatch samples | at least 12 dB | | 14.21 dB (sample 17) | 2.21 dB |
 | Gain-mode power over 20 mismatch samples | at most 22 mW | | 20.13 mW (sample 3) | 1.87 mW |
 | Model against transistors, gain, bypass | at most 1 dB | 0.04, 0.02 dB | 0.06 dB (ss_cold), 0.03 dB (ss_cold) | 0.94 dB |
@@ -86,7 +86,7 @@ The attenuated range, the project's own rows:
 | Input P1dB at 10 GHz (pending) | at least +12 dBm | 10.15 dBm | 7.36 dBm (ss_hot) | missed by 4.6 dB |
 | Off Q1 reverse VBE at +15 dBm (pending at ss_hot) | at most 1.0 V | 0.56 V | 1.059 V (ss_hot) | missed by 0.059 V |
 
-Other own rows: gain-mode S22 at most -10 dB is met at -10.16 dB (ss_hot), the gain target of 12.3 dB with 0.88 dB, K's target of 1.1 with 0.056 (ff_cold), and the switch's junction forward bias with 0.149 V. The off Q1's reverse VBE at +15 dBm in bypass (own row q1_vbe_reverse) reads 1.0035 V at ss_hot against 1.0 V and is pending, so in bypass and in the attenuated range the input must stay below +15 dBm at the slow, hot corner. The retuned port coil L_IN matches rf_in more closely, so the off Q1's base takes more of the incident wave than in release 1.1 (0.97 V there).
+Other own rows: gain-mode S22 at most -10 dB is met at -10.16 dB (ss_hot), the gain target of 12.3 dB with 0.88 dB, K's target of 1.1 with 0.056 (ff_cold), and the switch's junction forward bias with 0.149 V. The off Q1's reverse VBE at +15 dBm in bypass (own row q1_vbe_reverse) reads 1.0035 V at ss_hot against 1.0 V and is pending, so in bypass and in the attenuated range the input must stay below +15 dBm at the slow, hot corner. That +15 dBm covers the off Q1 alone. Above +6 dBm the switch's drain and source junctions to vss, and the drains of the off legs at the ports, are forward-biased on the negative peaks, and they conduct into the substrate well before +15 dBm. The switch's gate follows the signal above vdd, so it passes the kit's 3.0 V limit for sg13_hv devices before +15 dBm, and at the highest supply it reaches that limit at +6 dBm. The retuned port coil L_IN matches rf_in more closely, so the off Q1's base takes more of the incident wave than in release 1.1 (0.97 V there).
 
 ## Release 1.2
 
