@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked each case by hand from the kit's model cards. A second review of the plan added one case (S1), which was then run on the switch alone. A third review, of the work that closes the corners, draws lna_core and adds the model, read the sign-off command's help and source and the first cut's runs, and added cases T1 to T5 and the minor cases t1 to t7. A fourth review, of the work that cuts the sign-off's cost and keeps the crossings as rows, read a clean-clone CI run with its run folders and added cases U1 to U4. A fifth review, of the work on the bias and the bypass network, added cases W1 to W5. Case X1 was found while drawing the fifth attempt on gain, bypass loss and K. A sixth review, of the plan for margins and an attenuated range, ran its own decks on copies of the CI's extracted netlists and added cases Y1 to Y5. Y3 and Y4 bore on release 1.0, and Y1, Y2 and Y5, with the minor cases y1 to y4, on the attenuated range that the IP now holds. A seventh review, of release 1.0 itself, ran its own decks on copies of that release's CI run and added four cases of its own. They are listed as R1 (1.0) to R4 (1.0), to keep them apart from the first review's R1 to R6. A review of the datasheet and README of the attenuated range's work added the minor case z1. The table gives each failing case, its severity, the fix taken and the row or test that covers it. Rows named here are rows of ``signoff/bypass_lna.limits.toml`` and are run by ``signoff run`` at every corner unless the row names fewer. Rows named with ``crossings`` are rows of ``signoff/crossings.toml``, run at its six crossings.
+The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. They worked each case by hand from the kit's model cards. A second review of the plan added one case (S1), which was then run on the switch alone. A third review, of the work that closes the corners, draws lna_core and adds the model, read the sign-off command's help and source and the first cut's runs, and added cases T1 to T5 and the minor cases t1 to t7. A fourth review, of the work that cuts the sign-off's cost and keeps the crossings as rows, read a clean-clone CI run with its run folders and added cases U1 to U4. A fifth review, of the work on the bias and the bypass network, added cases W1 to W5. Case X1 was found while drawing the fifth attempt on gain, bypass loss and K. A sixth review, of the plan for margins and an attenuated range, ran its own decks on copies of the CI's extracted netlists and added cases Y1 to Y5. Y3 and Y4 bore on release 1.0, and Y1, Y2 and Y5, with the minor cases y1 to y4, on the attenuated range that the IP now holds. A seventh review, of release 1.0 itself, ran its own decks on copies of that release's CI run and added four cases of its own. They are listed as R1 (1.0) to R4 (1.0), to keep them apart from the first review's R1 to R6. Reviews of the datasheet and README of the attenuated range's work added the minor cases z1 and z2. The table gives each failing case, its severity, the fix taken and the row or test that covers it. Rows named here are rows of ``signoff/bypass_lna.limits.toml`` and are run by ``signoff run`` at every corner unless the row names fewer. Rows named with ``crossings`` are rows of ``signoff/crossings.toml``, run at its six crossings.
 
 .. list-table::
    :header-rows: 1
@@ -267,4 +267,9 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The bypass rating named the off Q1 alone, though the switch and legs are stressed below +15 dBm, and "settled" bypass timed only the cascode current.
      - minor
      - Both documents now say so.
+     - no row, documents only
+   * - z2
+     - The datasheet kept release 1.1's port coils, release 1.0's cell sizes and header place, and a model line without atten.
+     - minor
+     - The three passages now match the netlists and the drawn cells.
      - no row, documents only

@@ -13,6 +13,7 @@ The IP gains a third mode, the attenuated range, selected by a second static pin
 - The behavioural model has the atten pin and the attenuated range, with every hv NMOS fitted from its extracted fingers, and the model_atten row.
 - New planted fault legs_gate_on_gain_en_b. The clamp fault of M_SW_A is now caught in the attenuated range.
 - The datasheet and README say that the +15 dBm bypass rating covers the off Q1 alone, with the switch and the off legs stressed below it, and that the change to bypass in 1.6 ns is the cascode current's, followed by a supply surge of a few hundred ns.
+- The datasheet gives the retuned port coils, the drawn sizes and contents of both cells with the header's place and bars, and the model's instance line with atten.
 
 ## 1.1 (2026-12-24)
 
