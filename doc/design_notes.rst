@@ -688,12 +688,12 @@ With the bleed in place, Q2 reached 1.68 V while vcc_lna rose. The 5 pF base cap
 Bypass input rating beside the switch
 -------------------------------------
 
-The datasheet gave the +15 dBm bypass rating as set by the off Q1's reverse VBE, because p1db_bypass prints that figure at each level and nothing of the switch. The switch is stressed at lower levels. Its source and drain sit at 0.6 V, so a swing of more than 0.6 V forward-biases their junctions and the off legs' drains to vss at the troughs, and its bootstrapped gate rises above vdd by the swing, past the kit's 3.0 V limit for sg13_hv devices (VGB_MAX and VDS_MAX in the model card). The run at +16 dBm in "Behavioural model" below shows both, with the junctions rectifying and the gate at 3.4 V. No rating was changed. The datasheet and README now say that +15 dBm covers the off Q1 alone, and where the switch and the legs are stressed below it.
+The datasheet gave the +15 dBm bypass rating as set by the off Q1's reverse VBE, because p1db_bypass prints that figure at each level and nothing of the switch. The switch is stressed at lower levels. Its source and drain sit at 0.6 V, so a swing of more than 0.6 V forward-biases their junctions and the off legs' drains to vss at the troughs, and its bootstrapped gate rises above vdd by the swing, past the kit's 3.0 V limit for sg13_hv devices (VGB_MAX and VDS_MAX in the model card). A review's runs of the whole circuit, extracted, showed both from +6 to +15 dBm (doc/design_review.rst, case z1), and the project's own run at +16 dBm in "Behavioural model" below shows them too, with the junctions rectifying and the gate at 3.4 V. No rating was changed. The datasheet and README now say that +15 dBm covers the off Q1 alone, and where the switch and the legs are stressed below it.
 
 Change to bypass
 ----------------
 
-The figure "change to bypass, settled" (1.6 ns at tt) is the time for the cascode current to fall below 1% of its gain-mode value, and the modes bench watches nothing else on that edge. gain_en_b closes the collector clamp M_CC within a few ns, while the header's gate rises through R_HEADER's 120 kohm, so until the header is off vdd drives the header, L_O and M_CC in series. That surge and a bypass loss above its settled value last a few hundred ns. The function bench reads bypass 3 us after the change, so it does not see them either. The pin is static and the rows hold for a settled mode, so the circuit was not changed. The README and datasheet now name the figure as the cascode current and tell you to size the decoupling on vdd for the surge.
+The figure "change to bypass, settled" (1.6 ns at tt) is the time for the cascode current to fall below 1% of its gain-mode value, and the modes bench watches nothing else on that edge. gain_en_b closes the collector clamp M_CC within a few ns, while the header's gate rises through R_HEADER's 120 kohm, so until the header is off vdd drives the header, L_O and M_CC in series. A review's runs of the whole circuit, extracted (doc/design_review.rst, case z1), showed that surge and a bypass loss above its settled value for a few hundred ns. The function bench reads bypass 3 us after the change, so it does not see them either. The pin is static and the rows hold for a settled mode, so the circuit was not changed. The README and datasheet now name the figure as the cascode current and tell you to size the decoupling on vdd for the surge.
 
 Drawn core
 ----------

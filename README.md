@@ -86,7 +86,7 @@ The attenuated range, the project's own rows:
 | Input P1dB at 10 GHz (pending) | at least +12 dBm | 10.15 dBm | 7.36 dBm (ss_hot) | missed by 4.6 dB |
 | Off Q1 reverse VBE at +15 dBm (pending at ss_hot) | at most 1.0 V | 0.56 V | 1.059 V (ss_hot) | missed by 0.059 V |
 
-Other own rows: gain-mode S22 at most -10 dB is met at -10.16 dB (ss_hot), the gain target of 12.3 dB with 0.88 dB, K's target of 1.1 with 0.056 (ff_cold), and the switch's junction forward bias with 0.149 V. The off Q1's reverse VBE at +15 dBm in bypass (own row q1_vbe_reverse) reads 1.0035 V at ss_hot against 1.0 V and is pending, so in bypass and in the attenuated range the input must stay below +15 dBm at the slow, hot corner. That +15 dBm covers the off Q1 alone. Above +6 dBm the switch's drain and source junctions to vss, and the drains of the off legs at the ports, are forward-biased on the negative peaks, and they conduct into the substrate well before +15 dBm. The switch's gate follows the signal above vdd, so it passes the kit's 3.0 V limit for sg13_hv devices before +15 dBm, and at the highest supply it reaches that limit at +6 dBm. The retuned port coil L_IN matches rf_in more closely, so the off Q1's base takes more of the incident wave than in release 1.1 (0.97 V there).
+Other own rows: gain-mode S22 at most -10 dB is met at -10.16 dB (ss_hot), the gain target of 12.3 dB with 0.88 dB, K's target of 1.1 with 0.056 (ff_cold), and the switch's junction forward bias with 0.149 V. The off Q1's reverse VBE at +15 dBm in bypass (own row q1_vbe_reverse) reads 1.0035 V at ss_hot against 1.0 V and is pending, so in bypass and in the attenuated range the input must stay below +15 dBm at the slow, hot corner. That +15 dBm covers the off Q1 alone. Above +6 dBm the switch's drain and source junctions to vss, and the drains of the off legs at the ports, are forward-biased on the negative peaks, and they conduct into the substrate well before +15 dBm. The switch's gate follows the signal above vdd, so it passes the kit's 3.0 V limit for sg13_hv devices before +15 dBm, and at the highest supply it reaches that limit at +6 dBm. These stresses were seen in a review's runs of the whole circuit, extracted, at the five corners (doc/design_review.rst, case z1), and no bench of the project prints them. The retuned port coil L_IN matches rf_in more closely, so the off Q1's base takes more of the incident wave than in release 1.1 (0.97 V there).
 
 ## Release 1.2
 
